@@ -1,0 +1,56 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {wurx_pair -- cross-coupled NMOS pair, the tank's MIM capacitors and the calibration kick.
+The coils (wurx_coil, 2.0 nH, Q 10, VDD to tp and tn) sit outside; the tail current comes from wurx_qdac.
+Per node: G_tank = 1/(Q^2 Rs) ~ 3.2 mS, so the pair needs gm ~3 mS a side to oscillate.} -400 -420 0 0 0.3 0.3 {}
+T {M1/M2: W=20u L=0.15u nf=4 -- critical tail 0.46 mA at tt (gm ~3.0 mS a side), 1.09 mA at ss_hot, 0.15 mA at ff_cold
+(tank bench): inside the 2.02 mA DAC with one LSB of G_net >= 69 uS everywhere (R7 wants >= 40 uS). W=40u put the
+LSB at 215 uS at tt, W=16u let gm flatten at ss_hot (32 uS an LSB). Minimum L for the least Cgs per gm.
+Separate instances so that each half draws its own mismatch.} -400 -300 0 0 0.25 0.25 {}
+T {C1/C2: 31u x 31u MIM, 1.95 pF -- with ~0.18 pF of pair, LNA cascode, detector and wiring: ~2.13 pF a node,
+2.44 GHz with 2.0 nH. Bottom plate on vss.} -400 -220 0 0 0.25 0.25 {}
+T {C3: 1u x 1u MIM, 2.6 fF (the smallest MIM) -- a 1.8 V step on kick leaves 1.8 x 2.6f / 2.1p ~ 2.3 mV on tp,
+the search's start amplitude, far below the trip level.} -400 -150 0 0 0.25 0.25 {}
+T {C4/C5: 50 fF -- wire load, est.: tank nets between the pair, the MIM plates, coil pads and detector.} -400 -90 0 0 0.25 0.25 {}
+T {~1.5 V} 160 -80 0 0 0.2 0.2 {layer=8}
+T {~0.95 V, 0.46 mA at the threshold} 160 80 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 1 {name=M1 L=0.15 W=20 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -30 0 0 {name=l1 lab=tp}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l2 lab=tn}
+C {devices/lab_pin.sym} 80 30 0 0 {name=l3 lab=tail}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=M2 L=0.15 W=20 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 -30 0 1 {name=l5 lab=tn}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l6 lab=tp}
+C {devices/lab_pin.sym} 260 30 0 1 {name=l7 lab=tail}
+C {devices/lab_pin.sym} 260 0 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=l9 lab=tp}
+C {devices/lab_pin.sym} 400 30 0 0 {name=l10 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 0 0 0 {name=C2 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -30 0 0 {name=l11 lab=tn}
+C {devices/lab_pin.sym} 480 30 0 0 {name=l12 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 0 0 0 {name=C3 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 -30 0 0 {name=l13 lab=tp}
+C {devices/lab_pin.sym} 560 30 0 0 {name=l14 lab=kick}
+C {devices/capa.sym} 640 0 0 0 {name=C4 m=1 value=50f footprint=1206 device="wire load, est."}
+C {devices/lab_pin.sym} 640 -30 0 0 {name=l15 lab=tp}
+C {devices/lab_pin.sym} 640 30 0 0 {name=l16 lab=vss}
+C {devices/capa.sym} 720 0 0 0 {name=C5 m=1 value=50f footprint=1206 device="wire load, est."}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l17 lab=tn}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l18 lab=vss}
+C {devices/iopin.sym} -300 100 0 0 {name=p1 lab=tp}
+C {devices/iopin.sym} -300 120 0 0 {name=p2 lab=tn}
+C {devices/iopin.sym} -300 140 0 0 {name=p3 lab=tail}
+C {devices/iopin.sym} -300 160 0 0 {name=p4 lab=kick}
+C {devices/iopin.sym} -300 180 0 0 {name=p5 lab=vss}
