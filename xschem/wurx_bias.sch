@@ -6,14 +6,13 @@ S {}
 E {}
 T {wurx_bias -- mirrors the bench's 20 uA (into iref) to the blocks: 20 uA sourced into each ib_* port,
 where each block makes its own bias from an NMOS diode. Plain mirrors: no self-biased loop, no feedback amplifier,
-so nothing here needs a start-up circuit.} -600 -700 0 0 0.3 0.3 {}
+so nothing here needs a start-up circuit. The StrongARM comparator is clocked and takes no bias.} -600 -700 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -500 0 0 {name=p1 lab=iref}
 C {devices/iopin.sym} -600 -480 0 0 {name=p2 lab=ib_lna}
 C {devices/iopin.sym} -600 -460 0 0 {name=p3 lab=ib_dac}
 C {devices/iopin.sym} -600 -440 0 0 {name=p4 lab=ib_pk}
-C {devices/iopin.sym} -600 -420 0 0 {name=p5 lab=ib_cmp}
-C {devices/iopin.sym} -600 -400 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -600 -380 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -600 -420 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -600 -400 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -74,19 +73,9 @@ C {devices/lab_pin.sym} 1180 -200 0 0 {name=l22 lab=pg}
 C {devices/lab_pin.sym} 1220 -170 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1220 -200 0 1 {name=l24 lab=vdd}
 T {MP3: W=8u L=2u -- 20 uA into ib_pk; >1 V of Vsd headroom into the block's NMOS diode} 1260 -220 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MP4 L=2 W=8 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -230 0 1 {name=l25 lab=ib_cmp}
-C {devices/lab_pin.sym} 1480 -200 0 0 {name=l26 lab=pg}
-C {devices/lab_pin.sym} 1520 -170 0 1 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 1520 -200 0 1 {name=l28 lab=vdd}
-T {MP4: W=8u L=2u -- 20 uA into ib_cmp; >1 V of Vsd headroom into the block's NMOS diode} 1560 -220 0 0 0.18 0.18 {}
 C {devices/capa.sym} 600 100 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load, est."}
-C {devices/lab_pin.sym} 600 70 0 0 {name=l29 lab=pg}
-C {devices/lab_pin.sym} 600 130 0 0 {name=l30 lab=vss}
-T {CW1: 20 fF -- wire load, est.: PMOS gate line to the four outputs} 640 80 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 600 70 0 0 {name=l25 lab=pg}
+C {devices/lab_pin.sym} 600 130 0 0 {name=l26 lab=vss}
+T {CW1: 20 fF -- wire load, est.: PMOS gate line to the three outputs} 640 80 0 0 0.18 0.18 {}
 T {~1.05 V} 340 -260 0 0 0.2 0.2 {layer=8}
 T {~0.65 V} 40 -60 0 0 0.2 0.2 {layer=8}

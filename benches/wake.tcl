@@ -1,0 +1,173 @@
+#!/usr/bin/env tclsh
+# wake: the whole receiver from reset, with the controller acting, receives 1011 at -65 dBm, 1 Mb/s.
+#
+# One corner per call (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD).
+# Three ngspice starts with the same receiver netlist:
+#  1. AC with the receiver held static: the tank's resonance and its conductance by code, bracketed
+#     as in the park bench; the search rule's park gives the code at which the resonance is taken.
+#  2. .noise at that code: the input-referred noise density at the resonance, as an EMF at the RF
+#     pin (the 50 ohm source's own noise included).
+#  3. The transient: wurx_top on transistors from reset, with wurx_ctrl (RTL, build/rtl/wurx_ctrl.vvp)
+#     co-simulated in Icarus through d_cosim and bridges with 200 ps edges; CLK5 and QCLK rising
+#     together with 200 ps edges; the 20 uA bias from a source with 1 Meg. The RF pin sees a 50 ohm
+#     source carrying the input-referred noise of step 2 from time 0 (search included), and from
+#     tb = 30 us the pattern 1011 at -65 dBm (356 uV EMF peak), 1 Mb/s, OOK at the resonance.
+# The noise is an estimate from .noise: devices are silent in transient, so a seeded trrandom source
+# (Gaussian, 40 ps samples, one-sided density 2 sigma^2 ts) at the RF pin carries all of it.
+# A bit is read from data at 100 ns after the bit's end (valid high in slot 0 of the next bit).
+# Figures: bit_errors, rx_bits, power_mw (mean supply power over the four bits, controller logic not
+# counted: it is RTL), park_code, rh_code, cal_err, search_cycles (CLK5 cycles from reset release to
+# cal_done), f0_ghz, noise_nv (nV/sqrt(Hz)).
+
+source [file join [file dirname [info script]] rx_lib.tcl]
+
+set pattern {1 0 1 1}
+set tb 30e-6
+set trelease 1e-6
+set arf 356e-6
+set ts 40e-12
+
+# The bits from "bit K DATA VALID" lines (volts), against the pattern. A bit with valid low is an
+# error; a missing or garbled line fails. Returns {errors bits}.
+proc read_bits {text vdd pattern} {
+    set errors 0; set bits ""
+    for {set k 0} {$k < [llength $pattern]} {incr k} {
+        set hits [regexp -all -inline -line "^\\s*bit\\s+$k\\s+(\\S+)\\s+(\\S+)\\s*$" $text]
+        if {[llength $hits] != 3} { error "wake: want one line for bit $k, found [expr {[llength $hits] / 3}]" }
+        lassign $hits - d v
+        if {![string is double -strict $d] || ![string is double -strict $v]} { error "wake: unreadable bit $k" }
+        set bit [expr {$d > $vdd / 2 ? 1 : 0}]
+        append bits $bit
+        if {$v < $vdd / 2 || $bit != [lindex $pattern $k]} { incr errors }
+    }
+    return [list $errors $bits]
+}
+
+# One "NAME VALUE" line of the log as a number; missing or garbled fails.
+proc read_value {text name} {
+    set hits [regexp -all -inline -line "^\\s*$name\\s+(\\S+)\\s*$" $text]
+    if {[llength $hits] != 2 || ![string is double -strict [lindex $hits 1]]} { error "wake: no single value for $name" }
+    return [lindex $hits 1]
+}
+
+# A logic vector from its lines' voltages, MSB first.
+proc code_of {volts vdd} {
+    set c 0
+    foreach v $volts { set c [expr {2 * $c + ($v > $vdd / 2 ? 1 : 0)}] }
+    return $c
+}
+
+# The gate of the OOK pattern as PWL points: 1 ns edges at the bit edges.
+proc gate_pwl {tb pattern} {
+    set pts "0 0"; set t $tb
+    foreach b $pattern {
+        append pts " [expr {$t + 1e-9}] $b [expr {$t + 1e-6}] $b"
+        set t [expr {$t + 1e-6}]
+    }
+    append pts " [expr {$t + 1e-9}] 0"
+    return $pts
+}
+
+proc tran_deck {header netlist root f0 sigma} {
+    global tb arf ts trelease pattern
+    set vvp [file join $root build rtl wurx_ctrl.vvp]
+    if {![file exists $vvp]} { error "wake: $vvp is missing (make rtl)" }
+    set tend [expr {$tb + [llength $pattern] * 1e-6 + 0.3e-6}]
+    set lines {}
+    foreach k {0 1 2 3} {
+        set t [expr {$tb + ($k + 1) * 1e-6 + 100e-9}]
+        append lines "meas tran d$k find v(da) at=$t\nmeas tran v$k find v(va) at=$t\necho bit $k \$&d$k \$&v$k\n"
+    }
+    foreach n {c5 c4 c3 c2 c1 c0 h2 h1 h0 ce} {
+        append lines "meas tran s_$n find v($n) at=$tb\necho line $n \$&s_$n\n"
+    }
+    return "* wurx receiving from reset
+.include $header
+.include $netlist
+.include $root/spice/wurx_coil.spice
+.include $root/spice/wurx_core.spice
+.include $root/spice/wurx_top.spice
+vdd vdd 0 {vdd}
+iref vdd iref 20u
+rref vdd iref 1meg
+* CLK5 and QCLK rise together at each bit edge; reset released at [expr {$trelease * 1e6}] us
+vclk clk 0 pulse(0 {vdd} 0 200p 200p 99.8n 200n)
+vqclk qclk 0 pulse(0 {vdd} 0 200p 200p 499.8n 1u)
+vrst rst 0 pwl(0 0 $trelease 0 [expr {$trelease + 200e-12}] {vdd})
+ain \[clk rst qclk cmp\] \[clkd rstd qclkd cmpd\] adcb
+actl \[clkd rstd qclkd cmpd\] \[c5d c4d c3d c2d c1d c0d h2d h1d h0d qod red kid prd ccd dad vad cdd ced\] ctl
+aout \[c5d c4d c3d c2d c1d c0d h2d h1d h0d qod red kid prd ccd dad vad cdd ced\] \[c5 c4 c3 c2 c1 c0 h2 h1 h0 qo re ki pr cc da va cd ce\] dacb
+.model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model ctl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]
+.model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
+* the RF pin: 50 ohm source with the input-referred noise, then 1011 from tb
+vnoise rfa 0 dc 0 trrandom(2 $ts 0 $sigma 0)
+vcar car 0 sin(0 1 $f0)
+vgate gate 0 pwl([gate_pwl $tb $pattern])
+brf rfs rfa v = $arf * v(car) * v(gate)
+rrf rfs rf 50
+xtop rf c5 c4 c3 c2 c1 c0 h2 h1 h0 qo re ki pr cc cmp iref vdd 0 wurx_top
+* next-stage loads: the controller's input and the IP's outputs, est.
+ccmp cmp 0 5f
+.control
+save v(cmp) v(da) v(va) v(cd) v(ce) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(h2) v(h1) v(h0) v(qo) v(re) v(cc) v(pr) i(vdd) v(xtop.tp) v(xtop.tn) v(xtop.vpk) v(xtop.vref)
+tran 100p $tend 0 20p
+meas tran tcal when v(cd)=[expr {$::env(SIGNOFF_VDD) / 2.0}] rise=1
+echo calibrated \$&tcal
+let p = -v(vdd)*i(vdd)
+meas tran pavg avg p from=$tb to=[expr {$tb + 4e-6}]
+echo power \$&pavg
+$lines
+.endc
+.end
+"
+}
+
+proc main {} {
+    global env tb trelease ts pattern
+    need_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
+    set dir $env(SIGNOFF_DIR); set root [pwd]; set vdd $env(SIGNOFF_VDD)
+    set h $env(SIGNOFF_HEADER); set n $env(SIGNOFF_NETLIST)
+    # 1. resonance and threshold bracketing
+    set g [bracket $dir $h $n $root]
+    set park [rule_park $g]
+    set f0 [lindex [dict get $g $park] 0]
+    # 2. input-referred noise at the resonance, at that code
+    set fa [expr {$f0 - 1e6}]; set fb [expr {$f0 + 1e6}]
+    set nc ".control
+alterparam cval = $park
+reset
+noise v(xtop.tp,xtop.tn) vrf lin 3 $fa $fb
+setplot noise1
+let en = inoise_spectrum\[1\]
+echo innoise \$&en
+.endc"
+    set en [read_value [run_ngspice $dir wake_noise [static_deck $h $n $root $nc]] innoise]
+    if {$en <= 0} { error "wake: input-referred noise $en is not positive" }
+    set sigma [expr {$en / sqrt(2.0 * $ts)}]
+    # 3. the receiver from reset
+    set text [run_ngspice $dir wake_tran [tran_deck $h $n $root $f0 $sigma]]
+    lassign [read_bits $text $vdd $pattern] errors bits
+    set volts {}
+    foreach l {c5 c4 c3 c2 c1 c0} { lappend volts [read_value $text "line $l"] }
+    set code [code_of $volts $vdd]
+    set volts {}
+    foreach l {h2 h1 h0} { lappend volts [read_value $text "line $l"] }
+    set rh [code_of $volts $vdd]
+    set err [code_of [list [read_value $text "line ce"]] $vdd]
+    set tcal [read_value $text calibrated]
+    puts "rx_bits = $bits"
+    puts "bit_errors = $errors"
+    puts "power_mw = [format %.3f [expr {[read_value $text power] * 1e3}]]"
+    puts "park_code = $code"
+    puts "rh_code = $rh"
+    puts "cal_err = $err"
+    puts "search_cycles = [expr {round(($tcal - $trelease) / 200e-9)}]"
+    puts "cal_margin_us = [format %.2f [expr {($tb - $tcal) * 1e6}]]"
+    puts "f0_ghz = [format %.4f [expr {$f0 / 1e9}]]"
+    puts "noise_nv = [format %.3f [expr {$en * 1e9}]]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch main err]} { puts stderr $err; exit 1 }
+}
