@@ -7,7 +7,7 @@ CELLS      := wurx_lna wurx_pair wurx_qdac wurx_pkdet wurx_comp wurx_bias
 SCH        := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS   := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCH))
 
-.PHONY: all netlist rtl sim test clean
+.PHONY: all netlist rtl sim check test clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -24,8 +24,13 @@ sim: all
 	signoff sim signoff/wurx.toml wake --corner tt --out build/sim
 	@grep -h -E '^(rx_bits|bit_errors|power_mw|park_code|rh_code|search_cycles|f0_ghz) =' build/sim/spec/wake/tt/command.log
 
-# The sign-off of every configuration in signoff/, then the open items.
-test: all
+# The project's own tests: the benches' measurement code, and the controller's bench in Icarus.
+check: all
+	tclsh tests/benches/test_benches.tcl
+	bash tests/ctrl/run_ctrl_tb.sh
+
+# The project's own tests, the sign-off of every configuration in signoff/, then the open items.
+test: check
 	@status=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || status=1; \

@@ -31,6 +31,30 @@ proc env_ratio {text code} {
     return [expr {$a1 / $a0}]
 }
 
+# ngspice control: for each code, a 1.5 us transient with five cycles of -80 dBm at f0 from 100 ns;
+# prints "envelope CODE A0 A1": the peak of |v(tp,tn) - DC| over 1 ns from the burst's end (A0)
+# and from 1 us later (A1). The DC is the mean over the 40 ns before the burst.
+proc envelope_control {f0 codes} {
+    set te [expr {100e-9 + 5.0 / $f0}]
+    return ".control
+alterparam frf = $f0
+alterparam arf = 63e-6
+foreach c $codes
+  alterparam cval = \$c
+  reset
+  save v(xtop.tp) v(xtop.tn)
+  tran 20p 1.5u
+  let vd = v(xtop.tp) - v(xtop.tn)
+  meas tran vdc avg vd from=60n to=100n
+  let ve = abs(vd - vdc)
+  meas tran a0 max ve from=$te to=[expr {$te + 1e-9}]
+  meas tran a1 max ve from=[expr {$te + 1e-6}] to=[expr {$te + 1.001e-6}]
+  echo envelope \$c \$&a0 \$&a1
+  destroy all
+end
+.endc"
+}
+
 # --- the bench ---
 
 proc main {} {
@@ -47,27 +71,7 @@ proc main {} {
     }
     set f0 [lindex [dict get $g $park] 0]
     # 2. the two transients, same netlist
-    set tr ".control
-alterparam frf = $f0
-alterparam arf = 63e-6
-foreach c $park $up
-  alterparam cval = \$c
-  reset
-  save v(xtop.tp) v(xtop.tn)
-  tran 20p 1.5u
-  let vd = v(xtop.tp) - v(xtop.tn)
-  meas tran vdc avg vd from=60n to=100n
-  let ve = abs(vd - vdc)
-  let te = 100n + 5/$f0
-  let te1 = te + 1n
-  let tf = te + 1u
-  let tf1 = tf + 1n
-  meas tran a0 max ve from=\$&te to=\$&te1
-  meas tran a1 max ve from=\$&tf to=\$&tf1
-  echo envelope \$c \$&a0 \$&a1
-  destroy all
-end
-.endc"
+    set tr [envelope_control $f0 [list $park $up]]
     set text [run_ngspice $dir park_tran [static_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $tr]]
     puts "thr_code = $thr"
     puts "park_code = $park"

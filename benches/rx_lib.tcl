@@ -79,8 +79,8 @@ proc need_env {names} {
 
 # The whole receiver with its logic lines held by bench levels: code from cval, the rest low.
 # RF: a 50 ohm source at the RF pin, arf (EMF peak) for five cycles of frf from t0; vrf is the
-# input of .noise. iac is a differential test current into the tank for the admittance (AC only).
-proc static_deck {header netlist root control} {
+# input of .noise (and may carry a source of its own, rfsrc). iac is a differential test current into the tank for the admittance (AC only).
+proc static_deck {header netlist root control {rfsrc "dc 0"}} {
     return "* wurx receiver held static
 .include $header
 .include $netlist
@@ -100,7 +100,7 @@ vc2 c2 0 {vdd*bit(cval,2)}
 vc1 c1 0 {vdd*bit(cval,1)}
 vc0 c0 0 {vdd*bit(cval,0)}
 vlo lo 0 0
-vrf rfa 0 dc 0
+vrf rfa 0 $rfsrc
 brf rfs rfa v = (time > t0 && time < t0 + 5/frf) ? arf*sin(2*3.14159265*frf*(time - t0)) : 0
 rrf rfs rf 50
 xtop rf c5 c4 c3 c2 c1 c0 lo lo lo lo lo lo lo lo cmp iref vdd 0 wurx_top
@@ -112,8 +112,9 @@ $control
 }
 
 # ngspice control: the resonance on a wide sweep at code 0, then a binary search over the codes for
-# the lowest with G < 0, each code's G taken at its own resonance; then the codes from one below to
-# one above that threshold. Prints "gcode CODE F0 G" for each code run. Loop state lives in shell
+# the lowest with G < 0, each code's G taken at its own resonance, where the susceptance crosses
+# zero (interpolated: Re(Y) moves by ~4 uS a MHz there, so G read at the nearest grid point of the
+# |Z| peak was off by up to 2 uS); then the codes from one below to one above that threshold. Prints "gcode CODE F0 G" for each code run. Loop state lives in shell
 # variables, since reset clears every vector.
 proc bracket_control {} {
     return {.control
@@ -143,11 +144,10 @@ while $pass < 2
   alterparam cval = $mid
   reset
   ac lin 161 $fa $fb
-  let zd = v(xtop.tp) - v(xtop.tn)
-  let zm = abs(zd)
-  meas ac fpk max_at zm
-  let y = 1/zd
+  let y = 1/(v(xtop.tp) - v(xtop.tn))
   let gse = 2*real(y)
+  let bse = 2*imag(y)
+  meas ac fpk when bse=0 cross=1
   meas ac gpk find gse at=fpk
   echo gcode $mid $&fpk $&gpk
   if $pass = 0

@@ -7,13 +7,20 @@
 #     as in the park bench; the search rule's park gives the code at which the resonance is taken.
 #  2. .noise at that code: the input-referred noise density at the resonance, as an EMF at the RF
 #     pin (the 50 ohm source's own noise included).
-#  3. The transient: wurx_top on transistors from reset, with wurx_ctrl (RTL, build/rtl/wurx_ctrl.vvp)
+#  3. A 300 ns transient of the static receiver at that code, with the same time-step limit (20 ps)
+#     and the same noise source (set to zero): the tank's ringing after a five-cycle burst gives its
+#     resonance as the transient sees it. The trapezoidal rule at 20 ps (20 points a cycle) puts an
+#     LC resonance about 0.8% low, far more than the parked tank's bandwidth (a few MHz), so the
+#     tone goes where the transient's tank rings, and f0_tran_ghz is printed beside f0_ghz.
+#  4. The transient: wurx_top on transistors from reset, with wurx_ctrl (RTL, build/rtl/wurx_ctrl.vvp)
 #     co-simulated in Icarus through d_cosim and bridges with 200 ps edges; CLK5 and QCLK rising
 #     together with 200 ps edges; the 20 uA bias from a source with 1 Meg. The RF pin sees a 50 ohm
 #     source carrying the input-referred noise of step 2 from time 0 (search included), and from
 #     tb = 30 us the pattern 1011 at -65 dBm (356 uV EMF peak), 1 Mb/s, OOK at the resonance.
 # The noise is an estimate from .noise: devices are silent in transient, so a seeded trrandom source
-# (Gaussian, 40 ps samples, one-sided density 2 sigma^2 ts) at the RF pin carries all of it.
+# at the RF pin carries all of it: Gaussian samples held for ts = 200 ps, whose one-sided density
+# at f0 is 2 sigma^2 ts sinc^2(pi f0 ts). Shorter samples cut ngspice's steps at every one. The
+# samples start 37 ps off the clock edges: a noise step on a clock edge stopped ngspice (time step too small).
 # A bit is read from data at 100 ns after the bit's end (valid high in slot 0 of the next bit).
 # Figures: bit_errors, rx_bits, power_mw (mean supply power over the four bits, controller logic not
 # counted: it is RTL), park_code, rh_code, cal_err, search_cycles (CLK5 cycles from reset release to
@@ -25,7 +32,8 @@ set pattern {1 0 1 1}
 set tb 30e-6
 set trelease 1e-6
 set arf 356e-6
-set ts 40e-12
+set ts 200e-12
+set tmax 20e-12
 
 # The bits from "bit K DATA VALID" lines (volts), against the pattern. A bit with valid low is an
 # error; a missing or garbled line fails. Returns {errors bits}.
@@ -41,6 +49,15 @@ proc read_bits {text vdd pattern} {
         if {$v < $vdd / 2 || $bit != [lindex $pattern $k]} { incr errors }
     }
     return [list $errors $bits]
+}
+
+# The ringing frequency from a "ring T1 T41" line: 40 cycles between the two rising crossings.
+proc ring_frequency {text} {
+    set hits [regexp -all -inline -line {^\s*ring\s+(\S+)\s+(\S+)\s*$} $text]
+    if {[llength $hits] != 3} { error "wake: want one ring line, found [expr {[llength $hits] / 3}]" }
+    lassign $hits - t1 t41
+    if {![string is double -strict $t1] || ![string is double -strict $t41] || $t41 <= $t1} { error "wake: unreadable ringing ($t1 $t41)" }
+    return [expr {40.0 / ($t41 - $t1)}]
 }
 
 # One "NAME VALUE" line of the log as a number; missing or garbled fails.
@@ -68,8 +85,28 @@ proc gate_pwl {tb pattern} {
     return $pts
 }
 
+# The resonance as the transient sees it, at the given code: zero crossings of v(tp,tn), less its DC, over 40 cycles
+# of the ringing that follows a five-cycle burst. Prints "ring T1 T41".
+proc ring_control {code f0 ts tmax} {
+    set te [expr {100e-9 + 5.0 / $f0}]
+    return ".control
+alterparam cval = $code
+alterparam frf = $f0
+alterparam arf = 1e-3
+reset
+save v(xtop.tp) v(xtop.tn)
+tran 100p 250.1n 0 $tmax
+let vd = v(xtop.tp) - v(xtop.tn)
+meas tran vdc avg vd from=60n to=100n
+let vz = vd - vdc
+meas tran t1 when vz=0 rise=1 td=[expr {$te + 10e-9}]
+meas tran t41 when vz=0 rise=41 td=[expr {$te + 10e-9}]
+echo ring \$&t1 \$&t41
+.endc"
+}
+
 proc tran_deck {header netlist root f0 sigma} {
-    global tb arf ts trelease pattern
+    global tb arf ts tmax trelease pattern
     set vvp [file join $root build rtl wurx_ctrl.vvp]
     if {![file exists $vvp]} { error "wake: $vvp is missing (make rtl)" }
     set tend [expr {$tb + [llength $pattern] * 1e-6 + 0.3e-6}]
@@ -101,7 +138,7 @@ aout \[c5d c4d c3d c2d c1d c0d h2d h1d h0d qod red kid prd ccd dad vad cdd ced\]
 .model ctl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 * the RF pin: 50 ohm source with the input-referred noise, then 1011 from tb
-vnoise rfa 0 dc 0 trrandom(2 $ts 0 $sigma 0)
+vnoise rfa 0 dc 0 trrandom(2 $ts 37p $sigma 0)
 vcar car 0 sin(0 1 $f0)
 vgate gate 0 pwl([gate_pwl $tb $pattern])
 brf rfs rfa v = $arf * v(car) * v(gate)
@@ -111,10 +148,10 @@ xtop rf c5 c4 c3 c2 c1 c0 h2 h1 h0 qo re ki pr cc cmp iref vdd 0 wurx_top
 ccmp cmp 0 5f
 .control
 save v(cmp) v(da) v(va) v(cd) v(ce) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(h2) v(h1) v(h0) v(qo) v(re) v(cc) v(pr) i(vdd) v(xtop.tp) v(xtop.tn) v(xtop.vpk) v(xtop.vref)
-tran 100p $tend 0 20p
+tran 100p $tend 0 $tmax
 meas tran tcal when v(cd)=[expr {$::env(SIGNOFF_VDD) / 2.0}] rise=1
 echo calibrated \$&tcal
-let p = -v(vdd)*i(vdd)
+let p = -$::env(SIGNOFF_VDD)*i(vdd)
 meas tran pavg avg p from=$tb to=[expr {$tb + 4e-6}]
 echo power \$&pavg
 $lines
@@ -124,7 +161,7 @@ $lines
 }
 
 proc main {} {
-    global env tb trelease ts pattern
+    global env tb trelease ts tmax pattern
     need_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
     set dir $env(SIGNOFF_DIR); set root [pwd]; set vdd $env(SIGNOFF_VDD)
     set h $env(SIGNOFF_HEADER); set n $env(SIGNOFF_NETLIST)
@@ -142,11 +179,16 @@ setplot noise1
 let en = inoise_spectrum\[1\]
 echo innoise \$&en
 .endc"
-    set en [read_value [run_ngspice $dir wake_noise [static_deck $h $n $root $nc]] innoise]
+    set en [read_value [run_ngspice $dir wake_noise [static_deck $h $n $root $nc "dc 0 ac 1"]] innoise]
     if {$en <= 0} { error "wake: input-referred noise $en is not positive" }
-    set sigma [expr {$en / sqrt(2.0 * $ts)}]
+    set x [expr {3.14159265 * $f0 * $ts}]
+    set sigma [expr {$en / sqrt(2.0 * $ts) / (sin($x) / $x)}]
+    # 3. the resonance as the transient sees it
+    set text [run_ngspice $dir wake_ring [static_deck $h $n $root [ring_control $park $f0 $ts $tmax] "dc 0 trrandom(2 $ts 37p 0 0)"]]
+    set ft [ring_frequency $text]
     # 3. the receiver from reset
-    set text [run_ngspice $dir wake_tran [tran_deck $h $n $root $f0 $sigma]]
+    # 4. the receiver from reset, the tone at the transient's resonance
+    set text [run_ngspice $dir wake_tran [tran_deck $h $n $root $ft $sigma]]
     lassign [read_bits $text $vdd $pattern] errors bits
     set volts {}
     foreach l {c5 c4 c3 c2 c1 c0} { lappend volts [read_value $text "line $l"] }
@@ -165,6 +207,7 @@ echo innoise \$&en
     puts "search_cycles = [expr {round(($tcal - $trelease) / 200e-9)}]"
     puts "cal_margin_us = [format %.2f [expr {($tb - $tcal) * 1e6}]]"
     puts "f0_ghz = [format %.4f [expr {$f0 / 1e9}]]"
+    puts "f0_tran_ghz = [format %.4f [expr {$ft / 1e9}]]"
     puts "noise_nv = [format %.3f [expr {$en * 1e9}]]"
 }
 

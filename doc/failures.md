@@ -1,0 +1,134 @@
+# Design failures
+
+What failed on the way, its cause and its fix, block by block. Figures are from the schematic and
+name the bench that showed them.
+
+## Tank, pair and coil model
+
+- **The coils had no loss.** Failed: the tank bench read a per-node conductance of 0.7 uS with the
+  pair off, where a Q of 10 gives ~3 mS. Cause: wurx_coil gave the metal-5 resistor its width and
+  length in metres, but the kit sets `.option scale=1e-6`, so the resistor came out near zero and
+  negative. Fix: sizes in um; the tank bench then read 3.04 mS at tt.
+- **The first pair made the DAC's LSB too coarse.** Failed: with M1/M2 at W=40u the tank bench put
+  the critical tail at 0.38 mA at tt, with 215 uS of G_net a code. Cause: at that current the pair
+  runs at gm/Id ~16, and the LSB in G scales as G_tank x 32 uA / I_crit. Fix: W=20u (critical
+  0.46 mA at tt, 1.09 mA at ss_hot, 0.15 mA at ff_cold; 69 to 280 uS a code). W=16u was tried
+  too: gm flattened at ss_hot and left 32 uS a code, below the 40 uS that review R7 asks.
+
+## Quench DAC
+
+- **The unit current read 35.5 uA, not 32.** Failed: qdac bench, code 1 at tt. Cause: the sinks sit
+  at the tail's ~0.9 V while their diode MB0 sits at 0.62 V; channel-length modulation at L=1u adds
+  11%. Fix: MB0 widened from 5u to 5.5u.
+
+## Park bench
+
+- **The bracketing loop lost its state.** Failed: ngspice printed "no such variable" for the loop
+  counters after the first code. Cause: `reset` (needed after `alterparam`) clears every vector,
+  the const plot's too. Fix: loop state in shell variables (`set`).
+- **One sample took 9 minutes.** Cause: `tran 5p 1.5u` also caps ngspice's step at 5 ps. Fix:
+  `tran 20p 1.5u` (20 points a cycle): 2.5 minutes a sample with both transients.
+- **The threshold disagreed with the transient by one code.** Failed: park at ss_hot, sample 2: the
+  AC put the park's G at +0.85 uS, yet its envelope grew by 1.21 in 1 us. Cause: G was read at the
+  grid point of the |Z| peak, and near resonance Re(Y) moves by ~4 uS a MHz (the coils' series loss
+  and the pair's phase); at the true resonance (susceptance zero) G was -0.95 uS, which the
+  transient's growth matches. Fix: G is read where the susceptance crosses zero, interpolated.
+  The code still grows: it is the gap of review R7 and case 3 of the second review (see
+  doc/design_review.rst), since the 8 us retest only steps down below -2 uS.
+
+## Wake bench
+
+- **The co-simulated controller stopped after an AC run.** Failed: with `op` or `ac` run before the
+  transient in the same ngspice start (with or without `reset`), the controller never left reset.
+  Cause: d_cosim's Icarus process does not restart. Fix: the resonance and .noise runs are
+  separate ngspice starts, and the transient deck runs alone.
+- **"Timestep too small" at 100 ns.** Cause: a trrandom sample edge landed on the clock's edge.
+  Fix: the noise samples start 37 ps off the clock grid.
+- **The tone would have missed the transient's tank.** Failed: the transient's tank rang at
+  2.4266 GHz against 2.4425 GHz from AC (tt). Cause: the trapezoidal rule at a 20 ps step (20
+  points a cycle) puts an LC resonance ~0.7% low, more than the parked tank's few-MHz bandwidth.
+  Fix: a short static transient with the same step limit measures the ringing, and the tone goes
+  there; the bench prints both.
+- **trrandom at 40 ps cost 2.8 times the time points.** Cause: ngspice breaks its step at every
+  sample. Fix: 200 ps samples, sized with the sample-and-hold's sinc at f0.
+
+## LNA (wurx_lna, s11 bench)
+
+Figures are from the schematic: the s11 bench (benches/s11.sp) and sweeps of the same circuit with
+one value changed, at the corner named.
+
+### A small input device could not be matched through the pad's capacitance
+- Failed: the first cut (M1 W=48, 0.64 um fingers, 1.5 mA; pad capacitance 150 fF) left 3 to 15 ohm
+  of real part at rfin for Ls from 0.5 to 7 nH at tt; no series Lg (8 to 16 nH) brought the worst
+  in-band S11 below -7.9 dB, at tt alone.
+- Cause: rfin carries about 0.25 pF (pad estimate, ESD diodes, wiring) in shunt ahead of the gate
+  branch, whose own capacitance was ~80 fF. A shunt capacitance Cp ahead of a capacitive branch Cb
+  divides the branch's real part by about (1 + Cp/Cb)^2, and sky130's nfet puts ~40% of its gate
+  capacitance in Cgd, which shunts the gate the same way. More Ls does not help: the real part
+  levelled off at 15 ohm from 5 to 7 nH.
+- Fix: M1 widened to W=222 (74 fingers of 3 um, Cgg 0.15 pF), comparable to the shunt; the match
+  now meets 25 to 31 ohm at rfin. S11 <= -8 dB needs only 22 to 116 ohm, so Lg = 9 nH with
+  Ls = 2.5 nH gives -11.1 to -13.2 dB over the four corners.
+
+### Gm_eff is below the planned 0.04 S
+- Failed: Gm_eff (Norton current into the tank per volt of source EMF, 2.44 GHz) is 23 mS at tt,
+  19 mS at ss_hot, 28 mS at ff_cold, against ~40 mS in the plan.
+- Cause: the input Q is ~1.6, set by ~0.4 pF of total input capacitance (pad, ESD, DC-block plate,
+  device); the plan's figure (review R8) counted no pad capacitance and a 50 ohm real part at the
+  gate. Pushing Q up needs less capacitance at rfin, which the pad and ESD fix.
+- Fix: none in the cell. The receiver's gain budget and the model must take the measured figure
+  (s11 bench, gm_eff_ms, per corner). Less Ls trades S11 margin for gain: in the sizing sweep
+  2 nH gave about 10% more Gm_eff and about 1 dB less worst-corner S11 margin.
+
+### The cascode at M1's width loaded the tank
+- Failed: with M2 as wide as M1 (W=210, L=0.15), out put 115 fF on tp; the tank's capacitors were
+  sized for ~60 fF from the LNA.
+- Cause: the cascode's drain junction and overlap scale with its width.
+- Fix: M2 at about half of M1's width (W=105 nf=35): out is 62 fF with its wire load.
+
+### The cascode at L=0.15 let the tank back into the input
+- Failed: at tt, as the tank's tail current rose toward the pair's threshold, S11 went from -11.6 dB
+  (0.40 mA) to -10.2 dB (0.46 mA), and to -3.6 dB at 0.50 mA; the tank-to-RF-pin transfer was
+  -49 dB and out loaded tp with 0.20 mS.
+- Cause: M2's output conductance at L=0.15 carries the tank voltage to M1's drain, and M1's large
+  Cgd carries it on to the gate. A parked tank has almost no net loss, so its voltage is large.
+- Fix: M2 (and its twin M5) at L=0.3: -62 dB tank to RF pin, 0.05 mS on tp, S11 -12.7 dB at a
+  0.46 mA tail. It costs 7% of Gm_eff.
+
+### The bias current fell when the cascode got longer
+- Failed: with M2 at L=0.3, the LNA drew 1.42 mA at tt instead of 1.5 mA.
+- Cause: M1's drain fell from 0.90 V to 0.82 V; at L=0.15 that drain-induced barrier lowering had
+  been adding ~7% to the 70:1 finger ratio.
+- Fix: 74 fingers in M1: 1.49 mA at tt (1.31 mA at ss_cold, 1.64 mA at ff_cold).
+
+### Pad capacitance: extraction of the kit's pad cell was not usable
+- Failed: magic's capacitance extraction of the flattened sky130_ef_io__analog_noesd_pad gave
+  several pF on P_CORE, which a 75 x 200 um cell cannot hold (a 10 x 10 um met3 test box extracted
+  as expected, 2.9 fF).
+- Cause: not found.
+- Fix: a hand estimate from the pad cell's geometry and magic's sky130A coefficients, 130 fF,
+  drawn as a labelled capacitor. The s11 row holds for 65 to 160 fF at every corner; at 200 fF
+  it fails at three of the four, so an extracted pad must be checked against that range.
+
+## Controller (wurx_ctrl, ctrl_tb)
+
+Each entry: what failed, its cause, its fix. Runs are tests/ctrl/run_ctrl_tb.sh (RTL in Icarus 13).
+
+- **ctrl_tb crashed vvp at its first case (segmentation fault, no output).** Cause: Icarus 13 fails on
+  a `realtime` declared inside a `for` loop of an automatic function (trip_at). Fix: the variable is
+  declared at the top of the function.
+- **ctrl_tb's list comparisons printed "function argument type=8" and crashed.** Cause: Icarus 13
+  takes no queue as a function argument. Fix: queues are compared as their printed lists (macro
+  CTRL_TB_LIST).
+- **A case was reported failing for a bit strobe of the case before it.** Cause: the pending check
+  "strobe 100 ns before the next bit edge" survived the reset that starts the next case, and was
+  judged against a bit edge of the new case. Fix: the check is cleared at each reset. Found by
+  running the bench against copies of the controller with deliberate faults.
+- **Listed limitation of the bench, not fixed: qclk sampled on CLK5's rising edge passes the
+  exactly aligned case.** Cause: with both clocks rising at the same instant, Icarus orders the
+  two events in the design's favour; hardware would not. The 1 ns lagging case (t17_lag) and the
+  sweep cases with a lagging qclk fail on that fault, so it is caught.
+- **Listed limitation of the bench: the reset value of the qclk sample flops is not observed.**
+  Cause: calibration spends at least 30 CLK5 cycles before the first use of qclk, so both reset
+  values give the same outputs. No fix needed; they reset high so that only a real rising edge
+  of qclk counts as a new high.
