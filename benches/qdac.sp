@@ -39,6 +39,7 @@ foreach h 1 7
   meas tran ir9 find ir at=900n
   meas tran vr9 find v(xd.vramp) at=900n
   meas tran vst find v(xd.vramp) at=550n
-  echo "rh $h: ramp_ua at 550/700/800/900 ns = $&ir0 $&ir7 $&ir8 $&ir9, vramp 900n = $&vr9, vst = $&vst"
+  meas tran vib find v(ibn) at=550n
+  echo "rh $h: ramp_ua at 550/700/800/900 ns = $&ir0 $&ir7 $&ir8 $&ir9, vramp 900n = $&vr9, vst = $&vst, ib = $&vib"
 end
 .endc

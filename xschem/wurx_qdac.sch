@@ -428,7 +428,7 @@ C {devices/lab_pin.sym} 2240 -360 0 1 {name=l169 lab=qd}
 C {devices/lab_pin.sym} 2200 -330 0 0 {name=l170 lab=qb}
 C {devices/lab_pin.sym} 2240 -300 0 1 {name=l171 lab=vdd}
 C {devices/lab_pin.sym} 2240 -330 0 1 {name=l172 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -200 500 0 0 {name=MN1 L=2.4 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -200 500 0 0 {name=MN1 L=2.7 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -437,7 +437,7 @@ C {devices/lab_pin.sym} -180 470 0 1 {name=l173 lab=pb}
 C {devices/lab_pin.sym} -220 500 0 0 {name=l174 lab=ib}
 C {devices/lab_pin.sym} -180 530 0 1 {name=l175 lab=vss}
 C {devices/lab_pin.sym} -180 500 0 1 {name=l176 lab=vss}
-T {MN1: W=1u L=2.4u -- 20 uA x (1/2.4)/5 = 1.7 uA for the slope mirror} -140 480 0 0 0.18 0.18 {}
+T {MN1: W=1u L=2.7u -- 20 uA x (1/2.7)/5.5 = 1.35 uA for the slope mirror} -140 480 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 380 0 0 {name=MP0 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -457,7 +457,7 @@ C {devices/lab_pin.sym} 120 350 0 1 {name=l181 lab=sl}
 C {devices/lab_pin.sym} 80 380 0 0 {name=l182 lab=pb}
 C {devices/lab_pin.sym} 120 410 0 1 {name=l183 lab=vdd}
 C {devices/lab_pin.sym} 120 380 0 1 {name=l184 lab=vdd}
-T {MP1: W=2u L=2u -- slope current 1.7 uA into the ramp MIM} 160 360 0 0 0.18 0.18 {}
+T {MP1: W=2u L=2u -- slope current 1.35 uA into the ramp MIM} 160 360 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 380 0 0 {name=MP2 L=12 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -478,7 +478,7 @@ C {devices/lab_pin.sym} 80 520 0 0 {name=l190 lab=rb}
 C {devices/lab_pin.sym} 120 550 0 1 {name=l191 lab=sl}
 C {devices/lab_pin.sym} 120 520 0 1 {name=l192 lab=vdd}
 T {MP3: W=1u L=0.15u -- slope switch, on while ramp_en is high} 160 500 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=MR0 L=1.4 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=MR0 L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -487,7 +487,7 @@ C {devices/lab_pin.sym} 420 490 0 1 {name=l193 lab=vst}
 C {devices/lab_pin.sym} 380 520 0 0 {name=l194 lab=vst}
 C {devices/lab_pin.sym} 420 550 0 1 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 420 520 0 1 {name=l196 lab=vss}
-T {MR0: W=1u L=1.4u -- replica of one ramp unit at 0.1 uA: the ramp starts where the units just conduct} 460 500 0 0 0.18 0.18 {}
+T {MR0: W=1u L=1u -- the sinks' device at ~0.07 uA/um: the ramp starts ~0.2 V below ib, where the units just conduct} 460 500 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 520 0 0 {name=MN2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -501,8 +501,10 @@ T {MN2: W=1u L=0.15u -- ramp reset to vst while ramp_en is low} 760 500 0 0 0.18
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 520 0 0 {name=CR model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 490 0 0 {name=l201 lab=vramp}
 C {devices/lab_pin.sym} 1000 550 0 0 {name=l202 lab=vss}
-T {CR: 31.5u x 31.5u MIM, 2.0 pF -- 1.7 uA / 2 pF = 0.85 V/us: the units reach ~6 uA at the strobe, 300 ns into the ramp} 1040 500 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 620 0 0 {name=MU0 L=1.4 W=1 nf=1 mult=1
+T {CR: 31.5u x 31.5u MIM, 2.0 pF -- 1.35 uA / 2 pF = 0.68 V/us: the ramp climbs the ~0.2 V from vst to ib in ~300 ns, so at the strobe
+ a unit runs near its mirror point, 3/8 of the DAC's 32 uA unit: ~12 uA, tracking the LSB over corners (a unit at L=1.4u and a fixed
+ overdrive spread 3.3x, ss_hot to ff_cold). One step of rh is then ~1.2 Np of regeneration at a park near the threshold (tt)} 1040 500 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 620 0 0 {name=MU0 L=1 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -511,7 +513,8 @@ C {devices/lab_pin.sym} 1320 590 0 1 {name=l203 lab=r0}
 C {devices/lab_pin.sym} 1280 620 0 0 {name=l204 lab=vramp}
 C {devices/lab_pin.sym} 1320 650 0 1 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 1320 620 0 1 {name=l206 lab=vss}
-T {MU0: W=1u L=1.4u -- ramp unit x1: ~6 uA at the strobe; rh=7 gives ~1.3 LSB of current} 1360 600 0 0 0.18 0.18 {}
+T {MU0: W=3u L=1u -- ramp unit x1, the DAC sink's device: ~12 uA at the strobe; rh=7 gives ~2.6 LSB of current,
+ enough to regenerate a '1' parked a full LSB below} 1360 600 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 480 0 0 {name=MH0 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -558,7 +561,7 @@ C {devices/lab_pin.sym} 1440 140 0 1 {name=l223 lab=hd0}
 C {devices/lab_pin.sym} 1400 170 0 0 {name=l224 lab=hb0}
 C {devices/lab_pin.sym} 1440 200 0 1 {name=l225 lab=vdd}
 C {devices/lab_pin.sym} 1440 170 0 1 {name=l226 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 620 0 0 {name=MU1 L=1.4 W=2 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1560 620 0 0 {name=MU1 L=1 W=6 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -567,7 +570,8 @@ C {devices/lab_pin.sym} 1580 590 0 1 {name=l227 lab=r1}
 C {devices/lab_pin.sym} 1540 620 0 0 {name=l228 lab=vramp}
 C {devices/lab_pin.sym} 1580 650 0 1 {name=l229 lab=vss}
 C {devices/lab_pin.sym} 1580 620 0 1 {name=l230 lab=vss}
-T {MU1: W=2u L=1.4u -- ramp unit x2: ~12 uA at the strobe; rh=7 gives ~1.3 LSB of current} 1620 600 0 0 0.18 0.18 {}
+T {MU1: W=6u L=1u -- ramp unit x2, the DAC sink's device: ~24 uA at the strobe; rh=7 gives ~2.6 LSB of current,
+ enough to regenerate a '1' parked a full LSB below} 1620 600 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 480 0 0 {name=MH1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -614,7 +618,7 @@ C {devices/lab_pin.sym} 1700 140 0 1 {name=l247 lab=hd1}
 C {devices/lab_pin.sym} 1660 170 0 0 {name=l248 lab=hb1}
 C {devices/lab_pin.sym} 1700 200 0 1 {name=l249 lab=vdd}
 C {devices/lab_pin.sym} 1700 170 0 1 {name=l250 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 620 0 0 {name=MU2 L=1.4 W=4 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1820 620 0 0 {name=MU2 L=1 W=12 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -623,7 +627,8 @@ C {devices/lab_pin.sym} 1840 590 0 1 {name=l251 lab=r2}
 C {devices/lab_pin.sym} 1800 620 0 0 {name=l252 lab=vramp}
 C {devices/lab_pin.sym} 1840 650 0 1 {name=l253 lab=vss}
 C {devices/lab_pin.sym} 1840 620 0 1 {name=l254 lab=vss}
-T {MU2: W=4u L=1.4u -- ramp unit x4: ~24 uA at the strobe; rh=7 gives ~1.3 LSB of current} 1880 600 0 0 0.18 0.18 {}
+T {MU2: W=12u L=1u -- ramp unit x4, the DAC sink's device: ~48 uA at the strobe; rh=7 gives ~2.6 LSB of current,
+ enough to regenerate a '1' parked a full LSB below} 1880 600 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 480 0 0 {name=MH2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
