@@ -7,8 +7,8 @@
 #     as in the park bench; the search rule's park gives the code at which the resonance is taken.
 #  2. .noise at that code: the input-referred noise density at the resonance, as an EMF at the RF
 #     pin (the 50 ohm source's own noise included).
-#  3. A 300 ns transient of the static receiver at that code, with the same time-step limit (20 ps)
-#     and the same noise source (set to zero): the tank's ringing after a five-cycle burst gives its
+#  3. A 250 ns transient of the static receiver at that code, with the same time-step limit (20 ps):
+#     the tank's ringing after a five-cycle burst gives its
 #     resonance as the transient sees it. The trapezoidal rule at 20 ps (20 points a cycle) puts an
 #     LC resonance about 0.8% low, far more than the parked tank's bandwidth (a few MHz), so the
 #     tone goes where the transient's tank rings, and f0_tran_ghz is printed beside f0_ghz.
@@ -17,10 +17,14 @@
 #     together with 200 ps edges; the 20 uA bias from a source with 1 Meg. The RF pin sees a 50 ohm
 #     source carrying the input-referred noise of step 2 from time 0 (search included), and from
 #     tb = 30 us the pattern 1011 at -65 dBm (356 uV EMF peak), 1 Mb/s, OOK at the resonance.
-# The noise is an estimate from .noise: devices are silent in transient, so a seeded trrandom source
-# at the RF pin carries all of it: Gaussian samples held for ts = 200 ps, whose one-sided density
-# at f0 is 2 sigma^2 ts sinc^2(pi f0 ts). Shorter samples cut ngspice's steps at every one. The
-# samples start 37 ps off the clock edges: a noise step on a clock edge stopped ngspice (time step too small).
+# The noise is an estimate from .noise: devices are silent in transient, so seeded trrandom sources
+# at the RF pin carry all of it, as narrow-band noise about the tone: two Gaussian sequences held for
+# tn = 10 ns (I and Q) on a carrier at the tone's frequency, n = x cos(w t) + y sin(w t), whose
+# one-sided density at the carrier is sigma^2 tn, within 0.6 dB over +-20 MHz (the parked tank's
+# bandwidth is a few MHz). Held samples at the RF rate (200 ps) cut ngspice's step at every sample
+# and doubled the run.
+# ngspice lowers trtol to 1 wherever XSPICE devices sit; xtrtol = 7 keeps its default, since every
+# bridge edge is a breakpoint already.
 # A bit is read from data at 100 ns after the bit's end (valid high in slot 0 of the next bit).
 # Figures: bit_errors, rx_bits, power_mw (mean supply power over the four bits, controller logic not
 # counted: it is RTL), park_code, rh_code, cal_err, search_cycles (CLK5 cycles from reset release to
@@ -32,7 +36,7 @@ set pattern {1 0 1 1}
 set tb 30e-6
 set trelease 1e-6
 set arf 356e-6
-set ts 200e-12
+set tn 10e-9
 set tmax 20e-12
 
 # The bits from "bit K DATA VALID" lines (volts), against the pattern. A bit with valid low is an
@@ -87,7 +91,7 @@ proc gate_pwl {tb pattern} {
 
 # The resonance as the transient sees it, at the given code: zero crossings of v(tp,tn), less its DC, over 40 cycles
 # of the ringing that follows a five-cycle burst. Prints "ring T1 T41".
-proc ring_control {code f0 ts tmax} {
+proc ring_control {code f0 tmax} {
     set te [expr {100e-9 + 5.0 / $f0}]
     return ".control
 alterparam cval = $code
@@ -106,7 +110,7 @@ echo ring \$&t1 \$&t41
 }
 
 proc tran_deck {header netlist root f0 sigma} {
-    global tb arf ts tmax trelease pattern
+    global tb arf tn tmax trelease pattern
     set vvp [file join $root build rtl wurx_ctrl.vvp]
     if {![file exists $vvp]} { error "wake: $vvp is missing (make rtl)" }
     set tend [expr {$tb + [llength $pattern] * 1e-6 + 0.3e-6}]
@@ -137,8 +141,11 @@ aout \[c5d c4d c3d c2d c1d c0d h2d h1d h0d qod red kid prd ccd dad vad cdd ced\]
 .model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model ctl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
+.option xtrtol=7
 * the RF pin: 50 ohm source with the input-referred noise, then 1011 from tb
-vnoise rfa 0 dc 0 trrandom(2 $ts 37p $sigma 0)
+vni ni 0 dc 0 trrandom(2 $tn 3.7n $sigma 0)
+vnq nq 0 dc 0 trrandom(2 $tn 3.7n $sigma 0)
+bnoise rfa 0 v = v(ni)*cos(2*3.14159265*$f0*time) + v(nq)*sin(2*3.14159265*$f0*time)
 vcar car 0 sin(0 1 $f0)
 vgate gate 0 pwl([gate_pwl $tb $pattern])
 brf rfs rfa v = $arf * v(car) * v(gate)
@@ -161,7 +168,7 @@ $lines
 }
 
 proc main {} {
-    global env tb trelease ts tmax pattern
+    global env tb trelease tn tmax pattern
     need_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
     set dir $env(SIGNOFF_DIR); set root [pwd]; set vdd $env(SIGNOFF_VDD)
     set h $env(SIGNOFF_HEADER); set n $env(SIGNOFF_NETLIST)
@@ -181,10 +188,9 @@ echo innoise \$&en
 .endc"
     set en [read_value [run_ngspice $dir wake_noise [static_deck $h $n $root $nc "dc 0 ac 1"]] innoise]
     if {$en <= 0} { error "wake: input-referred noise $en is not positive" }
-    set x [expr {3.14159265 * $f0 * $ts}]
-    set sigma [expr {$en / sqrt(2.0 * $ts) / (sin($x) / $x)}]
+    set sigma [expr {$en / sqrt($tn)}]
     # 3. the resonance as the transient sees it
-    set text [run_ngspice $dir wake_ring [static_deck $h $n $root [ring_control $park $f0 $ts $tmax] "dc 0 trrandom(2 $ts 37p 0 0)"]]
+    set text [run_ngspice $dir wake_ring [static_deck $h $n $root [ring_control $park $f0 $tmax]]]
     set ft [ring_frequency $text]
     # 3. the receiver from reset
     # 4. the receiver from reset, the tone at the transient's resonance
