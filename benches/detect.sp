@@ -27,6 +27,8 @@
 * Left out: devices are silent in transient, so there is no noise here (the model adds it, from .noise);
 * mismatch is not drawn (the offsets are estimated from device areas on the schematics); the tank's
 * own response to the detector's load is replaced by the 2 ohm source.
+* Cost: one ngspice start, an AC point and 15 transients (12 of 1 us, one of 2 us, one of 1.4 us) at a
+* 20 ps step: 4 to 10 minutes a corner on one thread of this machine.
 .param A=0.1 A2=0 D=0 f0=2.44e9
 vdd vdd 0 {vdd}
 * envelope (D=1: held at A from 200 ns, tank stops at 600 ns, no reset: the droop run)
@@ -178,7 +180,7 @@ meas tran m_hold min v(out) from=920n to=1895n
 meas tran m_next find v(out) at=1990n
 meas tran m_i avg i(vdd) from=0 to=1u
 let dvclr = dv0 + 0.005
-meas tran m_clr when dv=$&dvclr fall=last
+meas tran m_clr when dv=$&dvclr td=1000n fall=1
 let decns = 1e9*m_dec
 let clrns = 1e9*m_clr - 1000
 let iua = -1e6*m_i

@@ -9,9 +9,9 @@ clk enters through MC1N/MC1P: clk high opens the tail MT; clk low resets x, y, p
 PMOS inputs: the detector's outputs sit one follower Vgs below VDD, so the inputs see Vsg = that Vgs at every
 supply and the lvt pair stays in moderate inversion (NMOS inputs would swing from weak to strong inversion).
 The lower input carries more current and its side rises first. M1 (inp) is 1.25x wider than M2: with inp = inn,
-x wins and out reads 0; out reads 1 when inp - inn exceeds the built-in trip: 9.6 mV at tt, 8.4 at ss_hot,
-10.5 at ff_cold, 1.0 at ss_cold, where the pair is in weak inversion (trip_in_mv + dv0_mv, bench detect, schematic).
-wurx_pkdet adds the rest of the chain's trip level (I x R). Decision 0.35-0.69 ns after the strobe (decide_ns).
+x wins and out reads 0; out reads 1 when inp - inn exceeds the built-in trip: 8.4 mV at tt, 6.7 at ss_hot,
+9.6 at ff_cold, ~0 at ss_cold, where the pair is in weak inversion (trip_in_mv + dv0_mv, bench detect, schematic).
+wurx_pkdet adds the rest of the chain's trip level (I x R). Decision 0.8-2.5 ns after the strobe (decide_ns).
 No static current.} -200 -1100 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -820 0 0 {name=p1 lab=inp}
 C {devices/iopin.sym} -200 -800 0 0 {name=p2 lab=inn}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 320 -770 0 1 {name=l1 lab=clkb}
 C {devices/lab_pin.sym} 280 -800 0 0 {name=l2 lab=clk}
 C {devices/lab_pin.sym} 320 -830 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 320 -800 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 450 -800 0 0 {name=MT L=0.15 W=8 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 450 -800 0 0 {name=MT L=0.15 W=16 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -44,7 +44,7 @@ C {devices/capa.sym} 600 -800 0 0 {name=C1 m=1 value=2f footprint=1206 device="w
 C {devices/lab_pin.sym} 600 -830 0 0 {name=l9 lab=t}
 C {devices/lab_pin.sym} 600 -770 0 0 {name=l10 lab=vss}
 T {MC1N/MC1P: W=1u/2u L=0.15u -- the cell's own clock inverter; drives MT and MR1-MR4 (~15 fF) in ~0.1 ns.
-MT: W=8u L=0.15u nf=4 -- tail switch; carries the pair's ~0.3 mA peak with t within ~0.1 V of VDD.
+MT: W=16u L=0.15u nf=8 -- tail switch; carries the pair's peak current with t within ~0.1 V of VDD.
 C1: 2 fF -- wire load, est.: t.} 950 -825 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -650 0 0 {name=MC1N L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 320 -680 0 1 {name=l11 lab=clkb}
 C {devices/lab_pin.sym} 280 -650 0 0 {name=l12 lab=clk}
 C {devices/lab_pin.sym} 320 -620 0 1 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 320 -650 0 1 {name=l14 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=M1 L=0.35 W=20 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=M1 L=0.35 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 320 -370 0 1 {name=l15 lab=p}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l16 lab=inp}
 C {devices/lab_pin.sym} 320 -430 0 1 {name=l17 lab=t}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=l18 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -400 0 0 {name=M2 L=0.35 W=16 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -400 0 0 {name=M2 L=0.35 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 470 -370 0 1 {name=l19 lab=q}
 C {devices/lab_pin.sym} 430 -400 0 0 {name=l20 lab=inn}
 C {devices/lab_pin.sym} 470 -430 0 1 {name=l21 lab=t}
 C {devices/lab_pin.sym} 470 -400 0 1 {name=l22 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=M2D L=0.35 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=M2D L=0.35 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -82,11 +82,12 @@ C {devices/lab_pin.sym} 620 -370 0 1 {name=l23 lab=t}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l24 lab=inn}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l25 lab=t}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l26 lab=vdd}
-T {M1: lvt W=20u L=0.35u nf=4, M2: W=16u -- the input pair; width ratio 1.25 sets the built-in trip (above).
-Areas 7 and 5.6 um2: sigma of the input offset ~2.8 mV (Avt ~5 mV um). L=0.35u is the lvt minimum.
-M2D: W=4u, gate on inn, drain and source on t -- both inputs carry the same gate area to t, so the strobe's
-kick on vpk and vref is common mode and stays out of the trip.} 950 -435 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1
+T {M1: lvt W=40u L=0.35u nf=8, M2: W=32u -- the input pair; width ratio 1.25 sets the built-in trip (above).
+Areas 14 and 11.2 um2: sigma of the input offset 1.9 mV with Avt 5 mV um; the kit's lvt PMOS mismatch (vth0
+slope ~14 mV um) gives ~5.6 mV, the largest term of the chain's offset. L=0.35u is the lvt minimum.
+M2D: W=8u, gate on inn, drain and source on t -- both inputs carry the same gate area to t, so the strobe's
+kick on vpk and vref is common mode and stays out of the trip.} 950 -445 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -95,7 +96,7 @@ C {devices/lab_pin.sym} 320 -170 0 1 {name=l27 lab=x}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l28 lab=y}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l29 lab=p}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l30 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 450 -200 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 450 -200 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -104,9 +105,9 @@ C {devices/lab_pin.sym} 470 -170 0 1 {name=l31 lab=y}
 C {devices/lab_pin.sym} 430 -200 0 0 {name=l32 lab=x}
 C {devices/lab_pin.sym} 470 -230 0 1 {name=l33 lab=q}
 C {devices/lab_pin.sym} 470 -200 0 1 {name=l34 lab=vdd}
-T {M3/M4: W=2u L=0.15u, M5/M6: W=1u L=0.15u -- the cross-coupled latch; small, so the input pair sets the
-decision.} 950 -215 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1
+T {M3/M4: W=4u L=0.5u, M5/M6: W=2u L=0.5u -- the cross-coupled latch; long and with 1-2 um2 each, so their
+offset, referred to the input, stays near 1-2 mV (at L=0.15u they added ~5 mV).} 950 -215 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M5 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -115,7 +116,7 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l35 lab=x}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l36 lab=y}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l38 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=M6 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

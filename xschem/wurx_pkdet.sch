@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {wurx_pkdet -- differential NMOS peak detector with its replica (thesis 5.3, Fig. 5.10).
+T {wurx_pkdet -- differential NMOS peak detector with its replica (Hou, Super-regenerative Receiver for UWB-FM, 5.3 and Fig. 5.10).
 MF1/MF2 follow tp and tn onto the hold node s; the sinks discharge it, so s tracks the envelope's peaks.
 MF3/MF4, the replica, sit at the tank's quiet level (gates at VDD) with the same sink and capacitance: vref.
 vpk is s moved down by the sink current through R1 (~28 mV): the fixed part of the chain's trip level, set by
 a bias current and a poly resistor, so it holds where the comparator's own width-ratio offset shrinks (ss_cold).
-vpk - vref = (rise of s) - 10 uA x R1. Weak inversion: the rise of s is Ut ln I0(A / n Ut): 0.21 A at 50 mV,
-0.37 A at 100 mV, 0.54 A at 200 mV a node (gain_50/100/200, bench detect, tt, schematic).
-An envelope follower, not a peak hold: s decays at 20 mV/ns, so it follows the ramp's growth with ~2 mV lag;
+vpk - vref = (rise of s) - 10 uA x R1. Weak inversion: the rise of s is Ut ln I0(A / n Ut): 0.23 A at 50 mV,
+0.38 A at 100 mV, 0.54 A at 200 mV a node (gain_50/100/200, bench detect, tt, schematic).
+An envelope follower, not a peak hold: s decays at ~15 mV/ns, so it follows the ramp's growth with ~2 mV lag;
 it does not hold a peak for 800 ns (droop_mv in bench detect). pk_rst (active high) enters through MI1,
 MI2 re-inverts it; MSW then adds a 40 uA sink that clears s in slot 0.} -200 -1100 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -820 0 0 {name=p1 lab=tp}
@@ -22,7 +22,7 @@ C {devices/iopin.sym} -200 -740 0 0 {name=p5 lab=pk_rst}
 C {devices/iopin.sym} -200 -720 0 0 {name=p6 lab=ib}
 C {devices/iopin.sym} -200 -700 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -200 -680 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -800 0 0 {name=MF1 L=0.15 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 -800 0 0 {name=MF1 L=0.2 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 320 -830 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 280 -800 0 0 {name=l2 lab=tp}
 C {devices/lab_pin.sym} 320 -770 0 1 {name=l3 lab=s}
 C {devices/lab_pin.sym} 320 -800 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 450 -800 0 0 {name=MF2 L=0.15 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 450 -800 0 0 {name=MF2 L=0.2 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -40,11 +40,12 @@ C {devices/lab_pin.sym} 470 -830 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 430 -800 0 0 {name=l6 lab=tn}
 C {devices/lab_pin.sym} 470 -770 0 1 {name=l7 lab=s}
 C {devices/lab_pin.sym} 470 -800 0 1 {name=l8 lab=vss}
-T {MF1/MF2: W=8u L=0.15u nf=2 -- 5 uA each at quiet, IC ~0.2 (weak inversion): the exponential law gives the
-gain above. W sets sigma(Vt) ~4.6 mV a device (Avt 5 mV um). Input 8.2-8.5 fF a node at 2.44 GHz, equal on
-tp and tn (cin_tp_ff, cin_tn_ff; bench detect, schematic).
-Min L for speed at 2.44 GHz (transit ~20 ps against a 410 ps period). Separate instances: own mismatch.} 650 -825 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=MF3 L=0.15 W=8 nf=2 mult=1
+T {MF1/MF2: W=20u L=0.2u nf=4 -- 5 uA each at quiet, deep weak inversion (IC ~0.06): the exponential law gives
+the gain above. Area 4 um2: sigma(Vt) 2.5 mV a device with Avt 5 mV um; the kit's weak-inversion mismatch
+(vth0 and voff terms) is nearer 8 mV um, ~4 mV. Input 25-26 fF a node at 2.44 GHz, equal on tp and tn
+(cin_tp_ff, cin_tn_ff; bench detect, schematic). L=0.2u: transit ~35 ps against the 410 ps period.
+Separate instances: each half draws its own mismatch.} 650 -845 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=MF3 L=0.2 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -53,7 +54,7 @@ C {devices/lab_pin.sym} 320 -630 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 320 -570 0 1 {name=l11 lab=vref}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 450 -600 0 0 {name=MF4 L=0.15 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 450 -600 0 0 {name=MF4 L=0.2 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -63,13 +64,13 @@ C {devices/lab_pin.sym} 430 -600 0 0 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 470 -570 0 1 {name=l15 lab=vref}
 C {devices/lab_pin.sym} 470 -600 0 1 {name=l16 lab=vss}
 T {MF3/MF4: as MF1/MF2 -- the replica at the tank's quiet level (VDD), same current density: vref = quiet s.} 650 -610 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -400 0 0 {name=R1 W=0.35 L=1.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -400 0 0 {name=R1 W=0.35 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -430 0 0 {name=l17 lab=s}
 C {devices/lab_pin.sym} 300 -370 0 0 {name=l18 lab=vpk}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l19 lab=vss}
-T {R1: high-po 0.35u x 1.8u, ~2.8 kohm -- 10 uA through it puts vpk 24-31 mV below s (dv0_mv). With the comparator's
-1-10 mV the chain trips at 89-118 mV a node over the four corners (trip_mv; bench detect, schematic). An I x R
-shift has no Vt in it: it holds at ss_cold, where the comparator's weak-inversion offset shrinks to ~1 mV.} 650 -425 0 0 0.16 0.16 {}
+T {R1: high-po 0.35u x 2u, ~3 kohm -- 10 uA through it puts vpk 26-33 mV below s (dv0_mv). With the comparator's
+0-10 mV the chain trips at 88-116 mV a node over the four corners (trip_mv; bench detect, schematic). An I x R
+shift has no Vt in it: it holds at ss_cold, where the comparator's weak-inversion offset shrinks to ~0 mV.} 650 -425 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -230 0 0 {name=l20 lab=s}
 C {devices/lab_pin.sym} 300 -170 0 0 {name=l21 lab=vss}
@@ -81,8 +82,8 @@ C7: 5 fF -- wire load, est.: the hold node between the followers, MSW, R1 and C1
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l24 lab=vpk}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l25 lab=vss}
-T {C2: 14u x 14u MIM, ~0.4 pF -- with C1, 0.5 pF: the sink discharges at 20 mV/ns, so s follows the ramp
-(lag ~2 mV at the strobe, estimate); holds vpk against the comparator's kickback.} 650 -15 0 0 0.16 0.16 {}
+T {C2: 14u x 14u MIM, ~0.4 pF -- with C1 and the comparator's gates ~0.65 pF: the sink discharges at ~15 mV/ns,
+so s follows the ramp (lag ~2 mV at the strobe, estimate); holds vpk against the comparator's kickback.} 650 -15 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l26 lab=vref}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l27 lab=vss}
@@ -126,7 +127,7 @@ C {devices/lab_pin.sym} 470 770 0 1 {name=l42 lab=vref}
 C {devices/lab_pin.sym} 430 800 0 0 {name=l43 lab=ib}
 C {devices/lab_pin.sym} 470 830 0 1 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 470 800 0 1 {name=l45 lab=vss}
-T {MS1/MS2: W=2u L=2u nf=2 -- 10 uA sinks (2 fingers of MB's unit): 20 mV/ns on 0.5 pF tracks an envelope
+T {MS1/MS2: W=2u L=2u nf=2 -- 10 uA sinks (2 fingers of MB's unit): ~15 mV/ns on ~0.65 pF tracks an envelope
 growing 1 V/us with ~2 mV of lag (estimate). Separate instances: each draws its own mismatch.} 650 785 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=MR L=2 W=8 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -197,6 +198,6 @@ C {devices/lab_pin.sym} 430 1550 0 0 {name=l71 lab=rstb}
 C {devices/lab_pin.sym} 470 1580 0 1 {name=l72 lab=vss}
 C {devices/lab_pin.sym} 470 1550 0 1 {name=l73 lab=vss}
 T {Operating point, quiet (bench detect's circuit, schematic; tt 1.8 V 27 C / ss_cold 1.62 V -40 C):
-s ~1.06 / 0.81 V, vref = s within 0.1 mV, vpk 28 / 29 mV below; ib ~0.86 / 0.90 V.
+s ~1.06 / 0.81 V, vref = s within 1 mV, vpk 30 / 31 mV below; ib ~0.86 / 0.90 V.
 MF1-MF4 5 uA each, MS1/MS2 10 uA, MB 20 uA; MR 40 uA in slot 0 only.
 Supply: 40 uA quiet with ib, 48-58 uA mean over a bit (i_ua).} -200 -640 0 0 0.18 0.18 {layer=8}

@@ -18,8 +18,8 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
 - Cause: a width ratio gives an offset of (Id/gm) ln(W1/W2). At ss_cold the lvt pair is in weak inversion
   and Id/gm is small and cold (n Ut ~ 28 mV).
 - Fix: most of the trip level moved into wurx_pkdet as a current times a resistance. The 10 uA sink runs
-  through R1 (high-po, ~2.8 kohm), so vpk sits 24-31 mV below s with no Vt in it. The comparator keeps a 1.25x
-  ratio, 1-10 mV. Result: trip_mv 89.1 (ss_cold) to 117.9 (ss_hot).
+  through R1 (high-po, ~3 kohm), so vpk sits 26-33 mV below s with no Vt in it. The comparator keeps a 1.25x
+  ratio, 0-10 mV. Result: trip_mv 88.5 (ss_cold) to 116.1 (ss_hot).
 
 ## Kickback ate the built-in trip
 - Failed: a 1.25x ratio (5 um against 4 um) gave a comparator trip of only 0-8 mV in the chain. Unequal
@@ -53,7 +53,20 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
 - Cause: a deliberate choice. A follower detector lags a growing envelope by n Ut ln(1 + C r / I_sink). The
   ramp grows ~1 V/us at the strobe. A sink small enough to hold a peak for 800 ns (I/C <= ~12 mV/us) would lag
   by ~4 n Ut, ~150 mV: larger than the signal. The trip would then depend on the envelope's growth rate.
-- Fix: an envelope follower, as in thesis 5.3.4: I/C = 10 uA / 0.5 pF = 20 mV/ns, lag ~2 mV (estimate).
+- Fix: an envelope follower, as in Hou, "Super-regenerative Receiver for UWB-FM", 5.3.4: I/C = 10 uA over
+  ~0.65 pF, ~15 mV/ns, lag ~2 mV (estimate).
   No function needs a hold: the envelope only grows until the strobe, and the comparator's latch holds the
   decision. pk_rst (40 uA) clears vpk in ~2 ns (clear_ns).
 - Also: with a 4 uA sink the lag at the strobe was ~6 mV at A = 100 mV. Hence 10 uA.
+
+## Mismatch moved the trip from 62 to 127 mV
+- Failed: in six mismatch samples at tt the first sizes tripped at 62 to 127 mV a node (trip_mv). The
+  detector's offset (dv0_mv) spread by ~6 mV rms and the comparator's own trip by ~9 mV rms. The estimate
+  with Avt 5 mV um had been ~3 mV for each.
+- Cause: the kit's mismatch is larger than 5 mV um where these devices work. pfet_01v8_lvt has a vth0 slope of
+  ~14 mV um, and in weak inversion nfet_01v8 adds a voff term to its vth0 term (~8 mV um together). The
+  comparator's latch devices (L = 0.15 um, 0.15-0.3 um2) added ~5 mV.
+- Fix, partial: followers W=20u L=0.2u (4 um2, 25 fF a node), input pair 40u/32u (14 and 11.2 um2), latch
+  devices at L = 0.5 um. Estimate: ~3 mV rms for the detector and ~6 mV for the comparator. The same six
+  samples then tripped at 63, 101, 104, 114, 116 and 116 mV. dv0_mv spread ~3.3 mV rms. The low sample is a
+  comparator offset of ~-19 mV, so that part is still open.
