@@ -8,10 +8,10 @@ T {wurx_pkdet -- differential NMOS peak detector with its replica (Hou, Super-re
 MF1/MF2 follow tp and tn onto the hold node s; the sinks discharge it, so s tracks the envelope's peaks.
 MF3/MF4, the replica, sit at the tank's quiet level (gates at VDD) with the same sink and capacitance: vref.
 vpk is s moved down by the sink current through R1 (~28 mV): the fixed part of the chain's trip level, set by
-a bias current and a poly resistor, so it holds where the comparator's own width-ratio offset shrinks (ss_cold).
+a bias current and a poly resistor, so it holds where the comparator's own width-ratio trip shrinks (ss_cold).
 vpk - vref = (rise of s) - 10 uA x R1. Weak inversion: the rise of s is Ut ln I0(A / n Ut): 0.23 A at 50 mV,
 0.38 A at 100 mV, 0.54 A at 200 mV a node (gain_50/100/200, bench detect, tt, schematic).
-An envelope follower, not a peak hold: s decays at ~15 mV/ns, so it follows the ramp's growth with ~2 mV lag;
+An envelope follower, not a peak hold: s decays at ~18 mV/ns, so it follows the ramp's growth with ~2 mV lag;
 it does not hold a peak for 800 ns (droop_mv in bench detect). pk_rst (active high) enters through MI1,
 MI2 re-inverts it; MSW then adds a 40 uA sink that clears s in slot 0.} -200 -1100 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -820 0 0 {name=p1 lab=tp}
@@ -42,7 +42,8 @@ C {devices/lab_pin.sym} 470 -770 0 1 {name=l7 lab=s}
 C {devices/lab_pin.sym} 470 -800 0 1 {name=l8 lab=vss}
 T {MF1/MF2: W=20u L=0.2u nf=4 -- 5 uA each at quiet, deep weak inversion (IC ~0.06): the exponential law gives
 the gain above. Area 4 um2: sigma(Vt) 2.5 mV a device with Avt 5 mV um; the kit's weak-inversion mismatch
-(vth0 and voff terms) is nearer 8 mV um, ~4 mV. Input 25-26 fF a node at 2.44 GHz, equal on tp and tn
+(vth0 and voff terms) is nearer 8 mV um, ~4 mV; six mismatch samples of bench detect at tt: dv0_mv 3.4 mV rms.
+Input 25-26 fF a node at 2.44 GHz, equal on tp and tn
 (cin_tp_ff, cin_tn_ff; bench detect, schematic). L=0.2u: transit ~35 ps against the 410 ps period.
 Separate instances: each half draws its own mismatch.} 650 -845 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=MF3 L=0.2 W=20 nf=4 mult=1
@@ -69,8 +70,8 @@ C {devices/lab_pin.sym} 300 -430 0 0 {name=l17 lab=s}
 C {devices/lab_pin.sym} 300 -370 0 0 {name=l18 lab=vpk}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l19 lab=vss}
 T {R1: high-po 0.35u x 2u, ~3 kohm -- 10 uA through it puts vpk 26-33 mV below s (dv0_mv). With the comparator's
-0-10 mV the chain trips at 88-116 mV a node over the four corners (trip_mv; bench detect, schematic). An I x R
-shift has no Vt in it: it holds at ss_cold, where the comparator's weak-inversion offset shrinks to ~0 mV.} 650 -425 0 0 0.16 0.16 {}
+6-15 mV the chain trips at 98-119 mV a node over the four corners (trip_mv; bench detect, schematic). An I x R
+shift has no Vt in it: it holds at ss_cold, where the comparator's width-ratio trip is smallest (least overdrive).} 650 -425 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -230 0 0 {name=l20 lab=s}
 C {devices/lab_pin.sym} 300 -170 0 0 {name=l21 lab=vss}
@@ -82,7 +83,7 @@ C7: 5 fF -- wire load, est.: the hold node between the followers, MSW, R1 and C1
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l24 lab=vpk}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l25 lab=vss}
-T {C2: 14u x 14u MIM, ~0.4 pF -- with C1 and the comparator's gates ~0.65 pF: the sink discharges at ~15 mV/ns,
+T {C2: 14u x 14u MIM, ~0.4 pF -- with C1 and the comparator's gates ~0.55 pF: the sink discharges at ~18 mV/ns,
 so s follows the ramp (lag ~2 mV at the strobe, estimate); holds vpk against the comparator's kickback.} 650 -15 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l26 lab=vref}
@@ -127,7 +128,7 @@ C {devices/lab_pin.sym} 470 770 0 1 {name=l42 lab=vref}
 C {devices/lab_pin.sym} 430 800 0 0 {name=l43 lab=ib}
 C {devices/lab_pin.sym} 470 830 0 1 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 470 800 0 1 {name=l45 lab=vss}
-T {MS1/MS2: W=2u L=2u nf=2 -- 10 uA sinks (2 fingers of MB's unit): ~15 mV/ns on ~0.65 pF tracks an envelope
+T {MS1/MS2: W=2u L=2u nf=2 -- 10 uA sinks (2 fingers of MB's unit): ~18 mV/ns on ~0.55 pF tracks an envelope
 growing 1 V/us with ~2 mV of lag (estimate). Separate instances: each draws its own mismatch.} 650 785 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=MR L=2 W=8 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -7,9 +7,9 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
 - Failed: with pfet_01v8 input devices the internal nodes rose by only ~15 mV during a 10 ns strobe.
 - Cause: the inputs sit one follower Vgs (0.72-0.80 V) below VDD. The kit's pfet_01v8 has |Vt| near 1 V,
   so the pair was deep in subthreshold.
-- Fix: the input pair is pfet_01v8_lvt (L >= 0.35 um, the lvt minimum). Its Vsg equals the follower's Vgs at
-  every supply, so it stays in moderate inversion. An NMOS pair would see 0.8 V (ss_cold) to 1.25 V (ff_cold)
-  of common mode and swing from weak to strong inversion.
+- Fix, first: an lvt PMOS pair (pfet_01v8_lvt, L >= 0.35 um), whose Vsg equals the follower's Vgs at every
+  supply. It was later replaced by an NMOS pair (see the mismatch note). The NMOS pair's overdrive ranges from
+  ~0.2 V (ss_cold) to ~0.8 V (ff_cold). That mattered only while the width ratio carried the whole trip level.
 
 ## The width-ratio trip alone could not hold the trip amplitude across corners
 - Failed: the comparator's trip from a 1.5x input width ratio was 20 mV at tt and ff_cold but 5 mV at
@@ -18,16 +18,17 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
 - Cause: a width ratio gives an offset of (Id/gm) ln(W1/W2). At ss_cold the lvt pair is in weak inversion
   and Id/gm is small and cold (n Ut ~ 28 mV).
 - Fix: most of the trip level moved into wurx_pkdet as a current times a resistance. The 10 uA sink runs
-  through R1 (high-po, ~3 kohm), so vpk sits 26-33 mV below s with no Vt in it. The comparator keeps a 1.25x
-  ratio, 0-10 mV. Result: trip_mv 88.5 (ss_cold) to 116.1 (ss_hot).
+  through R1 (high-po, ~3 kohm), so vpk sits 26-33 mV below s with no Vt in it. The comparator keeps a small
+  width ratio, 6-15 mV. Result: trip_mv 97.8 (ss_cold) to 118.9 (ss_hot).
 
 ## Kickback ate the built-in trip
-- Failed: a 1.25x ratio (5 um against 4 um) gave a comparator trip of only 0-8 mV in the chain. Unequal
-  capacitance made it worse: vpk had 0.1 pF for a fast kick against vref's 0.5 pF.
+- Failed: on the lvt PMOS pair, a 1.25x ratio (5 um against 4 um) gave a comparator trip of only 0-8 mV in the
+  chain. Unequal capacitance made it worse: vpk had 0.1 pF for a fast kick against vref's 0.5 pF.
 - Cause: the wider M1 couples more of the tail's swing into vpk at the strobe. R1 hid C1 from that fast kick.
-- Fix: a dummy gate M2D (the width difference, drain and source on t) on inn. Both inputs now carry equal gate
-  area to t. The hold capacitance was also split so that vpk and vref each see ~0.5 pF (C2 at vpk, C1 at s).
-  With this fix and the next, the comparator's trip follows the width ratio and is ~0 at equal widths.
+- Fix: a dummy gate on the narrower input's side: the width difference, with drain and source on the tail node
+  (now M1D on inp). Both inputs carry equal gate area to the tail. The hold capacitance was also split so that
+  vpk and vref each see ~0.5 pF (C2 at vpk, C1 at s). With this fix and the next, the comparator's trip follows
+  the width ratio and is ~0 at equal widths.
 
 ## An SR latch with unequal input loads added -8 mV
 - Failed: with equal input widths the comparator would read 1 at inp - inn = -8 mV (extrapolated from width
@@ -54,7 +55,7 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   ramp grows ~1 V/us at the strobe. A sink small enough to hold a peak for 800 ns (I/C <= ~12 mV/us) would lag
   by ~4 n Ut, ~150 mV: larger than the signal. The trip would then depend on the envelope's growth rate.
 - Fix: an envelope follower, as in Hou, "Super-regenerative Receiver for UWB-FM", 5.3.4: I/C = 10 uA over
-  ~0.65 pF, ~15 mV/ns, lag ~2 mV (estimate).
+  ~0.55 pF, ~18 mV/ns, lag ~2 mV (estimate).
   No function needs a hold: the envelope only grows until the strobe, and the comparator's latch holds the
   decision. pk_rst (40 uA) clears vpk in ~2 ns (clear_ns).
 - Also: with a 4 uA sink the lag at the strobe was ~6 mV at A = 100 mV. Hence 10 uA.
@@ -66,7 +67,10 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
 - Cause: the kit's mismatch is larger than 5 mV um where these devices work. pfet_01v8_lvt has a vth0 slope of
   ~14 mV um, and in weak inversion nfet_01v8 adds a voff term to its vth0 term (~8 mV um together). The
   comparator's latch devices (L = 0.15 um, 0.15-0.3 um2) added ~5 mV.
-- Fix, partial: followers W=20u L=0.2u (4 um2, 25 fF a node), input pair 40u/32u (14 and 11.2 um2), latch
-  devices at L = 0.5 um. Estimate: ~3 mV rms for the detector and ~6 mV for the comparator. The same six
-  samples then tripped at 63, 101, 104, 114, 116 and 116 mV. dv0_mv spread ~3.3 mV rms. The low sample is a
-  comparator offset of ~-19 mV, so that part is still open.
+- Fix: followers W=20u L=0.2u (4 um2, 25 fF a node). The lvt PMOS pair was replaced by an nfet_01v8 pair,
+  8u/8.6u at L=0.5u (vth0 slope ~3.4 mV um). The latch devices are at L = 0.5 um. With most of the trip level
+  in R1, the NMOS pair's overdrive spread no longer matters much: trip_mv is 97.8-118.9 over the corners. The
+  same six samples at tt then tripped at 96.6, 105.5, 110.0, 116.9, 118.8 and 119.4 mV (nominal 109.6). Spread
+  in rms: dv0_mv 3.4 mV, the comparator's own trip (trip_in_mv + dv0_mv) 3.3 mV, trip_mv 9 mV.
+- Also tried: the lvt pair enlarged to 40u/32u. The six samples gave 63-116 mV; the low sample's comparator
+  offset was ~-19 mV.
