@@ -2,7 +2,7 @@
 # wake: the whole receiver from reset, with the controller acting, receives 1011 at -65 dBm, 1 Mb/s.
 #
 # One corner per call (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD).
-# Three ngspice starts with the same receiver netlist:
+# Four ngspice starts with the same receiver netlist:
 #  1. AC with the receiver held static: the tank's resonance and its conductance by code, bracketed
 #     as in the park bench; the search rule's park gives the code at which the resonance is taken.
 #  2. .noise at that code: the input-referred noise density at the resonance, as an EMF at the RF
@@ -15,8 +15,11 @@
 #  4. The transient: wurx_top on transistors from reset, with wurx_ctrl (RTL, build/rtl/wurx_ctrl.vvp)
 #     co-simulated in Icarus through d_cosim and bridges with 200 ps edges; CLK5 and QCLK rising
 #     together with 200 ps edges; the 20 uA bias from a source with 1 Meg. The RF pin sees a 50 ohm
-#     source carrying the input-referred noise of step 2 from time 0 (search included), and from
-#     tb = 30 us the pattern 1011 at -65 dBm (356 uV EMF peak), 1 Mb/s, OOK at the resonance.
+#     source carrying the input-referred noise of step 2 from time 0 (search included), then the
+#     pattern 1011 at -65 dBm (356 uV EMF peak), 1 Mb/s, OOK at the resonance. The bench's pattern
+#     generator (XSPICE flip-flops, a shift register of cal_done clocked by QCLK) starts the
+#     pattern on the first bit edge after cal_done and stops the run one bit after its end, so the
+#     run is as long as the calibration needs (at most 36 us).
 # The noise is an estimate from .noise: devices are silent in transient, so seeded trrandom sources
 # at the RF pin carry all of it, as narrow-band noise about the tone: two Gaussian sequences held for
 # tn = 10 ns (I and Q) on a carrier at the tone's frequency, n = x cos(w t) + y sin(w t), whose
@@ -25,7 +28,8 @@
 # and doubled the run.
 # ngspice lowers trtol to 1 wherever XSPICE devices sit; xtrtol = 7 keeps its default, since every
 # bridge edge is a breakpoint already.
-# A bit is read from data at 100 ns after the bit's end (valid high in slot 0 of the next bit).
+# A bit is read from data 100 ns after the bit's end (valid high in slot 0 of the next bit).
+# A calibration that never ends leaves no pattern to read: the bench then fails (ngspice measure errors).
 # Figures: bit_errors, rx_bits, power_mw (mean supply power over the four bits, controller logic not
 # counted: it is RTL), park_code, rh_code, cal_err, search_cycles (CLK5 cycles from reset release to
 # cal_done), f0_ghz, noise_nv (nV/sqrt(Hz)).
@@ -33,8 +37,8 @@
 source [file join [file dirname [info script]] rx_lib.tcl]
 
 set pattern {1 0 1 1}
-set tb 30e-6
-set trelease 1e-6
+set tcap 36e-6
+set trelease 1.05e-6
 set arf 356e-6
 set tn 10e-9
 set tmax 20e-12
@@ -78,17 +82,6 @@ proc code_of {volts vdd} {
     return $c
 }
 
-# The gate of the OOK pattern as PWL points: 1 ns edges at the bit edges.
-proc gate_pwl {tb pattern} {
-    set pts "0 0"; set t $tb
-    foreach b $pattern {
-        append pts " [expr {$t + 1e-9}] $b [expr {$t + 1e-6}] $b"
-        set t [expr {$t + 1e-6}]
-    }
-    append pts " [expr {$t + 1e-9}] 0"
-    return $pts
-}
-
 # The resonance as the transient sees it, at the given code: zero crossings of v(tp,tn), less its DC, over 40 cycles
 # of the ringing that follows a five-cycle burst. Prints "ring T1 T41".
 proc ring_control {code f0 tmax} {
@@ -110,17 +103,17 @@ echo ring \$&t1 \$&t41
 }
 
 proc tran_deck {header netlist root f0 sigma} {
-    global tb arf tn tmax trelease pattern
+    global tcap arf tn tmax trelease pattern
     set vvp [file join $root build rtl wurx_ctrl.vvp]
     if {![file exists $vvp]} { error "wake: $vvp is missing (make rtl)" }
-    set tend [expr {$tb + [llength $pattern] * 1e-6 + 0.3e-6}]
+    if {$pattern ne {1 0 1 1}} { error "wake: the pattern generator is wired for 1011" }
+    set vdd $::env(SIGNOFF_VDD)
     set lines {}
     foreach k {0 1 2 3} {
-        set t [expr {$tb + ($k + 1) * 1e-6 + 100e-9}]
-        append lines "meas tran d$k find v(da) at=$t\nmeas tran v$k find v(va) at=$t\necho bit $k \$&d$k \$&v$k\n"
+        append lines "let t = tb + [expr {($k + 1) * 1e-6 + 100e-9}]\nmeas tran d$k find v(da) at=\$&t\nmeas tran v$k find v(va) at=\$&t\necho bit $k \$&d$k \$&v$k\n"
     }
     foreach n {c5 c4 c3 c2 c1 c0 h2 h1 h0 ce} {
-        append lines "meas tran s_$n find v($n) at=$tb\necho line $n \$&s_$n\n"
+        append lines "meas tran s_$n find v($n) at=\$&tb\necho line $n \$&s_$n\n"
     }
     return "* wurx receiving from reset
 .include $header
@@ -131,9 +124,11 @@ proc tran_deck {header netlist root f0 sigma} {
 vdd vdd 0 {vdd}
 iref vdd iref 20u
 rref vdd iref 1meg
-* CLK5 and QCLK rise together at each bit edge; reset released at [expr {$trelease * 1e6}] us
+* CLK5 and QCLK rise together at each bit edge (QCLK 1 ps later: where the two sources' edge times
+* differed in the last bits of a double, at 15 us, ngspice stopped with a time step too small);
+* reset released at [expr {$trelease * 1e6}] us, between clock edges
 vclk clk 0 pulse(0 {vdd} 0 200p 200p 99.8n 200n)
-vqclk qclk 0 pulse(0 {vdd} 0 200p 200p 499.8n 1u)
+vqclk qclk 0 pulse(0 {vdd} 1p 200p 200p 499.8n 1u)
 vrst rst 0 pwl(0 0 $trelease 0 [expr {$trelease + 200e-12}] {vdd})
 ain \[clk rst qclk cmp\] \[clkd rstd qclkd cmpd\] adcb
 actl \[clkd rstd qclkd cmpd\] \[c5d c4d c3d c2d c1d c0d h2d h1d h0d qod red kid prd ccd dad vad cdd ced\] ctl
@@ -142,24 +137,45 @@ aout \[c5d c4d c3d c2d c1d c0d h2d h1d h0d qod red kid prd ccd dad vad cdd ced\]
 .model ctl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 .option xtrtol=7
-* the RF pin: 50 ohm source with the input-referred noise, then 1011 from tb
+* the bench's pattern generator: cal_done shifted by QCLK; 1011 is s1.!s2 + s3.!s5; done is s6
+ap1 cdd qclkd null null s1 n1 pdff
+ap2 s1 qclkd null null s2 n2 pdff
+ap3 s2 qclkd null null s3 n3 pdff
+ap4 s3 qclkd null null s4 n4 pdff
+ap5 s4 qclkd null null s5 n5 pdff
+ap6 s5 qclkd null null s6 n6 pdff
+apa \[s1 n2\] g1 pand
+apb \[s3 n5\] g2 pand
+apo \[g1 g2\] gd por
+apg \[gd s6\] \[gate done\] pdac
+.model pdff d_dff(clk_delay=1n)
+.model pand d_and
+.model por d_or
+.model pdac dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
+rgate gate 0 1meg
+rdone done 0 1meg
+* the RF pin: 50 ohm source with the input-referred noise, then the pattern
 vni ni 0 dc 0 trrandom(2 $tn 3.7n $sigma 0)
 vnq nq 0 dc 0 trrandom(2 $tn 3.7n $sigma 0)
 bnoise rfa 0 v = v(ni)*cos(2*3.14159265*$f0*time) + v(nq)*sin(2*3.14159265*$f0*time)
 vcar car 0 sin(0 1 $f0)
-vgate gate 0 pwl([gate_pwl $tb $pattern])
 brf rfs rfa v = $arf * v(car) * v(gate)
 rrf rfs rf 50
 xtop rf c5 c4 c3 c2 c1 c0 h2 h1 h0 qo re ki pr cc cmp iref vdd 0 wurx_top
 * next-stage loads: the controller's input and the IP's outputs, est.
 ccmp cmp 0 5f
 .control
-save v(cmp) v(da) v(va) v(cd) v(ce) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(h2) v(h1) v(h0) v(qo) v(re) v(cc) v(pr) i(vdd) v(xtop.tp) v(xtop.tn) v(xtop.vpk) v(xtop.vref)
-tran 100p $tend 0 $tmax
-meas tran tcal when v(cd)=[expr {$::env(SIGNOFF_VDD) / 2.0}] rise=1
+save v(cmp) v(da) v(va) v(cd) v(ce) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(h2) v(h1) v(h0) v(qo) v(re) v(cc) v(pr) v(gate) v(done) i(vdd) v(xtop.tp) v(xtop.tn) v(xtop.vpk) v(xtop.vref)
+stop when v(done) > 0.5
+tran 100p $tcap 0 $tmax
+meas tran tcal when v(cd)=[expr {$vdd / 2.0}] rise=1
 echo calibrated \$&tcal
-let p = -$::env(SIGNOFF_VDD)*i(vdd)
-meas tran pavg avg p from=$tb to=[expr {$tb + 4e-6}]
+meas tran tgate when v(gate)=0.5 rise=1
+let tb = floor(tgate*1e6 + 0.5)*1e-6
+echo pattern_start \$&tb
+let p = -$vdd*i(vdd)
+let tb4 = tb + 4e-6
+meas tran pavg avg p from=\$&tb to=\$&tb4
 echo power \$&pavg
 $lines
 .endc
@@ -168,7 +184,7 @@ $lines
 }
 
 proc main {} {
-    global env tb trelease tn tmax pattern
+    global env trelease tn tmax pattern
     need_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
     set dir $env(SIGNOFF_DIR); set root [pwd]; set vdd $env(SIGNOFF_VDD)
     set h $env(SIGNOFF_HEADER); set n $env(SIGNOFF_NETLIST)
@@ -192,7 +208,6 @@ echo innoise \$&en
     # 3. the resonance as the transient sees it
     set text [run_ngspice $dir wake_ring [static_deck $h $n $root [ring_control $park $f0 $tmax]]]
     set ft [ring_frequency $text]
-    # 3. the receiver from reset
     # 4. the receiver from reset, the tone at the transient's resonance
     set text [run_ngspice $dir wake_tran [tran_deck $h $n $root $ft $sigma]]
     lassign [read_bits $text $vdd $pattern] errors bits
@@ -204,6 +219,7 @@ echo innoise \$&en
     set rh [code_of $volts $vdd]
     set err [code_of [list [read_value $text "line ce"]] $vdd]
     set tcal [read_value $text calibrated]
+    set tb [read_value $text pattern_start]
     puts "rx_bits = $bits"
     puts "bit_errors = $errors"
     puts "power_mw = [format %.3f [expr {[read_value $text power] * 1e3}]]"
@@ -211,7 +227,8 @@ echo innoise \$&en
     puts "rh_code = $rh"
     puts "cal_err = $err"
     puts "search_cycles = [expr {round(($tcal - $trelease) / 200e-9)}]"
-    puts "cal_margin_us = [format %.2f [expr {($tb - $tcal) * 1e6}]]"
+    puts "cal_done_us = [format %.3f [expr {$tcal * 1e6}]]"
+    puts "pattern_us = [format %.3f [expr {$tb * 1e6}]]"
     puts "f0_ghz = [format %.4f [expr {$f0 / 1e9}]]"
     puts "f0_tran_ghz = [format %.4f [expr {$ft / 1e9}]]"
     puts "noise_nv = [format %.3f [expr {$en * 1e9}]]"

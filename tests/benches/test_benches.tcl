@@ -88,9 +88,14 @@ fails "missing bit" { read_bits "bit 0 1.8 1.8\nbit 1 0 1.8\nbit 2 1.8 1.8\n" 1.
 fails "garbled bit" { read_bits [string map {"bit 2 1.8 1.79" "bit 2 high 1.79"} $bits] 1.8 {1 0 1 1} }
 check "code MSB first" {[code_of {1.8 0 0 0 0 1.7} 1.8] == 33}
 check "code at low supply" {[code_of {0 1.6 0 0 0 0} 1.62] == 16}
-check "gate points" {[gate_pwl 1e-6 {1 0}] eq "0 0 1.001e-6 1 2e-6 1 2.001e-6 0 3e-6 0 3.001e-6 0"}
 check "value read" {[read_value "calibrated 2.5e-05\n" calibrated] == 2.5e-05}
 fails "value missing" { read_value "power 1e-3\n" calibrated }
+
+# --- wake: ring_frequency (40 cycles between the two crossings) ---
+check "ring at 2.4390 GHz" {[near [ring_frequency "ring 1.0e-07 1.164e-07\n"] [expr {40 / 16.4e-9}] 1e-9]}
+fails "ring reversed" { ring_frequency "ring 1.164e-07 1.0e-07\n" }
+fails "ring missing" { ring_frequency "nothing\n" }
+fails "ring garbled" { ring_frequency "ring 1.0e-07 x\n" }
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
