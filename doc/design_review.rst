@@ -104,8 +104,11 @@ severity, the fix (or why there is none) and the test or run that now covers it.
      - serious
      - The controller retests the park for 40 cycles and steps down once if it trips; the park
        bench applies the same rule (2 us and 8 us growth limits) to the admittances and tests the
-       code that the rule picks. A code growing slower than -2 uS still passes (R7 residual).
-     - park bench; ctrl_tb slow-code case
+       code that the rule picks. A code growing slower than -2 uS still passes (R7 residual). On
+       transistors the search lands further up: the trip level (~100 mV) is above the limit cycle
+       just over the threshold, so the controller parked 6 codes up at tt (wake bench). Still open.
+     - park bench; ctrl_tb slow-code case; wake bench (park_code); signoff/pending:
+       park_rule_vs_search
    * - C4
      - QCLK's phase against CLK5 is undefined, so the strobe can fall into the next bit.
      - serious

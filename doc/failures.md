@@ -217,3 +217,16 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   pulse sources with edges at the same instants; at 15 us their edge times, computed from different
   periods, differed in the last bits of a double, and ngspice could not step between them. Fix:
   QCLK rises 1 ps after CLK5, and reset is released between clock edges.
+
+## Whole receiver
+
+- **1011 read 0000 at tt and ff_cold (attempt 1 of 3 for rx_1011).** Failed: wake bench, -65 dBm:
+  the controller parked at code 23 (tt) and 9 (ff_cold), where the admittance puts the threshold at
+  17 and 6, and with ramp height 0 every bit read 0; at ss_cold it parked at 22 (threshold 17) and
+  read 1011. Cause: a search trial calls a code oscillating only when the comparator trips within
+  2 us, at ~100 mV of tank amplitude a node; just above the threshold the pair's limit cycle
+  settles below that, so only codes several LSB up trip. At such a park the tank oscillates in
+  every bit, its limit cycle stays under the trip, and a '1' cannot lift it over. The park bench
+  applies the search rule to small-signal admittances and so does not see it. Fix: not yet made.
+  The trip level has to come down toward the kick (a few mV) while staying clear of the detector's
+  and comparator's offsets (second review C1), or the search has to judge growth below the trip.
