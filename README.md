@@ -59,11 +59,11 @@ reason), or pending (its bench or part is not built).
 | park_decay | <= 0.95 | 0.403 worst (tt sample 6; others <= 0.142) | all four, 6 samples each | schematic | R | met |
 | park_grow | >= 1.05 | 1.571 worst (ss_hot sample 5) | all four, 6 samples each | schematic | R | met |
 | dac_span | 1 to 63 | threshold code 5 (ff_cold) to 47 (ss_hot) | all four, 6 samples each | schematic | R | met |
-| rx_1011 | 0 errors | tt 3 (0000), ss_cold 0 (1011), ff_cold 3 (0000), ss_hot SSHOT | all four | schematic + RTL | R | missed |
+| rx_1011 | 0 errors | tt 3 (0000), ss_hot 1 (1111), ss_cold 0 (1011), ff_cold 3 (0000) | all four | schematic + RTL | R | missed |
 | rx_1011_tt | 0 errors | 3 (read 0000; park code 23) | tt | schematic + RTL | R | missed |
 | power | <= 12 mW | 4.09 mW (mean over the four bits) | tt | schematic | R | met |
 | s11 | <= -8 dB | -11.07 dB worst (ss_hot); tt -13.18 | all four | schematic | R | met |
-| search_cycles | <= 150 | model not built; wake: 110 (tt), 100 (ss_cold), 90 (ff_cold); ctrl_tb worst 140 | all four | model | - | pending |
+| search_cycles | <= 150 | model not built; wake: 110 (tt), 120 (ss_hot), 100 (ss_cold), 90 (ff_cold); ctrl_tb worst 140 | all four | model | - | pending |
 | sensitivity | <= -72 dBm | model not built | all four | model | - | pending |
 | model_threshold | <= 1 LSB | model not built | all four | model | - | pending |
 | ctrl_bench | 0 failures | 0 (80 cases, around a behavioural stand-in of the receiver, not the model) | tt | RTL | R | met (see note) |
@@ -82,8 +82,9 @@ around tests/ctrl/rx_standin.sv, which signoff/pending records (ctrl_model_bench
 Also measured in that run, with no row: threshold codes by admittance (park bench, 6 samples): tt 16-18, ss_hot 44-47 (1.41 to 1.50 mA of
 critical tail), ss_cold 16-17, ff_cold 5-6 (0.16 to 0.19 mA); resonance f0_ghz 2.429 (tt), 2.288
 (ss_hot), 2.303 (ss_cold), 2.581 (ff_cold); LNA Gm_eff 19.4 to 27.7 mS (s11 bench); input-referred
-noise 1.01 to 1.33 nV/sqrt(Hz) (wake bench, .noise); wake park codes 23 (tt), 22 (ss_cold), 9 (ff_cold),
-ramp height 0 at each.
+noise 1.01 to 1.33 nV/sqrt(Hz) (wake bench, .noise); wake park codes 23 (tt), 55 (ss_hot), 22 (ss_cold), 9 (ff_cold), against
+admittance thresholds of 17, 46, 17, 6; ramp height 0, 3, 0, 0; power 4.09 (tt), 4.74 (ss_hot), 2.94 (ss_cold),
+4.00 mW (ff_cold); calibration done at 23.0, 25.0, 21.0 and 19.0 us (110, 120, 100 and 90 cycles).
 
 Why rx_1011 is missed: the controller's search calls a code oscillating when the comparator trips
 within 2 us of the kick, at ~100 mV of tank amplitude a node. Just above the threshold the pair's
@@ -101,7 +102,7 @@ must come down toward the kick while staying clear of the detector's and compara
     make test     # the project's own tests, then `signoff run` on each configuration in signoff/,
                   # then signoff/pending
 
-`make test` is what CI runs (.ci/run, which also installs what it uses). The run R took CITIME of wall time on 8 cores; the wake bench
+`make test` is what CI runs (.ci/run, which also installs what it uses). The run R took 73 minutes of wall time on 8 cores (signoff's spec check 4275 s); the wake bench
 (four corners in parallel, about an hour each) is the long pole, far past the 30 minutes aimed at
 (design review R5).
 
