@@ -46,7 +46,7 @@ CLK5 cycles at worst (ctrl_tb, RTL).
 |---|---|---|---|---|
 | supply, temperature | 1.8 V, 27 C | 1.62 V, 85 C | 1.62 V, -40 C | 1.98 V, -40 C |
 | resonance f0 (GHz) | 2.429 | 2.288 | 2.303 | 2.581 |
-| worst S11, 2.40-2.48 GHz (dB) | -13.18 | -11.07 | -11.87 | -13.18 |
+| worst S11, 2.40-2.48 GHz (dB) | -13.18 | -11.07 | -11.87 | -13.14 |
 | LNA Gm_eff (mS) | 23.0 | 19.4 | 22.9 | 27.7 |
 | threshold code by admittance (6 samples) | 16-18 | 44-47 | 16-17 | 5-6 |
 | worst decay at the park / growth one code up | 0.403 / 20.7 | 0.142 / 1.57 | 0.101 / 14.7 | 6.4e-5 / 11.2 |
