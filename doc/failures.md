@@ -227,6 +227,10 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   2 us, at ~100 mV of tank amplitude a node; just above the threshold the pair's limit cycle
   settles below that, so only codes several LSB up trip. At such a park the tank oscillates in
   every bit, its limit cycle stays under the trip, and a '1' cannot lift it over. The park bench
-  applies the search rule to small-signal admittances and so does not see it. Fix: not yet made.
+  applies the search rule to small-signal admittances and so does not see it. The limit cycle's
+  peak a node, 3 us after a five-cycle seed, with the receiver held static at tt (rx_lib's static
+  deck on the wake bench's tt netlist, run by hand, not in CI): 15, 44, 61, 74, 86, 96, 106 and 116 mV
+  at codes 17 to 24, against the ~110 mV trip at tt; the controller's trial threshold was 24, its
+  park 23. Fix: not yet made.
   The trip level has to come down toward the kick (a few mV) while staying clear of the detector's
   and comparator's offsets (second review C1), or the search has to judge growth below the trip.
