@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of wurx was broken by reviewers with worked cases before design work (findings R1 to R10),
+The plan of wurx was broken with worked cases before design work (findings R1 to R10),
 and a second reading of the plan added cases C1 to C4. Each row names the failing case, its
 severity, the fix (or why there is none) and the test or run that now covers it. Runs named
 "CI" are ``signoff run signoff/wurx.toml`` in ``make test``; all figures are from the schematic.
