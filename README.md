@@ -82,7 +82,7 @@ around tests/ctrl/rx_standin.sv, which signoff/pending records (ctrl_model_bench
 Also measured in that run, with no row: threshold codes by admittance (park bench, 6 samples): tt 16-18, ss_hot 44-47 (1.41 to 1.50 mA of
 critical tail), ss_cold 16-17, ff_cold 5-6 (0.16 to 0.19 mA); resonance f0_ghz 2.429 (tt), 2.288
 (ss_hot), 2.303 (ss_cold), 2.581 (ff_cold); LNA Gm_eff 19.4 to 27.7 mS (s11 bench); input-referred
-noise 1.01 to 1.33 nV/sqrt(Hz) (wake bench, .noise); wake park codes 23 (tt), 55 (ss_hot), 22 (ss_cold), 9 (ff_cold), against
+noise 1.01 to 1.74 nV/sqrt(Hz) (wake bench, .noise); wake park codes 23 (tt), 55 (ss_hot), 22 (ss_cold), 9 (ff_cold), against
 admittance thresholds of 17, 46, 17, 6; ramp height 0, 3, 0, 0; power 4.09 (tt), 4.74 (ss_hot), 2.94 (ss_cold),
 4.00 mW (ff_cold); calibration done at 23.0, 25.0, 21.0 and 19.0 us (110, 120, 100 and 90 cycles).
 
