@@ -1,81 +1,67 @@
 `timescale 1ns/1ps
-// wurx_ctrl: calibration and per-bit quench sequencer of the wurx receiver.
-//
-// After reset the controller
-//   1. searches the quench DAC code for the oscillation threshold T, binary over 65 outcomes
-//      (codes 0..63 and "none"), seven trials at most. A trial is one quench cycle at the trial
-//      code, then release with a step on kick and up to 10 cycles (2 us) with the ramp off and
-//      the comparator strobed every cycle; the first trip ends it. T = 0 or T = 64 raises
-//      cal_err and parks at code 0; otherwise the park is P = T-1;
-//   2. retests the park for 40 cycles (8 us); a trip steps P down once (from P = 0: cal_err).
-//      This catches a code just above the threshold whose growth is too slow for 2 us;
-//   3. searches the ramp height rh (3 bits, MSB first) with the per-bit sequence at code P and a
-//      quiet input: a bit that does not trip is kept. rh is the largest height that stays quiet,
-//      less one step. cal_done rises at the end of calibration, pass or fail;
-//   4. then runs the per-bit sequence for ever, five CLK5 cycles a bit, aligned to qclk:
-//        slot 0     quench: q_off=1, ramp_en=0 (ramp reset), pk_rst=1
-//        slots 1-2  Q-enhanced at the park: q_off=0, pk_rst=0, ramp_en=0
-//        slots 3-4  ramp: ramp_en=1
-//      The strobe (cmp_clk high) runs from CLK5's falling edge in slot 4 to the rising edge that
-//      starts slot 0, so strobe and quench reset never share an edge. data <= cmp at that edge,
-//      with valid high for the one cycle of slot 0 (never raised after cal_err).
-//
-// Worst calibration length, in CLK5 rising edges from reset release to cal_done: 3 to start (two
-// in the synchroniser), 7 x 11 for the search, 41 for the retest, up to 5 waiting for the bit
-// edge, 14 to the end of the third ramp trial: 140, against 150. ctrl_tb (RTL in Icarus,
-// tests/ctrl/run_ctrl_tb.sh) measures the same 140 at its worst case.
-//
-// Clocking: one domain, CLK5. Rising-edge flops hold the state and every output except cmp_clk.
-// qclk rises on CLK5's rising edge at the bit edge, so it is sampled on CLK5's falling edge, 100 ns
-// away from both of its edges; a new high (sample 1 after sample 0) moves slot 0 to slot 1 at the
-// next rising edge, so that slot 0 starts on the bit edge. cmp_clk is the XOR of a falling-edge
-// toggle flop and its rising-edge copy: only one of the two changes on any edge, so it is free of
-// glitches, rises only on falling edges and falls only on rising edges.
-// rst_n clears every flop at once (outputs defined immediately) and is released through a
-// two-flop synchroniser, so that its release is timed against CLK5.
-module wurx_ctrl (
+// wurx_ctrl: calibration and per-bit quench sequencer
+module wurx_ctrl #(
+  parameter int K = 5  // detection level d in trim steps from the flip code; K >= 2
+) (
   input  logic       clk,       // CLK5, 5 MHz
   input  logic       rst_n,     // asynchronous reset, active low
-  input  logic       qclk,      // 1 MHz quench clock, rising on the bit edge
+  input  logic       qclk,      // 1 MHz, rising on the bit edge (with CLK5's rising edge)
   input  logic       cmp,       // comparator output, held between strobes
+  input  logic       load,      // sampled at reset release: start from a stored park code
+  input  logic [5:0] code_in,   // the stored park code
   output logic [5:0] code,      // quench DAC code
-  output logic [2:0] rh,        // ramp height
+  output logic [4:0] rh,        // ramp height
+  output logic [4:0] trim,      // sampler offset trim
+  output logic [1:0] ph,        // sampler phase tap
+  output logic       cal,       // 1: strobes judge the tank sampler; 0: the bit path
   output logic       q_off,     // 1: all DAC current steered away from the tail (quench)
-  output logic       ramp_en,   // 1: the slope current charges the ramp; 0: ramp held in reset
-  output logic       kick,      // step that seeds the tank at the start of a search trial
+  output logic       ramp_en,   // 1: the ramp runs; 0: ramp held in reset
+  output logic       kick,      // step that seeds the tank at the start of a trial
   output logic       pk_rst,    // peak detector reset
   output logic       cmp_clk,   // comparator strobe
   output logic       data,      // received bit
   output logic       valid,     // high for one CLK5 cycle with each received bit
   output logic       cal_done,  // calibration finished (with or without cal_err)
-  output logic       cal_err    // threshold out of the DAC's range: parked at code 0
+  output logic       cal_err    // no trim flip, or threshold out of the DAC's range: parked at 0
 );
 
-  localparam logic [5:0] N_TRIAL  = 6'd10;  // strobes of a search trial: 2 us
-  localparam logic [5:0] N_RETEST = 6'd40;  // strobes of the park retest: 8 us
+  // Worst case, CLK5 rising edges from reset release to cal_done (ctrl_tb measures it): edges
+  // 1-2 synchroniser; 3-7 the five trim strobes, which also make the first trial's quench
+  // cycle; 8 the first kick; 7 trials of 9 end by 70; the retest (quench, 16 strobes) by 87;
+  // the bit edge by 91; 11 ramp bits of 5 cycles: cal_done at 146, against 150.
+  localparam logic [3:0] LAST_TRIAL  = 4'd7;   // 8 strobes: a trial
+  localparam logic [3:0] LAST_RETEST = 4'd15;  // 16 strobes: a retest
 
-  typedef enum logic [1:0] {
-    S_INIT,  // quench after reset, until the synchronised release
+  typedef enum logic [2:0] {
+    S_INIT,  // first edge after the synchronised release
+    S_TRIM,  // trim search, tank quenched, one strobe a cycle
     S_TQ,    // trial: the quench cycle at the trial code
-    S_TE,    // trial: evaluation cycles after the kick, one strobe each
+    S_TE,    // trial: strobes after the kick, one a cycle
     S_SLOT   // per-bit sequence, slots 0-4
   } state_t;
 
-  typedef enum logic [1:0] {
-    P_SEARCH,  // step 1, threshold search
-    P_RETEST,  // step 2, park retest
-    P_RAMP,    // step 3, ramp-height search
-    P_RUN      // step 4, reception
+  typedef enum logic [2:0] {
+    P_LOAD1,   // retest of the loaded code
+    P_LOAD2,   // retest one below it
+    P_SEARCH,  // threshold search
+    P_RETEST,  // retest of the park
+    P_RAMP,    // ramp-height search
+    P_RUN      // reception
   } phase_t;
 
   state_t     state;
   phase_t     phase;
-  logic [1:0] rst_sync;    // reset release synchroniser
-  logic [6:0] lo, hi;      // search interval, 0..64 (64: no code trips)
-  logic [5:0] cnt;         // strobes so far in the evaluation of a trial
-  logic [2:0] slot;        // per-bit slot, 0-4
-  logic [1:0] rbit;        // ramp-height bit under trial, 2..0
-  logic [2:0] hacc;        // ramp height kept so far
+  logic [1:0] rst_sync;
+  logic [6:0] lo, hi;      // threshold interval, 0..64 (64: no code trips)
+  logic [3:0] cnt;         // strobe of the trial under way, 0-based
+  logic [2:0] slot;
+  logic [2:0] tbit;        // trim bit under test, 4..0
+  logic [4:0] tacc;        // trim bits kept: codes below the flip read 1
+  logic [4:0] c0;          // flip code: the lowest trim reading 0, tank quenched
+  logic [2:0] rbit;        // ramp-height bit under trial, 4..0
+  logic       rver;        // verifying the coarse height
+  logic [1:0] nq;          // quiet bits so far at the height under trial
+  logic [4:0] hacc;        // ramp height kept so far
   logic       strobe;      // cmp_clk wanted in the second half of this cycle
   logic       qs, qs_d;    // qclk sampled on CLK5's falling edge, and the sample before
   logic       cf, cr;      // cmp_clk: falling-edge toggle and its rising-edge copy
@@ -93,47 +79,78 @@ module wurx_ctrl (
     end
   end
 
-  wire new_high = qs & ~qs_d;  // stable from one falling edge to the next
+  wire new_high = qs & ~qs_d;
 
-  // ---- Rising edge: the strobe's falling half ----
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) cr <= 1'b0;
     else        cr <= cf;
   end
 
+  // Only one of cf, cr changes on any edge: no glitch; rises on falling edges only.
   assign cmp_clk = cf ^ cr;
 
-  // ---- Reset release ----
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) rst_sync <= 2'b00;
     else        rst_sync <= {rst_sync[0], 1'b1};
   end
 
-  // ---- Search arithmetic (combinational, from registers) ----
-  wire  [6:0] mid  = {1'b0, code};                      // the code under trial
-  wire  [6:0] lo_n = cmp ? lo : mid + 7'd1;             // trip: threshold at or below mid
-  wire  [6:0] hi_n = cmp ? mid : hi;
-  /* verilator lint_off UNUSEDSIGNAL */
-  wire  [6:0] sum  = lo_n + hi_n;                       // at most 127; its half is the next mid
-  /* verilator lint_on UNUSEDSIGNAL */
-  wire  [5:0] limit = (phase == P_RETEST) ? N_RETEST : N_TRIAL;
-  wire  [2:0] bitv = 3'b001 << rbit;
-  wire  [2:0] h_n  = cmp ? hacc : (hacc | bitv);        // keep the bit if a quiet input stays quiet
+  // ---- Trim search ----
+  wire [4:0] tkeep = cmp ? trim : tacc;                  // 1: trim still below the flip
+  wire [5:0] c0_n  = {1'b0, tkeep} + 6'd1;               // 32: no code reads 0
+  /* verilator lint_off WIDTHEXPAND */
+  wire       t_err = (c0_n < K) || (c0_n + K > 31);      // also covers no flip either way
+  /* verilator lint_on WIDTHEXPAND */
+  wire [4:0] t_hi  = c0 + 5'(K);                         // + polarity: trips when out = 1
+  wire [4:0] t_lo  = c0 - 5'(K);                         // - polarity: trips when out = 0
+  wire [4:0] t_hi_n = c0_n[4:0] + 5'(K);
 
-  // ---- Rising edge: state and outputs ----
+  // ---- Trials: strobe n uses tap n mod 4, + polarity for n mod 8 < 4 ----
+  wire       trip   = cnt[2] ? ~cmp : cmp;
+  wire       last   = cnt == ((phase == P_SEARCH) ? LAST_TRIAL : LAST_RETEST);
+  wire [3:0] cnt_n  = cnt + 4'd1;
+  wire [6:0] mid    = {1'b0, code};
+  wire [6:0] lo_n   = trip ? lo : mid + 7'd1;
+  wire [6:0] hi_n   = trip ? mid : hi;
+  /* verilator lint_off UNUSEDSIGNAL */
+  wire [6:0] sum    = lo_n + hi_n;                       // its half is the next trial code
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  // ---- Ramp height ----
+  // A quiet bit is one noise sample, and the noise envelope at the strobe is Rayleigh: a height
+  // whose noise trips a share p of quiet bits trips p^11 one step (1.2 Np, amplitude x3.3) below.
+  // A height is kept only after 3 quiet bits, chance (1-p)^3; less the back-off of one step it
+  // errs on '0' with p^11, and (1-p)^3 p^11 peaks at 7e-4 (p = 0.79). Coarse heights (rh[4:2])
+  // take one bit each; a coarse height that ends the search gets two more (one bit alone: 3e-2),
+  // and if it trips there rh goes three steps under it ((1-p) p^1331 <= 3e-4). Over every
+  // noisy height and chance, the mean '0' error at the rh kept exceeds that of rh = 0 itself
+  // by at most 8.4e-4 (ctrl_tb, ramp_bound).
+  wire [1:0] need  = rver ? 2'd2 : ((rbit >= 3'd2) ? 2'd1 : 2'd3);  // quiet bits to keep
+  wire       hdone = cmp || (nq + 2'd1 == need);
+  wire       keep  = ~cmp && (nq + 2'd1 == need);
+  wire [4:0] hk    = keep ? rh : hacc;
+  wire [4:0] hnext = hk | (5'd1 << (rbit - 3'd1));
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state    <= S_INIT;
       phase    <= P_SEARCH;
       lo       <= 7'd0;
       hi       <= 7'd64;
-      cnt      <= 6'd0;
+      cnt      <= 4'd0;
       slot     <= 3'd0;
-      rbit     <= 2'd2;
-      hacc     <= 3'd0;
+      tbit     <= 3'd4;
+      tacc     <= 5'd0;
+      c0       <= 5'd16;
+      rbit     <= 3'd4;
+      rver     <= 1'b0;
+      nq       <= 2'd0;
+      hacc     <= 5'd0;
       strobe   <= 1'b0;
       code     <= 6'd0;
-      rh       <= 3'd0;
+      rh       <= 5'd0;
+      trim     <= 5'd16;  // first trim strobe: MSB
+      ph       <= 2'd0;
+      cal      <= 1'b1;
       q_off    <= 1'b1;
       ramp_en  <= 1'b0;
       kick     <= 1'b0;
@@ -145,38 +162,73 @@ module wurx_ctrl (
     end else if (rst_sync[1]) begin
       valid <= 1'b0;
       case (state)
-        // Quench already held since reset: first trial at the middle code.
+        // The tank is quenched from reset on; its code is set now, so that the trim search
+        // also serves as the first trial's quench cycle.
         S_INIT: begin
-          state <= S_TQ;
-          code  <= 6'd32;
+          state  <= S_TRIM;
+          strobe <= 1'b1;
+          if (load) begin
+            phase <= P_LOAD1;
+            code  <= code_in;
+          end else begin
+            phase <= P_SEARCH;
+            code  <= 6'd32;
+          end
         end
 
-        // One quench cycle done: release the tank at the trial code and step kick.
+        S_TRIM: begin
+          if (tbit != 3'd0) begin
+            tacc <= tkeep;
+            trim <= tkeep | (5'd1 << (tbit - 3'd1));
+            tbit <= tbit - 3'd1;
+          end else if (t_err) begin
+            trim     <= tkeep;
+            strobe   <= 1'b0;
+            code     <= 6'd0;
+            cal      <= 1'b0;
+            cal_err  <= 1'b1;
+            cal_done <= 1'b1;
+            phase    <= P_RUN;
+            state    <= S_SLOT;
+            slot     <= 3'd0;
+          end else begin                                // release: the first trial
+            c0     <= c0_n[4:0];
+            trim   <= t_hi_n;
+            state  <= S_TE;
+            q_off  <= 1'b0;
+            pk_rst <= 1'b0;
+            kick   <= 1'b1;
+            cnt    <= 4'd0;
+          end
+        end
+
         S_TQ: begin
           state  <= S_TE;
           q_off  <= 1'b0;
           pk_rst <= 1'b0;
           kick   <= 1'b1;
           strobe <= 1'b1;
-          cnt    <= 6'd1;
+          cnt    <= 4'd0;
         end
 
-        // cmp holds the decision of the strobe in the cycle that ends here.
+        // cmp holds the decision of strobe cnt, made in the cycle that ends here.
         S_TE: begin
-          if (cmp || cnt == limit) begin
-            // End of the trial: quench at once.
+          if (trip || last) begin
             q_off  <= 1'b1;
             pk_rst <= 1'b1;
             kick   <= 1'b0;
             strobe <= 1'b0;
+            ph     <= 2'd0;
+            trim   <= t_hi;
             state  <= S_TQ;
             if (phase == P_SEARCH) begin
               lo <= lo_n;
               hi <= hi_n;
               if (lo_n < hi_n) begin
-                code <= sum[6:1];                       // next trial
+                code <= sum[6:1];
               end else if (lo_n == 7'd0 || lo_n == 7'd64) begin
                 code     <= 6'd0;                       // code 0 trips, or none does
+                cal      <= 1'b0;
                 cal_err  <= 1'b1;
                 cal_done <= 1'b1;
                 phase    <= P_RUN;
@@ -186,27 +238,39 @@ module wurx_ctrl (
                 code  <= lo_n[5:0] - 6'd1;              // park one below the threshold
                 phase <= P_RETEST;
               end
-            end else begin                              // end of the park retest
+            end else if (phase == P_RETEST && trip && code == 6'd0) begin
+              cal      <= 1'b0;                         // code 0 grows: nowhere to park
+              cal_err  <= 1'b1;
+              cal_done <= 1'b1;
+              phase    <= P_RUN;
+              state    <= S_SLOT;
+              slot     <= 3'd0;
+            end else if (phase == P_RETEST || !trip) begin
+              if (trip) code <= code - 6'd1;            // slow growth at the park: one down
+              cal   <= 1'b0;                            // the park holds: ramp-height search
+              trim  <= c0;                              // the sampler's zero, for the bit path
+              phase <= P_RAMP;
               state <= S_SLOT;
               slot  <= 3'd0;
-              if (cmp && code == 6'd0) begin
-                cal_err  <= 1'b1;                       // code 0 grows: nowhere to park
-                cal_done <= 1'b1;
-                phase    <= P_RUN;
-              end else begin
-                if (cmp) code <= code - 6'd1;           // slow growth at the park: one down
-                phase <= P_RAMP;
-                rbit  <= 2'd2;
-                hacc  <= 3'd0;
-                rh    <= 3'b100;                        // first ramp trial: MSB alone
-              end
+              rbit  <= 3'd4;
+              rver  <= 1'b0;
+              nq    <= 2'd0;
+              hacc  <= 5'd0;
+              rh    <= 5'd16;
+            end else if (phase == P_LOAD1 && code != 6'd0) begin
+              code  <= code - 6'd1;                     // loaded code trips: retest one below
+              phase <= P_LOAD2;
+            end else begin
+              code  <= 6'd32;                           // stored park stale: full calibration
+              phase <= P_SEARCH;
             end
           end else begin
-            cnt <= cnt + 6'd1;
+            cnt  <= cnt_n;
+            ph   <= cnt_n[1:0];
+            trim <= cnt_n[2] ? t_lo : t_hi;
           end
         end
 
-        // Per-bit sequence.
         S_SLOT: begin
           case (slot)
             3'd0: if (new_high) begin                   // slot 0 began on the bit edge
@@ -230,14 +294,26 @@ module wurx_ctrl (
               ramp_en <= 1'b0;
               strobe  <= 1'b0;
               if (phase == P_RAMP) begin
-                hacc <= h_n;
-                if (rbit != 2'd0) begin
-                  rbit <= rbit - 2'd1;
-                  rh   <= h_n | (bitv >> 1);            // next trial height
+                if (!hdone) begin
+                  nq <= nq + 2'd1;
                 end else begin
-                  rh       <= (h_n != 3'd0) ? h_n - 3'd1 : 3'd0;
-                  cal_done <= 1'b1;
-                  phase    <= P_RUN;
+                  nq   <= 2'd0;
+                  hacc <= hk;
+                  if (rver) begin
+                    rh       <= keep ? hk - 5'd1 : hk - 5'd3;
+                    cal_done <= 1'b1;
+                    phase    <= P_RUN;
+                  end else if (rbit != 3'd0) begin
+                    rbit <= rbit - 3'd1;
+                    rh   <= hnext;
+                  end else if (hk[1:0] == 2'd0 && hk != 5'd0) begin
+                    rver <= 1'b1;                       // both fine heights tripped
+                    rh   <= hk;
+                  end else begin
+                    rh       <= (hk != 5'd0) ? hk - 5'd1 : 5'd0;
+                    cal_done <= 1'b1;
+                    phase    <= P_RUN;
+                  end
                 end
               end else if (!cal_err) begin
                 data  <= cmp;

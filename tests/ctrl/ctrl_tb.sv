@@ -1,57 +1,34 @@
 `timescale 1ns/1ps
-// ctrl_tb: self-checking bench of wurx_ctrl around rx_standin, the behavioural stand-in for the
-// analog receiver (the real-number model takes its place when it exists).
-//
-// Cases (each starts with an asynchronous reset, applied while the previous case runs):
-//   t17, t17_lead, t17_lag  threshold 17 with qclk exactly on CLK5's edge, leading it by 1 ns and
-//                           lagging it by 1 ns; then pattern 1011 received
-//   t0, t1, t63, none       thresholds 0, 1, 63 and none (64); 1011 where the park is valid
-//   slow17, slow1           code T-1 trips only after 20 cycles: the retest steps down (from 0:
-//                           cal_err)
-//   late_p0..late_p4        worst calibration length: threshold 1, every trip on the last strobe
-//                           of its trial, no ramp height trips, reset released at each of the
-//                           five CLK5 phases of the bit
-//   edge_rel                reset released on a rising edge of CLK5
-//   sweep_t0..sweep_t64     every threshold, with varied ramp trip heights, qclk skews and
-//                           release phases
-// Checks, over every case and at every moment after the first reset:
-//   - outputs at their reset values right after reset; no X or Z on any output from the first
-//     reset on (counted in unknown_outputs);
-//   - the trial codes, their strobe counts and the early end at the first trip; the park, rh,
-//     cal_err against the search as specified, applied to the stand-in's rules;
-//   - search trials: one quench cycle, kick stepped on the release edge, a strobe in the second
-//     half of every cycle, ramp off;
-//   - per-bit sequence: slot 1 starts 200 ns after the bit edge (slot 0 on the bit edge), q_off
-//     and pk_rst fall 700 ns and ramp_en rises 300 ns before the strobe, the strobe rises
-//     100 ns before the next bit edge and lasts 100 ns, valid lasts one cycle from slot 0's edge;
-//   - edge order: cmp_clk rises only on CLK5's falling edge, never at the time of a change of
-//     pk_rst or q_off;
-//   - the received bits equal the bits sent, 1011 among them;
-//   - calibration within 150 CLK5 cycles of reset release (worst printed as search_cycles).
-// Prints one line per case, any failing case as "miss: NAME", then the three figures.
+// ctrl_tb: self-checking bench of wurx_ctrl around rx_standin
 module ctrl_tb;
 
+  localparam int K              = 5;    // detection level, trim steps from the flip
   localparam int MAX_CAL_CYCLES = 150;  // specification: calibration within 150 CLK5 cycles
   localparam int WATCHDOG       = 400;  // CLK5 cycles before a case is declared stuck
+  localparam int N_SEEDS        = 40;   // seeds of each noisy ramp-height set
 
-  logic       clk = 1'b0, qclk = 1'b0, rst_n = 1'b1, rf = 1'b0;
+  logic       clk = 1'b0, qclk = 1'b0, rst_n = 1'b1, rf = 1'b0, load = 1'b0;
+  logic [5:0] code_in = 6'd0;
   logic       cmp;
   logic [5:0] code;
-  logic [2:0] rh;
-  logic       q_off, ramp_en, kick, pk_rst, cmp_clk, data, valid, cal_done, cal_err;
+  logic [4:0] rh, trim;
+  logic [1:0] ph;
+  logic       cal, q_off, ramp_en, kick, pk_rst, cmp_clk, data, valid, cal_done, cal_err;
 
-  wurx_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .qclk(qclk), .cmp(cmp),
-    .code(code), .rh(rh), .q_off(q_off), .ramp_en(ramp_en), .kick(kick), .pk_rst(pk_rst),
-    .cmp_clk(cmp_clk), .data(data), .valid(valid), .cal_done(cal_done), .cal_err(cal_err)
+  wurx_ctrl #(.K(K)) dut (
+    .clk(clk), .rst_n(rst_n), .qclk(qclk), .cmp(cmp), .load(load), .code_in(code_in),
+    .code(code), .rh(rh), .trim(trim), .ph(ph), .cal(cal), .q_off(q_off), .ramp_en(ramp_en),
+    .kick(kick), .pk_rst(pk_rst), .cmp_clk(cmp_clk), .data(data), .valid(valid),
+    .cal_done(cal_done), .cal_err(cal_err)
   );
 
   rx_standin rx (
-    .code(code), .rh(rh), .q_off(q_off), .ramp_en(ramp_en), .pk_rst(pk_rst),
-    .cmp_clk(cmp_clk), .rf(rf), .cmp(cmp)
+    .code(code), .rh(rh), .trim(trim), .ph(ph), .cal(cal), .q_off(q_off), .ramp_en(ramp_en),
+    .kick(kick), .pk_rst(pk_rst), .cmp_clk(cmp_clk), .rf(rf), .cmp(cmp)
   );
 
   int failures = 0, unknown_outputs = 0, search_cycles = 0;
+  string worst_case = "";
   string misses[$];
 
   function automatic void fail(string msg);
@@ -63,13 +40,13 @@ module ctrl_tb;
     return (a - b <= tol) && (b - a <= tol);
   endfunction
 
-  // ---- Clocks: CLK5 rises on multiples of 200 ns; qclk rises on multiples of 1000 ns plus qskew
+  // ---- Clocks: CLK5 rises on multiples of 200 ns; qclk on multiples of 1000 ns plus qskew ----
   always begin
     clk = 1'b1; #100;
     clk = 1'b0; #100;
   end
 
-  realtime qskew = 0.0;  // qclk's edge against CLK5's: negative leads, positive lags
+  realtime qskew = 0.0;  // negative leads CLK5, positive lags
   int      qk    = 1;
   always begin
     #(qk * 1000.0 + qskew - $realtime);
@@ -81,7 +58,7 @@ module ctrl_tb;
 
   // ---- RF input: one bit per qclk period, from tx[] while tx_on ----
   int tx[$];
-  int sent_bit[$], sent_pat[$];  // per bit period: the bit, and 1 if it belongs to the pattern
+  int sent_bit[$], sent_pat[$];
   bit tx_on = 1'b0;
   realtime t_qclk_r = -1.0, t_strobe_bit = -1.0;
   bit strobe_pending = 1'b0;
@@ -89,7 +66,6 @@ module ctrl_tb;
   always @(posedge qclk) begin
     t_qclk_r = $realtime;
     if (strobe_pending) begin
-      // the bit strobe rises 100 ns before this bit edge (qclk's edge; within 1 ns of skew)
       if (!near(t_qclk_r - t_strobe_bit, 100.0, 1.001))
         fail($sformatf("bit strobe %0.3f ns before the bit edge, not 100", t_qclk_r - t_strobe_bit));
       strobe_pending = 1'b0;
@@ -108,8 +84,8 @@ module ctrl_tb;
   // ---- Monitors ----
   bit mon = 1'b0;  // armed from the first reset on
 
-  wire [17:0] outs = {code, rh, q_off, ramp_en, kick, pk_rst, cmp_clk, data, valid, cal_done,
-                      cal_err};
+  wire [27:0] outs = {code, rh, trim, ph, cal, q_off, ramp_en, kick, pk_rst, cmp_clk, data, valid,
+                      cal_done, cal_err};
   always @(outs or posedge clk or negedge clk or posedge mon)
     if (mon && $isunknown(outs)) begin
       unknown_outputs++;
@@ -118,12 +94,17 @@ module ctrl_tb;
 
   realtime t_qoff_r = -1.0, t_qoff_f = -1.0, t_qoff_chg = -1.0, t_pk_f = -1.0, t_pk_chg = -1.0;
   realtime t_ramp_r = -1.0, t_code_chg = -1.0, t_strobe = -1.0, t_kick_r = -1.0;
-  realtime t_valid_r = -1.0;
+  realtime t_valid_r = -1.0, t_tp_chg = -1.0;
 
   always @(code) t_code_chg = $realtime;
   always @(posedge ramp_en) t_ramp_r = $realtime;
 
-  // Edge order: a strobe never rises at the time of a change of q_off or pk_rst.
+  // Trim, phase tap and cal change on CLK5's rising edges only (reset aside).
+  always @(trim or ph or cal) begin
+    t_tp_chg = $realtime;
+    if (mon && rst_n === 1'b1 && clk !== 1'b1) fail("trim, ph or cal changed off a rising edge");
+  end
+
   always @(q_off) begin
     t_qoff_chg = $realtime;
     if (q_off === 1'b1) t_qoff_r = $realtime;
@@ -136,38 +117,51 @@ module ctrl_tb;
     if (mon && t_pk_chg == t_strobe) fail("pk_rst changed on the strobe's rising edge");
   end
 
-  // Trial log (search and retest) and bit-mode log.
-  int got_codes[$], got_strobes[$], got_trip[$], got_rtry[$];
+  // Logs of the case under way: trim strobes, trials (search, retest), ramp-height bits.
+  int got_trims[$], got_codes[$], got_strobes[$], got_trip[$], got_rh[$], got_rt[$];
   int tr_strobes = 0, tr_trip = 0;
   realtime t_prev_strobe = -1.0;
-  int ex_park_now = -1;  // expected park, for bit-mode strobes (-1: not yet known)
+  int ex_c0_now = -1;    // flip code, for the trim of trial strobes (-1: not yet known)
+  int ex_park_now = -1;  // expected park, for bit strobes
+  int ex_trim_now = -1;  // expected trim in the bit sequence: the flip code (-1: after cal_err)
   int ex_rh_now = -1;
 
   always @(posedge cmp_clk) begin
+    int n;
     t_strobe = $realtime;
     if (mon) begin
       if (clk !== 1'b0) fail("cmp_clk rose off CLK5's falling edge");
       if (t_strobe == t_qoff_chg) fail("cmp_clk rose on a change of q_off");
       if (t_strobe == t_pk_chg) fail("cmp_clk rose on a change of pk_rst");
+      if (t_strobe - t_tp_chg < 99.999) fail("trim, ph or cal changed less than 100 ns before a strobe");
       if (kick === 1'b1) begin
-        // search or retest trial: strobe every cycle, ramp off, code held
+        // trial strobe n: tap n mod 4, + polarity (trim c0+K) for n mod 8 < 4, else - (c0-K)
+        n = tr_strobes;
         tr_strobes++;
-        if (tr_strobes == 1) begin
+        if (n == 0) begin
           if (!near(t_strobe - t_kick_r, 100.0, 0.001))
             fail("first strobe of a trial not in the second half of the kick's cycle");
         end else if (!near(t_strobe - t_prev_strobe, 200.0, 0.001))
           fail("trial strobes not on every cycle");
-        if (ramp_en !== 1'b0 || q_off !== 1'b0 || pk_rst !== 1'b0 || rh !== 3'd0)
-          fail("trial strobe with the ramp on, the tank quenched or rh set");
+        if (ramp_en !== 1'b0 || q_off !== 1'b0 || pk_rst !== 1'b0 || rh !== 5'd0 || cal !== 1'b1)
+          fail("trial strobe with the ramp on, the tank quenched, rh set or cal low");
+        if (int'(ph) != n % 4) fail($sformatf("trial strobe %0d on tap %0d", n, ph));
+        if (ex_c0_now >= 0 && int'(trim) != ex_c0_now + ((n % 8 < 4) ? K : -K))
+          fail($sformatf("trial strobe %0d at trim %0d, flip %0d", n, trim, ex_c0_now));
         if (got_codes.size() == 0 || code !== got_codes[$])
           fail("code moved during a trial");
         t_prev_strobe = t_strobe;
         fork begin
           #50;
-          if (cmp === 1'b1 && tr_trip == 0) tr_trip = tr_strobes;
+          if (((n % 8 < 4) ? cmp === 1'b1 : cmp === 1'b0) && tr_trip == 0) tr_trip = n + 1;
         end join_none
+      end else if (cal === 1'b1) begin
+        // trim strobe: tank quenched
+        if (q_off !== 1'b1 || pk_rst !== 1'b1 || ramp_en !== 1'b0)
+          fail("cal strobe outside a trial with the tank released");
+        got_trims.push_back(int'(trim));
       end else begin
-        // per-bit sequence (ramp search and reception)
+        // per-bit sequence (ramp-height search and reception)
         if (q_off !== 1'b0 || pk_rst !== 1'b0 || ramp_en !== 1'b1)
           fail("bit strobe outside slot 4");
         if (!near(t_strobe - t_qoff_f, 700.0, 0.001)) fail("q_off did not fall 700 ns before the bit strobe");
@@ -177,8 +171,15 @@ module ctrl_tb;
           fail($sformatf("slot 1 began %0.3f ns after the bit edge, not 200", t_qoff_f - t_qclk_r));
         if (ex_park_now >= 0 && int'(code) != ex_park_now)
           fail($sformatf("bit sequence at code %0d, park %0d", code, ex_park_now));
-        if (cal_done === 1'b0) got_rtry.push_back(int'(rh));
-        else if (ex_rh_now >= 0 && int'(rh) != ex_rh_now)
+        if (ex_trim_now >= 0 && int'(trim) != ex_trim_now)
+          fail($sformatf("bit sequence at trim %0d, flip %0d", trim, ex_trim_now));
+        if (cal_done === 1'b0) begin
+          got_rh.push_back(int'(rh));
+          fork begin
+            #50;
+            got_rt.push_back(int'(cmp));
+          end join_none
+        end else if (ex_rh_now >= 0 && int'(rh) != ex_rh_now)
           fail($sformatf("rh %0d during reception, expected %0d", rh, ex_rh_now));
         t_strobe_bit = t_strobe;
         strobe_pending = 1'b1;
@@ -245,87 +246,185 @@ module ctrl_tb;
       if (t_valid_r != t_qoff_r) fail("valid did not rise with slot 0");
     end
 
-  // ---- Expected behaviour: the specified search applied to the stand-in's rules ----
-  int ex_codes[$], ex_strobes[$], ex_trip[$], ex_rtry[$];
-  int ex_park, ex_rh;
+  // ---- Expected behaviour: the specified calibration applied to the stand-in's physics; the
+  // ramp-height search is replayed over the outcomes seen, since noise trips are random ----
+  int ex_trims[$], ex_codes[$], ex_strobes[$], ex_trip[$];
+  int ex_c0, ex_park, ex_rh;
   bit ex_err;
 
   // Strobe (1..lim) of a trial at code c at which the stand-in trips; 0: none.
   function automatic int trip_at(int c, int lim);
-    realtime t;
-    for (int s = 1; s <= lim; s++) begin
-      t = 100.0 + 200.0 * (s - 1);  // strobe time after the release
-      if (c >= rx.thr && t >= rx.trip_ns - 0.01) return s;
-      if (rx.slow && c == rx.thr - 1 && t >= rx.slow_ns - 0.01) return s;
+    real v;
+    bit pol, o;
+    for (int n = 0; n < lim; n++) begin
+      pol = (n % 8) < 4;
+      v = rx.sample(c, 100.0 + 200.0 * n, n % 4);
+      o = rx.out_of(v, pol ? ex_c0 + K : ex_c0 - K);
+      if (pol ? o : !o) return n + 1;
     end
     return 0;
   endfunction
 
-  task automatic reference();
-    int lo, hi, mid, k, h, hq;
-    ex_codes = {}; ex_strobes = {}; ex_trip = {}; ex_rtry = {};
-    ex_err = 1'b0; ex_rh = 0;
+  task automatic push_trial(int c, int lim, output bit tripped);
+    int k;
+    k = trip_at(c, lim);
+    ex_codes.push_back(c); ex_strobes.push_back(k != 0 ? k : lim); ex_trip.push_back(k != 0);
+    tripped = k != 0;
+  endtask
+
+  // Trim search, trials and retests; the ramp-height search is checked by ramp_replay.
+  task automatic reference(bit ld, int c_in);
+    int acc, t, lo, hi, mid;
+    bit tr;
+    ex_trims = {}; ex_codes = {}; ex_strobes = {}; ex_trip = {};
+    ex_err = 1'b0; ex_park = 0;
+    acc = 0;
+    for (int b = 4; b >= 0; b--) begin
+      t = acc | (1 << b);
+      ex_trims.push_back(t);
+      if (rx.out_of(0.0, t)) acc = t;
+    end
+    ex_c0 = acc + 1;
+    if (ex_c0 < K || ex_c0 + K > 31) begin ex_err = 1'b1; return; end
+    if (ld) begin
+      push_trial(c_in, 16, tr);
+      if (!tr) begin ex_park = c_in; return; end
+      if (c_in != 0) begin
+        push_trial(c_in - 1, 16, tr);
+        if (!tr) begin ex_park = c_in - 1; return; end
+      end
+    end
     lo = 0; hi = 64;
     while (lo < hi) begin
       mid = (lo + hi) / 2;
-      k = trip_at(mid, 10);
-      ex_codes.push_back(mid); ex_strobes.push_back(k != 0 ? k : 10); ex_trip.push_back(k != 0);
-      if (k != 0) hi = mid; else lo = mid + 1;
+      push_trial(mid, 8, tr);
+      if (tr) hi = mid; else lo = mid + 1;
     end
-    if (lo == 0 || lo == 64) begin ex_err = 1'b1; ex_park = 0; return; end
+    if (lo == 0 || lo == 64) begin ex_err = 1'b1; return; end
     ex_park = lo - 1;
-    k = trip_at(ex_park, 40);
-    ex_codes.push_back(ex_park); ex_strobes.push_back(k != 0 ? k : 40); ex_trip.push_back(k != 0);
-    if (k != 0) begin
+    push_trial(ex_park, 16, tr);
+    if (tr) begin
       if (ex_park == 0) begin ex_err = 1'b1; return; end
       ex_park--;
     end
-    // ramp trials, MSB first, keeping each height that stays quiet
-    h = 0;
-    for (int b = 2; b >= 0; b--) begin
-      ex_rtry.push_back(h | (1 << b));
-      if ((h | (1 << b)) < rx.ramp_h) h = h | (1 << b);
+  endtask
+
+  // The specified ramp-height search replayed over the outcomes seen (got_rt): coarse heights
+  // (rh[4:2]) one quiet bit, fine heights three, a coarse height that ends the search two more.
+  // Returns the trial heights it expects in ex_rtry and the final rh in ex_rh (-1: the outcomes
+  // ran out first).
+  int ex_rtry[$];
+  task automatic ramp_replay(output int used);
+    int h, rbit, nq, need, trial, hk;
+    bit rver, keep, tr;
+    ex_rtry = {}; ex_rh = -1;
+    h = 0; rbit = 4; rver = 1'b0; nq = 0; trial = 16; used = 0;
+    while (ex_rh < 0) begin
+      ex_rtry.push_back(trial);
+      if (used >= got_rt.size()) begin
+        ex_rh = -1;  // the search stopped early
+        return;
+      end
+      tr = got_rt[used];
+      used++;
+      need = rver ? 2 : (rbit >= 2 ? 1 : 3);
+      if (!tr && nq + 1 < need) begin nq++; continue; end
+      keep = !tr;
+      hk = keep ? trial : h;
+      nq = 0; h = hk;
+      if (rver) begin
+        ex_rh = keep ? hk - 1 : hk - 3;
+      end else if (rbit > 0) begin
+        rbit--;
+        trial = hk | (1 << rbit);
+      end else if (hk % 4 == 0 && hk != 0) begin
+        rver = 1'b1;
+        trial = hk;
+      end else begin
+        ex_rh = (hk > 0) ? hk - 1 : 0;
+      end
     end
-    // independently: the largest quiet height, less one step
-    hq = (rx.ramp_h > 7) ? 7 : (rx.ramp_h > 0 ? rx.ramp_h - 1 : 0);
-    if (hq != h) $display("bench: greedy ramp height %0d, largest quiet %0d", h, hq);
-    ex_rh = (hq > 0) ? hq - 1 : 0;
   endtask
 
   // Icarus takes no queue as a function argument: queues are compared as their printed lists.
   `define CTRL_TB_LIST(q, s) begin s = ""; foreach (q[i]) s = {s, (i ? "," : ""), $sformatf("%0d", q[i])}; end
 
+  // ---- Case set-up, applied to the stand-in after the reset ----
+  int  nx_c0, nx_thr, nx_nmode, nx_ramp_h, nx_h_star, nx_seed, nx_code_in;
+  real nx_tau_g, nx_tau_slow, nx_a_lim, nx_th0, nx_df, nx_p_star;
+  bit  nx_slow, nx_load;
+  int  nx_script[$];
+
+  task automatic dflt();
+    nx_c0 = 16; nx_thr = 17; nx_tau_g = 150.0; nx_tau_slow = 2000.0; nx_slow = 1'b0; nx_a_lim = 1.0e3; nx_th0 = 0.0;
+    nx_df = 0.0; nx_nmode = 0; nx_ramp_h = 32; nx_h_star = 16; nx_p_star = 0.3; nx_seed = 1;
+    nx_script = {}; nx_load = 1'b0; nx_code_in = 0;
+  endtask
+
+  // Figures of the last case, for the noisy sets.
+  int  last_rh;
+  real last_p0;
+
   // ---- One case ----
-  task automatic run_case(string name, int thr, bit slow, realtime trip_ns, int ramp_h,
-                          realtime skew, int phase, bit on_edge, bit send);
-    int f0, n, nbits;
+  //   skew: qclk against CLK5; rphase: CLK5 cycle of the bit at reset release; on_edge: release
+  //   on a rising edge of CLK5; send: 1011 after calibration; rmode: reset 0 at a CLK5 phase,
+  //   1 in slot 3 of a bit; abort: 1 stop in the third trial (the next case resets there);
+  //   quiet: print only a failing case; full: counts toward search_cycles.
+  task automatic run_case(string name, realtime skew, int rphase, bit on_edge, bit send,
+                          int rmode, bit abort, bit quiet, bit full);
+    int f0, n, nbits, used, hq;
     string rxs, gs, es;
     f0 = failures;
 
-    // reset, away from CLK5's edges, while the previous case runs
-    @(negedge clk); #30;
+    if (rmode == 1) begin
+      // in slot 3 of a bit: 50 ns after the edge that raises ramp_en
+      n = 0;
+      do begin @(posedge clk); #1; n++; end while (ramp_en !== 1'b1 && n < WATCHDOG);
+      if (ramp_en !== 1'b1) fail($sformatf("%s: no bit sequence to reset in", name));
+      #49;
+    end else begin
+      @(negedge clk); #30;
+    end
     rst_n = 1'b0;
     #0.001;
     mon = 1'b1;
-    if (code !== 6'd0 || rh !== 3'd0 || q_off !== 1'b1 || ramp_en !== 1'b0 || kick !== 1'b0 ||
-        pk_rst !== 1'b1 || cmp_clk !== 1'b0 || data !== 1'b0 || valid !== 1'b0 ||
-        cal_done !== 1'b0 || cal_err !== 1'b0)
+    if (code !== 6'd0 || rh !== 5'd0 || trim !== 5'd16 || ph !== 2'd0 || cal !== 1'b1 ||
+        q_off !== 1'b1 || ramp_en !== 1'b0 || kick !== 1'b0 || pk_rst !== 1'b1 ||
+        cmp_clk !== 1'b0 || data !== 1'b0 || valid !== 1'b0 || cal_done !== 1'b0 ||
+        cal_err !== 1'b0)
       fail($sformatf("%s: outputs not at their reset values: %b", name, outs));
     strobe_pending = 1'b0;
-    rx.thr = thr; rx.slow = slow; rx.trip_ns = trip_ns; rx.ramp_h = ramp_h;
+    rx.c0 = nx_c0; rx.thr = nx_thr; rx.tau_g = nx_tau_g; rx.tau_slow = nx_tau_slow; rx.slow = nx_slow; rx.a_lim = nx_a_lim;
+    rx.th0 = nx_th0; rx.df_ghz = nx_df; rx.nmode = nx_nmode; rx.ramp_h = nx_ramp_h;
+    rx.h_star = nx_h_star; rx.p_star = nx_p_star; rx.seed = nx_seed; rx.xs_seed = -1; rx.script = nx_script;
+    rx.noise_on = 1'b1;
+    load = nx_load; code_in = 6'(nx_code_in);
     qskew = skew;
     tx_on = 1'b0; tx = {};
-    got_codes = {}; got_strobes = {}; got_trip = {}; got_rtry = {}; rx_bits = {};
-    rx_pattern_ok = 0;
-    reference();
-    ex_park_now = -1;
-    ex_rh_now   = -1;
+    got_trims = {}; got_codes = {}; got_strobes = {}; got_trip = {}; got_rh = {}; got_rt = {};
+    rx_bits = {}; rx_pattern_ok = 0;
+    reference(nx_load, nx_code_in);
+    ex_c0_now = -1; ex_park_now = -1; ex_rh_now = -1; ex_trim_now = -1;
 
     // hold reset over two bit periods (the new skew settles), release in the chosen phase
     repeat (3) @(posedge qclk);
-    #(200.0 * phase - skew + (on_edge ? 0.0 : 150.0));
+    #(200.0 * rphase - skew + (on_edge ? 0.0 : 150.0));
     rst_n = 1'b1;
+    ex_c0_now = ex_c0;
     ex_park_now = ex_park;
+    ex_trim_now = ex_err ? -1 : ex_c0;
+
+    if (abort) begin
+      n = 0; nbits = 0;  // nbits counts the kicks here
+      while (nbits < 3 && n < WATCHDOG) begin
+        @(posedge clk); #1; n++;
+        if (kick === 1'b1 && t_kick_r > $realtime - 2.0) nbits++;
+      end
+      if (nbits < 3) fail($sformatf("%s: no third trial", name));
+      #249;
+      if (!quiet) $display("case %-14s reset in its third trial", name);
+      return;
+    end
 
     n = 0;
     while (n < WATCHDOG && cal_done !== 1'b1) begin
@@ -333,22 +432,40 @@ module ctrl_tb;
       n++;
       #1;
     end
+    rx.noise_on = 1'b0;
+    #60;  // the last ramp bit's outcome is logged 50 ns after its strobe
     if (cal_done !== 1'b1) fail($sformatf("%s: no cal_done within %0d cycles", name, WATCHDOG));
-    if (n > MAX_CAL_CYCLES) fail($sformatf("%s: calibration took %0d cycles", name, n));
-    if (n > search_cycles) search_cycles = n;
-    ex_rh_now = ex_err ? 0 : ex_rh;
+    if (full && n > MAX_CAL_CYCLES) fail($sformatf("%s: calibration took %0d cycles", name, n));
+    if (full && n > search_cycles) begin search_cycles = n; worst_case = name; end
 
-    if (int'(code) != ex_park || cal_err !== ex_err || int'(rh) != (ex_err ? 0 : ex_rh))
-      fail($sformatf("%s: code %0d rh %0d cal_err %0d, expected %0d %0d %0d", name, code, rh,
-                     cal_err, ex_park, ex_err ? 0 : ex_rh, ex_err));
+    ramp_replay(used);
+    if (ex_err) ex_rh = 0;
+    ex_rh_now = ex_rh;
+    if (!ex_err) begin
+      if (ex_rh < 0)
+        fail($sformatf("%s: the ramp search stopped after %0d bits", name, got_rt.size()));
+      else if (used != got_rt.size())
+        fail($sformatf("%s: %0d ramp bits, the search needs %0d", name, got_rt.size(), used));
+      `CTRL_TB_LIST(got_rh, gs)  `CTRL_TB_LIST(ex_rtry, es)
+      if (gs != es) fail($sformatf("%s: ramp heights %s, expected %s", name, gs, es));
+      hq = (nx_ramp_h > 31) ? 31 : nx_ramp_h - 1;  // largest quiet height
+      if (nx_nmode == 0 && ex_rh != (hq > 0 ? hq - 1 : 0))
+        fail($sformatf("%s: search keeps rh %0d with heights from %0d tripping", name, ex_rh, nx_ramp_h));
+    end
+
+    if (int'(code) != ex_park || cal_err !== ex_err || int'(rh) != ex_rh || cal !== 1'b0)
+      fail($sformatf("%s: code %0d rh %0d cal_err %0d cal %0d, expected %0d %0d %0d 0", name,
+                     code, rh, cal_err, cal, ex_park, ex_rh, ex_err));
+    `CTRL_TB_LIST(got_trims, gs)   `CTRL_TB_LIST(ex_trims, es)
+    if (gs != es) fail($sformatf("%s: trim strobes %s, expected %s", name, gs, es));
     `CTRL_TB_LIST(got_codes, gs)   `CTRL_TB_LIST(ex_codes, es)
     if (gs != es) fail($sformatf("%s: trial codes %s, expected %s", name, gs, es));
     `CTRL_TB_LIST(got_strobes, gs) `CTRL_TB_LIST(ex_strobes, es)
     if (gs != es) fail($sformatf("%s: trial strobes %s, expected %s", name, gs, es));
     `CTRL_TB_LIST(got_trip, gs)    `CTRL_TB_LIST(ex_trip, es)
     if (gs != es) fail($sformatf("%s: trial trips %s, expected %s", name, gs, es));
-    `CTRL_TB_LIST(got_rtry, gs)    `CTRL_TB_LIST(ex_rtry, es)
-    if (gs != es) fail($sformatf("%s: ramp trials %s, expected %s", name, gs, es));
+    last_rh = int'(rh);
+    last_p0 = (nx_nmode == 1) ? rx.p_noise(int'(rh)) : 0.0;
 
     // reception: two quiet bits, 1011, three quiet bits; or, after cal_err, bits with no valid
     rx_bits = {};
@@ -367,34 +484,195 @@ module ctrl_tb;
     if (ex_err && nbits != 0) fail($sformatf("%s: %0d valid bits after cal_err", name, nbits));
     rxs = "";
     foreach (rx_bits[i]) rxs = {rxs, $sformatf("%0d", rx_bits[i])};
-
     if (rxs.len() == 0) rxs = "-";
-    $display("case %-10s T=%0d slow=%0d: code=%0d rh=%0d cal_err=%0d cycles=%0d trials=%0d rx=%s %s",
-             name, thr, slow, code, rh, cal_err, n, got_codes.size(), rxs,
-             failures == f0 ? "ok" : "FAIL");
+    `CTRL_TB_LIST(got_codes, gs)
+    if (gs.len() == 0) gs = "-";
+    if (!quiet || failures != f0)
+      $display("case %-14s c0=%0d T=%0d: code=%0d rh=%0d cal_err=%0d cycles=%0d trials=%s rx=%s %s",
+               name, nx_c0, nx_thr, code, rh, cal_err, n, gs, rxs,
+               failures == f0 ? "ok" : "FAIL");
     if (failures != f0) misses.push_back(name);
   endtask
 
+  // The specified ramp-height search taken over every outcome with the stand-in's noise
+  // chances p(h) (nmode 1): the mean of p(rh kept) ("0" error), or the chance that the rh kept
+  // is hs - 1, the noisy height kept less the back-off.
+  function automatic real p_nz(int h, int hs, real ps);
+    real z;
+    if (h < 0) h = 0;
+    z = $sqrt(-2.0 * $ln(ps)) * $exp(1.2 * real'(hs - h));
+    return $exp(-z * z / 2.0);
+  endfunction
+
+  function automatic real ramp_mean(int h, int rbit, bit rver, int hs, real ps, bit kept_hs);
+    real q, a, b;
+    int t, hk;
+    if (rver) begin
+      q = (1.0 - p_nz(h, hs, ps)) ** 2;
+      if (kept_hs) return q * (h - 1 == hs - 1) + (1.0 - q) * (h - 3 == hs - 1);
+      return q * p_nz(h - 1, hs, ps) + (1.0 - q) * p_nz(h - 3, hs, ps);
+    end
+    t = h | (1 << rbit);
+    q = (1.0 - p_nz(t, hs, ps)) ** ((rbit >= 2) ? 1 : 3);
+    for (int k = 0; k < 2; k++) begin
+      hk = (k == 0) ? t : h;
+      if (rbit > 0)                   b = ramp_mean(hk, rbit - 1, 1'b0, hs, ps, kept_hs);
+      else if (hk % 4 == 0 && hk > 0) b = ramp_mean(hk, 0, 1'b1, hs, ps, kept_hs);
+      else if (kept_hs)               b = (((hk > 0) ? hk - 1 : 0) == hs - 1) ? 1.0 : 0.0;
+      else                            b = p_nz(hk - 1, hs, ps);
+      if (k == 0) a = b;
+    end
+    return q * a + (1.0 - q) * b;
+  endfunction
+
+  // A noisy ramp height: p* of quiet bits trip at h*, over N_SEEDS seeds. It must be kept well
+  // under the 70% that one bit a height gives ((1-p*)^3 = 34% at 0.3).
+  task automatic noisy_set(string name, int hs, real ps, real max_kept);
+    int kept, above, f0;
+    real perr, pk;
+    kept = 0; above = 0; perr = 0.0; f0 = failures;
+    for (int s = 0; s < N_SEEDS; s++) begin
+      dflt();
+      nx_nmode = 1; nx_h_star = hs; nx_p_star = ps; nx_seed = 1000 * hs + s + 7;
+      run_case($sformatf("%s_s%0d", name, s), 0.0, s % 5, 1'b0, 1'b0, 0, 1'b0, 1'b1, 1'b1);
+      if (last_rh == hs - 1) kept++;  // kept, less the back-off
+      if (last_rh >= hs) above++;
+      perr += last_p0 / N_SEEDS;
+    end
+    pk = ramp_mean(0, 4, 1'b0, hs, ps, 1'b1);
+    if (real'(kept) / N_SEEDS > max_kept || pk > max_kept)
+      fail($sformatf("%s: noisy height kept %0d of %0d times, chance %0.3f", name, kept, N_SEEDS, pk));
+    $display("case %-14s h*=%0d p*=%0.2f: kept %0d/%0d (chance %0.3f, limit %0.2f), rh >= h* %0d/%0d, mean '0' error at rh %0.1e seen, %0.1e exact %s",
+             name, hs, ps, kept, N_SEEDS, pk, max_kept, above, N_SEEDS, perr,
+             ramp_mean(0, 4, 1'b0, hs, ps, 1'b0), failures == f0 ? "ok" : "FAIL");
+    if (failures != f0) misses.push_back(name);
+  endtask
+
+  // The back-off and bit counts against the '0' error: the worst mean over every noisy height
+  // h* and chance p*, less what rh = 0 itself gives (no search does better), under 1e-3.
+  task automatic ramp_bound();
+    real e, w;
+    int wh;
+    real wp;
+    w = 0.0; wh = 0; wp = 0.0;
+    for (int hs = 1; hs < 32; hs++)
+      for (int i = 1; i < 200; i++) begin
+        e = ramp_mean(0, 4, 1'b0, hs, real'(i) / 200.0, 1'b0) - p_nz(0, hs, real'(i) / 200.0);
+        if (e > w) begin w = e; wh = hs; wp = real'(i) / 200.0; end
+      end
+    if (w > 1.0e-3) fail($sformatf("ramp_bound: mean '0' error %0.2e at h*=%0d p*=%0.3f", w, wh, wp));
+    $display("case %-14s worst mean '0' error at the rh kept, above rh = 0's own, %0.1e (h*=%0d, p*=%0.3f), limit 1e-3 %s",
+             "ramp_bound", w, wh, wp, w > 1.0e-3 ? "FAIL" : "ok");
+    if (w > 1.0e-3) misses.push_back("ramp_bound");
+  endtask
+
+  int trim_c0s[4] = '{5, 9, 22, 26};
+
   initial begin
     #20;
-    //       name        thr slow trip  ramp_h skew  ph edge send
-    run_case("t17",       17, 0,  500.0, 6,  0.0, 0, 0, 1);
-    run_case("t17_lead",  17, 0,  500.0, 6, -1.0, 1, 0, 1);
-    run_case("t17_lag",   17, 0,  500.0, 6,  1.0, 2, 0, 1);
-    run_case("t0",         0, 0,  500.0, 6,  0.0, 0, 0, 0);
-    run_case("t1",         1, 0,  500.0, 5,  0.0, 3, 0, 1);
-    run_case("t63",       63, 0,  500.0, 3,  0.0, 4, 0, 1);
-    run_case("none",      64, 0,  500.0, 6,  0.0, 0, 0, 0);
-    run_case("slow17",    17, 1,  500.0, 6,  0.0, 1, 0, 1);
-    run_case("slow1",      1, 1,  500.0, 6,  0.0, 2, 0, 0);
-    for (int p = 0; p < 5; p++)
-      run_case($sformatf("late_p%0d", p), 1, 0, 1900.0, 8, 0.0, p, 0, 1);
-    run_case("edge_rel",  17, 0,  500.0, 6,  0.0, 0, 1, 1);
-    for (int t = 0; t <= 64; t++)
-      run_case($sformatf("sweep_t%0d", t), t, 0, 500.0, (t * 5) % 8 + 1, real'(t % 3) - 1.0,
-               t % 5, 0, 1'b0);
+    //                           skew rph edge send rmode abort quiet full
+    // qclk aligned, leading and lagging
+    dflt(); nx_ramp_h = 6;
+    run_case("t17",              0.0, 0, 0, 1, 0, 0, 0, 1);
+    dflt(); nx_ramp_h = 6;
+    run_case("t17_lead",        -1.0, 1, 0, 1, 0, 0, 0, 1);
+    dflt(); nx_ramp_h = 6;
+    run_case("t17_lag",          1.0, 2, 0, 1, 0, 0, 0, 1);
+    dflt(); nx_ramp_h = 6;
+    run_case("edge_rel",         0.0, 0, 1, 1, 0, 0, 0, 1);
+
+    // trim search: flip codes, the two ends of the usable range, and no flip
+    for (int i = 0; i < 4; i++) begin
+      dflt(); nx_c0 = trim_c0s[i]; nx_ramp_h = 9 + i;
+      run_case($sformatf("trim_c%0d", nx_c0), 0.0, i, 0, 1, 0, 0, 0, 1);
+    end
+    dflt(); nx_c0 = 4;  run_case("trim_c4_err",    0.0, 1, 0, 0, 0, 0, 0, 1);
+    dflt(); nx_c0 = 27; run_case("trim_c27_err",   0.0, 2, 0, 0, 0, 0, 0, 1);
+    dflt(); nx_c0 = 0;  run_case("trim_noflip_0",  0.0, 3, 0, 0, 0, 0, 0, 1);
+    dflt(); nx_c0 = 32; run_case("trim_noflip_1",  0.0, 4, 0, 0, 0, 0, 0, 1);
+
+    // thresholds
+    dflt(); nx_thr = 0;  nx_ramp_h = 6;  run_case("t0",   0.0, 0, 0, 0, 0, 0, 0, 1);
+    dflt(); nx_thr = 1;  nx_ramp_h = 5;  run_case("t1",   0.0, 3, 0, 1, 0, 0, 0, 1);
+    dflt(); nx_thr = 46; nx_ramp_h = 20; run_case("t46",  0.0, 1, 0, 1, 0, 0, 0, 1);
+    dflt(); nx_thr = 63; nx_ramp_h = 3;  run_case("t63",  0.0, 4, 0, 1, 0, 0, 0, 1);
+    dflt(); nx_thr = 64; nx_ramp_h = 6;  run_case("none", 0.0, 0, 0, 0, 0, 0, 0, 1);
+
+    // slow growth just above the threshold: only the retest's 16 strobes see it
+    dflt(); nx_slow = 1; nx_ramp_h = 6;            run_case("slow17", 0.0, 1, 0, 1, 0, 0, 0, 1);
+    dflt(); nx_slow = 1; nx_thr = 46; nx_c0 = 12;  run_case("slow46", 0.0, 3, 0, 1, 0, 0, 0, 1);
+    dflt(); nx_slow = 1; nx_thr = 1;               run_case("slow1",  0.0, 2, 0, 0, 0, 0, 0, 1);
+
+    // RF phase: a limit cycle at 1.2 d that only the - polarity, or only one tap, catches
+    dflt(); nx_a_lim = 7.2; nx_th0 = 3.141592653589793;
+    run_case("ph_minus_only",    0.0, 0, 0, 1, 0, 0, 0, 1);
+    dflt(); nx_a_lim = 7.2; nx_th0 = -3.141592653589793 / 2.0; nx_thr = 46;
+    run_case("ph_tap2_only",     0.0, 2, 0, 1, 0, 0, 0, 1);
+    dflt(); nx_a_lim = 7.2; nx_th0 = 3.0 * 3.141592653589793 / 4.0; nx_thr = 1;
+    run_case("ph_tap1_minus",    0.0, 4, 0, 1, 0, 0, 0, 1);
+    dflt(); nx_a_lim = 7.2; nx_df = 0.0025; nx_thr = 30;  // tone 2.5 MHz off a 5 MHz multiple
+    run_case("ph_drift",         0.0, 1, 0, 1, 0, 0, 0, 1);
+
+    // worst calibration length: threshold 1, every trip on a trial's last strobe, retest quiet,
+    // the ramp search's longest path (coarse height kept, both fine heights trip on their third
+    // bit, verified), reset released at each CLK5 phase of the bit
+    for (int p = 0; p < 5; p++) begin
+      dflt(); nx_thr = 1; nx_tau_g = 1400.0; nx_nmode = 2;
+      nx_script = {0, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0};
+      run_case($sformatf("late_p%0d", p), 0.0, p, 0, 1, 0, 0, 0, 1);
+    end
+    // the verification of a coarse height trips: three steps under it
+    dflt(); nx_nmode = 2; nx_script = {0, 1, 1, 1, 1, 0, 1};
+    run_case("ramp_verify_trip", 0.0, 2, 0, 1, 0, 0, 0, 1);
+    dflt(); nx_ramp_h = 0;  run_case("ramp_h0",  0.0, 3, 0, 1, 0, 0, 0, 1);
+    dflt(); nx_ramp_h = 32; run_case("ramp_none", 0.0, 4, 0, 1, 0, 0, 0, 1);
+
+    // stored park (load): quiet; trips once then quiet one below; trips twice: full calibration
+    dflt(); nx_load = 1; nx_code_in = 16; nx_ramp_h = 7;
+    run_case("load_quiet",       0.0, 0, 0, 1, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 17; nx_ramp_h = 7;
+    run_case("load_once",        0.0, 1, 0, 1, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 18; nx_ramp_h = 7;
+    run_case("load_twice",       0.0, 2, 0, 1, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 16; nx_slow = 1;
+    run_case("load_slow",        0.0, 3, 0, 1, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 0; nx_thr = 0;
+    run_case("load_zero",        0.0, 4, 0, 0, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 16; nx_c0 = 32;
+    run_case("load_trim_err",    0.0, 0, 0, 0, 0, 0, 0, 0);
+
+    // the longest stored-park path: the loaded code trips on a retest's 8th strobe, the code
+    // below it (slow) on its 16th, then the full calibration with its longest ramp search;
+    // outside the 150-cycle budget, which is for the calibration from reset
+    dflt(); nx_load = 1; nx_code_in = 2; nx_thr = 2; nx_tau_g = 1400.0; nx_slow = 1;
+    nx_tau_slow = 2500.0; nx_nmode = 2; nx_script = {0, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0};
+    run_case("load_late",        0.0, 4, 0, 1, 0, 0, 0, 0);
+
+    // reset in the middle of a bit, in the middle of a trial; clean restarts
+    dflt(); nx_ramp_h = 6;
+    run_case("rst_mid_bit",      0.0, 1, 0, 1, 1, 0, 0, 1);
+    dflt(); nx_ramp_h = 6;
+    run_case("abort_trial",      0.0, 2, 0, 0, 0, 1, 0, 1);
+    dflt(); nx_ramp_h = 6;
+    run_case("rst_mid_trial",    1.0, 3, 0, 1, 0, 0, 0, 1);
+
+    // a noisy height: at a coarse and at the two fine positions, and the worst p for the bound
+    noisy_set("noisy16", 16, 0.3, 0.5);
+    noisy_set("noisy14", 14, 0.3, 0.5);
+    noisy_set("noisy13", 13, 0.3, 0.5);
+    noisy_set("noisy12", 12, 0.3, 0.5);
+    ramp_bound();
+
+    // every threshold, with varied flip codes, phases, ramp heights, skews and release phases
+    for (int t = 0; t <= 64; t++) begin
+      dflt();
+      nx_thr = t; nx_c0 = 5 + (t * 7) % 22; nx_th0 = real'(t % 8) * 3.141592653589793 / 4.0;
+      nx_a_lim = (t % 2) ? 7.2 : 1.0e3; nx_ramp_h = (t * 5) % 33;
+      run_case($sformatf("sweep_t%0d", t), real'(t % 3) - 1.0, t % 5, 0, 0, 0, 0, 0, 1);
+    end
 
     foreach (misses[i]) $display("miss: %s", misses[i]);
+    $display("worst calibration: %s", worst_case);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("search_cycles = %0d", search_cycles);

@@ -1,60 +1,127 @@
 `timescale 1ns/1ps
-// rx_standin: behavioural stand-in for the analog receiver (DAC, tank, peak detector, latched
-// comparator) around wurx_ctrl, until the real-number model takes its place. It keeps only what
-// the controller's logic depends on, as timing rules:
-//   - the tank is released when q_off and pk_rst fall; a code at or above the threshold thr grows
-//     and reads as a trip trip_ns after the release; with slow set, code thr-1 also grows but
-//     trips only slow_ns after the release (growth too slow for a 2 us search trial);
-//   - in the per-bit sequence (ramp on), the envelope reaches the trip level if the RF input is a
-//     '1', or if the ramp height rh is at or above ramp_h (a quiet input's noise regenerated
-//     past the trip level), provided the tank had its Q-enhanced slots (released for at least
-//     700 ns) and its ramp (on for at least 300 ns) when the strobe comes;
-//   - the comparator decides on cmp_clk's rising edge, after dec_ns, and holds its output until
-//     the next strobe, as a latch with an SR output stage does. Quenched, or with the detector
-//     in reset, it reads 0.
-// thr = 64 stands for a DAC whose full scale does not reach the threshold.
+// rx_standin: behavioural stand-in for the receiver around wurx_ctrl
 module rx_standin (
   input  logic [5:0] code,
-  input  logic [2:0] rh,
+  input  logic [4:0] rh,
+  input  logic [4:0] trim,
+  input  logic [1:0] ph,
+  input  logic       cal,
   input  logic       q_off,
   input  logic       ramp_en,
+  input  logic       kick,
   input  logic       pk_rst,
   input  logic       cmp_clk,
   input  logic       rf,        // the RF input's bit: 1 = tone on
   output logic       cmp
 );
-  // Set by the bench before each reset.
-  int      thr     = 17;
-  bit      slow    = 1'b0;
-  realtime trip_ns = 500.0;    // third strobe of a trial
-  realtime slow_ns = 3900.0;   // twentieth strobe of the retest
-  int      ramp_h  = 8;        // 8: no ramp height trips a quiet input
-  realtime dec_ns  = 5.0;
+  localparam real PI = 3.141592653589793;
 
-  realtime t_rel  = 0.0;       // last release of the tank (q_off falling)
-  realtime t_pk   = 0.0;       // last release of the detector (pk_rst falling)
-  realtime t_ramp = 0.0;       // last start of the ramp
+  // Set by the bench after each reset. Quenched, the sampler holds 0, so trims below the flip
+  // code c0 read 1; c0 = 0 or 32: no flip.
+  int  c0       = 16;       // trim flip code
+  real lsb_mv   = 1.2;      // trim step
+  int  thr      = 17;       // lowest code that grows (64: none)
+  real a_kick   = 3.0;      // mV a node after the kick (d / 2 at K = 5)
+  real tau_g    = 150.0;    // ns
+  bit  slow     = 1'b0;
+  real tau_slow = 2000.0;   // ns: grows, but past d only after the 8 strobes of a trial
+  real tau_d    = 300.0;    // ns
+  real a_lim    = 1.0e3;    // mV
+  real th0      = 0.0;      // rad
+  real df_ghz   = 0.0;
+  int  nmode    = 0;
+  int  ramp_h   = 32;       // 32: no height trips
+  int  h_star   = 16;
+  real p_star   = 0.3;
+  int  seed     = 1;         // of the noise draws (xorshift32), set before each case
+  int  script[$];
+  bit  noise_on = 1'b1;     // the bench turns noise trips off for reception
+  realtime dec_ns = 5.0;
+
+  realtime t_rel = 0.0, t_pk = 0.0, t_ramp = 0.0, t_kick = -1.0;
 
   initial cmp = 1'b0;
 
   always @(negedge q_off)   t_rel  = $realtime;
   always @(negedge pk_rst)  t_pk   = $realtime;
   always @(posedge ramp_en) t_ramp = $realtime;
+  always @(posedge kick)    t_kick = $realtime;
 
+  // Tank sample dt after a kicked release at code c, on tap p (taps an eighth of an RF period
+  // apart). Envelope: growth at and above the threshold (code thr - 1 too, slowly, if slow) up
+  // to the limit cycle a_lim, decay below; phase: th0, advancing with the tone's offset df
+  // from a multiple of 5 MHz.
+  function automatic real sample(int c, real dt, int p);
+    real a;
+    if (c >= thr)                    a = a_kick * $exp(dt / tau_g);
+    else if (slow && c == thr - 1)   a = a_kick * $exp(dt / tau_slow);
+    else                             a = a_kick * $exp(-dt / tau_d);
+    if (a > a_lim) a = a_lim;
+    return a * $cos(th0 + 2.0 * PI * df_ghz * dt + real'(p) * PI / 4.0);
+  endfunction
+
+  // Sampler output: held sample above the trim's threshold, zero between c0 - 1 and c0.
+  function automatic bit out_of(real v, int t);
+    return v > (real'(t - c0) + 0.5) * lsb_mv;
+  endfunction
+
+  // Uniform draw in [0, 1): xorshift32 (Marsaglia), its state started from the seed by a
+  // multiplicative hash, since $random's first draws from neighbouring seeds are alike.
+  bit [31:0] xs = 32'd1;
+  int        xs_seed = -1;
+  function automatic bit [31:0] xorshift(bit [31:0] x);
+    x = x ^ (x << 13);
+    x = x ^ (x >> 17);
+    return x ^ (x << 5);
+  endfunction
+  function automatic real uniform();
+    if (xs_seed != seed) begin
+      xs_seed = seed;
+      xs = 32'(seed) * 32'd2654435761 + 32'd1013904223;
+      if (xs == 32'd0) xs = 32'd1;
+      repeat (8) xs = xorshift(xs);
+    end
+    xs = xorshift(xs);
+    return real'(xs >> 8) / 16777216.0;
+  endfunction
+
+  // Chance that a quiet bit trips at height h (nmode 1): a Rayleigh envelope, each height a
+  // step of 1.2 Np, p(h_star) = p_star.
+  function automatic real p_noise(int h);
+    real z;
+    z = $sqrt(-2.0 * $ln(p_star)) * $exp(1.2 * real'(h_star - h));
+    return $exp(-z * z / 2.0);
+  endfunction
+
+  // Search (cal = 1): the sampler, after a kicked release. Bits: a '1' or the quiet input's
+  // noise regenerated by the ramp trips, given the Q-enhanced slots (released >= 700 ns) and the
+  // ramp (on >= 300 ns). Noise trips: nmode 0 at rh >= ramp_h; 1 with chance p_noise(rh);
+  // 2 as the next script entry (0 when empty). The latch decides dec_ns after the strobe and
+  // holds until the next.
   always @(posedge cmp_clk) begin : decide
     realtime t;
-    bit trip;
+    real v, u;
+    bit o;
     t = $realtime;
-    trip = 1'b0;
-    if (q_off === 1'b0 && pk_rst === 1'b0) begin
-      if (int'(code) >= thr && t - t_rel >= trip_ns - 0.01)
-        trip = 1'b1;                                        // self-oscillation
-      if (slow && int'(code) == thr - 1 && t - t_rel >= slow_ns - 0.01)
-        trip = 1'b1;                                        // slow growth just above threshold
-      if (ramp_en === 1'b1 && t - t_rel >= 699.99 && t - t_pk >= 699.99
-          && t - t_ramp >= 299.99 && (rf === 1'b1 || int'(rh) >= ramp_h))
-        trip = 1'b1;                                        // driven '1', or the ramp too high
+    o = 1'b0;
+    if (cal === 1'b1) begin
+      v = 0.0;
+      if (q_off === 1'b0 && t_kick == t_rel) v = sample(int'(code), t - t_rel, int'(ph));
+      o = out_of(v, int'(trim));
+    end else if (q_off === 1'b0 && pk_rst === 1'b0 && ramp_en === 1'b1 && t - t_rel >= 699.99
+                 && t - t_pk >= 699.99 && t - t_ramp >= 299.99) begin
+      if (rf === 1'b1) o = 1'b1;
+      else if (noise_on) begin
+        case (nmode)
+          0: o = int'(rh) >= ramp_h;
+          1: begin
+            u = uniform();
+            o = u < p_noise(int'(rh));
+          end
+          default: if (script.size() > 0) o = script.pop_front();
+        endcase
+      end
     end
-    #(dec_ns) cmp = trip;
+    #(dec_ns) cmp = o;
   end
 endmodule
