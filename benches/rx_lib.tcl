@@ -1,15 +1,7 @@
-# rx_lib.tcl: what the park and wake benches share -- the receiver held static for small-signal
-# runs, the threshold bracketing by the tank's admittance, the controller's search rule applied to
-# those admittances, and running ngspice so that any failure stops the bench.
-# Tested by tests/benches/test_rx_lib.tcl (known answers, both orders, garbled input).
-
-# Search-rule growth limits, per node: G < -2 C ln(A_trip / A_kick) / T trips within T.
-# A_kick ~2.3 mV (2.6 fF MIM kick, 1.8 V step, ~2.1 pF a node), A_trip ~100 mV (detector chain
-# target); T is the 2 us search trial and the 8 us park retest of wurx_ctrl.
-set rule(c_node)   2.13e-12
-set rule(np_trip)  [expr {log(100e-3 / 2.3e-3)}]
-set rule(t_trial)  2.0e-6
-set rule(t_retest) 8.0e-6
+# rx_lib.tcl: what the park and wake benches share.
+# The receiver held static (small-signal runs), the threshold bracketed by the tank's admittance,
+# the receiver with the controller co-simulated, the reading of its logic lines, and running
+# ngspice so that any failure stops the bench. Tested by tests/benches/test_benches.tcl.
 
 # Parse "gcode CODE F0 G" lines of an ngspice log into a dict code -> {f0 g}. A garbled line fails.
 proc parse_gcodes {text} {
@@ -38,20 +30,6 @@ proc lowest_below {gtable limit} {
     }
     if {$best == 64 && ![dict exists $gtable 63]} { error "rx_lib: code 63 was not evaluated" }
     return $best
-}
-
-# The controller's rule on these admittances: the trial threshold, the park one below it, stepped
-# down once if the 8 us retest would trip there. Code 0 or no code tripping parks at 0.
-proc rule_park {gtable} {
-    global rule
-    set g2  [expr {-2.0 * $rule(c_node) * $rule(np_trip) / $rule(t_trial)}]
-    set g40 [expr {-2.0 * $rule(c_node) * $rule(np_trip) / $rule(t_retest)}]
-    set t [lowest_below $gtable $g2]
-    if {$t == 0 || $t == 64} { return 0 }
-    set p [expr {$t - 1}]
-    if {![dict exists $gtable $p]} { error "rx_lib: park code $p was not evaluated" }
-    if {[lindex [dict get $gtable $p] 1] < $g40 && $p > 0} { incr p -1 }
-    return $p
 }
 
 # Write a deck, run ngspice on it in dir, and return its log. Any ngspice error fails.
@@ -103,7 +81,7 @@ vlo lo 0 0
 vrf rfa 0 $rfsrc
 brf rfs rfa v = (time > t0 && time < t0 + 5/frf) ? arf*sin(2*3.14159265*frf*(time - t0)) : 0
 rrf rfs rf 50
-xtop rf c5 c4 c3 c2 c1 c0 lo lo lo lo lo lo lo lo cmp iref vdd 0 wurx_top
+xtop rf c5 c4 c3 c2 c1 c0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo cmp iref vdd 0 wurx_top
 ccmp cmp 0 5f
 iac xtop.tn xtop.tp dc 0 ac 1
 $control
@@ -182,4 +160,136 @@ end
 # Run the bracketing; returns the dict code -> {f0 g}.
 proc bracket {dir header netlist root} {
     return [parse_gcodes [run_ngspice $dir bracket_ac [static_deck $header $netlist $root [bracket_control]]]]
+}
+
+# The receiver with wurx_ctrl (RTL, build/rtl/wurx_ctrl.vvp) co-simulated in Icarus through d_cosim
+# and bridges with 200 ps edges. CLK5 and QCLK rise together at each bit edge (QCLK 1 ps later:
+# where the two sources' edge times differed in the last bits of a double, ngspice stopped with a
+# time step too small); the reset is released at trel, between clock edges. load and code_in are
+# bench levels. The RF pin sees a 50 ohm source: narrow-band input noise about f0 (sigma per 10 ns
+# sample, 0 for none) plus a tone of EMF peak arf at f0, gated by the digital net `gate` that the
+# caller's extra lines drive (or tie low). Optional: iref (the bench's bias, default 20 uA) and rst2
+# (a second reset, 300 ns long, from that time; 0 for none). ngspice lowers trtol to 1 wherever XSPICE devices sit;
+# xtrtol = 7 keeps its default, since every bridge edge is a breakpoint already.
+proc cosim_deck {header netlist root opts extra control} {
+    set vvp [file join $root build rtl wurx_ctrl.vvp]
+    if {![file exists $vvp]} { error "rx_lib: $vvp is missing (make rtl)" }
+    foreach k {trel load code f0 sigma arf} {
+        if {![dict exists $opts $k]} { error "rx_lib: cosim_deck needs $k" }
+    }
+    set iref 20e-6; set rst2 0
+    dict with opts {}
+    if {$code < 0 || $code > 63} { error "rx_lib: stored code $code is out of range" }
+    set ci ""
+    for {set k 5} {$k >= 0} {incr k -1} {
+        append ci "vci$k ci$k 0 [expr {($code >> $k) & 1 ? "{vdd}" : 0}]\n"
+    }
+    set noise ""
+    if {$sigma > 0} {
+        # two Gaussian sequences held for 10 ns (I and Q) on a carrier at f0: one-sided density
+        # sigma^2 x 10 ns at the carrier, within 0.6 dB over +-20 MHz; samples 3.7 ns off the clock grid
+        set noise "vni ni 0 dc 0 trrandom(2 10n 3.7n $sigma 0)
+vnq nq 0 dc 0 trrandom(2 10n 3.7n $sigma 0)
+bnoise rfa 0 v = v(ni)*cos(2*3.14159265*$f0*time) + v(nq)*sin(2*3.14159265*$f0*time)"
+    } else {
+        set noise "vnoise rfa 0 0"
+    }
+    set ins  {clk rst qclk cmp ld ci5 ci4 ci3 ci2 ci1 ci0}
+    set outs {c5 c4 c3 c2 c1 c0 h4 h3 h2 h1 h0 t4 t3 t2 t1 t0 p1 p0 cal qo re ki pr cc da va cd ce}
+    set insd {}; foreach n $ins { lappend insd ${n}d }
+    set outsd {}; foreach n $outs { lappend outsd ${n}d }
+    return "* wurx receiver with its controller
+.include $header
+.include $netlist
+.include $root/spice/wurx_coil.spice
+.include $root/spice/wurx_core.spice
+.include $root/spice/wurx_top.spice
+vdd vdd 0 {vdd}
+* the bench's bias: 20 uA with 1 Meg of output resistance
+iref vdd iref $iref
+rref vdd iref 1meg
+vclk clk 0 pulse(0 {vdd} 0 200p 200p 99.8n 200n)
+vqclk qclk 0 pulse(0 {vdd} 1p 200p 200p 499.8n 1u)
+vrst rst 0 pwl(0 0 $trel 0 [expr {$trel + 200e-12}] {vdd}[expr {$rst2 > 0 ? " $rst2 {vdd} [expr {$rst2 + 200e-12}] 0 [expr {$rst2 + 300e-9}] 0 [expr {$rst2 + 300.2e-9}] {vdd}" : ""}])
+vld ld 0 [expr {$load ? "{vdd}" : 0}]
+$ci
+ain \[[join $ins]\] \[[join $insd]\] adcb
+actl \[[join $insd]\] \[[join $outsd]\] ctl
+aout \[[join $outsd]\] \[[join $outs]\] dacb
+.model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model ctl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]
+.model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
+.option xtrtol=7
+$noise
+vcar car 0 sin(0 1 $f0)
+agb \[gate\] \[gatea\] gbridge
+.model gbridge dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
+brf rfs rfa v = $arf * v(car) * v(gatea)
+rrf rfs rf 50
+xtop rf c5 c4 c3 c2 c1 c0 h4 h3 h2 h1 h0 qo re ki pr cc cal p1 p0 t4 t3 t2 t1 t0 cmp iref vdd 0 wurx_top
+* next-stage load: the controller's input, est.
+ccmp cmp 0 5f
+$extra
+$control
+.end
+"
+}
+
+# Read a table that ngspice's wrdata wrote with wr_singlescale and wr_vecnames: a header of names,
+# then rows of numbers. Returns a dict name -> list of values (the first column is the scale).
+# A missing file, a short or garbled row, or no rows fails.
+proc read_table {file} {
+    if {![file exists $file]} { error "rx_lib: no table $file" }
+    set f [open $file]; set lines [split [string trim [read $f]] \n]; close $f
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2} { error "rx_lib: no header in $file" }
+    set cols [lrepeat [llength $names] {}]
+    set n 0
+    foreach line [lrange $lines 1 end] {
+        set vals [regexp -all -inline {\S+} $line]
+        if {[llength $vals] != [llength $names]} { error "rx_lib: short row in $file: $line" }
+        set i 0
+        foreach v $vals {
+            if {![string is double -strict $v]} { error "rx_lib: garbled value in $file: $v" }
+            lset cols $i [concat [lindex $cols $i] $v]
+            incr i
+        }
+        incr n
+    }
+    if {$n == 0} { error "rx_lib: no rows in $file" }
+    set out [dict create]
+    foreach name $names col $cols { dict set out $name $col }
+    return $out
+}
+
+# Times at which a line rises through level (interpolated between samples).
+proc rising_edges {times values level} {
+    set out {}
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set a [lindex $values [expr {$i - 1}]]; set b [lindex $values $i]
+        if {$a < $level && $b >= $level} {
+            set ta [lindex $times [expr {$i - 1}]]; set tb [lindex $times $i]
+            lappend out [expr {$ta + ($tb - $ta) * ($level - $a) / ($b - $a)}]
+        }
+    }
+    return $out
+}
+
+# A logic line's value (0 or 1) at time t: the last sample at or before t. t outside the table fails.
+proc bit_at {times values t level} {
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} { error "rx_lib: time $t is outside the run" }
+    set i [expr {[llength $times] - 1}]
+    while {$i > 0 && [lindex $times $i] > $t} { incr i -1 }
+    return [expr {[lindex $values $i] > $level ? 1 : 0}]
+}
+
+# A vector of logic lines (names MSB first) as a number at time t.
+proc code_at {table names t level} {
+    set times [dict get $table time]
+    set c 0
+    foreach n $names {
+        if {![dict exists $table $n]} { error "rx_lib: no line $n in the table" }
+        set c [expr {2 * $c + [bit_at $times [dict get $table $n] $t $level]}]
+    }
+    return $c
 }

@@ -1,10 +1,11 @@
 * wurx_core: the drawn core -- pair with the tank capacitors, quench DAC with its ramp, peak detector.
 * Why one core: the pair and the DAC share the tail node, and the detector loads the tank directly,
 * so the three are matched and drawn together. The coils stay outside (lumped models).
-* rh2..rh0 set the ramp height that the controller's ramp-height search picks after the park.
-.subckt wurx_core tp tn code5 code4 code3 code2 code1 code0 rh2 rh1 rh0 q_off ramp_en kick pk_rst
-+ vpk vref ib_dac ib_pk vdd vss
+* rh4..rh0 set the ramp height that the controller's ramp-height search picks after the park.
+.subckt wurx_core tp tn code5 code4 code3 code2 code1 code0 rh4 rh3 rh2 rh1 rh0 q_off ramp_en kick
++ pk_rst vpk vref ib_dac ib_pk vdd vss
 xpair tp tn tail kick vss wurx_pair
-xdac  code5 code4 code3 code2 code1 code0 rh2 rh1 rh0 q_off ramp_en tail ib_dac vdd vss wurx_qdac
+xdac  code5 code4 code3 code2 code1 code0 rh4 rh3 rh2 rh1 rh0 q_off ramp_en tail ib_dac vdd vss
++ wurx_qdac
 xpk   tp tn vpk vref pk_rst ib_pk vdd vss wurx_pkdet
 .ends wurx_core

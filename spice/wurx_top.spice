@@ -1,17 +1,19 @@
 * wurx_top: the whole receiver, RF pin to comparator output.
 * rfin is the receiver's RF pin on the board side; the gate coil Lg is off-chip (Q 30) between it and
 * the pad, and the degeneration coil Ls (Q 10) is on-chip. The tank coils (2.0 nH, Q 10) run from
-* vdd to each tank node. Logic lines enter each block's own input inverters; in benches they come
-* from the co-simulated controller through bridges with 200 ps edges.
-.subckt wurx_top rfin code5 code4 code3 code2 code1 code0 rh2 rh1 rh0 q_off ramp_en kick pk_rst
-+ cmp_clk cmp iref vdd vss lg=9n ls=2.5n
+* vdd to each tank node. The comparator judges the peak detector (cal low: the bits) or its own
+* track-and-hold on the tank nodes (cal high: the threshold search), which stays on the tank in
+* both modes. Logic lines enter each block's own input inverters; in benches they come from the
+* co-simulated controller through bridges with 200 ps edges.
+.subckt wurx_top rfin code5 code4 code3 code2 code1 code0 rh4 rh3 rh2 rh1 rh0 q_off ramp_en kick
++ pk_rst cmp_clk cal ph1 ph0 trim4 trim3 trim2 trim1 trim0 cmp iref vdd vss lg=9n ls=2.5n
 xlg  rfin pad wurx_coil L={lg} Q=30
 xlna pad ls tp tn ib_lna vdd vss wurx_lna
 xls  ls vss wurx_coil L={ls} Q=10
 xlt1 vdd tp wurx_coil L=2n Q=10
 xlt2 vdd tn wurx_coil L=2n Q=10
-xcore tp tn code5 code4 code3 code2 code1 code0 rh2 rh1 rh0 q_off ramp_en kick pk_rst vpk vref
-+ ib_dac ib_pk vdd vss wurx_core
-xcmp vpk vref cmp_clk cmp vdd vss wurx_comp
+xcore tp tn code5 code4 code3 code2 code1 code0 rh4 rh3 rh2 rh1 rh0 q_off ramp_en kick pk_rst vpk
++ vref ib_dac ib_pk vdd vss wurx_core
+xcmp vpk vref cmp_clk cmp tp tn cal ph1 ph0 trim4 trim3 trim2 trim1 trim0 vdd vss wurx_comp
 xbias iref ib_lna ib_dac ib_pk vdd vss wurx_bias
 .ends wurx_top

@@ -40,15 +40,58 @@ check "code 0 trips" {[lowest_below [dict create 0 {2.4e9 -1e-5} 1 {2.4e9 -2e-4}
 check "none trips" {[lowest_below [dict create 62 {2.4e9 2e-4} 63 {2.4e9 1e-4}] 0.0] == 64}
 fails "none without code 63" { lowest_below [dict create 61 {2.4e9 2e-4} 62 {2.4e9 1e-4}] 0.0 }
 
-# --- rule_park: G limits -8.1 uS (2 us trial) and -2.0 uS (8 us retest) with the design numbers ---
-# code 16 grows too slowly for a trial (-5 uS) but trips the retest: park steps down to 15.
-set slow [dict create 14 {2.45e9 2e-4} 15 {2.45e9 9e-5} 16 {2.45e9 -5e-6} 17 {2.45e9 -1.2e-4}]
-check "slow code steps the park down" {[rule_park $slow] == 15}
-# code 16 grows at -1 uS: below the retest's reach, so the park stays on it.
-set slower [dict create 14 {2.45e9 2e-4} 15 {2.45e9 9e-5} 16 {2.45e9 -1e-6} 17 {2.45e9 -1.2e-4}]
-check "slower code parks on it" {[rule_park $slower] == 16}
-check "plain threshold parks one below" {[rule_park $up] == 15}
-check "code 0 tripping parks at 0" {[rule_park [dict create 0 {2.4e9 -1e-4} 1 {2.4e9 -2e-4}]] == 0}
+# --- read_table, rising_edges, bit_at, code_at ---
+set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build tests benches]}]
+file mkdir $dir
+proc write_file {path text} { set f [open $path w]; puts -nonewline $f $text; close $f; return $path }
+set tab [read_table [write_file [file join $dir t1.txt] " time v(a) v(b)\n 0 0 1.8\n 1e-9 1.8 0\n 2e-9 1.8 1.8\n"]]
+check "table columns" {[dict get $tab v(b)] eq {1.8 0 1.8}}
+fails "short row" { read_table [write_file [file join $dir t2.txt] "time v(a)\n0 0\n1e-9\n"] }
+fails "garbled value" { read_table [write_file [file join $dir t3.txt] "time v(a)\n0 0\n1e-9 high\n"] }
+fails "no rows" { read_table [write_file [file join $dir t4.txt] "time v(a)\n"] }
+fails "no file" { read_table [file join $dir nosuch.txt] }
+check "one edge, interpolated" {[near [lindex [rising_edges {0 1 2 3} {0 0 1.8 1.8} 0.9] 0] 1.5 1e-9]}
+check "two edges, in order" {[rising_edges {0 1 2 3 4} {0 1.8 0 1.8 1.8} 0.9] eq {0.5 2.5}}
+check "falling is no edge" {[llength [rising_edges {0 1 2} {1.8 0 0} 0.9]] == 0}
+check "bit before and after" {[bit_at {0 1 2} {0 1.8 0} 1.5 0.9] == 1 && [bit_at {0 1 2} {0 1.8 0} 2 0.9] == 0}
+fails "time outside the run" { bit_at {0 1 2} {0 1.8 0} 3 0.9 }
+set ctab [dict create time {0 1} v(c1) {1.8 0} v(c0) {0 1.8}]
+check "code MSB first at t=0" {[code_at $ctab {v(c1) v(c0)} 0 0.9] == 2}
+check "code MSB first at t=1" {[code_at $ctab {v(c1) v(c0)} 1 0.9] == 1}
+fails "missing line" { code_at $ctab {v(c2) v(c0)} 0 0.9 }
+
+# --- park: the trials' decisions, from synthetic logic lines (code 17 loaded, park 16) ---
+# kick at 3.0 us; the retest trips and the next kick comes at 3.6 us with code 16; cal falls at 7.2 us.
+proc lines_table {kicks codes calfall tend} {
+    set t {}; set ki {}; set cal {}
+    foreach n {c5 c4 c3 c2 c1 c0} { set col($n) {} }
+    for {set i 0} {$i <= round($tend / 1e-8)} {incr i} {
+        set tt [expr {$i * 1e-8}]
+        lappend t $tt
+        set k 0; foreach tk $kicks { if {$tt >= $tk && $tt < $tk + 1e-7} { set k 1.8 } }
+        lappend ki $k
+        lappend cal [expr {$tt < $calfall ? 1.8 : 0}]
+        set c [lindex $codes 0 1]
+        foreach pair $codes { if {$tt >= [lindex $pair 0]} { set c [lindex $pair 1] } }
+        foreach n {c5 c4 c3 c2 c1 c0} b {5 4 3 2 1 0} { lappend col($n) [expr {($c >> $b) & 1 ? 1.8 : 0}] }
+    }
+    set tab [dict create time $t v(ki) $ki v(cal) $cal]
+    foreach n {c5 c4 c3 c2 c1 c0} { dict set tab v($n) $col($n) }
+    foreach n {t4 t3 t2 t1 t0} b {4 3 2 1 0} { dict set tab v($n) [lrepeat [llength $t] [expr {(16 >> $b) & 1 ? 1.8 : 0}]] }
+    return $tab
+}
+set good [trial_decisions [lines_table {3.0e-6 3.6e-6} {{0 17} {3.5e-6 16}} 7.2e-6 7.3e-6] 17 1.8]
+check "P+1 trips in a trial" {[trip_one_up $good 16 200e-9] == 1}
+check "P quiet" {[trip_at_park $good 16 2] == 0}
+check "trim read" {[lindex $good 5] == 16}
+set late [trial_decisions [lines_table {3.0e-6 5.0e-6} {{0 17} {4.9e-6 16}} 8.6e-6 8.7e-6] 17 1.8]
+check "P+1 trips only after 8 strobes" {[trip_one_up $late 16 200e-9] == 0}
+set none [trial_decisions [lines_table {3.0e-6} {{0 17}} 6.6e-6 6.7e-6] 17 1.8]
+check "P+1 never trips" {[trip_one_up $none 16 200e-9] == 0}
+set again [trial_decisions [lines_table {3.0e-6 3.6e-6 4.0e-6} {{0 17} {3.5e-6 16} {3.9e-6 32}} 9.9e-6 9.8e-6] 17 1.8]
+check "P trips: full calibration follows" {[trip_at_park $again 16 2] == 1}
+fails "load did not take" { trial_decisions [lines_table {3.0e-6} {{0 20}} 6.6e-6 6.7e-6] 17 1.8 }
+fails "no kick" { trial_decisions [lines_table {} {{0 17}} 6.6e-6 6.7e-6] 17 1.8 }
 
 # --- env_ratio ---
 check "known ratio" {[near [env_ratio "envelope 15 2e-3 1e-3\n" 15] 0.5 1e-9]}
@@ -59,8 +102,6 @@ fails "garbled envelope" { env_ratio "envelope 15 2e-3 abc\n" 15 }
 fails "no envelope at the burst's end" { env_ratio "envelope 15 0 1e-3\n" 15 }
 
 # --- envelope_control in ngspice: a synthetic tank voltage, envelope exp(-(cval-15) * 2e6 * t) ---
-set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build tests benches]}]
-file mkdir $dir
 set fake "* synthetic tank: 1 GHz, envelope rate (cval - 15) x 2e6 /s from 100 ns
 .param cval=0 arf=0 frf=1e9
 .subckt fake
