@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 // wurx_ctrl: calibration and per-bit quench sequencer
 module wurx_ctrl #(
-  parameter int K = 5  // detection level d in trim steps from the flip code; K >= 2
+  parameter int K = 5  // detection level d: K steps either side of the sampler's zero; K >= 2
 ) (
   input  logic       clk,       // CLK5, 5 MHz
   input  logic       rst_n,     // asynchronous reset, active low
@@ -22,7 +22,7 @@ module wurx_ctrl #(
   output logic       data,      // received bit
   output logic       valid,     // high for one CLK5 cycle with each received bit
   output logic       cal_done,  // calibration finished (with or without cal_err)
-  output logic       cal_err    // no trim flip, or threshold out of the DAC's range: parked at 0
+  output logic       cal_err    // a trim level or the threshold out of range: parked at 0
 );
 
   // Worst case, CLK5 rising edges from reset release to cal_done (ctrl_tb measures it): edges
@@ -97,14 +97,17 @@ module wurx_ctrl #(
   // ---- Trim search ----
   wire [4:0] tkeep = cmp ? trim : tacc;                  // 1: trim still below the flip
   wire [5:0] c0_n  = {1'b0, tkeep} + 6'd1;               // 32: no code reads 0
+  // The zero lies between c0 - 1 and c0: the levels c0 + K and c0 - 1 - K are K steps from it.
   /* verilator lint_off WIDTHEXPAND */
-  wire       t_err = (c0_n < K) || (c0_n + K > 31);      // also covers no flip either way
+  wire       t_err = (c0_n < K + 1) || (c0_n + K > 31); // also covers no flip either way
   /* verilator lint_on WIDTHEXPAND */
   wire [4:0] t_hi  = c0 + 5'(K);                         // + polarity: trips when out = 1
-  wire [4:0] t_lo  = c0 - 5'(K);                         // - polarity: trips when out = 0
+  wire [4:0] t_lo  = c0 - 5'(K + 1);                     // - polarity: trips when out = 0
   wire [4:0] t_hi_n = c0_n[4:0] + 5'(K);
 
-  // ---- Trials: strobe n uses tap n mod 4, + polarity for n mod 8 < 4 ----
+  // ---- Trials: strobe n uses + polarity and tap n mod 4 for n mod 8 < 4, else - polarity and
+  // tap 3 - n mod 4: a tank whose phase steps with the taps (5 MHz x (N + 3/8) or (N + 7/8))
+  // meets the - half's taps at four phases a quarter period apart, so no frequency is blind ----
   wire       trip   = cnt[2] ? ~cmp : cmp;
   wire       last   = cnt == ((phase == P_SEARCH) ? LAST_TRIAL : LAST_RETEST);
   wire [3:0] cnt_n  = cnt + 4'd1;
@@ -266,7 +269,7 @@ module wurx_ctrl #(
             end
           end else begin
             cnt  <= cnt_n;
-            ph   <= cnt_n[1:0];
+            ph   <= cnt_n[2] ? ~cnt_n[1:0] : cnt_n[1:0];  // ~n = 3 - n on two bits
             trim <= cnt_n[2] ? t_lo : t_hi;
           end
         end

@@ -6,6 +6,8 @@ module ctrl_tb;
   localparam int MAX_CAL_CYCLES = 150;  // specification: calibration within 150 CLK5 cycles
   localparam int WATCHDOG       = 400;  // CLK5 cycles before a case is declared stuck
   localparam int N_SEEDS        = 40;   // seeds of each noisy ramp-height set
+  localparam real PI            = 3.141592653589793;
+  localparam real MIN_COVER     = 0.25; // least phase cover of a trial over tank frequencies
 
   logic       clk = 1'b0, qclk = 1'b0, rst_n = 1'b1, rf = 1'b0, load = 1'b0;
   logic [5:0] code_in = 6'd0;
@@ -38,6 +40,19 @@ module ctrl_tb;
 
   function automatic bit near(realtime a, realtime b, realtime tol);
     return (a - b <= tol) && (b - a <= tol);
+  endfunction
+
+  // Trial strobe n (0-based from the kick): + polarity (trim c0 + K) and tap n mod 4 for
+  // n mod 8 < 4, else - polarity (trim c0 - 1 - K) and tap 3 - n mod 4; rev 0: the - half's
+  // taps in the + half's order (blind at 5 MHz x (N + 3/8), (N + 7/8)), for comparison.
+  function automatic bit pol_of(int n);
+    return (n % 8) < 4;
+  endfunction
+  function automatic int tap_of(int n, bit rev);
+    return (pol_of(n) || !rev) ? n % 4 : 3 - n % 4;
+  endfunction
+  function automatic int trim_of(int n, int c0);
+    return pol_of(n) ? c0 + K : c0 - 1 - K;
   endfunction
 
   // ---- Clocks: CLK5 rises on multiples of 200 ns; qclk on multiples of 1000 ns plus qskew ----
@@ -135,7 +150,7 @@ module ctrl_tb;
       if (t_strobe == t_pk_chg) fail("cmp_clk rose on a change of pk_rst");
       if (t_strobe - t_tp_chg < 99.999) fail("trim, ph or cal changed less than 100 ns before a strobe");
       if (kick === 1'b1) begin
-        // trial strobe n: tap n mod 4, + polarity (trim c0+K) for n mod 8 < 4, else - (c0-K)
+        // trial strobe n: tap and trim as tap_of, trim_of; the level d either side of zero
         n = tr_strobes;
         tr_strobes++;
         if (n == 0) begin
@@ -145,15 +160,19 @@ module ctrl_tb;
           fail("trial strobes not on every cycle");
         if (ramp_en !== 1'b0 || q_off !== 1'b0 || pk_rst !== 1'b0 || rh !== 5'd0 || cal !== 1'b1)
           fail("trial strobe with the ramp on, the tank quenched, rh set or cal low");
-        if (int'(ph) != n % 4) fail($sformatf("trial strobe %0d on tap %0d", n, ph));
-        if (ex_c0_now >= 0 && int'(trim) != ex_c0_now + ((n % 8 < 4) ? K : -K))
+        if (int'(ph) != tap_of(n, 1'b1)) fail($sformatf("trial strobe %0d on tap %0d", n, ph));
+        if (ex_c0_now >= 0 && int'(trim) != trim_of(n, ex_c0_now))
           fail($sformatf("trial strobe %0d at trim %0d, flip %0d", n, trim, ex_c0_now));
+        if (ex_c0_now >= 0 &&
+            !near(rx.level_mv(int'(trim)), (pol_of(n) ? 1.0 : -1.0) * (K + 0.5) * rx.lsb_mv, 1e-9))
+          fail($sformatf("trial strobe %0d at level %0.2f mV, not %sd", n,
+                         rx.level_mv(int'(trim)), pol_of(n) ? "+" : "-"));
         if (got_codes.size() == 0 || code !== got_codes[$])
           fail("code moved during a trial");
         t_prev_strobe = t_strobe;
         fork begin
           #50;
-          if (((n % 8 < 4) ? cmp === 1'b1 : cmp === 1'b0) && tr_trip == 0) tr_trip = n + 1;
+          if ((pol_of(n) ? cmp === 1'b1 : cmp === 1'b0) && tr_trip == 0) tr_trip = n + 1;
         end join_none
       end else if (cal === 1'b1) begin
         // trim strobe: tank quenched
@@ -253,21 +272,20 @@ module ctrl_tb;
   bit ex_err;
 
   // Strobe (1..lim) of a trial at code c at which the stand-in trips; 0: none.
-  function automatic int trip_at(int c, int lim);
+  function automatic int trip_at(int c, int lim, bit rev);
     real v;
-    bit pol, o;
+    bit o;
     for (int n = 0; n < lim; n++) begin
-      pol = (n % 8) < 4;
-      v = rx.sample(c, 100.0 + 200.0 * n, n % 4);
-      o = rx.out_of(v, pol ? ex_c0 + K : ex_c0 - K);
-      if (pol ? o : !o) return n + 1;
+      v = rx.sample(c, 100.0 + 200.0 * n, tap_of(n, rev));
+      o = rx.out_of(v, trim_of(n, ex_c0));
+      if (pol_of(n) ? o : !o) return n + 1;
     end
     return 0;
   endfunction
 
   task automatic push_trial(int c, int lim, output bit tripped);
     int k;
-    k = trip_at(c, lim);
+    k = trip_at(c, lim, 1'b1);
     ex_codes.push_back(c); ex_strobes.push_back(k != 0 ? k : lim); ex_trip.push_back(k != 0);
     tripped = k != 0;
   endtask
@@ -285,7 +303,7 @@ module ctrl_tb;
       if (rx.out_of(0.0, t)) acc = t;
     end
     ex_c0 = acc + 1;
-    if (ex_c0 < K || ex_c0 + K > 31) begin ex_err = 1'b1; return; end
+    if (ex_c0 - 1 - K < 0 || ex_c0 + K > 31) begin ex_err = 1'b1; return; end
     if (ld) begin
       push_trial(c_in, 16, tr);
       if (!tr) begin ex_park = c_in; return; end
@@ -346,6 +364,35 @@ module ctrl_tb;
     end
   endtask
 
+  // Phase cover of a trial of lim strobes (8: search, 16: retest): the least, over every tank
+  // frequency and phase, of the strobes' best signed sample as a share of the envelope; a limit
+  // cycle of amplitude A trips wherever A cover > d. At an offset fo (in 5 MHz) the signed
+  // phases a_n = 2 pi fo (n + 1/2) + tap pi / 4 (+ pi at - polarity) leave a largest gap G on
+  // the circle, and a tank phase in its middle gives cos(G / 2). cov_fo, cov_th0: the worst.
+  real cov_fo, cov_th0;
+  task automatic tap_cover(int lim, bit rev, int nf, output real w);
+    real a[16];
+    real g, gmax, gmid, fo, x;
+    int j;
+    w = 2.0;
+    for (int i = 0; i < nf; i++) begin
+      fo = real'(i) / nf;
+      for (int n = 0; n < lim; n++) begin
+        x = 2.0 * PI * fo * (n + 0.5) + tap_of(n, rev) * PI / 4.0 + (pol_of(n) ? 0.0 : PI);
+        x = x - 2.0 * PI * $floor(x / (2.0 * PI));
+        j = n;
+        while (j > 0 && a[j-1] > x) begin a[j] = a[j-1]; j--; end
+        a[j] = x;
+      end
+      gmax = a[0] + 2.0 * PI - a[lim-1]; gmid = a[lim-1] + gmax / 2.0;
+      for (int n = 1; n < lim; n++) begin
+        g = a[n] - a[n-1];
+        if (g > gmax) begin gmax = g; gmid = a[n-1] + g / 2.0; end
+      end
+      if ($cos(gmax / 2.0) < w) begin w = $cos(gmax / 2.0); cov_fo = fo; cov_th0 = -gmid; end
+    end
+  endtask
+
   // Icarus takes no queue as a function argument: queues are compared as their printed lists.
   `define CTRL_TB_LIST(q, s) begin s = ""; foreach (q[i]) s = {s, (i ? "," : ""), $sformatf("%0d", q[i])}; end
 
@@ -354,11 +401,12 @@ module ctrl_tb;
   real nx_tau_g, nx_tau_slow, nx_a_lim, nx_th0, nx_df, nx_p_star;
   bit  nx_slow, nx_load;
   int  nx_script[$];
+  string nx_strobes;  // strobes of each trial the case is made for ("": not checked)
 
   task automatic dflt();
     nx_c0 = 16; nx_thr = 17; nx_tau_g = 150.0; nx_tau_slow = 2000.0; nx_slow = 1'b0; nx_a_lim = 1.0e3; nx_th0 = 0.0;
     nx_df = 0.0; nx_nmode = 0; nx_ramp_h = 32; nx_h_star = 16; nx_p_star = 0.3; nx_seed = 1;
-    nx_script = {}; nx_load = 1'b0; nx_code_in = 0;
+    nx_script = {}; nx_load = 1'b0; nx_code_in = 0; nx_strobes = "";
   endtask
 
   // Figures of the last case, for the noisy sets.
@@ -462,6 +510,8 @@ module ctrl_tb;
     if (gs != es) fail($sformatf("%s: trial codes %s, expected %s", name, gs, es));
     `CTRL_TB_LIST(got_strobes, gs) `CTRL_TB_LIST(ex_strobes, es)
     if (gs != es) fail($sformatf("%s: trial strobes %s, expected %s", name, gs, es));
+    if (nx_strobes != "" && es != nx_strobes)
+      fail($sformatf("%s: trial strobes %s, the case is made for %s", name, es, nx_strobes));
     `CTRL_TB_LIST(got_trip, gs)    `CTRL_TB_LIST(ex_trip, es)
     if (gs != es) fail($sformatf("%s: trial trips %s, expected %s", name, gs, es));
     last_rh = int'(rh);
@@ -491,6 +541,23 @@ module ctrl_tb;
       $display("case %-14s c0=%0d T=%0d: code=%0d rh=%0d cal_err=%0d cycles=%0d trials=%s rx=%s %s",
                name, nx_c0, nx_thr, code, rh, cal_err, n, gs, rxs,
                failures == f0 ? "ok" : "FAIL");
+    if (failures != f0) misses.push_back(name);
+  endtask
+
+  // A tank at frequency df (GHz) and phase th0 with a limit cycle a_lim, threshold 17: a trial
+  // at code 17 must trip, so the park is 16; told against the - half's taps in the same order.
+  task automatic tank_case(string name, real df, real th0, real a_lim, real tau_g, int rphase);
+    int f0, k1, k0;
+    dflt(); nx_df = df; nx_th0 = th0; nx_a_lim = a_lim; nx_tau_g = tau_g; nx_ramp_h = 8;
+    run_case(name, 0.0, rphase, 0, 1, 0, 0, 0, 1);
+    f0 = failures;
+    k1 = trip_at(17, 8, 1'b1);
+    k0 = trip_at(17, 8, 1'b0);
+    if (k1 == 0 || int'(code) != 16 || cal_err !== 1'b0)
+      fail($sformatf("%s: code 17 trips at strobe %0d of 8; parked at %0d, cal_err %0d", name, k1,
+                     code, cal_err));
+    $display("case %-14s f0 = %0.6f GHz: code 17 trips at strobe %0d of 8 (same tap order: %0d, 0 never) %s",
+             name, df, k1, k0, failures == f0 ? "ok" : "FAIL");
     if (failures != f0) misses.push_back(name);
   endtask
 
@@ -566,7 +633,7 @@ module ctrl_tb;
     if (w > 1.0e-3) misses.push_back("ramp_bound");
   endtask
 
-  int trim_c0s[4] = '{5, 9, 22, 26};
+  int trim_c0s[4] = '{6, 9, 22, 26};
 
   initial begin
     #20;
@@ -587,6 +654,7 @@ module ctrl_tb;
       run_case($sformatf("trim_c%0d", nx_c0), 0.0, i, 0, 1, 0, 0, 0, 1);
     end
     dflt(); nx_c0 = 4;  run_case("trim_c4_err",    0.0, 1, 0, 0, 0, 0, 0, 1);
+    dflt(); nx_c0 = 5;  run_case("trim_c5_err",    0.0, 0, 0, 0, 0, 0, 0, 1);  // c0 - 1 - K < 0
     dflt(); nx_c0 = 27; run_case("trim_c27_err",   0.0, 2, 0, 0, 0, 0, 0, 1);
     dflt(); nx_c0 = 0;  run_case("trim_noflip_0",  0.0, 3, 0, 0, 0, 0, 0, 1);
     dflt(); nx_c0 = 32; run_case("trim_noflip_1",  0.0, 4, 0, 0, 0, 0, 0, 1);
@@ -603,22 +671,48 @@ module ctrl_tb;
     dflt(); nx_slow = 1; nx_thr = 46; nx_c0 = 12;  run_case("slow46", 0.0, 3, 0, 1, 0, 0, 0, 1);
     dflt(); nx_slow = 1; nx_thr = 1;               run_case("slow1",  0.0, 2, 0, 0, 0, 0, 0, 1);
 
-    // RF phase: a limit cycle at 1.2 d that only the - polarity, or only one tap, catches
+    // RF phase: a limit cycle of 7.2 mV, just above d (6.6 mV), that only the - polarity, or
+    // only one tap, catches
     dflt(); nx_a_lim = 7.2; nx_th0 = 3.141592653589793;
     run_case("ph_minus_only",    0.0, 0, 0, 1, 0, 0, 0, 1);
     dflt(); nx_a_lim = 7.2; nx_th0 = -3.141592653589793 / 2.0; nx_thr = 46;
     run_case("ph_tap2_only",     0.0, 2, 0, 1, 0, 0, 0, 1);
     dflt(); nx_a_lim = 7.2; nx_th0 = 3.0 * 3.141592653589793 / 4.0; nx_thr = 1;
     run_case("ph_tap1_minus",    0.0, 4, 0, 1, 0, 0, 0, 1);
-    dflt(); nx_a_lim = 7.2; nx_df = 0.0025; nx_thr = 30;  // tone 2.5 MHz off a 5 MHz multiple
+    // tone 2.5 MHz off a 5 MHz multiple: caught on tap 2 after two steps of pi (at this offset
+    // both halves meet the same four signed phases: cover 0.707 at th0 = 0, which would need
+    // 9.3 mV, and 0.383 at the worst th0)
+    dflt(); nx_a_lim = 7.2; nx_df = 0.0025; nx_thr = 30; nx_th0 = PI;
     run_case("ph_drift",         0.0, 1, 0, 1, 0, 0, 0, 1);
 
-    // worst calibration length: threshold 1, every trip on a trial's last strobe, retest quiet,
-    // the ramp search's longest path (coarse height kept, both fine heights trip on their third
-    // bit, verified), reset released at each CLK5 phase of the bit
+    // Tank frequency: the phase cover of a trial and of a retest over every frequency; at
+    // 5 MHz x (480 + 7/8) and (480 + 3/8) the tank's phase steps with the taps, which the
+    // - half's reversed taps undo; at the worst frequency, a limit cycle of 1.05 d / cover
+    begin
+      real c8, c16, c8s, fw, tw;
+      int f0;
+      f0 = failures;
+      tap_cover(8, 1'b0, 20000, c8s);
+      tap_cover(16, 1'b1, 20000, c16);
+      tap_cover(8, 1'b1, 20000, c8);
+      fw = cov_fo; tw = cov_th0;
+      if (c8 < MIN_COVER || c16 < c8)
+        fail($sformatf("ph_cover: trial %0.3f, retest %0.3f", c8, c16));
+      $display("case %-14s least cover: trial %0.3f at 5 MHz x (N + %0.4f), retest %0.3f, limit %0.2f; same tap order %0.3f %s",
+               "ph_cover", c8, fw, c16, MIN_COVER, c8s, failures == f0 ? "ok" : "FAIL");
+      if (failures != f0) misses.push_back("ph_cover");
+      tank_case("blind_7_8", 5.0e-3 * (480.0 + 7.0 / 8.0), PI / 8.0, 1.0e3, 150.0, 2);
+      tank_case("blind_3_8", 5.0e-3 * (480.0 + 3.0 / 8.0), PI / 8.0, 1.0e3, 150.0, 3);
+      tank_case("ph_worst_f", 5.0e-3 * (480.0 + fw), tw, 1.05 * (K + 0.5) * rx.lsb_mv / c8,
+                100.0, 4);
+    end
+
+    // worst calibration length: threshold 1, every trip on a trial's last strobe (tap 0 at -d,
+    // th0 = pi), retest quiet, the ramp search's longest path (coarse height kept, both fine
+    // heights trip on their third bit, verified), reset released at each CLK5 phase of the bit
     for (int p = 0; p < 5; p++) begin
-      dflt(); nx_thr = 1; nx_tau_g = 1400.0; nx_nmode = 2;
-      nx_script = {0, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0};
+      dflt(); nx_thr = 1; nx_tau_g = 1400.0; nx_th0 = PI; nx_nmode = 2;
+      nx_script = {0, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0}; nx_strobes = "8,8,8,8,8,8,8,16";
       run_case($sformatf("late_p%0d", p), 0.0, p, 0, 1, 0, 0, 0, 1);
     end
     // the verification of a coarse height trips: three steps under it
@@ -644,8 +738,9 @@ module ctrl_tb;
     // the longest stored-park path: the loaded code trips on a retest's 8th strobe, the code
     // below it (slow) on its 16th, then the full calibration with its longest ramp search;
     // outside the 150-cycle budget, which is for the calibration from reset
-    dflt(); nx_load = 1; nx_code_in = 2; nx_thr = 2; nx_tau_g = 1400.0; nx_slow = 1;
-    nx_tau_slow = 2500.0; nx_nmode = 2; nx_script = {0, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0};
+    dflt(); nx_load = 1; nx_code_in = 2; nx_thr = 2; nx_tau_g = 1400.0; nx_th0 = PI; nx_slow = 1;
+    nx_tau_slow = 2700.0; nx_nmode = 2; nx_script = {0, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0};
+    nx_strobes = "8,16,8,8,8,8,8,8,16";
     run_case("load_late",        0.0, 4, 0, 1, 0, 0, 0, 0);
 
     // reset in the middle of a bit, in the middle of a trial; clean restarts
@@ -666,7 +761,7 @@ module ctrl_tb;
     // every threshold, with varied flip codes, phases, ramp heights, skews and release phases
     for (int t = 0; t <= 64; t++) begin
       dflt();
-      nx_thr = t; nx_c0 = 5 + (t * 7) % 22; nx_th0 = real'(t % 8) * 3.141592653589793 / 4.0;
+      nx_thr = t; nx_c0 = 6 + (t * 7) % 21; nx_th0 = real'(t % 8) * 3.141592653589793 / 4.0;
       nx_a_lim = (t % 2) ? 7.2 : 1.0e3; nx_ramp_h = (t * 5) % 33;
       run_case($sformatf("sweep_t%0d", t), real'(t % 3) - 1.0, t % 5, 0, 0, 0, 0, 0, 1);
     end

@@ -21,14 +21,14 @@ module rx_standin (
   int  c0       = 16;       // trim flip code
   real lsb_mv   = 1.2;      // trim step
   int  thr      = 17;       // lowest code that grows (64: none)
-  real a_kick   = 3.0;      // mV a node after the kick (d / 2 at K = 5)
+  real a_kick   = 3.0;      // mV a node after the kick (about d / 2; d = 6.6 mV at K = 5)
   real tau_g    = 150.0;    // ns
   bit  slow     = 1'b0;
   real tau_slow = 2000.0;   // ns: grows, but past d only after the 8 strobes of a trial
   real tau_d    = 300.0;    // ns
   real a_lim    = 1.0e3;    // mV
   real th0      = 0.0;      // rad
-  real df_ghz   = 0.0;
+  real df_ghz   = 0.0;      // tank frequency, or its offset from a multiple of 10 MHz
   int  nmode    = 0;
   int  ramp_h   = 32;       // 32: no height trips
   int  h_star   = 16;
@@ -48,9 +48,9 @@ module rx_standin (
   always @(posedge kick)    t_kick = $realtime;
 
   // Tank sample dt after a kicked release at code c, on tap p (taps an eighth of an RF period
-  // apart). Envelope: growth at and above the threshold (code thr - 1 too, slowly, if slow) up
-  // to the limit cycle a_lim, decay below; phase: th0, advancing with the tone's offset df
-  // from a multiple of 5 MHz.
+  // apart, tap p later by p eighths). Envelope: growth at and above the threshold (code thr - 1
+  // too, slowly, if slow) up to the limit cycle a_lim, decay below; phase: th0 + 2 pi df dt,
+  // which the strobes (dt = 100 ns + n 200 ns) see only modulo 10 MHz in df.
   function automatic real sample(int c, real dt, int p);
     real a;
     if (c >= thr)                    a = a_kick * $exp(dt / tau_g);
@@ -60,9 +60,13 @@ module rx_standin (
     return a * $cos(th0 + 2.0 * PI * df_ghz * dt + real'(p) * PI / 4.0);
   endfunction
 
-  // Sampler output: held sample above the trim's threshold, zero between c0 - 1 and c0.
+  // Sampler level at trim t: zero between c0 - 1 and c0, so c0 + K and c0 - 1 - K give +-d,
+  // d = (K + 1/2) steps. Output: held sample above the level.
+  function automatic real level_mv(int t);
+    return (real'(t - c0) + 0.5) * lsb_mv;
+  endfunction
   function automatic bit out_of(real v, int t);
-    return v > (real'(t - c0) + 0.5) * lsb_mv;
+    return v > level_mv(t);
   endfunction
 
   // Uniform draw in [0, 1): xorshift32 (Marsaglia), its state started from the seed by a
