@@ -56,7 +56,8 @@ rclk clks clk 1k
 * wurx_bias's 20 uA, drawn from the supply
 iib vdd ib 20u
 xpk tpd tnd vpk vref pk_rst ib vdd 0 wurx_pkdet
-xcmp vpk vref clk out vdd 0 wurx_comp
+* the sampler input sits on the tank nodes as in the receiver, in track (cal low, no strobes)
+xcmp vpk vref clk out tpd tnd 0 0 0 0 0 0 0 0 vdd 0 wurx_comp
 .save v(tp) v(vpk) v(vref) v(out) v(clk) v(pk_rst) i(vdd) v(vdd) i(vmp) i(vmn) v(tpd) v(tnd)
 .control
 * -- input capacitance at the quiet operating point

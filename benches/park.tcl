@@ -19,15 +19,17 @@
 #     trip_at_park = 1 when the retest at P (16 strobes) trips. Should P + 1 never trip, a second
 #     run loads P itself.
 # Figures: thr_code, park_code, decay_ratio, grow_ratio, trip_at_park, trip_one_up, trim_code (the
-# flip code of the sampler's trim), f0_ghz, g_park_us, g_up_us (per node).
-# Left out: device noise (ngspice devices are silent in transient), so the RF pin is quiet in the
+# flip code of the sampler's trim), trim_err (1: the trim search raised cal_err, no trial ran), f0_ghz, g_park_us, g_up_us (per node).
+# Transients at a 37 ps step limit (11 points an RF period: the trapezoidal rule then rings an LC
+# about 2.5% low, which moves no decay or growth rate; at 40 ps, 2500 steps landed on a clock edge
+# and ngspice stopped with a time step too small). Left out: device noise (ngspice devices are silent in transient), so the RF pin is quiet in the
 # trials and the decisions are the noiseless ones.
 
 source [file join [file dirname [info script]] rx_lib.tcl]
 
 set tclk 200e-9
 set trel 0.45e-6
-set tmax 20e-12
+set tmax 37e-12
 
 # Envelope ratio from an "envelope CODE A0 A1" line: the envelope 1 us after the burst over the
 # envelope at its end. A missing, repeated or garbled line fails.
@@ -43,7 +45,7 @@ proc env_ratio {text code} {
 # ngspice control: for each code, a transient with five cycles of -80 dBm at f0 from 100 ns;
 # prints "envelope CODE A0 A1": the peak of |v(tp,tn) - DC| over 1 ns from the burst's end (A0)
 # and from 1 us later (A1). The DC is the mean over the 40 ns before the burst.
-proc envelope_control {f0 codes} {
+proc envelope_control {f0 codes tmax} {
     set te [expr {100e-9 + 5.0 / $f0}]
     return ".control
 alterparam frf = $f0
@@ -52,7 +54,7 @@ foreach c $codes
   alterparam cval = \$c
   reset
   save v(xtop.tp) v(xtop.tn)
-  tran 20p [expr {$te + 1.002e-6}]
+  tran 20p [expr {$te + 1.002e-6}] 0 $tmax
   let vd = v(xtop.tp) - v(xtop.tn)
   meas tran vdc avg vd from=60n to=100n
   let ve = abs(vd - vdc)
@@ -89,10 +91,15 @@ wrdata [file join $dir trial.txt] $lines
 }
 
 # The decisions of a trial run with the stored code `loaded`: {kicks code_at_first_kick
-# code_at_second_kick code_at_end cal_fell}. Fails when there is no kick or the load did not take.
+# code_at_second_kick code_at_end cal_fell trim cal_err}. Fails when there is no kick without
+# cal_err, or when the load did not take.
 proc trial_decisions {table loaded vdd} {
     set t [dict get $table time]
     set kicks [rising_edges $t [dict get $table v(ki)] [expr {$vdd / 2}]]
+    set err [expr {[lindex [dict get $table v(ce)] end] > $vdd / 2 ? 1 : 0}]
+    set fell [expr {[lindex [dict get $table v(cal)] end] < $vdd / 2 ? 1 : 0}]
+    # cal_err before any trial: the trim search found no usable flip; no trial can be judged
+    if {[llength $kicks] == 0 && $err} { return [list {} -1 -1 -1 $fell -1 1] }
     if {[llength $kicks] == 0} { error "park: no kick in the trial run" }
     set cl {v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)}
     set c1 [code_at $table $cl [expr {[lindex $kicks 0] - 50e-9}] [expr {$vdd / 2}]]
@@ -100,10 +107,9 @@ proc trial_decisions {table loaded vdd} {
     set c2 -1
     if {[llength $kicks] > 1} { set c2 [code_at $table $cl [expr {[lindex $kicks 1] - 50e-9}] [expr {$vdd / 2}]] }
     set ce [code_at $table $cl [lindex $t end] [expr {$vdd / 2}]]
-    set fell [expr {[lindex [dict get $table v(cal)] end] < $vdd / 2 ? 1 : 0}]
     # the flip code: the controller sets trim to it where cal falls (-1: cal did not fall)
     set trim [expr {$fell ? [code_at $table {v(t4) v(t3) v(t2) v(t1) v(t0)} [lindex $t end] [expr {$vdd / 2}]] : -1}]
-    return [list $kicks $c1 $c2 $ce $fell $trim]
+    return [list $kicks $c1 $c2 $ce $fell $trim $err]
 }
 
 # trip_one_up from the run that loaded P + 1: its retest tripped within the 8 strobes of a search
@@ -133,7 +139,7 @@ proc run_trial {dir h n root f0 code vdd name} {
 }
 
 proc main {} {
-    global env tclk
+    global env tclk tmax
     need_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
     set dir $env(SIGNOFF_DIR); set root [pwd]; set vdd $env(SIGNOFF_VDD)
     set h $env(SIGNOFF_HEADER); set n $env(SIGNOFF_NETLIST)
@@ -145,7 +151,7 @@ proc main {} {
     set up $thr
     set f0 [lindex [dict get $g $park] 0]
     # 2. the two envelope transients
-    set text [run_ngspice $dir park_tran [static_deck $h $n $root [envelope_control $f0 [list $park $up]]]]
+    set text [run_ngspice $dir park_tran [static_deck $h $n $root [envelope_control $f0 [list $park $up] $tmax]]]
     # 3. the search's trials, the controller acting
     set dec [run_trial $dir $h $n $root $f0 $up $vdd trial_up]
     set one_up [trip_one_up $dec $park $tclk]
@@ -164,6 +170,7 @@ proc main {} {
     puts "trip_one_up = $one_up"
     puts "trip_at_park = $at_park"
     puts "trim_code = [lindex $dec 5]"
+    puts "trim_err = [lindex $dec 6]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

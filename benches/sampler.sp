@@ -5,15 +5,15 @@
 * a node. A DC difference is applied at the coils' supply ends (VDD +- vdiff/2; the coil passes DC), a
 * tone as antiphase currents into the nodes. clk comes through 1 kohm with 200 ps edges; cal, ph[1:0] and
 * trim[4:0] through 1 kohm, changing halfway between strobes.
-*   trim_step_mv   threshold step of held (sp - sn) a code, (thr(c0+K) - thr(c0-K)) / 2K; half of it a node
+*   trim_step_mv   threshold step of held (sp - sn) a code, (thr(c0+K) - thr(c0-1-K)) / (2K+1); half of it a node
 *   flip_code      c0: the lowest code reading 0 with sp = sn = VDD (32 strobes, code = strobe index)
-*   thr_p_mv, thr_m_mv  DC difference (sp - sn) at which out flips at c0+K and c0-K (bisection, 0.02 mV)
+*   thr_p_mv, thr_m_mv  DC difference (sp - sn) at which out flips at c0+K and c0-1-K (bisection, 0.02 mV)
 *   d_mv           detection level a node: thr_p_mv / 2 (a node swings half the difference)
 *   dm_mv          the "-d" level a node: -thr_m_mv / 2
 *   tap0_ps..tap3_ps  clk rising (50%) to hs rising (50%) at each ph; tap_step_ps their mean spacing
 *   gain_s         held difference over 2A (A a node), mean over the taps: the track's amplitude loss
-*   a_trip_mv      worst amplitude a node at which 8 strobes (ph 0-3 at c0+K, trip on out = 1; ph 0-3 at
-*                  c0-K, trip on out = 0) still trip, over the tone's phase: the held difference of each
+*   a_trip_mv      worst amplitude a node at which 8 strobes (ph 0-3 at c0+K, trip on out = 1; ph 3-0 at
+*                  c0-1-K, trip on out = 0) still trip, over the tone's phase: the held difference of each
 *                  strobe as the comparator fires is measured at two phases (and none; a_pred_* is the
 *                  amplitude that this predicts), the worst phase found from them, and the
 *                  amplitude bisected there on the comparator's decisions; at 2440 MHz (a 5 MHz multiple:
@@ -30,7 +30,7 @@
 * mismatch (the offset is from device areas, or signoff sim --samples); the Q-enhanced tank's growth
 * over a trial (the tone is steady); tank frequencies off 5 MHz and 2.5 MHz multiples.
 .include ../spice/wurx_coil.spice
-* K = 5: the controller's fixed number of steps (c0 + 5 and c0 - 5 below)
+* K = 5: the controller's fixed number of steps (c0 + 5 and c0 - 1 - 5 below)
 .param F=2.44e9 TH=0 IA=0 VD0=0 VDS=0 TS=10n TON=4n T0=3n SCAN=0 CA=16 CB=16 PHF=0 CAL=1
 vdd vdd 0 {vdd}
 * strobe index (digital inputs change halfway between strobes)
@@ -52,9 +52,10 @@ vmn tn snc 0
 * strobe: 200 ps edges through 1 kohm
 vclk clks 0 pulse(0 {vdd} {T0} 200p 200p {TON} {TS})
 rclk clks clk 1k
-* code and tap of strobe n: SCAN = 1 code n; else CA for n mod 8 < 4, CB otherwise; tap n mod 4 (PHF < 0) or PHF
+* code and tap of strobe n: SCAN = 1 code n; else CA for n mod 8 < 4, CB otherwise; tap n mod 4 in the
+* CA half and 3 - n mod 4 in the CB half (PHF < 0), as the controller's trials, or PHF
 bcode code 0 v={SCAN} > 0.5 ? v(nidx) : ((v(nidx) - 8*floor(v(nidx)/8)) < 3.5 ? {CA} : {CB})
-bph ph 0 v={PHF} < -0.5 ? (v(nidx) - 4*floor(v(nidx)/4)) : {PHF}
+bph ph 0 v={PHF} < -0.5 ? ((v(nidx) - 8*floor(v(nidx)/8)) < 3.5 ? (v(nidx) - 4*floor(v(nidx)/4)) : 3 - (v(nidx) - 4*floor(v(nidx)/4))) : {PHF}
 bt4 t4s 0 v={vdd}*(floor(v(code)/16 + 1e-6) - 2*floor(v(code)/32 + 1e-6))
 bt3 t3s 0 v={vdd}*(floor(v(code)/8 + 1e-6) - 2*floor(v(code)/16 + 1e-6))
 bt2 t2s 0 v={vdd}*(floor(v(code)/4 + 1e-6) - 2*floor(v(code)/8 + 1e-6))
@@ -158,9 +159,9 @@ while kk >= 0
 end
 echo "flip_code = $&c0"
 destroy all
-* ---- thresholds at c0+K and c0-K: bisection on the DC difference, one strobe a run
+* ---- thresholds at c0+K and c0-1-K: bisection on the DC difference, one strobe a run
 let cp_ = c0 + 5
-let cm_ = c0 - 5
+let cm_ = c0 - 6
 if cp_ > 31
   let cp_ = 31
 end
@@ -199,7 +200,7 @@ while j < 2
   let j = j + 1
 end
 alterparam VD0 = 0
-let stepmv = 1000*(thr[0] - thr[1])/10
+let stepmv = 1000*(thr[0] - thr[1])/11
 let thrp = 1000*thr[0]
 let thrm = 1000*thr[1]
 let dmv = 500*thr[0]
@@ -209,7 +210,7 @@ echo "thr_p_mv = $&thrp"
 echo "thr_m_mv = $&thrm"
 echo "d_mv = $&dmv"
 echo "dm_mv = $&dmm"
-* ---- trip amplitude: tone, 8 strobes (ph 0-3 at c0+K, ph 0-3 at c0-K)
+* ---- trip amplitude: tone, 8 strobes (ph 0-3 at c0+K, ph 3-0 at c0-1-K)
 alterparam CA = $&cp_
 alterparam CB = $&cm_
 alterparam PHF = -1

@@ -7,10 +7,11 @@
 #     bracketed as in the park bench; the park P is one code below the lowest code with G < 0.
 #  2. .noise at P: the input-referred noise density at the resonance, as an EMF at the RF pin
 #     (the 50 ohm source's own noise included).
-#  3. A 250 ns transient at P with the same time-step limit (20 ps): the ringing after a
-#     five-cycle burst gives the resonance as the transient sees it. The trapezoidal rule at 20 ps
-#     puts an LC resonance about 0.8% low, more than the parked tank's bandwidth, so the tone goes
-#     where the transient's tank rings; f0_tran_ghz is printed beside f0_ghz.
+#  3. A 250 ns transient at P with the same time-step limit (37 ps, 11 points an RF period; one that
+#     divides a clock period lands on its edges and stops ngspice): the ringing after a five-cycle
+#     burst gives the resonance as the transient sees it. The trapezoidal rule at 37 ps puts an LC
+#     resonance about 2.5% low, far more than the parked tank's bandwidth, so
+#     the tone goes where the transient's tank rings; f0_tran_ghz is printed beside f0_ghz.
 #  4. wurx_top on transistors with wurx_ctrl co-simulated (rx_lib.tcl: cosim_deck). By default the
 #     controller wakes from a stored calibration: load high with the code P of step 1; it searches
 #     the trim with the tank quenched, retests P with the trial's kick and strobes (stepping down
@@ -34,7 +35,7 @@ set pattern {1 0 1 1}
 set trelease 0.45e-6
 set arf 356e-6
 set tn 10e-9
-set tmax 20e-12
+set tmax 37e-12
 
 # The bits from "bit K DATA VALID" lines (volts), against the pattern. A bit with valid low is an
 # error; a missing or garbled line fails. Returns {errors bits}.

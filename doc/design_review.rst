@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of wurx was broken with worked cases before design work (findings R1 to R10),
-and a second reading of the plan added cases C1 to C4. Each row names the failing case, its
+a second reading of the plan added cases C1 to C4, and a review of the first cut and of the
+revised threshold search added F1 to F8 and S1 to S5. Each row names the failing case, its
 severity, the fix (or why there is none) and the test or run that now covers it. Runs named
 "CI" are ``signoff run signoff/wurx.toml`` in ``make test``; all figures are from the schematic.
 
@@ -115,3 +116,100 @@ severity, the fix (or why there is none) and the test or run that now covers it.
      - Both clocks rise together at the bit edge; the controller samples qclk on CLK5's falling
        edge and enters slot 1 at the next rising edge after a new high.
      - ctrl_tb: qclk aligned, leading and lagging by 1 ns; wake bench (both clocks rise together)
+   * - F1
+     - The search trips far above the threshold: a trial tripped at ~100 mV a node through the
+       peak detector, while the limit cycle just past the threshold is A1 sqrt(dG / LSB) with A1
+       ~42 mV; the first cut parked at 23 against an admittance threshold of 17 (tt) and read 0000.
+     - serious
+     - The comparator samples the tank: a track-and-hold on tp and tn, a 5-bit capacitive trim
+       searched at every start, d = 6.5 to 6.9 mV a node at K = 5 steps (sampler bench, four
+       corners). A1 was measured (38 to 47 mV, limit bench), not raised: doubling it needs about
+       3 mA of critical tail at ss_hot, past the DAC's full scale; the dead zone it leaves (about
+       7 to 9% of chips parking one code high) is stated in doc/gain_budget.md and listed.
+     - park bench rows park_trial_quiet and park_trial_trips (four corners x 6 samples, CI); wake
+       bench at four corners (CI); sampler bench (design runs)
+   * - F2
+     - CI took 73 minutes, the wake bench running the receiver from reset (~36 us) at four corners.
+     - serious
+     - The wake bench wakes from a stored park code through the controller's load port (trim
+       search, retest, ramp-height search, bits: ~22 us); from reset it runs at tt and ss_hot as
+       make targets (make sim, make sim_ss_hot). The step limit went from 20 to 37 ps (the
+       resonance the tone follows is measured at the same limit). The blocks grew (the sampler and
+       the ramp took the receiver from ~130 to ~330 MOSFETs, 2.9 ms a time point on one thread),
+       so CI is still over 30 minutes: see README.
+     - clean-clone CI wall time, in the README
+   * - F3
+     - The ramp-height search judged a height on one quiet bit: a height whose noise trips 30% of
+       bits was kept 70% of the time.
+     - serious
+     - Five bits of rh; one quiet bit at each coarse height, three at each of the last two, two
+       more at a coarse height that ends the search (three steps down if it trips), then one step
+       of back-off. Mean '0' error at the kept height 8.4e-4 at worst over the search's outcomes
+       with 1.2 Np steps.
+     - ctrl_tb noisy-height cases (kept 11 to 18 of 40, exact chance 0.34) and ramp_bound
+   * - F4
+     - The park bench's rule assumed perfect detection, so the park rows passed on a code that the
+       search on transistors never picked.
+     - serious
+     - The park bench runs the controller on transistors: it loads P + 1, the retest must trip
+       within a trial's 8 strobes and step down to P, and the retest at P must stay quiet.
+     - park bench rows park_trial_quiet, park_trial_trips (CI)
+   * - F5
+     - The receiver listens 100 to 140 MHz outside the band at ss_hot and ff_cold.
+     - moderate
+     - No row: channel tuning is later work. The benches print f0_ghz; the model's sensitivity at
+       2.44 GHz and the datasheet's statement wait for the model.
+     - park and wake benches (f0_ghz); signoff/pending: model
+   * - F6
+     - No received bit drew detector or comparator mismatch.
+     - moderate
+     - Three mismatch samples of the whole receiver at tt, outside CI, with the sampler's trim
+       searched on each.
+     - README, recorded runs
+   * - F7
+     - Source files opened with paragraphs of ports, steps and timing.
+     - minor
+     - A title line and short comments (wurx_ctrl.sv, the benches' headers shortened to what they
+       measure and leave out).
+     - reading
+   * - F8
+     - The resonance of the tone and of the transient's tank disagreed by 0.7% at a 20 ps step.
+     - minor
+     - Kept: the wake bench measures the ringing at its own step limit (37 ps now, ~2.5% low) and
+       puts the tone there; it prints f0_ghz and f0_tran_ghz.
+     - wake bench
+   * - S1
+     - A sampler loading the tank only during the search moves the threshold between search and
+       reception.
+     - critical
+     - The track-and-hold stays on the tank in both modes (only its strobes stop); the admittance
+       bracketing, the trials and the bits all run with it in place. Its load is 42 to 47 fF and
+       57 to 108 uS a node (more than the ~16 uS planned; listed).
+     - park and wake benches (the sampler is in wurx_top in every deck)
+   * - S2
+     - Strobe phases do not scatter: 2440 MHz is 488 x 5 MHz, and one-sided sampling catches
+       A > d on at most half the phases.
+     - high
+     - Four sampling taps ~1/8 RF period apart (tap delay 33 to 98 ps over corners) and both
+       polarities (trim c0 + K and c0 - 1 - K), the taps reversed in the "-d" half so that no tank
+       frequency lands every strobe on one phase.
+     - sampler bench at 2440 and 2442.5 MHz; ctrl_tb phase cases (one tap only, "-d" only, drift,
+       a formerly blind frequency)
+   * - S3
+     - The trials did not fit 150 cycles at a useful dead zone.
+     - high
+     - Trials of one quench cycle and 8 strobes, kick ~2.3 mV (about d / 3), 16-strobe retest,
+       5-strobe trim search: 146 cycles at worst.
+     - ctrl_tb search_cycles; model.search_cycles pending
+   * - S4
+     - The ramp never reached a noise trip at some corners.
+     - high
+     - The ramp copies the parked code's sinks (it scales with the tail current), 5 bits: span
+       10 to 19 Np at rh = 31 with the park one LSB below, steps at most 0.98 Np.
+     - qdac and tank benches (design runs, doc/gain_budget.md); wake bench (rh_code)
+   * - S5
+     - The CI budget was short: the wake from reset alone took ~34 us a corner.
+     - medium
+     - As F2.
+     - clean-clone CI wall time, in the README
+

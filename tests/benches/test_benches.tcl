@@ -75,7 +75,7 @@ proc lines_table {kicks codes calfall tend} {
         foreach pair $codes { if {$tt >= [lindex $pair 0]} { set c [lindex $pair 1] } }
         foreach n {c5 c4 c3 c2 c1 c0} b {5 4 3 2 1 0} { lappend col($n) [expr {($c >> $b) & 1 ? 1.8 : 0}] }
     }
-    set tab [dict create time $t v(ki) $ki v(cal) $cal]
+    set tab [dict create time $t v(ki) $ki v(cal) $cal v(ce) [lrepeat [llength $t] [expr {[llength $kicks] ? 0 : 1.8}]]]
     foreach n {c5 c4 c3 c2 c1 c0} { dict set tab v($n) $col($n) }
     foreach n {t4 t3 t2 t1 t0} b {4 3 2 1 0} { dict set tab v($n) [lrepeat [llength $t] [expr {(16 >> $b) & 1 ? 1.8 : 0}]] }
     return $tab
@@ -91,7 +91,11 @@ check "P+1 never trips" {[trip_one_up $none 16 200e-9] == 0}
 set again [trial_decisions [lines_table {3.0e-6 3.6e-6 4.0e-6} {{0 17} {3.5e-6 16} {3.9e-6 32}} 9.9e-6 9.8e-6] 17 1.8]
 check "P trips: full calibration follows" {[trip_at_park $again 16 2] == 1}
 fails "load did not take" { trial_decisions [lines_table {3.0e-6} {{0 20}} 6.6e-6 6.7e-6] 17 1.8 }
-fails "no kick" { trial_decisions [lines_table {} {{0 17}} 6.6e-6 6.7e-6] 17 1.8 }
+set terr [trial_decisions [lines_table {} {{0 17}} 6.6e-6 6.7e-6] 17 1.8]
+check "trim cal_err: no trial, both trip rows fail" {[lindex $terr 6] == 1 && [trip_one_up $terr 16 200e-9] == 0 && [trip_at_park $terr 16 2] == 1}
+set noerr [lines_table {} {{0 17}} 6.6e-6 6.7e-6]
+dict set noerr v(ce) [lrepeat [llength [dict get $noerr time]] 0]
+fails "no kick without cal_err" { trial_decisions $noerr 17 1.8 }
 
 # --- env_ratio ---
 check "known ratio" {[near [env_ratio "envelope 15 2e-3 1e-3\n" 15] 0.5 1e-9]}
@@ -109,7 +113,7 @@ btp tp 0 v = 1.2 + (time > 100n ? 1m*exp(-(cval-15)*2e6*(time-100n))*sin(2*3.141
 btn tn 0 v = 1.2 - (time > 100n ? 1m*exp(-(cval-15)*2e6*(time-100n))*sin(2*3.14159265*frf*(time-100n)) : 0)
 .ends
 xtop fake
-[envelope_control 1e9 {16 14}]
+[envelope_control 1e9 {16 14} 20e-12]
 .end
 "
 if {[catch {run_ngspice $dir fake_envelope $fake} text]} {

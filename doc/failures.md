@@ -21,6 +21,31 @@ name the bench that showed them.
   at the tail's ~0.9 V while their diode MB0 sits at 0.62 V; channel-length modulation at L=1u adds
   11%. Fix: MB0 widened from 5u to 5.5u.
 
+### The ramp (5 bits of rh; qdac and tank benches, design runs at the four corners)
+
+- **A ramp fixed in current could not give both span and step.** Failed: for 5 Np at rh = 31 with
+  the park one LSB below the threshold, ss_hot needed at least 235 uA at the strobe; for steps of at
+  most 1.2 Np, ff_cold allowed at most 160 uA. Cause: one LSB of G_net runs from 50 uS (ss_hot) to
+  268 uS (ff_cold) for the same 32 uA (tank bench, at the receiver's critical currents). Fix: the
+  ramp copies the parked code's binary sinks, so it scales with the tail current.
+- **The ramp followed the units' threshold.** Failed: driving the units straight from the ramp
+  voltage spread the strobe current from 0.42x to 1.56x of the code current over corners, and
+  ff_cold's step reached 2.05 Np. Fix: a current-defined limiter on each unit.
+- **A limiter under the unit made the ramp linear.** Cause: its source degeneration gave a nearly
+  linear ramp in time and a weak ratio of step to span. Fix: the limiter above the unit.
+- **A start kick on the tail.** Failed: a series enable between the generator sum and the PMOS diode
+  shared charge when ramp_en rose: 70 to 180 uA spikes on the tail for about 20 ns. Fix: the units
+  are steered to vdd when off, with a keep-alive in the diode that is cancelled at MG.
+- **A tail pedestal between bits.** Failed: holding MG's gate at a replica rest level left 5 uA
+  (about 0.1 LSB) at ss_hot. Cause: PMOS mirror Vds mismatch and DIBL. Fix: MG's gate is grounded
+  while ramp_en is low; the cost is a late, small first step at the slow corners.
+- **The limiters disturbed the code current.** Failed: with their gates on ib, the ramp coupled
+  0.4 mV into ib and the code current dipped about 5 uA during the ramp (ss_hot). Fix: the limiters
+  have their own bias line.
+- **The PMOS diode ate headroom.** Failed: a standard PMOS at about 100 uA needed 1.3 V, leaving the
+  generator sum at 0.40 V with the units near triode. Fix: an lvt PMOS and a generator current of
+  50 uA or less.
+
 ## Park bench
 
 - **The bracketing loop lost its state.** Failed: ngspice printed "no such variable" for the loop
@@ -133,6 +158,23 @@ Each entry: what failed, its cause, its fix. Runs are tests/ctrl/run_ctrl_tb.sh 
   values give the same outputs. No fix needed; they reset high so that only a real rising edge
   of qclk counts as a new high.
 
+- **The ramp-height search kept a noisy coarse height on one bit.** Failed: with one bit per coarse
+  height and 3 at the last two, a coarse height tripping 30% of quiet bits was kept in 32 of 40
+  seeds; the exact mean '0' error at the kept rh reached 3.2e-2. Cause: when both fine heights trip,
+  the kept height is the coarse one, judged on a single bit. Fix: 2 more bits at a coarse height
+  that ends the search; if it trips, rh goes three steps under it (two steps under still gave
+  3.1e-3). Worst exact mean now 8.4e-4; worst calibration 146 cycles.
+- **The noisy sets disagreed with their own statistics.** Failed: the noisy height was kept 3/40 and
+  21/40 times, against 34% expected. Cause: `$random`'s first draws from neighbouring seeds are
+  alike. Fix: xorshift32 from a hashed seed; 400 seeds then gave 137/400.
+- **A correct controller failed a per-seed check.** Cause: the height just above the noisy one (90%
+  trip) passes 3 bits about one time in 1000, a real outcome. Fix: the check is the exact mean over
+  the search's outcomes; per-seed counts are printed, not judged.
+- **The bench hung on broken controllers.** Cause: it waited on `@(posedge ramp_en)` and
+  `@(posedge kick)`. Fix: bounded waits that fail.
+- **Icarus 13 compile errors.** "Data types bool and string of ternary do not match": if/else
+  instead. "Unable to bind ... declaration after use": the variable declared before its `always`.
+
 ## Detector chain (wurx_pkdet, wurx_comp, detect bench)
 
 Each note: what failed, its cause, its fix. Figures are from the schematics, in design runs of the
@@ -209,6 +251,35 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   in rms: dv0_mv 3.4 mV, the comparator's own trip (trip_in_mv + dv0_mv) 3.3 mV, trip_mv 9 mV.
 - Also tried: the lvt pair enlarged to 40u/32u. The six samples gave 63-116 mV; the low sample's comparator
   offset was ~-19 mV.
+
+### The sampler input (sampler bench, design runs at the four corners)
+
+- **out glitched to 1 on strobes that decided 0.** Cause: the sampler's inputs sit at VDD and its
+  tail was wide (4 um, 2 fingers), so xas and yas both fell below the set/reset inverters'
+  threshold before the latch regenerated; the SR latch saw set and reset together. Fix: tail
+  W = 2 um, and the set/reset inverters skewed (nfet 1 um, pfet 0.5 um) to trip near 0.6 V.
+- **The tap step came out at 36 to 40 ps instead of 51, and barely grew with capacitance.** Cause:
+  nfet-only switches charged the tap capacitors to VDD - Vt only, so they loaded just the bottom of
+  the falling edge. Fix: transmission gates and a 1.7 x 1.7 um unit: 54 ps at tt.
+- **The track-and-hold loaded the tank with 304 uS a node.** Cause: (w C)^2 Ron with a 53 fF hold
+  node; 28 fF of hold MIM had been added only to dilute the trim. Fix: hold MIM removed, switch 4 to
+  10 um: 57 to 108 uS a node. Still open: a passive pfet track-and-hold reaches 10 uS only near
+  15 fF with about 200 ohm, which brings kT/C noise and offset trouble. The threshold is bracketed
+  with this load in place, and it stays on the tank in both modes.
+- **The trim step came out too large twice** (2.89, then 3.18 mV of held difference against 2.33).
+  Cause: the hold node is smaller than the sum of device capacitances (the comparator's gate carries
+  little charge while precharged). Fix: the trim node's capacitance sized from the simulated step;
+  the step now spreads +-1.6% over corners.
+- **The offset is 12.4 mV rms of held difference (12 mismatch samples at tt), against 4 to 6 mV
+  estimated from device areas.** With K = 5 the trim leaves +-25 mV of offset usable, so about one
+  chip in twelve raises cal_err at its trim search. Cause not isolated (the latch, whose inputs at
+  VDD see little gain from the pair, and the switches' charge are suspected). Open.
+- **The tap delay spreads about 3x over corners** (31 degrees of RF phase at ff_cold to 81 at
+  ss_cold). Cause: the taps are nfet discharges of MIM, whose current follows the process. With
+  both polarities any spacing from 30 to 90 degrees keeps 8 strobes at or below 1.41 d, but the
+  worst predicted trip is 1.71 d at ff_cold. Open: a kit poly resistor into MIM would spread less.
+- **The bench misjudged decisions with 2 ns strobes.** Cause: at ss_hot the decision takes 2.6 ns
+  from clk, so the precharge cut it short. Fix: 5 ns high, strobes 24 RF periods apart.
 
 ## Wake bench, continued
 

@@ -38,21 +38,55 @@ G_ramp T_r / (3 x 2C), but at one LSB below it is smaller by up to LSB x T_r / 2
 
 ## The ramp-height search
 
-Each step of rh adds one ramp unit (58 uS at the strobe, square law over T_r = 300 ns), so at
-G -> 0 a step is 58 uS x 100 ns / (2 C) = 1.35 Np of regeneration.
+The ramp copies the parked code: a copy of the DAC's six binary sinks, switched by the same code
+bits and driven from one diode, carries rh x code x one time shape. It therefore scales with the
+tail current, while one LSB of G_net (32 uA) runs from 50 uS at ss_hot to 268 uS at ff_cold (tank
+bench, at the receiver's critical currents). No ramp fixed in current serves both ends: for a
+square-law ramp over the 300 ns from ramp_en to the strobe, ss_hot needs at least 235 uA at rh = 31
+for 5 Np, and ff_cold allows at most 160 uA for steps of 1.2 Np. The shape comes from five binary
+generator units (rh) driven by a 0.75 V/us MIM ramp from weak inversion, each capped by a limiter
+derived from the sinks' mirror, so the current rises late and steeply toward a current-defined top
+at the strobe.
 
-- Park at the threshold: the quiet input (4.5 mV rms) reaches a Rayleigh trip chance of one half
-  (1.18 sigma = 100 mV) near rh = 2; the search keeps the largest quiet height less one step, rh = 1:
-  the '0' is 17 mV rms, 5.9 sigma below the trip (error chance e^-17), while the '1' limits.
-- Park one LSB below: quiet input 0.45 mV rms. At rh = 7 (406 uS at the strobe) G_net turns
-  negative at 57% of the ramp and regenerates 3.7 Np: the quiet input stays near 20 mV, so the
-  search keeps rh = 6 (2.7 Np after G_net crosses zero). The '1', already raised by the Q-enhancement
-  as G_net falls, reaches several hundred mV.
+| corner (park code) | ramp at the strobe, rh = 1 / 8 / 31 | rh 31 over the code's current | largest step, park at the threshold | span at rh 31, park one LSB below |
+|---|---|---|---|---|
+| tt (16) | 8.7 / 63.0 / 237.9 uA | 0.47 | 0.91 Np | 18.7 Np |
+| ss_hot (45) | 8.5 / 120.6 / 455.1 uA | 0.33 | 0.54 Np | 10.4 Np |
+| ss_cold (16) | 2.8 / 47.4 / 181.1 uA | 0.36 | 0.74 Np | 11.5 Np |
+| ff_cold (5) | 3.6 / 23.2 / 87.2 uA | 0.54 | 0.98 Np | 12.7 Np |
 
-The step of 1.35 Np is the back-off that the search keeps from the noise trip (second review C2
-asks for at least 1.2 Np). Over corners the ramp unit is 6.8 uA (ss_hot) to 30 uA (ff_cold) against
-one LSB of 69 to 280 uS (qdac and park benches), so a step is 0.21 to 0.94 LSB: finest at ss_hot,
-coarsest at ff_cold. Making the ramp track the LSB more closely is open work.
+Currents from the qdac bench (tail held at the park's voltage); Np from them with the LSB and C per
+node of the tank bench (133, 50, 142, 268 uS; 2.12, 2.39, 2.36, 1.88 pF) and the pair's measured
+compression of G(I). A tank transient at tt (pair, coils, DAC; a design run) regenerated 6.6 Np at
+rh = 8 where this calculation gives 7.6: the span is about 13% optimistic and the step about 13%
+conservative. The ramp adds no current while ramp_en is low (under 2 nA). All from the schematic,
+before the sampler's load was added to the tank (it adds 57 to 108 uS a node of loss and raises
+each corner's critical current, which the ramp follows).
 
-The model that would show both ends of the LSB at every corner, and the sensitivity at 1e-3, is
-not built (signoff/pending: model).
+The controller keeps the largest height at which every judged quiet bit stays quiet, less one
+step: one bit at each of the three coarse heights, three at each of the two fine ones, two more at
+a coarse height that ends the search (three steps down if one of them trips). The noise envelope
+is Rayleigh, so a height that trips a share p of quiet bits trips about p^11 one 1.2 Np step lower;
+over the search's outcomes the mean '0' error at the kept height stays under 1e-3 (ctrl_tb,
+ramp_bound: 8.4e-4 at worst) when a step is about 1.2 Np. Smaller steps (0.54 Np at ss_hot) give a
+back-off of less regeneration, so the kept height's '0' error there is higher than this bound: the
+model, when built, states it (signoff/pending: model).
+
+## The threshold search's detection level and its dead zones
+
+The search judges the tank itself: the comparator's track-and-hold samples tp and tn, and a trim
+sets its level d (sampler bench: 6.5 to 6.9 mV a node for "+d" at the four corners; trim step 1.15
+to 1.19 mV a node). Each trial strobes through four sampling taps and both polarities, so a tank
+of amplitude at least about 1.3 to 1.7 d trips within 8 strobes at any RF phase (sampler bench,
+a_pred over a_d). Past the threshold the pair's limit cycle is A = A1 sqrt(dG / LSB), with A1 = 43.6
+(tt), 38.4 (ss_hot), 39.8 (ss_cold) and 47.4 mV (ff_cold) (limit bench, pair + coils + DAC):
+
+- The park lands one code high when the first code past the threshold lies within
+  (1.7 d / A1)^2 of an LSB of it: 0.07 LSB at tt, 0.09 at ss_hot: about 7 to 9% of chips.
+- It lands one code low when the Q-enhanced noise just below the threshold reaches d within a
+  trial: sqrt(kT/C x G_noise / G_net) is about 1.4 mV rms at 0.05 LSB, so this zone is a few
+  hundredths of an LSB.
+
+A1 stays near 40 mV against the 80 mV aimed at: doubling it needs about twice the pair's overdrive,
+which raises the critical current to about 3 mA at ss_hot, past the DAC's 2.02 mA full scale
+(limit bench and a hand estimate). It is listed in signoff/pending (a1_dead_zone).
