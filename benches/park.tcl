@@ -3,7 +3,8 @@
 #
 # One corner and one mismatch sample per call (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER,
 # SIGNOFF_NETLIST and SIGNOFF_VDD). Every run holds the whole receiver (wurx_top) with the same
-# netlist, so all see the same mismatch draw (the pair's offsets included, drawn before any search):
+# netlist, so all see the same mismatch draw (the pair's offsets included, drawn before any search).
+# Without an argument it runs steps 1 and 2; with `trial`, steps 1 and 3 (the bench "trial"):
 #  1. AC, logic lines held: the tank's resonance, then its per-node conductance G(code) =
 #     2 Re(i/v(tp,tn)) at the resonance of each code, bracketed for the lowest code with G < 0
 #     (thr_code). The sampler of the comparator is on the tank, as in every mode. The park P is one
@@ -138,11 +139,12 @@ proc run_trial {dir h n root f0 code vdd name} {
     return [trial_decisions [read_table [file join $sub trial.txt]] $code $vdd]
 }
 
-proc main {} {
+proc main {args} {
     global env tclk tmax
     need_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
     set dir $env(SIGNOFF_DIR); set root [pwd]; set vdd $env(SIGNOFF_VDD)
     set h $env(SIGNOFF_HEADER); set n $env(SIGNOFF_NETLIST)
+    if {$args ni {{} trial}} { error "park: unknown argument $args" }
     # 1. resonance and admittance bracketing
     set g [bracket $dir $h $n $root]
     set thr [lowest_below $g 0.0]
@@ -150,29 +152,32 @@ proc main {} {
     set park [expr {$thr - 1}]
     set up $thr
     set f0 [lindex [dict get $g $park] 0]
-    # 2. the two envelope transients
-    set text [run_ngspice $dir park_tran [static_deck $h $n $root [envelope_control $f0 [list $park $up] $tmax]]]
-    # 3. the search's trials, the controller acting
-    set dec [run_trial $dir $h $n $root $f0 $up $vdd trial_up]
-    set one_up [trip_one_up $dec $park $tclk]
-    if {[lindex $dec 2] == $park} {
-        set at_park [trip_at_park $dec $park 2]
-    } else {
-        set at_park [trip_at_park [run_trial $dir $h $n $root $f0 $park $vdd trial_park] $park 1]
-    }
     puts "thr_code = $thr"
     puts "park_code = $park"
     puts "f0_ghz = [format %.4f [expr {$f0 / 1e9}]]"
     puts "g_park_us = [format %.2f [expr {[lindex [dict get $g $park] 1] * 1e6}]]"
     puts "g_up_us = [format %.2f [expr {[lindex [dict get $g $up] 1] * 1e6}]]"
-    puts "decay_ratio = [format %.4g [env_ratio $text $park]]"
-    puts "grow_ratio = [format %.4g [env_ratio $text $up]]"
-    puts "trip_one_up = $one_up"
-    puts "trip_at_park = $at_park"
-    puts "trim_code = [lindex $dec 5]"
-    puts "trim_err = [lindex $dec 6]"
+    if {$args eq "trial"} {
+        # 3. the search's trials, the controller acting
+        set dec [run_trial $dir $h $n $root $f0 $up $vdd trial_up]
+        set one_up [trip_one_up $dec $park $tclk]
+        if {[lindex $dec 2] == $park} {
+            set at_park [trip_at_park $dec $park 2]
+        } else {
+            set at_park [trip_at_park [run_trial $dir $h $n $root $f0 $park $vdd trial_park] $park 1]
+        }
+        puts "trip_one_up = $one_up"
+        puts "trip_at_park = $at_park"
+        puts "trim_code = [lindex $dec 5]"
+        puts "trim_err = [lindex $dec 6]"
+    } else {
+        # 2. the two envelope transients
+        set text [run_ngspice $dir park_tran [static_deck $h $n $root [envelope_control $f0 [list $park $up] $tmax]]]
+        puts "decay_ratio = [format %.4g [env_ratio $text $park]]"
+        puts "grow_ratio = [format %.4g [env_ratio $text $up]]"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch main err]} { puts stderr $err; exit 1 }
+    if {[catch {main {*}$argv} err]} { puts stderr $err; exit 1 }
 }
