@@ -5,11 +5,12 @@ short-range sensor-network radios. The tank rests just below oscillation (Q-enha
 code that the receiver finds itself at power-up, and a slope-controlled ramp drives it into
 regeneration once per bit: a shaped quench. Supply 1.62 to 1.98 V, -40 to 85 C, 1 Mb/s.
 
-This is a first cut: every analog block is on transistors (xschem schematics, not yet drawn) and the
-controller is synthesisable SystemVerilog co-simulated in ngspice. The whole receiver runs from
-reset at every corner and received 1011 without error at ss_cold, but not yet at tt, ss_hot or
-ff_cold: the threshold search parks several codes above the threshold there (see Results). The real-number model, the controller's flow, the core's layout and three of the four
-planted faults are not built yet; `signoff/pending` lists them with every unmet row.
+Every analog block is on transistors (xschem schematics, not yet drawn) and the controller is
+synthesisable SystemVerilog co-simulated in ngspice. The threshold search judges the tank itself:
+the comparator has a second input, a track-and-hold on the tank nodes with an offset trim that
+the controller searches at every start, so a trial trips at 6 to 7 mV a node. The real-number
+model, the controller's flow, the core's layout and three of the four planted faults are not built
+yet; `signoff/pending` lists them with every unmet row.
 
 ## Block diagram
 
@@ -21,32 +22,50 @@ planted faults are not built yet; `signoff/pending` lists them with every unmet 
                                                        |           tail            |  MIM 1.95 pF a node
                                                        |            |              |
                                                        |  [quench DAC: 6-bit code -> standing current;
-                                                       |   slope current -> MIM ramp -> rh-scaled ramp sinks]
-                                                       |            ^  code[5:0] rh[2:0] q_off ramp_en kick
+                                                       |   ramp = copy of the code's sinks x rh x shape]
+                                                       |            ^  code[5:0] rh[4:0] q_off ramp_en kick
                                                  [peak detector: differential NMOS followers + replica]
-                                                        vpk, vref   ^ pk_rst
-                                                 [StrongARM latch + SR latch, built-in trip level] <- cmp_clk
-                                                            | cmp
+                                                  |     vpk, vref   ^ pk_rst
+                                                  |  [comparator: StrongARM on vpk - vref (bits, cal low);
+                                                  +-->  track-and-hold on tp, tn + trim + 4 phase taps
+                                                        + second StrongARM (search, cal high); SR latch]
+                                                            | cmp       ^ cmp_clk cal ph[1:0] trim[4:0]
                                                  [wurx_ctrl, SystemVerilog, CLK5] --> data, valid, cal_done, cal_err
+                                                            ^ load, code_in[5:0] (a stored park code)
 ```
 
 | cell | kind | ports |
 |---|---|---|
 | wurx_lna | xschem/wurx_lna.sch | rfin ls out outd ib vdd vss |
 | wurx_pair | xschem/wurx_pair.sch | tp tn tail kick vss |
-| wurx_qdac | xschem/wurx_qdac.sch | code5..code0 rh2 rh1 rh0 q_off ramp_en tail ib vdd vss |
+| wurx_qdac | xschem/wurx_qdac.sch | code5..code0 rh4..rh0 q_off ramp_en tail ib vdd vss |
 | wurx_pkdet | xschem/wurx_pkdet.sch | tp tn vpk vref pk_rst ib vdd vss |
-| wurx_comp | xschem/wurx_comp.sch | inp inn clk out vdd vss |
+| wurx_comp | xschem/wurx_comp.sch | inp inn clk out sp sn cal ph1 ph0 trim4..trim0 vdd vss |
 | wurx_bias | xschem/wurx_bias.sch | iref ib_lna ib_dac ib_pk vdd vss |
 | wurx_coil | spice/wurx_coil.spice | a b (params L, Q at 2.44 GHz, 27 C; loss in the kit's metal-5 resistor) |
 | wurx_core | spice/wurx_core.spice | pair + qdac + pkdet |
-| wurx_top | spice/wurx_top.spice | rfin code5..code0 rh2..rh0 q_off ramp_en kick pk_rst cmp_clk cmp iref vdd vss |
-| wurx_ctrl | rtl/wurx_ctrl.sv | clk rst_n qclk cmp -> code[5:0] rh[2:0] q_off ramp_en kick pk_rst cmp_clk data valid cal_done cal_err |
+| wurx_top | spice/wurx_top.spice | rfin code5..code0 rh4..rh0 q_off ramp_en kick pk_rst cmp_clk cal ph1 ph0 trim4..trim0 cmp iref vdd vss |
+| wurx_ctrl | rtl/wurx_ctrl.sv | clk rst_n qclk cmp load code_in[5:0] -> code[5:0] rh[4:0] trim[4:0] ph[1:0] cal q_off ramp_en kick pk_rst cmp_clk data valid cal_done cal_err |
 
 Against the architecture's port list: the DAC, core, top and controller carry the ramp height
-`rh[2:0]` that the controller's ramp-height search sets after the park (the gain budget needs it:
-doc/gain_budget.md); the LNA has the port `ls` for its degeneration coil, which sits outside it;
-wurx_bias has no `ib_cmp`, since the StrongARM comparator is clocked and takes no bias.
+`rh[4:0]` (doc/gain_budget.md); the LNA has the port `ls` for its degeneration coil, which sits
+outside it; wurx_bias has no `ib_cmp`, since both StrongARM latches are clocked and take no bias;
+wurx_comp's sampler inputs are `sp sn` (the tank nodes). The controller's load port carries the
+park code alone: after a load the controller still searches the trim (the sampler's offset is
+taken out at every start), retests the loaded code (a trip steps it down once and retests; a
+second trip falls back to the whole calibration) and searches the ramp height on quiet bits, since
+the kept height's '0' error depends on the noise at the time; it then receives.
+
+## Calibration and the per-bit sequence
+
+At reset release the controller searches the trim with the tank quenched (5 strobes), then the
+DAC code: seven binary trials over 65 outcomes, each one quench cycle, a step on `kick` (~2.3 mV in
+the tank) and up to 8 strobes, strobe n sampling at tap n mod 4 against +d (trim c0 + 5) for
+n mod 8 < 4, else at tap 3 - n mod 4 against -d (trim c0 - 6). The park is one code below the
+lowest code that trips, retested for 16 strobes. Then the ramp-height search (five bits, extra quiet
+bits at the last heights, one step of back-off) and the bits: slot 0 quench, slots 1-2 Q-enhanced
+at the park, slots 3-4 the ramp, the strobe on CLK5's falling edge in slot 4. Worst calibration
+146 CLK5 cycles (ctrl_tb).
 
 ## Results
 

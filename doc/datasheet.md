@@ -10,18 +10,22 @@ started 2026-12-20 19:44 UTC on this machine (see README). Curves are not made y
 |---|---|---|
 | rfin | in | RF pin, 50 ohm; the off-chip gate coil Lg (9 nH, Q 30) is part of the match |
 | code5..code0 | in | quench DAC code, 32 uA a step (controller output) |
-| rh2..rh0 | in | ramp height (controller output) |
+| rh4..rh0 | in | ramp height, 0 to 31 (controller output) |
 | q_off | in | 1: all DAC current steered to vdd (quench) |
 | ramp_en | in | 1: the ramp runs; 0: the ramp is held at its start level |
 | kick | in | step that seeds the tank at each search trial |
 | pk_rst | in | peak detector reset |
 | cmp_clk | in | comparator strobe (high = decide) |
+| cal | in | 1: the strobe judges the track-and-hold on the tank (search); 0: the peak detector (bits) |
+| ph1, ph0 | in | sampling tap of the track-and-hold, four taps ~1/8 RF period apart |
+| trim4..trim0 | in | the track-and-hold's offset trim, ~1.15 mV a node a step at 1.8 V |
 | cmp | out | comparator decision, held between strobes |
 | iref | in | 20 uA bias reference, sunk by the receiver |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The controller (wurx_ctrl) adds clk (CLK5, 5 MHz), rst_n, qclk (1 MHz, rising with CLK5 at each
-bit edge) and the outputs data, valid, cal_done, cal_err.
+bit edge), load and code_in[5:0] (a stored park code) and the outputs data, valid, cal_done,
+cal_err.
 
 ## Timing of a bit (five CLK5 cycles from QCLK's rising edge)
 
@@ -36,11 +40,12 @@ cmp_clk  _______________________|‾|__   strobe: CLK5's falling edge in slot 4 
 data/valid                            ^ bit read at the bit edge, valid for one cycle
 ```
 
-Calibration after reset: a seven-trial binary search of the DAC code (kick, then up to 10 strobes
-each), a 40-cycle retest of the park, and a three-trial ramp-height search on quiet bits; 140
-CLK5 cycles at worst (ctrl_tb, RTL).
+Calibration after reset: the sampler's trim (5 strobes, tank quenched), a seven-trial binary search
+of the DAC code (kick, then up to 8 strobes each through four taps and both polarities), a
+16-strobe retest of the park, and a five-bit ramp-height search on quiet bits; 146 CLK5 cycles at
+worst (ctrl_tb, RTL).
 
-## Over corners (run R)
+## Over corners (first cut, run R of 2026-12-20; superseded by the README's results)
 
 | | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
