@@ -87,11 +87,13 @@ severity, the fix (or why there is none) and the test or run that now covers it.
      - Ordinary detector and comparator offset (5 mV) exceeds a 3 mV trip signal of a square-law
        detector at 20 mV: code 0 trips, or a '1' is missed, and no row draws it.
      - serious
-     - The trip level sits at ~100 mV of tank amplitude per node, where the detector's output is
-       tens of mV, far above a few mV of offset; the ramp-height search calibrates the whole chain
-       with a quiet input, so an offset moves rh, not the decision. Trim bits were not added.
-     - still open: no wake run draws detector and comparator mismatch (signoff/pending:
-       wake_mismatch)
+     - The bits keep their trip at ~100 mV of tank amplitude a node, where the detector's output is
+       tens of mV; the ramp-height search calibrates that chain with a quiet input. The search's
+       sampler, which judges a few mV, has a 5-bit trim searched at every start; its offset is
+       12.4 mV rms of held difference (more than estimated), so about one chip in twelve runs
+       out of trim and raises cal_err (listed: sampler_offset).
+     - ctrl_tb trim cases; sampler bench (12 mismatch samples, design run); the receiver's
+       mismatch samples are not run yet (signoff/pending: recorded_runs)
    * - C2
      - No fixed ramp and trip level serve both ends of the LSB, and the ramp-height search had no
        port.
@@ -100,16 +102,14 @@ severity, the fix (or why there is none) and the test or run that now covers it.
        park inside the 150 cycles. The model and the drawn core will carry it when built.
      - wake bench (rh_code printed); ctrl_tb ramp cases
    * - C3
-     - The search can park on a code that grows too slowly to trip in 2 us, while the park bench
+     - The search can park on a code that grows too slowly to trip in a trial, while the park bench
        tested a different code.
      - serious
-     - The controller retests the park for 40 cycles and steps down once if it trips; the park
-       bench applies the same rule (2 us and 8 us growth limits) to the admittances and tests the
-       code that the rule picks. A code growing slower than -2 uS still passes (R7 residual). On
-       transistors the search lands further up: the trip level (~100 mV) is above the limit cycle
-       just over the threshold, so the controller parked 6 codes up at tt (wake bench). Still open.
-     - park bench; ctrl_tb slow-code case; wake bench (park_code); signoff/pending:
-       park_rule_vs_search
+     - The controller retests the park for 16 strobes and steps down once if it trips. The trial
+       bench runs the controller on transistors at the code that the admittance puts one below
+       the threshold: loaded at P + 1 it must trip within 8 strobes and step to P, where the retest
+       must stay quiet. At the nominal draw of each corner only (listed: trial_samples).
+     - trial bench, rows park_trial_quiet and park_trial_trips (CI); ctrl_tb slow-code cases
    * - C4
      - QCLK's phase against CLK5 is undefined, so the strobe can fall into the next bit.
      - serious
