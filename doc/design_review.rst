@@ -20,11 +20,10 @@ severity, the fix (or why there is none) and the test or run that now covers it.
      - The ramp's gain was unbudgeted: a +1 mA square-law ramp gives ~100 Np, so noise or numerical
        residue saturates before the strobe and every '0' reads 1.
      - serious
-     - The ramp lifts the tail by a fraction of the code range: three binary ramp units (the DAC
-       sink's device, 3/8, 6/8 and 12/8 of a 32 uA unit near the strobe at tt) on a 2 pF MIM ramp,
-       scaled by rh. A fixed ramp cannot serve both ends of an LSB (doc/gain_budget.md), so the
-       controller's ramp-height search picks rh per chip: the largest height at which a quiet input
-       does not trip, less one step.
+     - The ramp is a copy of the parked code's sinks, scaled by rh (5 bits) and shaped by a MIM
+       ramp: at most 0.91 Np a step and 10 to 19 Np at rh = 31 (qdac bench, doc/gain_budget.md).
+       A fixed ramp cannot serve both ends of an LSB, so the controller's ramp-height search picks
+       rh per chip: the largest height at which the judged quiet bits stay quiet, less one step.
      - wake bench, rows rx_1011_tt and rx_1011 (input noise from .noise as seeded trrandom);
        qdac bench (design aid) for the ramp; the model's two ends of the LSB are not built (pending:
        model)
@@ -37,10 +36,10 @@ severity, the fix (or why there is none) and the test or run that now covers it.
    * - R3
      - The search judged amplitude, not growth.
      - serious
-     - Each trial starts from the kick (2.6 fF MIM, ~2.3 mV) with the RF idle; the trip level
-       (~100 mV of tank amplitude) is far above it. The park bench applies the same rule to the
-       tank's admittances.
-     - park bench, rows park_decay, park_grow, dac_span (CI); ctrl_tb cases; model_threshold pending
+     - Each trial starts from the kick (2.6 fF MIM, ~2.3 mV) with the RF idle; the sampler's level
+       d (6.5 to 6.9 mV a node at 1.8 V) is about three kicks, so a trip means growth.
+     - trial bench, rows park_trial_quiet and park_trial_trips (CI); ctrl_tb cases; model_threshold
+       pending
    * - R4
      - A long burst drove the park bench's tank into limiting.
      - serious
@@ -50,15 +49,16 @@ severity, the fix (or why there is none) and the test or run that now covers it.
    * - R5
      - CI time did not close.
      - serious
-     - One bracketing start and one transient start per park sample (2.5 min); wake at a 20 ps step
-       limit with 200 ps noise samples. The wake bench is still the long pole (see README, CI time).
+     - One bracketing start and one transient start per park sample; the trials in a bench of
+       their own at the nominal draw; the wake from a stored park code; a 37 ps step limit. CI is
+       still far over its aim (F2; README).
      - CI wall time, recorded in the README
    * - R6
      - Six binary trials cannot cover 65 outcomes.
      - moderate
      - Seven trials.
-     - ctrl_tb cases T = 0, 1, 17, 63, none and a sweep of every threshold; ctrl_tb.search_cycles
-       (140 at worst with retest and ramp search); model.search_cycles pending
+     - ctrl_tb cases T = 0, 1, 17, 46, 63, none and a sweep of every threshold; ctrl_tb.search_cycles
+       (146 at worst with the trim search, retest and ramp search); model.search_cycles pending
    * - R7
      - The chance of landing in the gap between the park rows was understated.
      - moderate
