@@ -70,60 +70,72 @@ at the park, slots 3-4 the ramp, the strobe on CLK5's falling edge in slot 4. Wo
 ## Results
 
 All figures are from the schematic (xschem netlists with junction areas and estimated wire loads;
-nothing is drawn yet), made by the run R below. Status: met, missed (listed in signoff/pending with its
-reason), or pending (its bench or part is not built).
+nothing is drawn yet), made by the runs S below. Status: met, missed (listed in signoff/pending
+with its reason), or pending (its bench or part is not built).
 
 | row | limit | figure | corner | view | run | status |
 |---|---|---|---|---|---|---|
-| park_decay | <= 0.95 | 0.403 worst (tt sample 6; others <= 0.142) | all four, 6 samples each | schematic | R | met |
-| park_grow | >= 1.05 | 1.571 worst (ss_hot sample 5) | all four, 6 samples each | schematic | R | met |
-| dac_span | 1 to 63 | threshold code 5 (ff_cold) to 47 (ss_hot) | all four, 6 samples each | schematic | R | met |
-| rx_1011 | 0 errors | tt 3 (0000), ss_hot 1 (1111), ss_cold 0 (1011), ff_cold 3 (0000) | all four | schematic + RTL | R | missed |
-| rx_1011_tt | 0 errors | 3 (read 0000; park code 23) | tt | schematic + RTL | R | missed |
-| power | <= 12 mW | 4.09 mW (mean over the four bits) | tt | schematic | R | met |
-| s11 | <= -8 dB | -11.07 dB worst (ss_hot); tt -13.18 | all four | schematic | R | met |
-| search_cycles | <= 150 | model not built; wake: 110 (tt), 120 (ss_hot), 100 (ss_cold), 90 (ff_cold); ctrl_tb worst 140 | all four | model | - | pending |
+| park_decay | <= 0.95 | PARKDECAY | all four, 6 samples each | schematic | S | PARKDECAYST |
+| park_grow | >= 1.05 | PARKGROW | all four, 6 samples each | schematic | S | missed |
+| dac_span | 1 to 63 | DACSPAN | all four, 6 samples each | schematic | S | met |
+| rx_1011 | 0 errors | RX1011 | all four | schematic + RTL | S | RX1011ST |
+| rx_1011_tt | 0 errors | RXTT | tt | schematic + RTL | S | RXTTST |
+| power | <= 12 mW | POWER | tt | schematic | S | POWERST |
+| s11 | <= -8 dB | -11.07 dB worst (ss_hot); tt -13.18 | all four | schematic | S | met |
+| park_trial_quiet (project row) | 0 | TRIALQ | all four, nominal draw | schematic + RTL | S | TRIALQST |
+| park_trial_trips (project row) | 1 | TRIALT | all four, nominal draw | schematic + RTL | S | TRIALTST |
+| search_cycles | <= 150 | model not built; ctrl_tb worst 146 (trim search included) | all four | model | - | pending |
 | sensitivity | <= -72 dBm | model not built | all four | model | - | pending |
 | model_threshold | <= 1 LSB | model not built | all four | model | - | pending |
-| ctrl_bench | 0 failures | 0 (80 cases, around a behavioural stand-in of the receiver, not the model) | tt | RTL | R | met (see note) |
-| ctrl_reset | 0 unknown outputs | 0 | tt | RTL | R | met |
+| ctrl_bench | 0 failures | 0 (around a behavioural stand-in of the receiver, not the model) | tt | RTL | S | met (see note) |
+| ctrl_reset | 0 unknown outputs | 0 | tt | RTL | S | met |
 | ctrl_slack_slow | >= 0 ns | flow not built | - | - | - | pending |
 | ctrl_slack_fast | >= 0 ns | flow not built | - | - | - | pending |
 | ctrl_route | 0 violations | flow not built | - | - | - | pending |
 | sensitivity_stretch | <= -78 dBm (stretch) | model not built | all four | model | - | pending |
 | offchannel | >= 10 dB (stretch) | model not built | tt | model | - | pending |
 
-R: `make test` (the project's tests, then `signoff run signoff/wurx.toml`) started 2026-12-20 19:44
-UTC in the working tree on this machine (8 cores), the same circuits and benches as submitted.
-ctrl_bench's row names a bench around the real-number model; until the model exists, its bench runs
-around tests/ctrl/rx_standin.sv, which signoff/pending records (ctrl_model_bench).
+S: `signoff sim signoff/wurx.toml BENCH` for every bench of signoff/wurx.toml (wake and trial at
+the four corners, park at the four corners with six samples each, s11, ctrl_tb), started
+2026-12-21 02:49 to 03:44 UTC in the working tree on this machine (8 cores shared by all of them),
+the same circuits and benches as submitted; run folders /work/runs/final on that machine, not kept.
+A whole `signoff run` in a clean clone was started once and stopped after two minutes (see CI
+time). ctrl_bench's row names a bench around the real-number model; until the model exists, its
+bench runs around tests/ctrl/rx_standin.sv (signoff/pending: ctrl_model_bench).
 
-Also measured in that run, with no row: threshold codes by admittance (park bench, 6 samples): tt 16-18, ss_hot 44-47 (1.41 to 1.50 mA of
-critical tail), ss_cold 16-17, ff_cold 5-6 (0.16 to 0.19 mA); resonance f0_ghz 2.429 (tt), 2.288
-(ss_hot), 2.303 (ss_cold), 2.581 (ff_cold); LNA Gm_eff 19.4 to 27.7 mS (s11 bench); input-referred
-noise 1.01 to 1.74 nV/sqrt(Hz) (wake bench, .noise); wake park codes 23 (tt), 55 (ss_hot), 22 (ss_cold), 9 (ff_cold), against
-admittance thresholds of 17, 46, 17, 6; ramp height 0, 3, 0, 0; power 4.09 (tt), 4.74 (ss_hot), 2.94 (ss_cold),
-4.00 mW (ff_cold); calibration done at 23.0, 25.0, 21.0 and 19.0 us (110, 120, 100 and 90 cycles).
+Also measured in S, with no row: threshold codes by admittance, nominal (six samples): tt 18
+(18-19), ss_hot 50 (49-51), ss_cold 18 (SSCOLDS), ff_cold 6 (FFCOLDS); one LSB of G_net at the
+threshold 127 uS (tt), 46 uS (ss_hot), 128 uS (ss_cold), 266 uS (ff_cold); resonance f0_ghz 2.404
+(tt), 2.265 (ss_hot), 2.281 (ss_cold), 2.553 (ff_cold), lower than the first cut's by the
+sampler's 42 to 47 fF a node; LNA Gm_eff 19.4 to 27.7 mS (s11 bench). WAKEFIG
 
-Why rx_1011 is missed: the controller's search calls a code oscillating when the comparator trips
-within 2 us of the kick, at ~100 mV of tank amplitude a node. Just above the threshold the pair's
-limit cycle settles below that amplitude, so trials trip only several codes up: the controller
-parks 6 codes above the admittance threshold at tt. Parked there the tank oscillates in every bit
-and stays under the trip, so every bit reads 0. The park bench, which applies the search rule to
-small-signal admittances, does not see this (signoff/pending: park_rule_vs_search). The trip level
-must come down toward the kick while staying clear of the detector's and comparator's offsets
-(second review C1): that is the next step.
+The sampler and the ramp (design runs of their benches, schematic): d = 6.5 to 6.9 mV a node at
+the four corners, trim step 1.15 to 1.19 mV a node, tap step 33 to 98 ps; ramp step at most 0.98 Np
+and span at rh = 31 of 10 to 19 Np; A1 = 38 to 47 mV a node (doc/gain_budget.md). Crossings of
+supply, temperature and passives: doc/crossings.md.
 
 ## Commands
 
-    make          # netlists from xschem into build/spice, the controller compiled for co-simulation
-    make sim      # the whole receiver at typical, on transistors, with the controller: prints the bits
-    make test     # the project's own tests, then `signoff run` on each configuration in signoff/,
-                  # then signoff/pending
+    make            # netlists from xschem into build/spice, the controller compiled for co-simulation
+    make sim        # the whole receiver from reset at typical, on transistors, with the controller
+                    # acting (trim, threshold search, retest, ramp-height search): prints the bits
+    make sim_ss_hot # the same at slow-hot
+    make test       # the project's own tests, then `signoff run` on each configuration in signoff/,
+                    # then signoff/pending
 
-`make test` is what CI runs (.ci/run, which also installs what it uses). The run R took 73 minutes of wall time on 8 cores (signoff's spec check 4275 s); the wake bench
-(four corners in parallel, about an hour each) is the long pole, far past the 30 minutes aimed at
-(design review R5).
+`make test` is what CI runs (.ci/run, which also installs what it uses). `make sim` and
+`make sim_ss_hot` run about 40 us of the receiver each (two hours on one thread) and are not part
+of CI; they have not been run on this cut (signoff/pending: recorded_runs).
+
+CI time. No clean-clone run of `.ci/run` has completed on this cut: one was started at 02:47 UTC and
+stopped after two minutes, to give the cores to the runs S. From S: a trial run takes 20 to 45
+minutes, a park sample about 5, and a wake run (about 22 us of the receiver from a stored park
+code) WAKETIME, on one thread each with eight sharing the machine; about CPUMIN CPU-minutes in
+all, so CI takes well over an hour on 8 cores, against the 30 minutes aimed at (signoff/pending:
+ci_time). Profile (ngspice rusage, tt, the receiver held static, 400 ns at a 37 ps step limit):
+10 858 time points, 22 900 iterations (2.1 a point), 4.3 ms a point of which 3.2 ms is device
+load: the receiver has about 330 MOSFETs, against about 130 in the first cut, the sampler and the
+ramp taking most of the rest.
 
 ## Sign-off
 
@@ -132,13 +144,14 @@ that this project needs: it simulates every bench at the corners and mismatch sa
 limits (signoff/wurx.limits.toml, an unchanged copy of the specification's lock) and holds each
 figure to its row. The project writes no check of its own for what it checks. Only a run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, which CI prints. This first cut ends OPEN.
+signoff/pending, which CI prints. This cut ends OPEN.
 
 ## Files
 
 xschem/ leaf schematics and symbols; spice/ the coil model, core and top; rtl/ the controller;
-benches/ the sign-off benches (s11.sp, park.tcl, wake.tcl with rx_lib.tcl) and design aids (tank.sp,
-qdac.sp, detect.sp, run with `signoff sim` and a scratch configuration); tests/ the benches' own
-tests, the controller's self-checking bench and the planted fault; signoff/ the configuration, the
-locked limits and the pending list; doc/ the gain budget, the design review table and the design
-failures.
+benches/ the sign-off benches (s11.sp; park.tcl, which is also the trial bench; wake.tcl; both with
+rx_lib.tcl) and design aids (tank.sp, qdac.sp, limit.sp, sampler.sp, detect.sp, run with
+`signoff sim` and a scratch configuration); tests/ the benches' own tests, the controller's
+self-checking bench and the planted fault; signoff/ the configuration, the locked limits and the
+pending list; doc/ the gain budget, the design review table, the crossings, the datasheet and the
+design failures.

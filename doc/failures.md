@@ -305,3 +305,26 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   park 23. Fix: not yet made.
   The trip level has to come down toward the kick (a few mV) while staying clear of the detector's
   and comparator's offsets (second review C1), or the search has to judge growth below the trip.
+- **The search on transistors, with the tank sampled (attempt 2 of 3 for rx_1011): the retest at
+  the park tripped at ss_hot.** Failed: trial bench at ss_hot (schematic + RTL): loaded at
+  P + 1 = 50 (G_net -9.6 uS a node) the retest tripped after 4 strobes, as it should, and stepped to
+  P = 49 (+36.7 uS, 0.8 LSB below the threshold), whose retest tripped too; the whole search that
+  followed kept 48 quiet. At tt the same trials behaved (18 trips, 17 quiet). Cause, suspected
+  and not confirmed: the oscillation at P + 1 moves the DAC's bias line through the large sinks'
+  gate capacitance, and one 200 ns quench cycle does not let it settle at ss_hot's 1.6 mA; the
+  binary search meets the same sequence (a trip, then a lower code). Fix: not made; candidates are
+  a bypass capacitor on the sinks' gate line and a longer quench between trials (2 cycles cost 7
+  of the 4 spare cycles of the budget).
+- **A code just past the admittance threshold decayed in the transient.** Failed: park bench,
+  ss_hot sample 5: G_net -4.70 uS a node by AC, yet the envelope fell to 0.686 in 1 us. Cause: on
+  every sample the transient grows as if G_net were 5 to 7 uS less negative than the AC admittance
+  at the resonance says; it is not the time step (tt code 18: 2.725 at 37 ps, 2.82 at 20 ps, where
+  -9.74 uS predicts 9.6). Fix: not made; the threshold should be bracketed where the transient
+  agrees (a short growth transient at the two codes either side), or review R7's gap widened.
+- **The receiver's benches became four times slower.** Failed: a trial run took 20 to 45 minutes
+  and a wake run over 75 minutes at tt, where the plan counted about 4 and 35. Cause: the sampler
+  (166 MOSFETs in wurx_comp, from 35) and the ramp (132 in wurx_qdac, from 70) took the receiver
+  from ~130 to ~330 devices; device load is three quarters of each iteration (4.3 ms a time point,
+  2.1 iterations a point, on one thread). The step limit went from 20 to 37 ps (40 ps landed 2500
+  steps on a clock edge and stopped ngspice with a time step too small). Fix, partly: the trials in
+  a bench of their own at the nominal draw; the rest is listed (ci_time).
