@@ -75,15 +75,15 @@ with its reason), or pending (its bench or part is not built).
 
 | row | limit | figure | corner | view | run | status |
 |---|---|---|---|---|---|---|
-| park_decay | <= 0.95 | PARKDECAY | all four, 6 samples each | schematic | S | PARKDECAYST |
-| park_grow | >= 1.05 | PARKGROW | all four, 6 samples each | schematic | S | missed |
-| dac_span | 1 to 63 | DACSPAN | all four, 6 samples each | schematic | S | met |
-| rx_1011 | 0 errors | RX1011 | all four | schematic + RTL | S | RX1011ST |
-| rx_1011_tt | 0 errors | RXTT | tt | schematic + RTL | S | RXTTST |
-| power | <= 12 mW | POWER | tt | schematic | S | POWERST |
+| park_decay | <= 0.95 | 0.0157 worst (ss_hot sample 3) | all four, 6 samples each | schematic | S | met |
+| park_grow | >= 1.05 | 0.686 at ss_hot sample 5 (G_net -4.7 uS by AC); all others >= 1.63 | all four, 6 samples each | schematic | S | missed |
+| dac_span | 1 to 63 | threshold code 6 (ff_cold) to 51 (ss_hot) | all four, 6 samples each | schematic | S | met |
+| rx_1011 | 0 errors | tt 3 (read 0000, park 17, rh 27); ss_hot, ss_cold, ff_cold not finished when this cut was submitted (over 97 CPU-minutes each) | all four | schematic + RTL | S | missed |
+| rx_1011_tt | 0 errors | 3 (read 0000; park 17 against an admittance threshold of 18, rh 27, trim 15, 63 cycles from reset release to cal_done) | tt | schematic + RTL | S | missed |
+| power | <= 12 mW | 3.913 mW (mean over the four bits) | tt | schematic | S | met |
 | s11 | <= -8 dB | -11.07 dB worst (ss_hot); tt -13.18 | all four | schematic | S | met |
-| park_trial_quiet (project row) | 0 | TRIALQ | all four, nominal draw | schematic + RTL | S | TRIALQST |
-| park_trial_trips (project row) | 1 | TRIALT | all four, nominal draw | schematic + RTL | S | TRIALTST |
+| park_trial_quiet (project row) | 0 | 0 at tt, ss_cold, ff_cold; 1 at ss_hot (the retest at 49 tripped after the one at 50) | all four, nominal draw | schematic + RTL | S | missed |
+| park_trial_trips (project row) | 1 | 1 at all four (P + 1 = 18, 50, 18, 6) | all four, nominal draw | schematic + RTL | S | met |
 | search_cycles | <= 150 | model not built; ctrl_tb worst 146 (trim search included) | all four | model | - | pending |
 | sensitivity | <= -72 dBm | model not built | all four | model | - | pending |
 | model_threshold | <= 1 LSB | model not built | all four | model | - | pending |
@@ -104,10 +104,16 @@ time). ctrl_bench's row names a bench around the real-number model; until the mo
 bench runs around tests/ctrl/rx_standin.sv (signoff/pending: ctrl_model_bench).
 
 Also measured in S, with no row: threshold codes by admittance, nominal (six samples): tt 18
-(18-19), ss_hot 50 (49-51), ss_cold 18 (SSCOLDS), ff_cold 6 (FFCOLDS); one LSB of G_net at the
+(18-19), ss_hot 50 (49-51), ss_cold 18 (17-18), ff_cold 6 (6); one LSB of G_net at the
 threshold 127 uS (tt), 46 uS (ss_hot), 128 uS (ss_cold), 266 uS (ff_cold); resonance f0_ghz 2.404
 (tt), 2.265 (ss_hot), 2.281 (ss_cold), 2.553 (ff_cold), lower than the first cut's by the
-sampler's 42 to 47 fF a node; LNA Gm_eff 19.4 to 27.7 mS (s11 bench). WAKEFIG
+sampler's 42 to 47 fF a node; LNA Gm_eff 19.4 to 27.7 mS (s11 bench). Wake at tt: input-referred noise 1.33 nV/sqrt(Hz) (.noise), f0_tran 2.3485 GHz.
+
+Why rx_1011 is missed at tt (attempt 2 of 3): the search now parks where the admittance puts
+the park (17 against 18), but the ramp-height search kept rh = 27 and no '1' at -65 dBm reached
+the bit path's ~100 mV trip: every bit read 0. Not yet analysed (the run ended as this cut was
+submitted); the ramp at the kept height, the tone against the transient's resonance and the bit
+path's trip are the places to look.
 
 The sampler and the ramp (design runs of their benches, schematic): d = 6.5 to 6.9 mV a node at
 the four corners, trim step 1.15 to 1.19 mV a node, tap step 33 to 98 ps; ramp step at most 0.98 Np
@@ -130,7 +136,7 @@ of CI; they have not been run on this cut (signoff/pending: recorded_runs).
 CI time. No clean-clone run of `.ci/run` has completed on this cut: one was started at 02:47 UTC and
 stopped after two minutes, to give the cores to the runs S. From S: a trial run takes 20 to 45
 minutes, a park sample about 5, and a wake run (about 22 us of the receiver from a stored park
-code) WAKETIME, on one thread each with eight sharing the machine; about CPUMIN CPU-minutes in
+code) over 90 minutes (tt: about 100 minutes; the other three had not finished after 97 CPU-minutes), on one thread each with eight sharing the machine; about 800 CPU-minutes in
 all, so CI takes well over an hour on 8 cores, against the 30 minutes aimed at (signoff/pending:
 ci_time). Profile (ngspice rusage, tt, the receiver held static, 400 ns at a 37 ps step limit):
 10 858 time points, 22 900 iterations (2.1 a point), 4.3 ms a point of which 3.2 ms is device

@@ -328,3 +328,7 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   2.1 iterations a point, on one thread). The step limit went from 20 to 37 ps (40 ps landed 2500
   steps on a clock edge and stopped ngspice with a time step too small). Fix, partly: the trials in
   a bench of their own at the nominal draw; the rest is listed (ci_time).
+- **1011 read 0000 at tt with the park where the admittance puts it (attempt 2 of 3 for
+  rx_1011).** Failed: wake bench at tt: load 17, trim 15, retest quiet, ramp-height search kept
+  rh = 27, then every bit of 1011 at -65 dBm read 0; power 3.91 mW. Cause: not analysed yet (the
+  run ended as this cut was submitted). Fix: not made.
