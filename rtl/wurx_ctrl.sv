@@ -7,8 +7,10 @@ module wurx_ctrl #(
   input  logic       rst_n,     // asynchronous reset, active low
   input  logic       qclk,      // 1 MHz, rising on the bit edge (with CLK5's rising edge)
   input  logic       cmp,       // comparator output, held between strobes
-  input  logic       load,      // sampled at reset release: start from a stored park code
+  input  logic       load,      // sampled at reset release: restore a stored calibration
   input  logic [5:0] code_in,   // the stored park code
+  input  logic [4:0] trim_in,   // the stored sampler zero (flip code of the trim search)
+  input  logic [4:0] rh_in,     // the stored ramp height
   output logic [5:0] code,      // quench DAC code
   output logic [4:0] rh,        // ramp height
   output logic [4:0] trim,      // sampler offset trim
@@ -29,6 +31,11 @@ module wurx_ctrl #(
   // 1-2 synchroniser; 3-7 the five trim strobes, which also make the first trial's quench
   // cycle; 8 the first kick; 7 trials of 9 end by 70; the retest (quench, 16 strobes) by 87;
   // the bit edge by 91; 11 ramp bits of 5 cycles: cal_done at 146, against 150.
+  // Load, a stored calibration: edge 3 sets the code and starts the quench cycle, 4 the kick;
+  // a quiet retest's 16 strobes: cal_done at 20, reception from the next bit edge. A stored
+  // trim out of range runs the calibration from reset (146). A load that falls back to the
+  // full calibration adds its retests to the 146, each at most 17 cycles (quench, 16 strobes):
+  // at most 163 after one (loaded code 0), 180 after two.
   localparam logic [3:0] LAST_TRIAL  = 4'd7;   // 8 strobes: a trial
   localparam logic [3:0] LAST_RETEST = 4'd15;  // 16 strobes: a retest
 
@@ -61,7 +68,7 @@ module wurx_ctrl #(
   logic [2:0] rbit;        // ramp-height bit under trial, 4..0
   logic       rver;        // verifying the coarse height
   logic [1:0] nq;          // quiet bits so far at the height under trial
-  logic [4:0] hacc;        // ramp height kept so far
+  logic [4:0] hacc;        // ramp height kept so far; on a load, the stored height until used
   logic       strobe;      // cmp_clk wanted in the second half of this cycle
   logic       qs, qs_d;    // qclk sampled on CLK5's falling edge, and the sample before
   logic       cf, cr;      // cmp_clk: falling-edge toggle and its rising-edge copy
@@ -104,6 +111,9 @@ module wurx_ctrl #(
   wire [4:0] t_hi  = c0 + 5'(K);                         // + polarity: trips when out = 1
   wire [4:0] t_lo  = c0 - 5'(K + 1);                     // - polarity: trips when out = 0
   wire [4:0] t_hi_n = c0_n[4:0] + 5'(K);
+  /* verilator lint_off WIDTHEXPAND */
+  wire       l_err = (trim_in < K + 1) || (trim_in + K > 31);  // the same test on the stored zero
+  /* verilator lint_on WIDTHEXPAND */
 
   // ---- Trials: strobe n uses + polarity and tap n mod 4 for n mod 8 < 4, else - polarity and
   // tap 3 - n mod 4: a tank whose phase steps with the taps (5 MHz x (N + 3/8) or (N + 7/8))
@@ -166,16 +176,21 @@ module wurx_ctrl #(
       valid <= 1'b0;
       case (state)
         // The tank is quenched from reset on; its code is set now, so that the trim search
-        // also serves as the first trial's quench cycle.
+        // also serves as the first trial's quench cycle. A load skips the trim search: this
+        // cycle is the quench cycle of the loaded code's retest.
         S_INIT: begin
-          state  <= S_TRIM;
-          strobe <= 1'b1;
-          if (load) begin
+          if (load && !l_err) begin
             phase <= P_LOAD1;
             code  <= code_in;
-          end else begin
-            phase <= P_SEARCH;
-            code  <= 6'd32;
+            c0    <= trim_in;
+            trim  <= trim_in + 5'(K);
+            hacc  <= rh_in;
+            state <= S_TQ;
+          end else begin                                // a stored trim out of range is stale
+            phase  <= P_SEARCH;
+            code   <= 6'd32;
+            state  <= S_TRIM;
+            strobe <= 1'b1;
           end
         end
 
@@ -248,7 +263,7 @@ module wurx_ctrl #(
               phase    <= P_RUN;
               state    <= S_SLOT;
               slot     <= 3'd0;
-            end else if (phase == P_RETEST || !trip) begin
+            end else if (phase == P_RETEST) begin
               if (trip) code <= code - 6'd1;            // slow growth at the park: one down
               cal   <= 1'b0;                            // the park holds: ramp-height search
               trim  <= c0;                              // the sampler's zero, for the bit path
@@ -260,12 +275,25 @@ module wurx_ctrl #(
               nq    <= 2'd0;
               hacc  <= 5'd0;
               rh    <= 5'd16;
+            end else if (!trip) begin
+              cal      <= 1'b0;                         // the stored calibration holds
+              trim     <= c0;
+              rh       <= hacc;
+              cal_done <= 1'b1;
+              phase    <= P_RUN;
+              state    <= S_SLOT;
+              slot     <= 3'd0;
             end else if (phase == P_LOAD1 && code != 6'd0) begin
               code  <= code - 6'd1;                     // loaded code trips: retest one below
               phase <= P_LOAD2;
             end else begin
-              code  <= 6'd32;                           // stored park stale: full calibration
-              phase <= P_SEARCH;
+              code   <= 6'd32;                          // stored park stale: full calibration,
+              phase  <= P_SEARCH;                       // from the trim search
+              state  <= S_TRIM;
+              strobe <= 1'b1;
+              trim   <= 5'd16;
+              tbit   <= 3'd4;
+              tacc   <= 5'd0;
             end
           end else begin
             cnt  <= cnt_n;

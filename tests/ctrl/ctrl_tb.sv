@@ -4,6 +4,9 @@ module ctrl_tb;
 
   localparam int K              = 5;    // detection level, trim steps from the flip
   localparam int MAX_CAL_CYCLES = 150;  // specification: calibration within 150 CLK5 cycles
+  localparam int CAL_CYCLES     = 146;  // wurx_ctrl's count: calibration from reset, at worst
+  localparam int LOAD_CYCLES    = 20;   // wurx_ctrl's count: a quiet load, release to cal_done
+  localparam int RETEST_CYCLES  = 17;   // wurx_ctrl's count: a retest at most (quench, 16 strobes)
   localparam int WATCHDOG       = 400;  // CLK5 cycles before a case is declared stuck
   localparam int N_SEEDS        = 40;   // seeds of each noisy ramp-height set
   localparam real PI            = 3.141592653589793;
@@ -11,6 +14,7 @@ module ctrl_tb;
 
   logic       clk = 1'b0, qclk = 1'b0, rst_n = 1'b1, rf = 1'b0, load = 1'b0;
   logic [5:0] code_in = 6'd0;
+  logic [4:0] trim_in = 5'd16, rh_in = 5'd0;
   logic       cmp;
   logic [5:0] code;
   logic [4:0] rh, trim;
@@ -19,6 +23,7 @@ module ctrl_tb;
 
   wurx_ctrl #(.K(K)) dut (
     .clk(clk), .rst_n(rst_n), .qclk(qclk), .cmp(cmp), .load(load), .code_in(code_in),
+    .trim_in(trim_in), .rh_in(rh_in),
     .code(code), .rh(rh), .trim(trim), .ph(ph), .cal(cal), .q_off(q_off), .ramp_en(ramp_en),
     .kick(kick), .pk_rst(pk_rst), .cmp_clk(cmp_clk), .data(data), .valid(valid),
     .cal_done(cal_done), .cal_err(cal_err)
@@ -29,7 +34,7 @@ module ctrl_tb;
     .kick(kick), .pk_rst(pk_rst), .cmp_clk(cmp_clk), .rf(rf), .cmp(cmp)
   );
 
-  int failures = 0, unknown_outputs = 0, search_cycles = 0;
+  int failures = 0, unknown_outputs = 0, search_cycles = 0, load_cycles = 0;
   string worst_case = "";
   string misses[$];
 
@@ -137,6 +142,7 @@ module ctrl_tb;
   int tr_strobes = 0, tr_trip = 0;
   realtime t_prev_strobe = -1.0;
   int ex_c0_now = -1;    // flip code, for the trim of trial strobes (-1: not yet known)
+  int ex_c0_found = -1;  // flip code the trim search finds, from its first strobe on
   int ex_park_now = -1;  // expected park, for bit strobes
   int ex_trim_now = -1;  // expected trim in the bit sequence: the flip code (-1: after cal_err)
   int ex_rh_now = -1;
@@ -163,7 +169,7 @@ module ctrl_tb;
         if (int'(ph) != tap_of(n, 1'b1)) fail($sformatf("trial strobe %0d on tap %0d", n, ph));
         if (ex_c0_now >= 0 && int'(trim) != trim_of(n, ex_c0_now))
           fail($sformatf("trial strobe %0d at trim %0d, flip %0d", n, trim, ex_c0_now));
-        if (ex_c0_now >= 0 &&
+        if (ex_c0_now == rx.c0 &&  // a stored zero that moved puts the levels off +-d
             !near(rx.level_mv(int'(trim)), (pol_of(n) ? 1.0 : -1.0) * (K + 0.5) * rx.lsb_mv, 1e-9))
           fail($sformatf("trial strobe %0d at level %0.2f mV, not %sd", n,
                          rx.level_mv(int'(trim)), pol_of(n) ? "+" : "-"));
@@ -175,10 +181,11 @@ module ctrl_tb;
           if ((pol_of(n) ? cmp === 1'b1 : cmp === 1'b0) && tr_trip == 0) tr_trip = n + 1;
         end join_none
       end else if (cal === 1'b1) begin
-        // trim strobe: tank quenched
+        // trim strobe: tank quenched; the trials after it use the flip it finds
         if (q_off !== 1'b1 || pk_rst !== 1'b1 || ramp_en !== 1'b0)
           fail("cal strobe outside a trial with the tank released");
         got_trims.push_back(int'(trim));
+        ex_c0_now = ex_c0_found;
       end else begin
         // per-bit sequence (ramp-height search and reception)
         if (q_off !== 1'b0 || pk_rst !== 1'b0 || ramp_en !== 1'b1)
@@ -269,7 +276,10 @@ module ctrl_tb;
   // ramp-height search is replayed over the outcomes seen, since noise trips are random ----
   int ex_trims[$], ex_codes[$], ex_strobes[$], ex_trip[$];
   int ex_c0, ex_park, ex_rh;
+  int ex_c0_first;  // flip code of the first trial's levels: the stored one on a load
+  int ex_nload;     // retests of a stored calibration
   bit ex_err;
+  bit ex_loaded;    // the stored calibration holds: no search
 
   // Strobe (1..lim) of a trial at code c at which the stand-in trips; 0: none.
   function automatic int trip_at(int c, int lim, bit rev);
@@ -290,28 +300,46 @@ module ctrl_tb;
     tripped = k != 0;
   endtask
 
-  // Trim search, trials and retests; the ramp-height search is checked by ramp_replay.
-  task automatic reference(bit ld, int c_in);
-    int acc, t, lo, hi, mid;
-    bit tr;
-    ex_trims = {}; ex_codes = {}; ex_strobes = {}; ex_trip = {};
-    ex_err = 1'b0; ex_park = 0;
+  // The trim search: its strobes (if push) and the flip code it finds.
+  task automatic trim_search(bit push, output int c0);
+    int acc, t;
     acc = 0;
     for (int b = 4; b >= 0; b--) begin
       t = acc | (1 << b);
-      ex_trims.push_back(t);
+      if (push) ex_trims.push_back(t);
       if (rx.out_of(0.0, t)) acc = t;
     end
-    ex_c0 = acc + 1;
-    if (ex_c0 - 1 - K < 0 || ex_c0 + K > 31) begin ex_err = 1'b1; return; end
-    if (ld) begin
+    c0 = acc + 1;
+  endtask
+
+  function automatic bit level_err(int c0);
+    return c0 - 1 - K < 0 || c0 + K > 31;
+  endfunction
+
+  // Stored calibration (load with a stored zero in range): retests of the loaded code and one
+  // below at the stored zero's levels; then, or without load, the trim search, trials and
+  // retest. The ramp-height search is checked by ramp_replay.
+  task automatic reference(bit ld, int c_in, int t_in);
+    int lo, hi, mid;
+    bit tr;
+    ex_trims = {}; ex_codes = {}; ex_strobes = {}; ex_trip = {};
+    ex_err = 1'b0; ex_park = 0; ex_loaded = 1'b0; ex_nload = 0;
+    trim_search(1'b0, ex_c0_found);
+    ex_c0_first = ex_c0_found;
+    if (ld && !level_err(t_in)) begin
+      ex_c0 = t_in;
+      ex_c0_first = t_in;
+      ex_nload = 1;
       push_trial(c_in, 16, tr);
-      if (!tr) begin ex_park = c_in; return; end
+      if (!tr) begin ex_park = c_in; ex_loaded = 1'b1; return; end
       if (c_in != 0) begin
+        ex_nload = 2;
         push_trial(c_in - 1, 16, tr);
-        if (!tr) begin ex_park = c_in - 1; return; end
+        if (!tr) begin ex_park = c_in - 1; ex_loaded = 1'b1; return; end
       end
     end
+    trim_search(1'b1, ex_c0);
+    if (level_err(ex_c0)) begin ex_err = 1'b1; return; end
     lo = 0; hi = 64;
     while (lo < hi) begin
       mid = (lo + hi) / 2;
@@ -397,7 +425,7 @@ module ctrl_tb;
   `define CTRL_TB_LIST(q, s) begin s = ""; foreach (q[i]) s = {s, (i ? "," : ""), $sformatf("%0d", q[i])}; end
 
   // ---- Case set-up, applied to the stand-in after the reset ----
-  int  nx_c0, nx_thr, nx_nmode, nx_ramp_h, nx_h_star, nx_seed, nx_code_in;
+  int  nx_c0, nx_thr, nx_nmode, nx_ramp_h, nx_h_star, nx_seed, nx_code_in, nx_trim_in, nx_rh_in;
   real nx_tau_g, nx_tau_slow, nx_a_lim, nx_th0, nx_df, nx_p_star;
   bit  nx_slow, nx_load;
   int  nx_script[$];
@@ -406,7 +434,7 @@ module ctrl_tb;
   task automatic dflt();
     nx_c0 = 16; nx_thr = 17; nx_tau_g = 150.0; nx_tau_slow = 2000.0; nx_slow = 1'b0; nx_a_lim = 1.0e3; nx_th0 = 0.0;
     nx_df = 0.0; nx_nmode = 0; nx_ramp_h = 32; nx_h_star = 16; nx_p_star = 0.3; nx_seed = 1;
-    nx_script = {}; nx_load = 1'b0; nx_code_in = 0; nx_strobes = "";
+    nx_script = {}; nx_load = 1'b0; nx_code_in = 0; nx_trim_in = 16; nx_rh_in = 11; nx_strobes = "";
   endtask
 
   // Figures of the last case, for the noisy sets.
@@ -446,19 +474,19 @@ module ctrl_tb;
     rx.th0 = nx_th0; rx.df_ghz = nx_df; rx.nmode = nx_nmode; rx.ramp_h = nx_ramp_h;
     rx.h_star = nx_h_star; rx.p_star = nx_p_star; rx.seed = nx_seed; rx.xs_seed = -1; rx.script = nx_script;
     rx.noise_on = 1'b1;
-    load = nx_load; code_in = 6'(nx_code_in);
+    load = nx_load; code_in = 6'(nx_code_in); trim_in = 5'(nx_trim_in); rh_in = 5'(nx_rh_in);
     qskew = skew;
     tx_on = 1'b0; tx = {};
     got_trims = {}; got_codes = {}; got_strobes = {}; got_trip = {}; got_rh = {}; got_rt = {};
     rx_bits = {}; rx_pattern_ok = 0;
-    reference(nx_load, nx_code_in);
+    reference(nx_load, nx_code_in, nx_trim_in);
     ex_c0_now = -1; ex_park_now = -1; ex_rh_now = -1; ex_trim_now = -1;
 
     // hold reset over two bit periods (the new skew settles), release in the chosen phase
     repeat (3) @(posedge qclk);
     #(200.0 * rphase - skew + (on_edge ? 0.0 : 150.0));
     rst_n = 1'b1;
-    ex_c0_now = ex_c0;
+    ex_c0_now = ex_c0_first;
     ex_park_now = ex_park;
     ex_trim_now = ex_err ? -1 : ex_c0;
 
@@ -484,12 +512,29 @@ module ctrl_tb;
     #60;  // the last ramp bit's outcome is logged 50 ns after its strobe
     if (cal_done !== 1'b1) fail($sformatf("%s: no cal_done within %0d cycles", name, WATCHDOG));
     if (full && n > MAX_CAL_CYCLES) fail($sformatf("%s: calibration took %0d cycles", name, n));
+    if (full && n > CAL_CYCLES)
+      fail($sformatf("%s: calibration took %0d cycles, over the %0d stated", name, n, CAL_CYCLES));
     if (full && n > search_cycles) begin search_cycles = n; worst_case = name; end
+    // a stored calibration that holds: 20 cycles, 17 more after a step down; one that falls
+    // back: the calibration from reset plus its retests
+    if (ex_loaded && n > LOAD_CYCLES + RETEST_CYCLES * (ex_nload - 1))
+      fail($sformatf("%s: stored calibration took %0d cycles, over the %0d stated", name, n,
+                     LOAD_CYCLES + RETEST_CYCLES * (ex_nload - 1)));
+    if (nx_load && !ex_loaded && n > CAL_CYCLES + RETEST_CYCLES * ex_nload)
+      fail($sformatf("%s: calibration after %0d retests took %0d cycles, over the %0d stated", name,
+                     ex_nload, n, CAL_CYCLES + RETEST_CYCLES * ex_nload));
+    if (ex_loaded && ex_nload == 1 && n > load_cycles) load_cycles = n;
 
-    ramp_replay(used);
-    if (ex_err) ex_rh = 0;
+    if (ex_loaded) begin
+      ex_rh = nx_rh_in;
+      if (got_rt.size() != 0)
+        fail($sformatf("%s: %0d ramp-height bits after a stored calibration", name, got_rt.size()));
+    end else begin
+      ramp_replay(used);
+      if (ex_err) ex_rh = 0;
+    end
     ex_rh_now = ex_rh;
-    if (!ex_err) begin
+    if (!ex_err && !ex_loaded) begin
       if (ex_rh < 0)
         fail($sformatf("%s: the ramp search stopped after %0d bits", name, got_rt.size()));
       else if (used != got_rt.size())
@@ -504,6 +549,8 @@ module ctrl_tb;
     if (int'(code) != ex_park || cal_err !== ex_err || int'(rh) != ex_rh || cal !== 1'b0)
       fail($sformatf("%s: code %0d rh %0d cal_err %0d cal %0d, expected %0d %0d %0d 0", name,
                      code, rh, cal_err, cal, ex_park, ex_rh, ex_err));
+    if (!ex_err && int'(trim) != ex_c0)
+      fail($sformatf("%s: trim %0d after calibration, expected %0d", name, trim, ex_c0));
     `CTRL_TB_LIST(got_trims, gs)   `CTRL_TB_LIST(ex_trims, es)
     if (gs != es) fail($sformatf("%s: trim strobes %s, expected %s", name, gs, es));
     `CTRL_TB_LIST(got_codes, gs)   `CTRL_TB_LIST(ex_codes, es)
@@ -538,8 +585,8 @@ module ctrl_tb;
     `CTRL_TB_LIST(got_codes, gs)
     if (gs.len() == 0) gs = "-";
     if (!quiet || failures != f0)
-      $display("case %-14s c0=%0d T=%0d: code=%0d rh=%0d cal_err=%0d cycles=%0d trials=%s rx=%s %s",
-               name, nx_c0, nx_thr, code, rh, cal_err, n, gs, rxs,
+      $display("case %-14s c0=%0d T=%0d: code=%0d rh=%0d trim=%0d cal_err=%0d cycles=%0d trials=%s trims=%0d rx=%s %s",
+               name, nx_c0, nx_thr, code, rh, trim, cal_err, n, gs, got_trims.size(), rxs,
                failures == f0 ? "ok" : "FAIL");
     if (failures != f0) misses.push_back(name);
   endtask
@@ -721,23 +768,45 @@ module ctrl_tb;
     dflt(); nx_ramp_h = 0;  run_case("ramp_h0",  0.0, 3, 0, 1, 0, 0, 0, 1);
     dflt(); nx_ramp_h = 32; run_case("ramp_none", 0.0, 4, 0, 1, 0, 0, 0, 1);
 
-    // stored park (load): quiet; trips once then quiet one below; trips twice: full calibration
-    dflt(); nx_load = 1; nx_code_in = 16; nx_ramp_h = 7;
-    run_case("load_quiet",       0.0, 0, 0, 1, 0, 0, 0, 0);
-    dflt(); nx_load = 1; nx_code_in = 17; nx_ramp_h = 7;
+    // stored calibration (load: code, trim, rh): quiet at each release phase, no trim or ramp
+    // search; trips once then quiet one below; trips twice: the calibration from reset
+    for (int p = 0; p < 5; p++) begin
+      dflt(); nx_load = 1; nx_code_in = 16; nx_trim_in = 16; nx_rh_in = 9 + 5 * p;
+      nx_strobes = "16";
+      run_case($sformatf("load_quiet_p%0d", p), 0.0, p, 0, 1, 0, 0, 0, 0);
+    end
+    dflt(); nx_load = 1; nx_code_in = 17; nx_rh_in = 7;
     run_case("load_once",        0.0, 1, 0, 1, 0, 0, 0, 0);
-    dflt(); nx_load = 1; nx_code_in = 18; nx_ramp_h = 7;
+    dflt(); nx_load = 1; nx_code_in = 18; nx_rh_in = 7; nx_ramp_h = 7;
     run_case("load_twice",       0.0, 2, 0, 1, 0, 0, 0, 0);
-    dflt(); nx_load = 1; nx_code_in = 16; nx_slow = 1;
+    dflt(); nx_load = 1; nx_code_in = 16; nx_slow = 1; nx_rh_in = 0;
     run_case("load_slow",        0.0, 3, 0, 1, 0, 0, 0, 0);
-    dflt(); nx_load = 1; nx_code_in = 0; nx_thr = 0;
+    dflt(); nx_load = 1; nx_code_in = 0; nx_thr = 0; nx_rh_in = 31;
     run_case("load_zero",        0.0, 4, 0, 0, 0, 0, 0, 0);
+    // the stored zero at the ends of its range holds; one past them is stale: the calibration
+    // from reset, trim search first, no cal_err
+    dflt(); nx_load = 1; nx_code_in = 16; nx_c0 = 6; nx_trim_in = 6; nx_rh_in = 31;
+    run_case("load_trim6",       0.0, 0, 0, 1, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 16; nx_c0 = 26; nx_trim_in = 26; nx_rh_in = 0;
+    run_case("load_trim26",      0.0, 1, 0, 1, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 16; nx_trim_in = 5; nx_ramp_h = 7;
+    run_case("load_trim5_stale", 0.0, 2, 0, 1, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 16; nx_trim_in = 27; nx_ramp_h = 9;
+    run_case("load_trim27_stale", 0.0, 3, 0, 1, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 16; nx_trim_in = 0; nx_c0 = 6;
+    run_case("load_trim0_stale", 0.0, 4, 0, 1, 0, 0, 0, 0);
+    // the sampler's zero moved from the stored 16 to 10: both retests trip at the stored levels,
+    // the trim search finds 10 and the calibration goes on from there
+    dflt(); nx_load = 1; nx_code_in = 16; nx_trim_in = 16; nx_c0 = 10; nx_ramp_h = 12;
+    run_case("load_trim_moved",  0.0, 0, 0, 1, 0, 0, 0, 0);
+    // the sampler has lost its flip since the stored 16: both retests trip, the trim search
+    // finds no flip: cal_err
     dflt(); nx_load = 1; nx_code_in = 16; nx_c0 = 32;
     run_case("load_trim_err",    0.0, 0, 0, 0, 0, 0, 0, 0);
 
-    // the longest stored-park path: the loaded code trips on a retest's 8th strobe, the code
-    // below it (slow) on its 16th, then the full calibration with its longest ramp search;
-    // outside the 150-cycle budget, which is for the calibration from reset
+    // the longest stored-calibration path: the loaded code trips on a retest's 8th strobe, the
+    // code below it (slow) on its 16th, then the calibration from reset with its longest ramp
+    // search; the 146 of a calibration from reset plus its two retests
     dflt(); nx_load = 1; nx_code_in = 2; nx_thr = 2; nx_tau_g = 1400.0; nx_th0 = PI; nx_slow = 1;
     nx_tau_slow = 2700.0; nx_nmode = 2; nx_script = {0, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0};
     nx_strobes = "8,16,8,8,8,8,8,8,16";
@@ -758,16 +827,19 @@ module ctrl_tb;
     noisy_set("noisy12", 12, 0.3, 0.5);
     ramp_bound();
 
-    // every threshold, with varied flip codes, phases, ramp heights, skews and release phases
+    // every threshold, with varied flip codes, phases, ramp heights, skews and release phases,
+    // and stored values that load low must leave unused
     for (int t = 0; t <= 64; t++) begin
       dflt();
       nx_thr = t; nx_c0 = 6 + (t * 7) % 21; nx_th0 = real'(t % 8) * 3.141592653589793 / 4.0;
       nx_a_lim = (t % 2) ? 7.2 : 1.0e3; nx_ramp_h = (t * 5) % 33;
+      nx_trim_in = (t * 11) % 32; nx_rh_in = (t * 3) % 32;  // load low: not used
       run_case($sformatf("sweep_t%0d", t), real'(t % 3) - 1.0, t % 5, 0, 0, 0, 0, 0, 1);
     end
 
     foreach (misses[i]) $display("miss: %s", misses[i]);
     $display("worst calibration: %s", worst_case);
+    $display("load_cycles = %0d", load_cycles);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("search_cycles = %0d", search_cycles);
