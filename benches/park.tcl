@@ -1,10 +1,9 @@
 #!/usr/bin/env tclsh
-# park: the oscillation threshold on transistors, the two park rows, and the search's two trials.
+# park: the oscillation threshold on transistors and the two park rows.
 #
 # One corner and one mismatch sample per call (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER,
 # SIGNOFF_NETLIST and SIGNOFF_VDD). Every run holds the whole receiver (wurx_top) with the same
 # netlist, so all see the same mismatch draw (the pair's offsets included, drawn before any search).
-# Without an argument it runs steps 1 and 2; with `trial`, steps 1 and 3 (the bench "trial"):
 #  1. AC, logic lines held: the tank's resonance, then its per-node conductance G(code) =
 #     2 Re(i/v(tp,tn)) at the resonance of each code, bracketed for the lowest code with G < 0
 #     (thr_code). The sampler of the comparator is on the tank, as in every mode. The park P is one
@@ -12,24 +11,22 @@
 #  2. Two transients, at P and P + 1, each with a five-RF-cycle burst of -80 dBm (63 uV EMF peak)
 #     at the resonance: about 3 mV in the tank, linear (a long burst drives the tank into limiting).
 #     decay_ratio and grow_ratio are the envelope of v(tp,tn), less its DC, 1 us after the burst's
-#     end over the envelope at its end.
-#  3. The search's decisions on transistors: wurx_ctrl co-simulated, started with load high and the
-#     stored code P + 1. It searches the trim with the tank quenched, then retests the loaded code
-#     with the kick and the strobes of a search trial; a trip steps it down to P and retests there.
-#     trip_one_up = 1 when the retest at P + 1 trips within a search trial's 8 strobes;
-#     trip_at_park = 1 when the retest at P (16 strobes) trips. Should P + 1 never trip, a second
-#     run loads P itself.
-# Figures: thr_code, park_code, decay_ratio, grow_ratio, trip_at_park, trip_one_up, trim_code (the
-# flip code of the sampler's trim), trim_err (1: the trim search raised cal_err, no trial ran), f0_ghz, g_park_us, g_up_us (per node).
+#     end over the envelope at its end. The threshold on transistors is the lowest code whose
+#     envelope grows (architecture: "Threshold on transistors"); the admittance only brackets it.
+#     Where the two disagree (the transient's P + 1 does not grow, ratio < 1, or its P grows,
+#     ratio > 1: at a code within a few uS of G = 0 the transient shows more loss than the AC),
+#     the park moves one code that way and the new neighbour is run, at most twice; park_moved
+#     says how far. The search's trials judge the transient tank, so this is the code they pick.
+# The search's own decisions at P and P + 1 on transistors (trip_at_park, trip_one_up) come from the
+# wake bench, whose controller loads P + 1 and must step to P: at the nominal draw of each corner.
+# Figures: thr_code (on transistors), thr_ac_code (by admittance), park_code, park_moved, decay_ratio,
+# grow_ratio, f0_ghz, g_park_us, g_up_us (per node, at the final park and the code above).
 # Transients at a 37 ps step limit (11 points an RF period: the trapezoidal rule then rings an LC
 # about 2.5% low, which moves no decay or growth rate; at 40 ps, 2500 steps landed on a clock edge
-# and ngspice stopped with a time step too small). Left out: device noise (ngspice devices are silent in transient), so the RF pin is quiet in the
-# trials and the decisions are the noiseless ones.
+# and ngspice stopped with a time step too small).
 
 source [file join [file dirname [info script]] rx_lib.tcl]
 
-set tclk 200e-9
-set trel 0.45e-6
 set tmax 37e-12
 
 # Envelope ratio from an "envelope CODE A0 A1" line: the envelope 1 us after the burst over the
@@ -67,84 +64,12 @@ end
 .endc"
 }
 
-# The stop logic of a trial run: armed by the first kick, done when cal falls after it (the end of
-# the retests); the RF gate held low.
-set trial_extra {vone one 0 {vdd}
-vzero zero 0 0
-alog [one zero] [oned gate] adcb
-ak1 oned kid null null armed narmed pdff
-adn [armed ~cald] done pand
-adb [done] [donea] gbridge
-.model pdff d_dff(clk_delay=1n)
-.model pand d_and}
-
-proc trial_control {dir tstop tmax} {
-    set lines {v(ki) v(cal) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(t4) v(t3) v(t2) v(t1) v(t0) v(ce)}
-    return ".control
-save $lines v(donea)
-stop when v(donea) > 0.5
-tran 1n $tstop 0 $tmax
-linearize $lines
-set wr_singlescale
-set wr_vecnames
-wrdata [file join $dir trial.txt] $lines
-.endc"
-}
-
-# The decisions of a trial run with the stored code `loaded`: {kicks code_at_first_kick
-# code_at_second_kick code_at_end cal_fell trim cal_err}. Fails when there is no kick without
-# cal_err, or when the load did not take.
-proc trial_decisions {table loaded vdd} {
-    set t [dict get $table time]
-    set kicks [rising_edges $t [dict get $table v(ki)] [expr {$vdd / 2}]]
-    set err [expr {[lindex [dict get $table v(ce)] end] > $vdd / 2 ? 1 : 0}]
-    set fell [expr {[lindex [dict get $table v(cal)] end] < $vdd / 2 ? 1 : 0}]
-    # cal_err before any trial: the trim search found no usable flip; no trial can be judged
-    if {[llength $kicks] == 0 && $err} { return [list {} -1 -1 -1 $fell -1 1] }
-    if {[llength $kicks] == 0} { error "park: no kick in the trial run" }
-    set cl {v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)}
-    set c1 [code_at $table $cl [expr {[lindex $kicks 0] - 50e-9}] [expr {$vdd / 2}]]
-    if {$c1 != $loaded} { error "park: the retest ran at code $c1, not the loaded $loaded" }
-    set c2 -1
-    if {[llength $kicks] > 1} { set c2 [code_at $table $cl [expr {[lindex $kicks 1] - 50e-9}] [expr {$vdd / 2}]] }
-    set ce [code_at $table $cl [lindex $t end] [expr {$vdd / 2}]]
-    # the flip code: the controller sets trim to it where cal falls (-1: cal did not fall)
-    set trim [expr {$fell ? [code_at $table {v(t4) v(t3) v(t2) v(t1) v(t0)} [lindex $t end] [expr {$vdd / 2}]] : -1}]
-    return [list $kicks $c1 $c2 $ce $fell $trim $err]
-}
-
-# trip_one_up from the run that loaded P + 1: its retest tripped within the 8 strobes of a search
-# trial (the next kick follows the tripping strobe's cycle and one quench cycle) and stepped to P.
-proc trip_one_up {dec park tclk} {
-    lassign $dec kicks - c2
-    if {[llength $kicks] < 2} { return 0 }
-    set dt [expr {[lindex $kicks 1] - [lindex $kicks 0]}]
-    return [expr {$dt <= 9.5 * $tclk && $c2 == $park ? 1 : 0}]
-}
-
-# trip_at_park from a run whose retest at P began at the given kick: 0 when cal fell with the code
-# still P and no further kick (no trip), 1 otherwise.
-proc trip_at_park {dec park nkick} {
-    lassign $dec kicks - - ce fell
-    return [expr {$fell && $ce == $park && [llength $kicks] == $nkick ? 0 : 1}]
-}
-
-proc run_trial {dir h n root f0 code vdd name} {
-    global trel tmax tclk trial_extra
-    # trim search (~14 cycles), two retests of 17 cycles, margin
-    set tstop [expr {$trel + 50 * $tclk}]
-    set opts [dict create trel $trel load 1 code $code f0 $f0 sigma 0 arf 0]
-    set sub [file join $dir $name]; file mkdir $sub
-    run_ngspice $sub $name [cosim_deck $h $n $root $opts $trial_extra [trial_control $sub $tstop $tmax]]
-    return [trial_decisions [read_table [file join $sub trial.txt]] $code $vdd]
-}
-
 proc main {args} {
-    global env tclk tmax
+    global env tmax
     need_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
     set dir $env(SIGNOFF_DIR); set root [pwd]; set vdd $env(SIGNOFF_VDD)
     set h $env(SIGNOFF_HEADER); set n $env(SIGNOFF_NETLIST)
-    if {$args ni {{} trial}} { error "park: unknown argument $args" }
+    if {$args ne {}} { error "park: unknown argument $args" }
     # 1. resonance and admittance bracketing
     set g [bracket $dir $h $n $root]
     set thr [lowest_below $g 0.0]
@@ -152,29 +77,36 @@ proc main {args} {
     set park [expr {$thr - 1}]
     set up $thr
     set f0 [lindex [dict get $g $park] 0]
-    puts "thr_code = $thr"
-    puts "park_code = $park"
+    puts "thr_ac_code = $thr"
     puts "f0_ghz = [format %.4f [expr {$f0 / 1e9}]]"
-    puts "g_park_us = [format %.2f [expr {[lindex [dict get $g $park] 1] * 1e6}]]"
-    puts "g_up_us = [format %.2f [expr {[lindex [dict get $g $up] 1] * 1e6}]]"
-    if {$args eq "trial"} {
-        # 3. the search's trials, the controller acting
-        set dec [run_trial $dir $h $n $root $f0 $up $vdd trial_up]
-        set one_up [trip_one_up $dec $park $tclk]
-        if {[lindex $dec 2] == $park} {
-            set at_park [trip_at_park $dec $park 2]
-        } else {
-            set at_park [trip_at_park [run_trial $dir $h $n $root $f0 $park $vdd trial_park] $park 1]
+    # 2. the two envelope transients; where the transient disagrees with the admittance (the code
+    # above the park does not grow, or the park grows), the threshold on transistors is the
+    # transient's: the park moves one code and the code beyond is run, at most twice
+    set ratio [dict create]
+    set text [run_ngspice $dir park_tran [static_deck $h $n $root [envelope_control $f0 [list $park $up] $tmax]]]
+    dict set ratio $park [env_ratio $text $park]
+    dict set ratio $up [env_ratio $text $up]
+    set ac_park $park
+    for {set move 0} {$move < 2} {incr move} {
+        if {[dict get $ratio $up] < 1.0 && $up < 63} {
+            incr park; incr up
+        } elseif {[dict get $ratio $park] > 1.0 && $park > 0} {
+            incr park -1; incr up -1
+        } else break
+        foreach c [list $park $up] {
+            if {[dict exists $ratio $c]} continue
+            set text [run_ngspice $dir park_tran_$c [static_deck $h $n $root [envelope_control $f0 [list $c] $tmax]]]
+            dict set ratio $c [env_ratio $text $c]
         }
-        puts "trip_one_up = $one_up"
-        puts "trip_at_park = $at_park"
-        puts "trim_code = [lindex $dec 5]"
-        puts "trim_err = [lindex $dec 6]"
-    } else {
-        # 2. the two envelope transients
-        set text [run_ngspice $dir park_tran [static_deck $h $n $root [envelope_control $f0 [list $park $up] $tmax]]]
-        puts "decay_ratio = [format %.4g [env_ratio $text $park]]"
-        puts "grow_ratio = [format %.4g [env_ratio $text $up]]"
+    }
+    puts "thr_code = $up"
+    puts "park_code = $park"
+    puts "park_moved = [expr {$park - $ac_park}]"
+    puts "decay_ratio = [format %.4g [dict get $ratio $park]]"
+    puts "grow_ratio = [format %.4g [dict get $ratio $up]]"
+    # the bracketing evaluated the codes next to its threshold; one further out has no admittance
+    foreach {name c} [list g_park_us $park g_up_us $up] {
+        if {[dict exists $g $c]} { puts "$name = [format %.2f [expr {[lindex [dict get $g $c] 1] * 1e6}]]" }
     }
 }
 

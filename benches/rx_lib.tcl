@@ -162,13 +162,63 @@ proc bracket {dir header netlist root} {
     return [parse_gcodes [run_ngspice $dir bracket_ac [static_deck $header $netlist $root [bracket_control]]]]
 }
 
+# The receiver with its logic lines driven by bench sources for one received bit from t = 0, as the
+# controller's per-bit sequence drives them: slot 0 (0-200 ns) quench and pk_rst, slots 1-2
+# Q-enhanced at the code, ramp_en from 600 ns, the strobe at 900 ns, next quench at 1 us. The
+# code is cval, the ramp height rhv (parameters, so that alterparam can step them); cal, kick,
+# ph and trim are low (bit path). The RF pin sees narrow-band input noise about f0 (sigma per
+# 10 ns sample, as cosim_deck) and no tone.
+proc bits_deck {header netlist root f0 sigma control} {
+    set V "{vdd}"
+    set e 200e-12
+    return "* wurx receiver, one received bit driven by bench sources
+.include $header
+.include $netlist
+.include $root/spice/wurx_coil.spice
+.include $root/spice/wurx_core.spice
+.include $root/spice/wurx_top.spice
+.param cval=0 rhv=0
+.func bit(v,k) {floor(v/2**k) - 2*floor(v/2**(k+1))}
+vdd vdd 0 {vdd}
+* the bench's bias: 20 uA with 1 Meg of output resistance
+iref vdd iref 20u
+rref vdd iref 1meg
+vc5 c5 0 {vdd*bit(cval,5)}
+vc4 c4 0 {vdd*bit(cval,4)}
+vc3 c3 0 {vdd*bit(cval,3)}
+vc2 c2 0 {vdd*bit(cval,2)}
+vc1 c1 0 {vdd*bit(cval,1)}
+vc0 c0 0 {vdd*bit(cval,0)}
+vh4 h4 0 {vdd*bit(rhv,4)}
+vh3 h3 0 {vdd*bit(rhv,3)}
+vh2 h2 0 {vdd*bit(rhv,2)}
+vh1 h1 0 {vdd*bit(rhv,1)}
+vh0 h0 0 {vdd*bit(rhv,0)}
+vlo lo 0 0
+vqo qo 0 pwl(0 $V 200n $V [expr {200e-9 + $e}] 0 1u 0 [expr {1e-6 + $e}] $V)
+vpr pr 0 pwl(0 $V 200n $V [expr {200e-9 + $e}] 0 1u 0 [expr {1e-6 + $e}] $V)
+vre re 0 pwl(0 0 600n 0 [expr {600e-9 + $e}] $V 1u $V [expr {1e-6 + $e}] 0)
+vcc cc 0 pwl(0 0 900n 0 [expr {900e-9 + $e}] $V 999.6n $V 999.8n 0)
+vni ni 0 dc 0 trrandom(2 10n 3.7n $sigma 0)
+vnq nq 0 dc 0 trrandom(2 10n 3.7n $sigma 0)
+brfa rfa 0 v = v(ni)*cos(2*3.14159265*$f0*time) + v(nq)*sin(2*3.14159265*$f0*time)
+rrf rfa rf 50
+xtop rf c5 c4 c3 c2 c1 c0 h4 h3 h2 h1 h0 qo re lo pr cc lo lo lo lo lo lo lo lo cmp iref vdd 0 wurx_top
+* next-stage load: the controller's input, est.
+ccmp cmp 0 5f
+$control
+.end
+"
+}
+
 # The receiver with wurx_ctrl (RTL, build/rtl/wurx_ctrl.vvp) co-simulated in Icarus through d_cosim
 # and bridges with 200 ps edges. CLK5 and QCLK rise together at each bit edge (QCLK 1 ps later:
 # where the two sources' edge times differed in the last bits of a double, ngspice stopped with a
 # time step too small); the reset is released at trel, between clock edges. load and code_in are
 # bench levels. The RF pin sees a 50 ohm source: narrow-band input noise about f0 (sigma per 10 ns
 # sample, 0 for none) plus a tone of EMF peak arf at f0, gated by the digital net `gate` that the
-# caller's extra lines drive (or tie low). Optional: iref (the bench's bias, default 20 uA) and rst2
+# caller's extra lines drive (or tie low). trim_in and rh_in (default 0) are the stored trim and ramp
+# height that the load port restores with code. Optional: iref (the bench's bias, default 20 uA) and rst2
 # (a second reset, 300 ns long, from that time; 0 for none). ngspice lowers trtol to 1 wherever XSPICE devices sit;
 # xtrtol = 7 keeps its default, since every bridge edge is a breakpoint already.
 proc cosim_deck {header netlist root opts extra control} {
@@ -177,12 +227,20 @@ proc cosim_deck {header netlist root opts extra control} {
     foreach k {trel load code f0 sigma arf} {
         if {![dict exists $opts $k]} { error "rx_lib: cosim_deck needs $k" }
     }
-    set iref 20e-6; set rst2 0
+    set iref 20e-6; set rst2 0; set trim_in 0; set rh_in 0
     dict with opts {}
     if {$code < 0 || $code > 63} { error "rx_lib: stored code $code is out of range" }
+    if {$trim_in < 0 || $trim_in > 31} { error "rx_lib: stored trim $trim_in is out of range" }
+    if {$rh_in < 0 || $rh_in > 31} { error "rx_lib: stored ramp height $rh_in is out of range" }
     set ci ""
     for {set k 5} {$k >= 0} {incr k -1} {
         append ci "vci$k ci$k 0 [expr {($code >> $k) & 1 ? "{vdd}" : 0}]\n"
+    }
+    for {set k 4} {$k >= 0} {incr k -1} {
+        append ci "vti$k ti$k 0 [expr {($trim_in >> $k) & 1 ? "{vdd}" : 0}]\n"
+    }
+    for {set k 4} {$k >= 0} {incr k -1} {
+        append ci "vhi$k hi$k 0 [expr {($rh_in >> $k) & 1 ? "{vdd}" : 0}]\n"
     }
     set noise ""
     if {$sigma > 0} {
@@ -194,7 +252,7 @@ bnoise rfa 0 v = v(ni)*cos(2*3.14159265*$f0*time) + v(nq)*sin(2*3.14159265*$f0*t
     } else {
         set noise "vnoise rfa 0 0"
     }
-    set ins  {clk rst qclk cmp ld ci5 ci4 ci3 ci2 ci1 ci0}
+    set ins  {clk rst qclk cmp ld ci5 ci4 ci3 ci2 ci1 ci0 ti4 ti3 ti2 ti1 ti0 hi4 hi3 hi2 hi1 hi0}
     set outs {c5 c4 c3 c2 c1 c0 h4 h3 h2 h1 h0 t4 t3 t2 t1 t0 p1 p0 cal qo re ki pr cc da va cd ce}
     set insd {}; foreach n $ins { lappend insd ${n}d }
     set outsd {}; foreach n $outs { lappend outsd ${n}d }
@@ -292,4 +350,45 @@ proc code_at {table names t level} {
         set c [expr {2 * $c + [bit_at $times [dict get $table $n] $t $level]}]
     }
     return $c
+}
+
+# ---- The search's decisions, from a co-simulation's logic lines (wrdata of v(ki) v(cal) v(c5..c0)
+# v(t4..t0) v(ce), linearized) ----
+
+# The decisions of a trial run with the stored code `loaded`: {kicks code_at_first_kick
+# code_at_second_kick code_at_end cal_fell trim cal_err}. Fails when there is no kick without
+# cal_err, or when the load did not take.
+proc trial_decisions {table loaded vdd} {
+    set t [dict get $table time]
+    set kicks [rising_edges $t [dict get $table v(ki)] [expr {$vdd / 2}]]
+    set err [expr {[lindex [dict get $table v(ce)] end] > $vdd / 2 ? 1 : 0}]
+    set fell [expr {[lindex [dict get $table v(cal)] end] < $vdd / 2 ? 1 : 0}]
+    # cal_err before any trial: the trim search found no usable flip; no trial can be judged
+    if {[llength $kicks] == 0 && $err} { return [list {} -1 -1 -1 $fell -1 1] }
+    if {[llength $kicks] == 0} { error "rx_lib: no kick in the trial run" }
+    set cl {v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)}
+    set c1 [code_at $table $cl [expr {[lindex $kicks 0] - 50e-9}] [expr {$vdd / 2}]]
+    if {$c1 != $loaded} { error "rx_lib: the retest ran at code $c1, not the loaded $loaded" }
+    set c2 -1
+    if {[llength $kicks] > 1} { set c2 [code_at $table $cl [expr {[lindex $kicks 1] - 50e-9}] [expr {$vdd / 2}]] }
+    set ce [code_at $table $cl [lindex $t end] [expr {$vdd / 2}]]
+    # the flip code: the controller sets trim to it where cal falls (-1: cal did not fall)
+    set trim [expr {$fell ? [code_at $table {v(t4) v(t3) v(t2) v(t1) v(t0)} [lindex $t end] [expr {$vdd / 2}]] : -1}]
+    return [list $kicks $c1 $c2 $ce $fell $trim $err]
+}
+
+# trip_one_up from the run that loaded P + 1: its retest tripped within the 8 strobes of a search
+# trial (the next kick follows the tripping strobe's cycle and one quench cycle) and stepped to P.
+proc trip_one_up {dec park tclk} {
+    lassign $dec kicks - c2
+    if {[llength $kicks] < 2} { return 0 }
+    set dt [expr {[lindex $kicks 1] - [lindex $kicks 0]}]
+    return [expr {$dt <= 9.5 * $tclk && $c2 == $park ? 1 : 0}]
+}
+
+# trip_at_park from a run whose retest at P began at the given kick: 0 when cal fell with the code
+# still P and no further kick (no trip), 1 otherwise.
+proc trip_at_park {dec park nkick} {
+    lassign $dec kicks - - ce fell
+    return [expr {$fell && $ce == $park && [llength $kicks] == $nkick ? 0 : 1}]
 }

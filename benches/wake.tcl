@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
-# wake: the whole receiver, the controller acting, receives 1011 at -65 dBm and 1 Mb/s.
+# wake: the whole receiver, the controller acting, wakes from a stored calibration and receives 1011
+# at -65 dBm and 1 Mb/s.
 #
 # One corner per call (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD).
-# Four ngspice starts with the same receiver netlist:
+# Every ngspice start holds the same receiver netlist. What the controller loads (code, trim, ramp
+# height) comes from this bench's own runs at this corner, steps 1, 4 and 5:
 #  1. AC with the receiver held static: the tank's resonance and its conductance by code,
 #     bracketed as in the park bench; the park P is one code below the lowest code with G < 0.
 #  2. .noise at P: the input-referred noise density at the resonance, as an EMF at the RF pin
@@ -10,24 +12,32 @@
 #  3. A 250 ns transient at P with the same time-step limit (37 ps, 11 points an RF period; one that
 #     divides a clock period lands on its edges and stops ngspice): the ringing after a five-cycle
 #     burst gives the resonance as the transient sees it. The trapezoidal rule at 37 ps puts an LC
-#     resonance about 2.5% low, far more than the parked tank's bandwidth, so
-#     the tone goes where the transient's tank rings; f0_tran_ghz is printed beside f0_ghz.
-#  4. wurx_top on transistors with wurx_ctrl co-simulated (rx_lib.tcl: cosim_deck). By default the
-#     controller wakes from a stored calibration: load high with the code P of step 1; it searches
-#     the trim with the tank quenched, retests P with the trial's kick and strobes (stepping down
-#     on a trip), searches the ramp height on quiet bits, and raises cal_done. With the argument
-#     `reset` it calibrates from reset instead (load low: the whole threshold search). The RF pin
-#     sees the input-referred noise of step 2 throughout, then 1011 at -65 dBm (356 uV EMF peak),
-#     OOK at the transient's resonance, from the first bit edge after cal_done (the bench's pattern
-#     generator: XSPICE flip-flops, a shift register of cal_done clocked by QCLK); the run stops
-#     one bit after the pattern's end.
+#     resonance about 2.5% low, far more than the parked tank's bandwidth, so the tone and the
+#     noise go where the transient's tank rings; f0_tran_ghz is printed beside f0_ghz.
+#  4. The trim: wurx_ctrl co-simulated from reset (load low), the RF pin quiet, stopped at the first
+#     kick: the trim search (tank quenched) has then set trim to the flip code c0 plus K (K = 5).
+#  5. The ramp height: four received '0' bits at P with the input noise of step 2 and the logic lines
+#     driven by bench sources as the controller drives them (rx_lib.tcl: bits_deck), one ngspice
+#     start each, a binary search over rh[4:1] for the highest height whose quiet bit reads 0,
+#     less two steps. The controller's own search judges eleven bits with a back-off of one step;
+#     this shorter one stands in for it here (the receiver from reset, `make sim`, runs the real one).
+#  6. wurx_top on transistors with wurx_ctrl co-simulated (rx_lib.tcl: cosim_deck), load high with
+#     code P + 1, trim c0 and the ramp height of step 5: a stored calibration one code stale. The
+#     retest of P + 1 must trip within a search trial's 8 strobes (trip_one_up = 1) and step to P,
+#     whose retest must stay quiet (trip_at_park = 0); then cal_done, and the RF pin gets 1011 at
+#     -65 dBm (356 uV EMF peak), OOK at the transient's resonance, from the first bit edge after
+#     cal_done (the bench's pattern generator: XSPICE flip-flops, a shift register of cal_done
+#     clocked by QCLK), over the input-referred noise of step 2; the run stops one bit after the
+#     pattern's end. With the argument `reset` the controller calibrates from reset instead (load
+#     low: trim, threshold search, retest, ramp-height search), and steps 4 and 5 are skipped.
 # The noise is an estimate from .noise: devices are silent in transient, so seeded trrandom sources
 # at the RF pin carry all of it, as narrow-band noise about the tone.
 # A bit is read from data 100 ns after the bit's end (valid high in slot 0 of the next bit).
-# A calibration that never ends leaves no pattern to read: the bench then fails.
+# A calibration that does not end inside the run leaves no pattern to read: the bench then fails.
 # Figures: bit_errors, rx_bits, power_mw (mean supply power over the four bits, controller logic not
-# counted: it is RTL), park_code, rh_code, trim_code, cal_err, cal_cycles (CLK5 cycles from reset
-# release to cal_done; search_cycles from reset), f0_ghz, f0_tran_ghz, noise_nv (nV/sqrt(Hz)).
+# counted: it is RTL), park_code, thr_code, rh_code, trim_code, cal_err, cal_cycles (CLK5 cycles
+# from reset release to cal_done; search_cycles from reset), trip_one_up, trip_at_park, rh_loaded,
+# f0_ghz, f0_tran_ghz, noise_nv (nV/sqrt(Hz)).
 
 source [file join [file dirname [info script]] rx_lib.tcl]
 
@@ -36,6 +46,7 @@ set trelease 0.45e-6
 set arf 356e-6
 set tn 10e-9
 set tmax 37e-12
+set K 5
 
 # The bits from "bit K DATA VALID" lines (volts), against the pattern. A bit with valid low is an
 # error; a missing or garbled line fails. Returns {errors bits}.
@@ -111,7 +122,79 @@ apd [s6] [donea] gbridge
 .model pand d_and
 .model por d_or}
 
-proc wake_control {tcap tmax vdd} {
+# The trim run's extra lines: the RF gate held low; done at the first kick, or at cal_done (a trim
+# search with no usable flip raises cal_err and cal_done without a kick).
+set trim_extra {vone one 0 {vdd}
+vzero zero 0 0
+alog [one zero] [oned gate] adcb
+adn [kid cdd] done por
+adb [done] [donea] gbridge
+.model por d_or}
+
+proc trim_control {dir tstop tmax} {
+    set lines {v(ki) v(cal) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(t4) v(t3) v(t2) v(t1) v(t0) v(ce)}
+    return ".control
+save $lines v(donea)
+stop when v(donea) > 0.5
+tran 1n $tstop 0 $tmax
+linearize $lines
+set wr_singlescale
+set wr_vecnames
+wrdata [file join $dir trim.txt] $lines
+.endc"
+}
+
+# Step 4: the flip code c0 of the sampler's trim, from the controller's trim search on transistors.
+# Returns {c0 err}: err 1 when the search raised cal_err (no usable flip).
+proc trim_run {dir h n root vdd} {
+    global trelease tmax K
+    set sub [file join $dir trim]; file mkdir $sub
+    set opts [dict create trel $trelease load 0 code 0 f0 2.44e9 sigma 0 arf 0]
+    global trim_extra
+    run_ngspice $sub trim [cosim_deck $h $n $root $opts $trim_extra [trim_control $sub [expr {$trelease + 3e-6}] $tmax]]
+    set tab [read_table [file join $sub trim.txt]]
+    set t [dict get $tab time]
+    set kicks [rising_edges $t [dict get $tab v(ki)] [expr {$vdd / 2}]]
+    set err [expr {[lindex [dict get $tab v(ce)] end] > $vdd / 2 ? 1 : 0}]
+    if {$err} { return [list -1 1] }
+    if {[llength $kicks] == 0} { error "wake: the trim run ended with neither a kick nor cal_err" }
+    # at the first kick the controller has set trim to c0 + K (the + level of the first trial)
+    set tk [code_at $tab {v(t4) v(t3) v(t2) v(t1) v(t0)} [expr {[lindex $kicks 0] + 5e-9}] [expr {$vdd / 2}]]
+    return [list [expr {$tk - $K}] 0]
+}
+
+# Step 5: the ramp height, a binary search over rh[4:1] on received '0' bits (bits_deck), each one
+# ngspice start: a height is kept when the strobe reads 0. Returns {kept loaded}; loaded = kept - 2.
+proc ramp_control {code rh tmax} {
+    return ".control
+alterparam cval = $code
+alterparam rhv = $rh
+reset
+save v(cmp) v(xtop.tp) v(xtop.tn)
+tran 100p 1.0u 0 $tmax
+meas tran dec find v(cmp) at=990n
+let vd = abs(v(xtop.tp) - v(xtop.tn))/2
+meas tran amp max vd from=880n to=900n
+echo rampbit $rh \$&dec \$&amp
+.endc"
+}
+
+proc ramp_run {dir h n root code f0 sigma vdd} {
+    global tmax
+    set kept 0
+    foreach b {16 8 4 2} {
+        set try [expr {$kept + $b}]
+        set text [run_ngspice $dir ramp_$try [bits_deck $h $n $root $f0 $sigma [ramp_control $code $try $tmax]]]
+        set hits [regexp -all -inline -line "^\\s*rampbit\\s+$try\\s+(\\S+)\\s+(\\S+)\\s*$" $text]
+        if {[llength $hits] != 3 || ![string is double -strict [lindex $hits 1]]} { error "wake: no decision at ramp height $try" }
+        puts "ramp_trial_$try = [format %.1f [expr {[lindex $hits 2] * 1e3}]]"
+        if {[lindex $hits 1] < $vdd / 2} { set kept $try }
+    }
+    return [list $kept [expr {$kept >= 2 ? $kept - 2 : 0}]]
+}
+
+proc wake_control {dir tcap tmax vdd} {
+    set tab {v(ki) v(cal) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(t4) v(t3) v(t2) v(t1) v(t0) v(ce)}
     set lines ""
     foreach k {0 1 2 3} {
         append lines "let t = tb + [expr {($k + 1) * 1e-6 + 100e-9}]\nmeas tran d$k find v(da) at=\$&t\nmeas tran v$k find v(va) at=\$&t\necho bit $k \$&d$k \$&v$k\n"
@@ -122,7 +205,7 @@ proc wake_control {tcap tmax vdd} {
     return ".control
 save v(cmp) v(da) v(va) v(cd) v(ce) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(h4) v(h3) v(h2) v(h1) v(h0) v(t4) v(t3) v(t2) v(t1) v(t0) v(cal) v(qo) v(re) v(cc) v(pr) v(ki) v(gatea) v(donea) i(vdd) v(xtop.tp) v(xtop.tn) v(xtop.vpk) v(xtop.vref)
 stop when v(donea) > 0.5
-tran 100p $tcap 0 $tmax
+tran 1n $tcap 0 $tmax
 meas tran tcal when v(cd)=[expr {$vdd / 2.0}] rise=1
 echo calibrated \$&tcal
 meas tran tgate when v(gatea)=0.5 rise=1
@@ -133,6 +216,10 @@ let tb4 = tb + 4e-6
 meas tran pavg avg p from=\$&tb to=\$&tb4
 echo power \$&pavg
 $lines
+linearize $tab
+set wr_singlescale
+set wr_vecnames
+wrdata [file join $dir wake.txt] $tab
 .endc"
 }
 
@@ -169,11 +256,39 @@ echo innoise \$&en
     set sigma [expr {$en / sqrt($tn)}]
     # 3. the resonance as the transient sees it
     set ft [ring_frequency [run_ngspice $dir wake_ring [static_deck $h $n $root [ring_control $park $f0 $tmax]]]]
-    # 4. the receiver, the controller acting
+    puts "thr_code = $thr"
+    puts "f0_ghz = [format %.4f [expr {$f0 / 1e9}]]"
+    puts "f0_tran_ghz = [format %.4f [expr {$ft / 1e9}]]"
+    puts "noise_nv = [format %.3f [expr {$en * 1e9}]]"
     set load [expr {$mode eq "reset" ? 0 : 1}]
-    set tcap [expr {$load ? 30e-6 : 45e-6}]
     set opts [dict merge [dict create trel $trelease load $load code $park f0 $ft sigma $sigma arf $arf] [dict remove $more arf]]
-    set text [run_ngspice $dir wake_tran [cosim_deck $h $n $root $opts $pattern_extra [wake_control $tcap $tmax $vdd]]]
+    if {$load} {
+        # 4. the trim, 5. the ramp height: what the stored calibration holds
+        lassign [trim_run $dir $h $n $root $vdd] c0 terr
+        puts "trim_err = $terr"
+        if {$terr} { error "wake: the trim search found no usable flip (cal_err): nothing to load" }
+        lassign [ramp_run $dir $h $n $root $park $ft $sigma $vdd] kept rh_in
+        puts "rh_kept = $kept"
+        puts "rh_loaded = $rh_in"
+        dict set opts code [expr {$park + 1}]
+        dict set opts trim_in $c0
+        dict set opts rh_in $rh_in
+        # release, quench, two retests of 17 cycles, the bit edge, four bits and one more
+        set tcap [expr {$trelease + 40 * 200e-9 + 6.2e-6}]
+    } else {
+        set tcap 45e-6
+    }
+    # 6. the receiver, the controller acting
+    set text [run_ngspice $dir wake_tran [cosim_deck $h $n $root $opts $pattern_extra [wake_control $dir $tcap $tmax $vdd]]]
+    if {$load} {
+        set dec [trial_decisions [read_table [file join $dir wake.txt]] [expr {$park + 1}] $vdd]
+        set one_up [trip_one_up $dec $park 200e-9]
+        # trip_at_park is judged only where the retest at P ran (P + 1 tripped and stepped down)
+        set at_park [expr {[lindex $dec 2] == $park ? [trip_at_park $dec $park 2] : 1}]
+        puts "trip_one_up = $one_up"
+        puts "trip_at_park = $at_park"
+    }
+    if {![regexp -line {^\s*pattern_start\s+\S+\s*$} $text]} { error "wake: calibration did not end within the run (no pattern)" }
     lassign [read_bits $text $vdd $pattern] errors bits
     set lines {}
     foreach l {c5 c4 c3 c2 c1 c0 h4 h3 h2 h1 h0 t4 t3 t2 t1 t0 ce} { dict set lines $l [read_value $text "line $l"] }
@@ -187,16 +302,12 @@ echo innoise \$&en
     puts "bit_errors = $errors"
     puts "power_mw = [format %.3f [expr {[read_value $text power] * 1e3}]]"
     puts "park_code = $code"
-    puts "thr_code = $thr"
     puts "rh_code = $rh"
     puts "trim_code = $trim"
     puts "cal_err = $err"
     puts "[expr {$load ? "cal_cycles" : "search_cycles"}] = [expr {round(($tcal - $trelease) / 200e-9)}]"
     puts "cal_done_us = [format %.3f [expr {$tcal * 1e6}]]"
     puts "pattern_us = [format %.3f [expr {$tb * 1e6}]]"
-    puts "f0_ghz = [format %.4f [expr {$f0 / 1e9}]]"
-    puts "f0_tran_ghz = [format %.4f [expr {$ft / 1e9}]]"
-    puts "noise_nv = [format %.3f [expr {$en * 1e9}]]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -31,7 +31,7 @@ yet; `signoff/pending` lists them with every unmet row.
                                                         + second StrongARM (search, cal high); SR latch]
                                                             | cmp       ^ cmp_clk cal ph[1:0] trim[4:0]
                                                  [wurx_ctrl, SystemVerilog, CLK5] --> data, valid, cal_done, cal_err
-                                                            ^ load, code_in[5:0] (a stored park code)
+                                                            ^ load, code_in[5:0], trim_in[4:0], rh_in[4:0] (a stored calibration)
 ```
 
 | cell | kind | ports |
@@ -45,16 +45,17 @@ yet; `signoff/pending` lists them with every unmet row.
 | wurx_coil | spice/wurx_coil.spice | a b (params L, Q at 2.44 GHz, 27 C; loss in the kit's metal-5 resistor) |
 | wurx_core | spice/wurx_core.spice | pair + qdac + pkdet |
 | wurx_top | spice/wurx_top.spice | rfin code5..code0 rh4..rh0 q_off ramp_en kick pk_rst cmp_clk cal ph1 ph0 trim4..trim0 cmp iref vdd vss |
-| wurx_ctrl | rtl/wurx_ctrl.sv | clk rst_n qclk cmp load code_in[5:0] -> code[5:0] rh[4:0] trim[4:0] ph[1:0] cal q_off ramp_en kick pk_rst cmp_clk data valid cal_done cal_err |
+| wurx_ctrl | rtl/wurx_ctrl.sv | clk rst_n qclk cmp load code_in[5:0] trim_in[4:0] rh_in[4:0] -> code[5:0] rh[4:0] trim[4:0] ph[1:0] cal q_off ramp_en kick pk_rst cmp_clk data valid cal_done cal_err |
 
 Against the architecture's port list: the DAC, core, top and controller carry the ramp height
 `rh[4:0]` (doc/gain_budget.md); the LNA has the port `ls` for its degeneration coil, which sits
 outside it; wurx_bias has no `ib_cmp`, since both StrongARM latches are clocked and take no bias;
-wurx_comp's sampler inputs are `sp sn` (the tank nodes). The controller's load port carries the
-park code alone: after a load the controller still searches the trim (the sampler's offset is
-taken out at every start), retests the loaded code (a trip steps it down once and retests; a
-second trip falls back to the whole calibration) and searches the ramp height on quiet bits, since
-the kept height's '0' error depends on the noise at the time; it then receives.
+wurx_comp's sampler inputs are `sp sn` (the tank nodes). The controller's load port restores a
+stored calibration, as after a sleep: the park code, the sampler's flip code (trim_in) and the
+ramp height. It skips the trim and ramp-height searches, retests the loaded code for 16 strobes (a
+trip steps it down once and retests; a second trip, or a stored trim that leaves the detection
+levels out of range, falls back to the whole calibration from the trim search) and receives: 20
+CLK5 cycles from release to cal_done when the stored code holds (ctrl_tb: load_cycles).
 
 ## Calibration and the per-bit sequence
 

@@ -24,7 +24,7 @@ started 2026-12-20 19:44 UTC on this machine (see README). Curves are not made y
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The controller (wurx_ctrl) adds clk (CLK5, 5 MHz), rst_n, qclk (1 MHz, rising with CLK5 at each
-bit edge), load and code_in[5:0] (a stored park code) and the outputs data, valid, cal_done,
+bit edge), load, code_in[5:0], trim_in[4:0] and rh_in[4:0] (a stored calibration: park code, the sampler's flip code, ramp height) and the outputs data, valid, cal_done,
 cal_err.
 
 ## Timing of a bit (five CLK5 cycles from QCLK's rising edge)
@@ -43,7 +43,8 @@ data/valid                            ^ bit read at the bit edge, valid for one 
 Calibration after reset: the sampler's trim (5 strobes, tank quenched), a seven-trial binary search
 of the DAC code (kick, then up to 8 strobes each through four taps and both polarities), a
 16-strobe retest of the park, and a five-bit ramp-height search on quiet bits; 146 CLK5 cycles at
-worst (ctrl_tb, RTL).
+worst (ctrl_tb, RTL). From a stored calibration (load high): the retest of the stored code only,
+20 cycles when it holds (ctrl_tb, RTL).
 
 ## Over corners (first cut, run R of 2026-12-20; superseded by the README's results)
 

@@ -332,3 +332,21 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   rx_1011).** Failed: wake bench at tt: load 17, trim 15, retest quiet, ramp-height search kept
   rh = 27, then every bit of 1011 at -65 dBm read 0; power 3.91 mW. Cause: not analysed yet (the
   run ended as this cut was submitted). Fix: not made.
+- **Why 1011 read 0000 at tt (the analysis of attempt 2).** Found with one-bit transients at the
+  park (code 17, tt, the logic lines driven by bench sources as the controller drives them, the
+  input noise of the wake bench; design runs, schematic): two faults.
+  - The tone missed the tank. At reltol = 1e-4 the step control cut the 37 ps step to ~25 ps
+    wherever the tank moved, and the trapezoidal rule's resonance moves with the step (2.5% low at
+    37 ps, 1.1% at 25 ps): tens of MHz, against a parked tank's half-bandwidth of ~4 MHz. A '1' at
+    -65 dBm settled to 7 mV instead of 24 mV; with the tone 6 MHz either side at reltol = 1e-3,
+    25 and 15 mV. Fix: reltol at ngspice's default (1e-3), where the step stays at its 37 ps limit
+    (56 000 points for 2 us, against 82 000), so the transient's resonance holds where the ring
+    measures it; the runs also take about 30% less time.
+  - The trip sat on the limit cycle. At the strobe the tank cannot exceed the pair's limit cycle at
+    the ramp's top: 52, 66, 79, 92 and 103 mV a node at rh = 8, 12, 16, 20 and 24, where a quiet
+    bit reached 4.5, 24, 73, 85 and 96 mV. Every height that lifts a '1' over the ~100 mV trip also
+    lifts a '0' there, and the ramp-height search kept the height at which the limit cycle itself
+    crossed the trip (rh = 27: '0' 104 mV, '1' 111 mV, both under the trip). Fix: the bit path's
+    trip lowered to ~40 mV a node, inside the window the runs show ('0' 4.5 mV, '1' 52 mV at
+    rh = 8), with the detector's replica on the tank's common mode so that the coil's drop does
+    not move it.
