@@ -320,6 +320,18 @@ proc read_table {file} {
     return $out
 }
 
+# The rows of a table up to time tend: linearize fills a run that a `stop` ended early up to the
+# analysis's own stop time with rows that were never simulated. No row left fails.
+proc table_until {table tend} {
+    set times [dict get $table time]
+    set n 0
+    foreach t $times { if {$t > $tend} break; incr n }
+    if {$n == 0} { error "rx_lib: no row of the table at or before $tend" }
+    set out [dict create]
+    dict for {k v} $table { dict set out $k [lrange $v 0 [expr {$n - 1}]] }
+    return $out
+}
+
 # Times at which a line rises through level (interpolated between samples).
 proc rising_edges {times values level} {
     set out {}

@@ -123,13 +123,15 @@ apd [s6] [donea] gbridge
 .model por d_or}
 
 # The trim run's extra lines: the RF gate held low; done at the first kick, or at cal_done (a trim
-# search with no usable flip raises cal_err and cal_done without a kick).
+# search with no usable flip raises cal_err and cal_done without a kick), through a 5 ns edge so
+# that the run stops 2.5 ns later, the trim lines settled.
 set trim_extra {vone one 0 {vdd}
 vzero zero 0 0
 alog [one zero] [oned gate] adcb
 adn [kid cdd] done por
-adb [done] [donea] gbridge
-.model por d_or}
+adb [done] [donea] gslow
+.model por d_or
+.model gslow dac_bridge(out_low=0 out_high=1 t_rise=5n t_fall=5n)}
 
 proc trim_control {dir tstop tmax} {
     set lines {v(ki) v(cal) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(t4) v(t3) v(t2) v(t1) v(t0) v(ce)}
@@ -137,6 +139,8 @@ proc trim_control {dir tstop tmax} {
 save $lines v(donea)
 stop when v(donea) > 0.5
 tran 1n $tstop 0 $tmax
+let tend = time\[length(time) - 1\]
+echo tend \$&tend
 linearize $lines
 set wr_singlescale
 set wr_vecnames
@@ -151,15 +155,15 @@ proc trim_run {dir h n root vdd} {
     set sub [file join $dir trim]; file mkdir $sub
     set opts [dict create trel $trelease load 0 code 0 f0 2.44e9 sigma 0 arf 0]
     global trim_extra
-    run_ngspice $sub trim [cosim_deck $h $n $root $opts $trim_extra [trim_control $sub [expr {$trelease + 3e-6}] $tmax]]
-    set tab [read_table [file join $sub trim.txt]]
+    set text [run_ngspice $sub trim [cosim_deck $h $n $root $opts $trim_extra [trim_control $sub [expr {$trelease + 3e-6}] $tmax]]]
+    set tab [table_until [read_table [file join $sub trim.txt]] [read_value $text tend]]
     set t [dict get $tab time]
     set kicks [rising_edges $t [dict get $tab v(ki)] [expr {$vdd / 2}]]
     set err [expr {[lindex [dict get $tab v(ce)] end] > $vdd / 2 ? 1 : 0}]
     if {$err} { return [list -1 1] }
     if {[llength $kicks] == 0} { error "wake: the trim run ended with neither a kick nor cal_err" }
     # at the first kick the controller has set trim to c0 + K (the + level of the first trial)
-    set tk [code_at $tab {v(t4) v(t3) v(t2) v(t1) v(t0)} [expr {[lindex $kicks 0] + 5e-9}] [expr {$vdd / 2}]]
+    set tk [code_at $tab {v(t4) v(t3) v(t2) v(t1) v(t0)} [expr {[lindex $kicks 0] + 2e-9}] [expr {$vdd / 2}]]
     return [list [expr {$tk - $K}] 0]
 }
 
@@ -216,6 +220,8 @@ let tb4 = tb + 4e-6
 meas tran pavg avg p from=\$&tb to=\$&tb4
 echo power \$&pavg
 $lines
+let tend = time\[length(time) - 1\]
+echo tend \$&tend
 linearize $tab
 set wr_singlescale
 set wr_vecnames
@@ -281,7 +287,7 @@ echo innoise \$&en
     # 6. the receiver, the controller acting
     set text [run_ngspice $dir wake_tran [cosim_deck $h $n $root $opts $pattern_extra [wake_control $dir $tcap $tmax $vdd]]]
     if {$load} {
-        set dec [trial_decisions [read_table [file join $dir wake.txt]] [expr {$park + 1}] $vdd]
+        set dec [trial_decisions [table_until [read_table [file join $dir wake.txt]] [read_value $text tend]] [expr {$park + 1}] $vdd]
         set one_up [trip_one_up $dec $park 200e-9]
         # trip_at_park is judged only where the retest at P ran (P + 1 tripped and stepped down)
         set at_park [expr {[lindex $dec 2] == $park ? [trip_at_park $dec $park 2] : 1}]
