@@ -24,19 +24,22 @@
 #  6. wurx_top on transistors with wurx_ctrl co-simulated (rx_lib.tcl: cosim_deck), load high with
 #     code P + 1, trim c0 and the ramp height of step 5: a stored calibration one code stale. The
 #     retest of P + 1 must trip within a search trial's 8 strobes (trip_one_up = 1) and step to P,
-#     whose retest must stay quiet (trip_at_park = 0); then cal_done, and the RF pin gets 1011 at
-#     -65 dBm (356 uV EMF peak), OOK at the transient's resonance, from the first bit edge after
-#     cal_done (the bench's pattern generator: XSPICE flip-flops, a shift register of cal_done
-#     clocked by QCLK), over the input-referred noise of step 2; the run stops one bit after the
-#     pattern's end. With the argument `reset` the controller calibrates from reset instead (load
-#     low: trim, threshold search, retest, ramp-height search), and steps 4 and 5 are skipped.
+#     whose retest must stay quiet (trip_at_park = 0; a trip there steps down again, up to three
+#     codes below the loaded one, before the controller falls back to the whole calibration); then
+#     cal_done, and the RF pin gets 1011 at -65 dBm (356 uV EMF peak), OOK at the transient's
+#     resonance, from the first bit edge after cal_done (the bench's pattern generator: XSPICE
+#     flip-flops, a shift register of cal_done clocked by QCLK). The input-referred noise of step 2
+#     is on the RF pin throughout, the retests included. The run stops one bit after the pattern's
+#     end. With the argument `reset` the controller calibrates from reset instead (load low: trim,
+#     threshold search, retest, ramp-height search), and steps 4 and 5 are skipped.
 # The noise is an estimate from .noise: devices are silent in transient, so seeded trrandom sources
 # at the RF pin carry all of it, as narrow-band noise about the tone.
 # A bit is read from data 100 ns after the bit's end (valid high in slot 0 of the next bit).
 # A calibration that does not end inside the run leaves no pattern to read: the bench then fails.
 # Figures: bit_errors, rx_bits, power_mw (mean supply power over the four bits, controller logic not
 # counted: it is RTL), park_code, thr_code, rh_code, trim_code, cal_err, cal_cycles (CLK5 cycles
-# from reset release to cal_done; search_cycles from reset), trip_one_up, trip_at_park, rh_loaded,
+# from reset release to cal_done; search_cycles from reset), trip_one_up, trip_at_park, retests (kicks
+# of the load's retests), held_code (the code at the run's end), rh_kept, rh_loaded, ramp_trial_N (mV),
 # f0_ghz, f0_tran_ghz, noise_nv (nV/sqrt(Hz)).
 
 source [file join [file dirname [info script]] rx_lib.tcl]
@@ -279,21 +282,27 @@ echo innoise \$&en
         dict set opts code [expr {$park + 1}]
         dict set opts trim_in $c0
         dict set opts rh_in $rh_in
-        # release, quench, two retests of 17 cycles, the bit edge, four bits and one more
-        set tcap [expr {$trelease + 40 * 200e-9 + 6.2e-6}]
+        # release, quench, up to four retests of 17 cycles, the bit edge, four bits and one more
+        set tcap [expr {$trelease + 76 * 200e-9 + 6.2e-6}]
     } else {
         set tcap 45e-6
     }
-    # 6. the receiver, the controller acting
-    set text [run_ngspice $dir wake_tran [cosim_deck $h $n $root $opts $pattern_extra [wake_control $dir $tcap $tmax $vdd]]]
+    # 6. the receiver, the controller acting; the search's decisions are read from its logic lines
+    # even where the run fails to reach the pattern
+    set failed [catch {run_ngspice $dir wake_tran [cosim_deck $h $n $root $opts $pattern_extra [wake_control $dir $tcap $tmax $vdd]]} text]
     if {$load} {
-        set dec [trial_decisions [table_until [read_table [file join $dir wake.txt]] [read_value $text tend]] [expr {$park + 1}] $vdd]
+        set log [file join $dir wake_tran.log]
+        set f [open $log]; set logtext [read $f]; close $f
+        set dec [trial_decisions [table_until [read_table [file join $dir wake.txt]] [read_value $logtext tend]] [expr {$park + 1}] $vdd]
         set one_up [trip_one_up $dec $park 200e-9]
         # trip_at_park is judged only where the retest at P ran (P + 1 tripped and stepped down)
         set at_park [expr {[lindex $dec 2] == $park ? [trip_at_park $dec $park 2] : 1}]
         puts "trip_one_up = $one_up"
         puts "trip_at_park = $at_park"
+        puts "retests = [llength [lindex $dec 0]]"
+        puts "held_code = [lindex $dec 3]"
     }
+    if {$failed} { error $text }
     if {![regexp -line {^\s*pattern_start\s+\S+\s*$} $text]} { error "wake: calibration did not end within the run (no pattern)" }
     lassign [read_bits $text $vdd $pattern] errors bits
     set lines {}
