@@ -32,10 +32,14 @@ module wurx_ctrl #(
   // cycle; 8 the first kick; 7 trials of 9 end by 70; the retest (quench, 16 strobes) by 87;
   // the bit edge by 91; 11 ramp bits of 5 cycles: cal_done at 146, against 150.
   // Load, a stored calibration: edge 3 sets the code and starts the quench cycle, 4 the kick;
-  // a quiet retest's 16 strobes: cal_done at 20, reception from the next bit edge. A stored
-  // trim out of range runs the calibration from reset (146). A load that falls back to the
-  // full calibration adds its retests to the 146, each at most 17 cycles (quench, 16 strobes):
-  // at most 163 after one (loaded code 0), 180 after two.
+  // a quiet retest's 16 strobes: cal_done at 20, reception from the next bit edge. A tripping
+  // retest steps the code down one and retests, each step at most 17 cycles more (quench, 16
+  // strobes): holding after three steps, cal_done by 71. A trip at the third step down (four
+  // retests) falls back to the full calibration from the trim search, adding its retests to
+  // the 146: at most 146 + 17 x 4 = 214. A loaded code below 3 steps no further than code 0,
+  // whose trip falls back too (a threshold at 0 then ends in cal_err, as from reset): 163,
+  // 180, 197 after one, two, three retests. A stored trim out of range runs the calibration
+  // from reset (146).
   localparam logic [3:0] LAST_TRIAL  = 4'd7;   // 8 strobes: a trial
   localparam logic [3:0] LAST_RETEST = 4'd15;  // 16 strobes: a retest
 
@@ -48,8 +52,7 @@ module wurx_ctrl #(
   } state_t;
 
   typedef enum logic [2:0] {
-    P_LOAD1,   // retest of the loaded code
-    P_LOAD2,   // retest one below it
+    P_LOAD,    // retest of the loaded code, or of one up to three below it
     P_SEARCH,  // threshold search
     P_RETEST,  // retest of the park
     P_RAMP,    // ramp-height search
@@ -61,6 +64,7 @@ module wurx_ctrl #(
   logic [1:0] rst_sync;
   logic [6:0] lo, hi;      // threshold interval, 0..64 (64: no code trips)
   logic [3:0] cnt;         // strobe of the trial under way, 0-based
+  logic [1:0] lstep;       // steps below the loaded code so far, 0..3
   logic [2:0] slot;
   logic [2:0] tbit;        // trim bit under test, 4..0
   logic [4:0] tacc;        // trim bits kept: codes below the flip read 1
@@ -150,6 +154,7 @@ module wurx_ctrl #(
       lo       <= 7'd0;
       hi       <= 7'd64;
       cnt      <= 4'd0;
+      lstep    <= 2'd0;
       slot     <= 3'd0;
       tbit     <= 3'd4;
       tacc     <= 5'd0;
@@ -180,8 +185,9 @@ module wurx_ctrl #(
         // cycle is the quench cycle of the loaded code's retest.
         S_INIT: begin
           if (load && !l_err) begin
-            phase <= P_LOAD1;
+            phase <= P_LOAD;
             code  <= code_in;
+            lstep <= 2'd0;
             c0    <= trim_in;
             trim  <= trim_in + 5'(K);
             hacc  <= rh_in;
@@ -283,9 +289,9 @@ module wurx_ctrl #(
               phase    <= P_RUN;
               state    <= S_SLOT;
               slot     <= 3'd0;
-            end else if (phase == P_LOAD1 && code != 6'd0) begin
-              code  <= code - 6'd1;                     // loaded code trips: retest one below
-              phase <= P_LOAD2;
+            end else if (lstep != 2'd3 && code != 6'd0) begin
+              code  <= code - 6'd1;                     // a load's retest trips: one below
+              lstep <= lstep + 2'd1;
             end else begin
               code   <= 6'd32;                          // stored park stale: full calibration,
               phase  <= P_SEARCH;                       // from the trim search

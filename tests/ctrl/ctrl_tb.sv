@@ -7,6 +7,8 @@ module ctrl_tb;
   localparam int CAL_CYCLES     = 146;  // wurx_ctrl's count: calibration from reset, at worst
   localparam int LOAD_CYCLES    = 20;   // wurx_ctrl's count: a quiet load, release to cal_done
   localparam int RETEST_CYCLES  = 17;   // wurx_ctrl's count: a retest at most (quench, 16 strobes)
+  localparam int LOAD_RETESTS   = 4;    // a load retests its code and up to three below it
+  localparam int LOAD_MAX_CYCLES = CAL_CYCLES + LOAD_RETESTS * RETEST_CYCLES;  // 214: fallback
   localparam int WATCHDOG       = 400;  // CLK5 cycles before a case is declared stuck
   localparam int N_SEEDS        = 40;   // seeds of each noisy ramp-height set
   localparam real PI            = 3.141592653589793;
@@ -34,7 +36,7 @@ module ctrl_tb;
     .kick(kick), .pk_rst(pk_rst), .cmp_clk(cmp_clk), .rf(rf), .cmp(cmp)
   );
 
-  int failures = 0, unknown_outputs = 0, search_cycles = 0, load_cycles = 0;
+  int failures = 0, unknown_outputs = 0, search_cycles = 0, load_cycles = 0, load_step_cycles = 0;
   string worst_case = "";
   string misses[$];
 
@@ -316,9 +318,10 @@ module ctrl_tb;
     return c0 - 1 - K < 0 || c0 + K > 31;
   endfunction
 
-  // Stored calibration (load with a stored zero in range): retests of the loaded code and one
-  // below at the stored zero's levels; then, or without load, the trim search, trials and
-  // retest. The ramp-height search is checked by ramp_replay.
+  // Stored calibration (load with a stored zero in range): retests of the loaded code and of up
+  // to three below it, stepping down on each trip, no lower than code 0, at the stored zero's
+  // levels; then, or without load, the trim search, trials and retest. The ramp-height search is
+  // checked by ramp_replay.
   task automatic reference(bit ld, int c_in, int t_in);
     int lo, hi, mid;
     bit tr;
@@ -329,13 +332,10 @@ module ctrl_tb;
     if (ld && !level_err(t_in)) begin
       ex_c0 = t_in;
       ex_c0_first = t_in;
-      ex_nload = 1;
-      push_trial(c_in, 16, tr);
-      if (!tr) begin ex_park = c_in; ex_loaded = 1'b1; return; end
-      if (c_in != 0) begin
-        ex_nload = 2;
-        push_trial(c_in - 1, 16, tr);
-        if (!tr) begin ex_park = c_in - 1; ex_loaded = 1'b1; return; end
+      for (int c = c_in; c >= 0 && c > c_in - LOAD_RETESTS; c--) begin
+        ex_nload++;
+        push_trial(c, 16, tr);
+        if (!tr) begin ex_park = c; ex_loaded = 1'b1; return; end
       end
     end
     trim_search(1'b1, ex_c0);
@@ -426,13 +426,15 @@ module ctrl_tb;
 
   // ---- Case set-up, applied to the stand-in after the reset ----
   int  nx_c0, nx_thr, nx_nmode, nx_ramp_h, nx_h_star, nx_seed, nx_code_in, nx_trim_in, nx_rh_in;
+  int  nx_n_slow;
   real nx_tau_g, nx_tau_slow, nx_a_lim, nx_th0, nx_df, nx_p_star;
   bit  nx_slow, nx_load;
   int  nx_script[$];
   string nx_strobes;  // strobes of each trial the case is made for ("": not checked)
 
   task automatic dflt();
-    nx_c0 = 16; nx_thr = 17; nx_tau_g = 150.0; nx_tau_slow = 2000.0; nx_slow = 1'b0; nx_a_lim = 1.0e3; nx_th0 = 0.0;
+    nx_c0 = 16; nx_thr = 17; nx_tau_g = 150.0; nx_tau_slow = 2000.0; nx_slow = 1'b0; nx_n_slow = 1;
+    nx_a_lim = 1.0e3; nx_th0 = 0.0;
     nx_df = 0.0; nx_nmode = 0; nx_ramp_h = 32; nx_h_star = 16; nx_p_star = 0.3; nx_seed = 1;
     nx_script = {}; nx_load = 1'b0; nx_code_in = 0; nx_trim_in = 16; nx_rh_in = 11; nx_strobes = "";
   endtask
@@ -470,7 +472,8 @@ module ctrl_tb;
         cal_err !== 1'b0)
       fail($sformatf("%s: outputs not at their reset values: %b", name, outs));
     strobe_pending = 1'b0;
-    rx.c0 = nx_c0; rx.thr = nx_thr; rx.tau_g = nx_tau_g; rx.tau_slow = nx_tau_slow; rx.slow = nx_slow; rx.a_lim = nx_a_lim;
+    rx.c0 = nx_c0; rx.thr = nx_thr; rx.tau_g = nx_tau_g; rx.tau_slow = nx_tau_slow; rx.slow = nx_slow; rx.n_slow = nx_n_slow;
+    rx.a_lim = nx_a_lim;
     rx.th0 = nx_th0; rx.df_ghz = nx_df; rx.nmode = nx_nmode; rx.ramp_h = nx_ramp_h;
     rx.h_star = nx_h_star; rx.p_star = nx_p_star; rx.seed = nx_seed; rx.xs_seed = -1; rx.script = nx_script;
     rx.noise_on = 1'b1;
@@ -515,15 +518,19 @@ module ctrl_tb;
     if (full && n > CAL_CYCLES)
       fail($sformatf("%s: calibration took %0d cycles, over the %0d stated", name, n, CAL_CYCLES));
     if (full && n > search_cycles) begin search_cycles = n; worst_case = name; end
-    // a stored calibration that holds: 20 cycles, 17 more after a step down; one that falls
-    // back: the calibration from reset plus its retests
+    // a stored calibration that holds: 20 cycles, 17 more for each step down; one that falls
+    // back: the calibration from reset plus its retests, at most four of them (214)
     if (ex_loaded && n > LOAD_CYCLES + RETEST_CYCLES * (ex_nload - 1))
       fail($sformatf("%s: stored calibration took %0d cycles, over the %0d stated", name, n,
                      LOAD_CYCLES + RETEST_CYCLES * (ex_nload - 1)));
     if (nx_load && !ex_loaded && n > CAL_CYCLES + RETEST_CYCLES * ex_nload)
       fail($sformatf("%s: calibration after %0d retests took %0d cycles, over the %0d stated", name,
                      ex_nload, n, CAL_CYCLES + RETEST_CYCLES * ex_nload));
+    if (nx_load && (ex_nload > LOAD_RETESTS || n > LOAD_MAX_CYCLES))
+      fail($sformatf("%s: load took %0d retests and %0d cycles, over the %0d and %0d stated", name,
+                     ex_nload, n, LOAD_RETESTS, LOAD_MAX_CYCLES));
     if (ex_loaded && ex_nload == 1 && n > load_cycles) load_cycles = n;
+    if (ex_loaded && ex_nload > 1 && n > load_step_cycles) load_step_cycles = n;
 
     if (ex_loaded) begin
       ex_rh = nx_rh_in;
@@ -769,7 +776,7 @@ module ctrl_tb;
     dflt(); nx_ramp_h = 32; run_case("ramp_none", 0.0, 4, 0, 1, 0, 0, 0, 1);
 
     // stored calibration (load: code, trim, rh): quiet at each release phase, no trim or ramp
-    // search; trips once then quiet one below; trips twice: the calibration from reset
+    // search; a trip steps the code down one and retests, up to three below the loaded code
     for (int p = 0; p < 5; p++) begin
       dflt(); nx_load = 1; nx_code_in = 16; nx_trim_in = 16; nx_rh_in = 9 + 5 * p;
       nx_strobes = "16";
@@ -779,10 +786,36 @@ module ctrl_tb;
     run_case("load_once",        0.0, 1, 0, 1, 0, 0, 0, 0);
     dflt(); nx_load = 1; nx_code_in = 18; nx_rh_in = 7; nx_ramp_h = 7;
     run_case("load_twice",       0.0, 2, 0, 1, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 19; nx_rh_in = 12;
+    run_case("load_thrice",      0.0, 3, 0, 1, 0, 0, 0, 0);
     dflt(); nx_load = 1; nx_code_in = 16; nx_slow = 1; nx_rh_in = 0;
     run_case("load_slow",        0.0, 3, 0, 1, 0, 0, 0, 0);
+    // the stored code one above the park trips, and so does the park (slow growth, as from the
+    // input noise near the threshold): two below the loaded code holds
+    dflt(); nx_load = 1; nx_code_in = 17; nx_slow = 1; nx_rh_in = 5;
+    run_case("load_slow_park",   0.0, 4, 0, 1, 0, 0, 0, 0);
+    // the longest load that holds: three codes trip on a retest's 16th strobe (slow growth),
+    // the fourth below the loaded one is quiet; 20 + 3 x 17
+    dflt(); nx_load = 1; nx_code_in = 19; nx_thr = 20; nx_slow = 1; nx_n_slow = 3;
+    nx_tau_slow = 2700.0; nx_th0 = PI; nx_rh_in = 3; nx_strobes = "16,16,16,16";
+    run_case("load_steps_late",  0.0, 0, 0, 1, 0, 0, 0, 0);
+    // the threshold drifted four codes down: four retests trip, the calibration from reset
+    dflt(); nx_load = 1; nx_code_in = 20; nx_ramp_h = 7;
+    run_case("load_four_trip",   0.0, 1, 0, 1, 0, 0, 0, 0);
+    // three steps from code 3 hold at code 0
+    dflt(); nx_load = 1; nx_code_in = 3; nx_thr = 1; nx_rh_in = 21;
+    run_case("load_hold_zero",   0.0, 2, 0, 1, 0, 0, 0, 0);
+    // code 0 trips: the steps end there, the calibration from reset finds code 0 tripping too
+    // and raises cal_err; from a loaded 0, 1 and 2
     dflt(); nx_load = 1; nx_code_in = 0; nx_thr = 0; nx_rh_in = 31;
     run_case("load_zero",        0.0, 4, 0, 0, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 1; nx_thr = 0; nx_rh_in = 31;
+    run_case("load_one_zero",    0.0, 0, 0, 0, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 2; nx_thr = 0; nx_rh_in = 31;
+    run_case("load_two_zero",    0.0, 1, 0, 0, 0, 0, 0, 0);
+    // code 0 trips only slowly: the search parks at 0, whose retest trips: cal_err
+    dflt(); nx_load = 1; nx_code_in = 2; nx_thr = 1; nx_slow = 1; nx_rh_in = 31;
+    run_case("load_two_slow0",   0.0, 2, 0, 0, 0, 0, 0, 0);
     // the stored zero at the ends of its range holds; one past them is stale: the calibration
     // from reset, trim search first, no cal_err
     dflt(); nx_load = 1; nx_code_in = 16; nx_c0 = 6; nx_trim_in = 6; nx_rh_in = 31;
@@ -795,22 +828,25 @@ module ctrl_tb;
     run_case("load_trim27_stale", 0.0, 3, 0, 1, 0, 0, 0, 0);
     dflt(); nx_load = 1; nx_code_in = 16; nx_trim_in = 0; nx_c0 = 6;
     run_case("load_trim0_stale", 0.0, 4, 0, 1, 0, 0, 0, 0);
-    // the sampler's zero moved from the stored 16 to 10: both retests trip at the stored levels,
-    // the trim search finds 10 and the calibration goes on from there
+    // the sampler's zero moved from the stored 16 to 10: all four retests trip at the stored
+    // levels, the trim search finds 10 and the calibration goes on from there
     dflt(); nx_load = 1; nx_code_in = 16; nx_trim_in = 16; nx_c0 = 10; nx_ramp_h = 12;
     run_case("load_trim_moved",  0.0, 0, 0, 1, 0, 0, 0, 0);
-    // the sampler has lost its flip since the stored 16: both retests trip, the trim search
+    // the sampler has lost its flip since the stored 16: all four retests trip, the trim search
     // finds no flip: cal_err
     dflt(); nx_load = 1; nx_code_in = 16; nx_c0 = 32;
     run_case("load_trim_err",    0.0, 0, 0, 0, 0, 0, 0, 0);
 
-    // the longest stored-calibration path: the loaded code trips on a retest's 8th strobe, the
-    // code below it (slow) on its 16th, then the calibration from reset with its longest ramp
-    // search; the 146 of a calibration from reset plus its two retests
-    dflt(); nx_load = 1; nx_code_in = 2; nx_thr = 2; nx_tau_g = 1400.0; nx_th0 = PI; nx_slow = 1;
-    nx_tau_slow = 2700.0; nx_nmode = 2; nx_script = {0, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0};
-    nx_strobes = "8,16,8,8,8,8,8,8,16";
-    run_case("load_late",        0.0, 4, 0, 1, 0, 0, 0, 0);
+    // the longest stored-calibration path: four retests trip on their 16th strobe (codes 4 to 1,
+    // slow), then the calibration from reset: its trials trip on their 8th strobe, the park (4,
+    // slow) trips on the retest's 16th and the ramp search takes its longest path; at each
+    // release phase of the bit, against the 146 of a calibration from reset plus four retests
+    for (int p = 0; p < 5; p++) begin
+      dflt(); nx_load = 1; nx_code_in = 4; nx_thr = 5; nx_tau_g = 1400.0; nx_th0 = PI;
+      nx_slow = 1; nx_n_slow = 4; nx_tau_slow = 2700.0; nx_nmode = 2;
+      nx_script = {0, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0}; nx_strobes = "16,16,16,16,8,8,8,8,8,8,16";
+      run_case($sformatf("load_late_p%0d", p), 0.0, p, 0, 1, 0, 0, 0, 0);
+    end
 
     // reset in the middle of a bit, in the middle of a trial; clean restarts
     dflt(); nx_ramp_h = 6;
@@ -840,6 +876,7 @@ module ctrl_tb;
     foreach (misses[i]) $display("miss: %s", misses[i]);
     $display("worst calibration: %s", worst_case);
     $display("load_cycles = %0d", load_cycles);
+    $display("load_step_cycles = %0d", load_step_cycles);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("search_cycles = %0d", search_cycles);

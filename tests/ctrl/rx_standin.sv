@@ -24,6 +24,7 @@ module rx_standin (
   real a_kick   = 3.0;      // mV a node after the kick (about d / 2; d = 6.6 mV at K = 5)
   real tau_g    = 150.0;    // ns
   bit  slow     = 1'b0;
+  int  n_slow   = 1;        // if slow, codes thr - n_slow .. thr - 1 grow slowly
   real tau_slow = 2000.0;   // ns: grows, but past d only after the 8 strobes of a trial
   real tau_d    = 300.0;    // ns
   real a_lim    = 1.0e3;    // mV
@@ -48,14 +49,14 @@ module rx_standin (
   always @(posedge kick)    t_kick = $realtime;
 
   // Tank sample dt after a kicked release at code c, on tap p (taps an eighth of an RF period
-  // apart, tap p later by p eighths). Envelope: growth at and above the threshold (code thr - 1
-  // too, slowly, if slow) up to the limit cycle a_lim, decay below; phase: th0 + 2 pi df dt,
-  // which the strobes (dt = 100 ns + n 200 ns) see only modulo 10 MHz in df.
+  // apart, tap p later by p eighths). Envelope: growth at and above the threshold (the n_slow
+  // codes below it too, slowly, if slow) up to the limit cycle a_lim, decay below; phase:
+  // th0 + 2 pi df dt, which the strobes (dt = 100 ns + n 200 ns) see only modulo 10 MHz in df.
   function automatic real sample(int c, real dt, int p);
     real a;
-    if (c >= thr)                    a = a_kick * $exp(dt / tau_g);
-    else if (slow && c == thr - 1)   a = a_kick * $exp(dt / tau_slow);
-    else                             a = a_kick * $exp(-dt / tau_d);
+    if (c >= thr)                       a = a_kick * $exp(dt / tau_g);
+    else if (slow && c >= thr - n_slow) a = a_kick * $exp(dt / tau_slow);
+    else                                a = a_kick * $exp(-dt / tau_d);
     if (a > a_lim) a = a_lim;
     return a * $cos(th0 + 2.0 * PI * df_ghz * dt + real'(p) * PI / 4.0);
   endfunction
