@@ -53,9 +53,10 @@ outside it; wurx_bias has no `ib_cmp`, since both StrongARM latches are clocked 
 wurx_comp's sampler inputs are `sp sn` (the tank nodes). The controller's load port restores a
 stored calibration, as after a sleep: the park code, the sampler's flip code (trim_in) and the
 ramp height. It skips the trim and ramp-height searches, retests the loaded code for 16 strobes (a
-trip steps it down once and retests; a second trip, or a stored trim that leaves the detection
-levels out of range, falls back to the whole calibration from the trim search) and receives: 20
-CLK5 cycles from release to cal_done when the stored code holds (ctrl_tb: load_cycles).
+trip steps it down one code and retests, up to three codes below the loaded one; a trip at the
+third step or at code 0, or a stored trim that leaves the detection levels out of range, falls back
+to the whole calibration from the trim search) and receives: 20 CLK5 cycles from release to
+cal_done when the stored code holds, 17 more a step (ctrl_tb: load_cycles 20, load_step_cycles 71).
 
 ## Calibration and the per-bit sequence
 

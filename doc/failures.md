@@ -350,3 +350,11 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
     trip lowered to ~40 mV a node, inside the window the runs show ('0' 4.5 mV, '1' 52 mV at
     rh = 8), with the detector's replica on the tank's common mode so that the coil's drop does
     not move it.
+- **A stale stored code fell back to the whole calibration at ss_hot.** Failed: wake bench at
+  ss_hot (schematic + RTL, the bit path as before): loaded at P + 1 = 50 the retest tripped after
+  5 strobes and stepped to P = 49, whose retest tripped after 11 strobes with the input noise on the
+  RF pin; the load then fell back to the whole calibration (~150 cycles, past the run's end), whose
+  trials kept 48 quiet. Cause: at ss_hot one LSB of G_net is only 46 uS, so the Q-enhanced noise at
+  the park (0.8 LSB below the threshold, G = +37 uS) is several mV, comparable to d; and the load
+  path allowed one step down only. Fix: the load path steps down up to three codes, retesting each,
+  before it falls back (ctrl_tb: load_step_cycles 71; fallback bound 214 cycles).
