@@ -38,7 +38,7 @@ severity, the fix (or why there is none) and the test or run that now covers it.
      - serious
      - Each trial starts from the kick (2.6 fF MIM, ~2.3 mV) with the RF idle; the sampler's level
        d (6.5 to 6.9 mV a node at 1.8 V) is about three kicks, so a trip means growth.
-     - trial bench, rows park_trial_quiet and park_trial_trips (CI); ctrl_tb cases; model_threshold
+     - wake bench, rows park_trial_quiet and park_trial_trips (CI); ctrl_tb cases; model_threshold
        pending
    * - R4
      - A long burst drove the park bench's tank into limiting.
@@ -49,9 +49,9 @@ severity, the fix (or why there is none) and the test or run that now covers it.
    * - R5
      - CI time did not close.
      - serious
-     - One bracketing start and one transient start per park sample; the trials in a bench of
-       their own at the nominal draw; the wake from a stored park code; a 37 ps step limit. CI is
-       still far over its aim (F2; README).
+     - One bracketing start and one transient start per park sample; the wake from a stored
+       calibration (code, trim, ramp height from the bench's own short runs), its retests giving the
+       trial rows; a 37 ps step limit at reltol 1e-3. CI is still over its aim (F2; README).
      - CI wall time, recorded in the README
    * - R6
      - Six binary trials cannot cover 65 outcomes.
@@ -87,8 +87,13 @@ severity, the fix (or why there is none) and the test or run that now covers it.
      - Ordinary detector and comparator offset (5 mV) exceeds a 3 mV trip signal of a square-law
        detector at 20 mV: code 0 trips, or a '1' is missed, and no row draws it.
      - serious
-     - The bits keep their trip at ~100 mV of tank amplitude a node, where the detector's output is
-       tens of mV; the ramp-height search calibrates that chain with a quiet input. The search's
+     - The bits trip at ~40 mV of tank amplitude a node (36 to 45 mV, detect bench), where the
+       detector's rise is ~7 mV at the comparator: a 100 mV trip sat on the pair's limit cycle at
+       the ramp's top and left the receiver deaf (doc/failures.md). The comparator's own width-ratio
+       trip was cut to a few mV and the rest is a current in a poly resistor; the replica follows the
+       tank's common mode. The ramp-height search calibrates the whole chain, its offset included,
+       with a quiet input; how far offset moves the trip is for the receiver's mismatch runs
+       (signoff/pending: recorded_runs). The search's
        sampler, which judges a few mV, has a 5-bit trim searched at every start; its offset is
        12.4 mV rms of held difference (more than estimated), so about one chip in twelve runs
        out of trim and raises cal_err (listed: sampler_offset).
@@ -105,11 +110,13 @@ severity, the fix (or why there is none) and the test or run that now covers it.
      - The search can park on a code that grows too slowly to trip in a trial, while the park bench
        tested a different code.
      - serious
-     - The controller retests the park for 16 strobes and steps down once if it trips. The trial
-       bench runs the controller on transistors at the code that the admittance puts one below
-       the threshold: loaded at P + 1 it must trip within 8 strobes and step to P, where the retest
-       must stay quiet. At the nominal draw of each corner only (listed: trial_samples).
-     - trial bench, rows park_trial_quiet and park_trial_trips (CI); ctrl_tb slow-code cases
+     - The controller retests the park for 16 strobes and steps down once if it trips. The wake
+       bench loads the controller on transistors at P + 1, P one below the admittance threshold: it
+       must trip within 8 strobes and step to P, where the retest must stay quiet (a trip there
+       steps down again, up to three codes). At the nominal draw of each corner only (listed:
+       trial_samples). The park bench judges its rows where the transient puts the threshold.
+     - wake bench, rows park_trial_quiet and park_trial_trips (CI); ctrl_tb slow-code and load
+       cases
    * - C4
      - QCLK's phase against CLK5 is undefined, so the strobe can fall into the next bit.
      - serious
@@ -126,17 +133,18 @@ severity, the fix (or why there is none) and the test or run that now covers it.
        corners). A1 was measured (38 to 47 mV, limit bench), not raised: doubling it needs about
        3 mA of critical tail at ss_hot, past the DAC's full scale; the dead zone it leaves (about
        7 to 9% of chips parking one code high) is stated in doc/gain_budget.md and listed.
-     - park bench rows park_trial_quiet and park_trial_trips (four corners x 6 samples, CI); wake
-       bench at four corners (CI); sampler bench (design runs)
+     - rows park_trial_quiet and park_trial_trips (wake bench, four corners at the nominal draw,
+       CI); wake bench at four corners (CI); sampler bench (design runs)
    * - F2
      - CI took 73 minutes, the wake bench running the receiver from reset (~36 us) at four corners.
      - serious
-     - The wake bench wakes from a stored park code through the controller's load port (trim
-       search, retest, ramp-height search, bits: ~22 us); from reset it runs at tt and ss_hot as
-       make targets (make sim, make sim_ss_hot). The step limit went from 20 to 37 ps (the
-       resonance the tone follows is measured at the same limit). The blocks grew (the sampler and
-       the ramp took the receiver from ~130 to ~330 MOSFETs, 2.9 ms a time point on one thread),
-       so CI is still over 30 minutes: see README.
+     - The wake bench wakes from a stored calibration through the controller's load port (code,
+       trim, ramp height: no searches; the trim from a 2 us run and the height from four one-bit
+       runs of its own; then the retests and the bits: ~18 us of the receiver in all); from reset it
+       runs at tt and ss_hot as make targets (make sim, make sim_ss_hot). The step limit went from
+       20 to 37 ps and reltol back to 1e-3 (the resonance the tone follows is measured at the same
+       settings). The blocks grew (the sampler and the ramp took the receiver from ~130 to ~330
+       MOSFETs), so CI is still over 30 minutes: see README.
      - clean-clone CI wall time, in the README
    * - F3
      - The ramp-height search judged a height on one quiet bit: a height whose noise trips 30% of
@@ -151,9 +159,11 @@ severity, the fix (or why there is none) and the test or run that now covers it.
      - The park bench's rule assumed perfect detection, so the park rows passed on a code that the
        search on transistors never picked.
      - serious
-     - The park bench runs the controller on transistors: it loads P + 1, the retest must trip
-       within a trial's 8 strobes and step down to P, and the retest at P must stay quiet.
-     - park bench rows park_trial_quiet, park_trial_trips (CI)
+     - The wake bench runs the controller on transistors: it loads P + 1, the retest must trip
+       within a trial's 8 strobes and step down to P, and the retest at P must stay quiet. The park
+       bench takes the threshold where the transient's envelope grows (the admittance only brackets
+       it), so its rows judge the code the trials pick.
+     - rows park_trial_quiet, park_trial_trips (wake bench, CI); park rows (CI)
    * - F5
      - The receiver listens 100 to 140 MHz outside the band at ss_hot and ff_cold.
      - moderate
@@ -176,7 +186,10 @@ severity, the fix (or why there is none) and the test or run that now covers it.
      - The resonance of the tone and of the transient's tank disagreed by 0.7% at a 20 ps step.
      - minor
      - Kept: the wake bench measures the ringing at its own step limit (37 ps now, ~2.5% low) and
-       puts the tone there; it prints f0_ghz and f0_tran_ghz.
+       puts the tone there; it prints f0_ghz and f0_tran_ghz. At reltol 1e-4 the step control cut
+       the step to ~25 ps wherever the tank moved, which moved the transient's resonance by tens of
+       MHz under the tone ('1' 7 mV instead of 24 mV at tt); reltol is 1e-3 now, the step stays at
+       its limit.
      - wake bench
    * - S1
      - A sampler loading the tank only during the search moves the threshold between search and

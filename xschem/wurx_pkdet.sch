@@ -52,7 +52,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -630 0 1 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 280 -600 0 0 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} 280 -600 0 0 {name=l10 lab=vcm}
 C {devices/lab_pin.sym} 320 -570 0 1 {name=l11 lab=vref}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -600 0 0 {name=MF4 L=0.2 W=20 nf=4 mult=1
@@ -61,11 +61,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 -630 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 430 -600 0 0 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} 430 -600 0 0 {name=l14 lab=vcm}
 C {devices/lab_pin.sym} 470 -570 0 1 {name=l15 lab=vref}
 C {devices/lab_pin.sym} 470 -600 0 1 {name=l16 lab=vss}
 T {MF3/MF4: as MF1/MF2 -- the replica at the tank's quiet level (VDD), same current density: vref = quiet s.} 650 -610 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -400 0 0 {name=R1 W=0.35 L=2.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -400 0 0 {name=R1 W=2.85 L=2.85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -430 0 0 {name=l17 lab=s}
 C {devices/lab_pin.sym} 300 -370 0 0 {name=l18 lab=vpk}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l19 lab=vss}
@@ -73,7 +73,7 @@ T {R1: high-po 0.35u x 2u, ~3 kohm -- 10 uA through it puts vpk 26-33 mV below s
 6-15 mV the chain trips at 98-119 mV a node over the four corners (trip_mv; bench detect, schematic). An I x R
 shift has no Vt in it: it holds at ss_cold, where the comparator's width-ratio trip is smallest (least overdrive).} 650 -425 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -230 0 0 {name=l20 lab=s}
+C {devices/lab_pin.sym} 300 -230 0 0 {name=l20 lab=vpk}
 C {devices/lab_pin.sym} 300 -170 0 0 {name=l21 lab=vss}
 C {devices/capa.sym} 450 -200 0 0 {name=C7 m=1 value=5f footprint=1206 device="wire load, est."}
 C {devices/lab_pin.sym} 450 -230 0 0 {name=l22 lab=s}
@@ -202,3 +202,14 @@ T {Operating point, quiet (bench detect's circuit, schematic; tt 1.8 V 27 C / ss
 s ~1.06 / 0.81 V, vref = s within 1 mV, vpk 30 / 31 mV below; ib ~0.86 / 0.90 V.
 MF1-MF4 5 uA each, MS1/MS2 10 uA, MB 20 uA; MR 40 uA in slot 0 only.
 Supply: 40 uA quiet with ib, 48-58 uA mean over a bit (i_ua).} -200 -640 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/res_xhigh_po.sym} 300 1750 0 0 {name=RCA W=0.35 L=40 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 1720 0 0 {name=l74 lab=tp}
+C {devices/lab_pin.sym} 300 1780 0 0 {name=l75 lab=vcm}
+C {devices/lab_pin.sym} 280 1750 0 0 {name=l76 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 450 1750 0 0 {name=RCB W=0.35 L=40 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 450 1720 0 0 {name=l77 lab=tn}
+C {devices/lab_pin.sym} 450 1780 0 0 {name=l78 lab=vcm}
+C {devices/lab_pin.sym} 430 1750 0 0 {name=l79 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1750 0 0 {name=C8 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1720 0 0 {name=l80 lab=vcm}
+C {devices/lab_pin.sym} 600 1780 0 0 {name=l81 lab=vdd}
