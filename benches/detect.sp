@@ -3,7 +3,8 @@
 * What is measured. wurx_pkdet reads the tank nodes tp and tn; wurx_comp compares vpk with vref on the
 * strobe. The tank is stood in for by antiphase 2.44 GHz sources about VDD - dcm, through 2 ohm, with the
 * tank's 2 pF a node as load. dcm is the tank's DC drop below VDD (the coil's resistance times the pair's
-* tail current: a few mV at tt, up to ~20 mV at ss_hot in the receiver); 0 unless stated. The envelope follows one bit of the receiver: slot 0 (0-200 ns) quench and pk_rst;
+* tail current: a few mV at tt, up to ~20 mV at ss_hot in the receiver); 0 unless stated. The envelope
+* follows one bit of the receiver: slot 0 (0-200 ns) quench and pk_rst;
 * slots 1-2 the Q-enhanced settling (time constant 57 ns) to A*exp(-1.5); slots 3-4 the ramp's
 * regeneration, 1.5 Np with a cubic exponent (a square-law ramp current), reaching A at the strobe
 * (900 ns); A held to the end of the bit. A is the per-node amplitude at the strobe.
@@ -34,8 +35,9 @@
 * Left out: devices are silent in transient, so there is no noise here (the model adds it, from .noise);
 * mismatch is not drawn (the offsets are estimated from device areas on the schematics); the tank's
 * own response to the detector's load is replaced by the 2 ohm source.
-* Cost: one ngspice start, an AC point and 24 transients (21 of 1 us, one of 2 us, one of 1.4 us) at a
-* 20 ps step: 15 to 45 minutes a corner on one thread, with the machine's other cores busy.
+* Cost: one ngspice start, an AC point and 23 transients (21 of 1 us, one of 2 us, one of 1.4 us) at a
+* 20 ps step: about an hour a corner on one thread with the machine's other cores busy, so a sign-off
+* configuration that runs it needs minutes = 90 or more on its [[bench]].
 .param A=0.1 A2=0 D=0 dcm=0 f0=2.44e9
 vdd vdd 0 {vdd}
 * envelope (D=1: held at A from 200 ns, tank stops at 600 ns, no reset: the droop run)
@@ -70,7 +72,7 @@ xpk tpk tnk vpk vref pk_rst ib vdd 0 wurx_pkdet
 xcmp vpk vref clk out tpd tnd 0 0 0 0 0 0 0 0 vdd 0 wurx_comp
 .save v(tp) v(vpk) v(vref) v(out) v(clk) v(pk_rst) i(vdd) v(vdd) i(vmp) i(vmn) v(tpd) v(tnd) i(vkp) i(vkn) v(tpk) v(tnk)
 .control
-* -- input capacitance at the quiet operating point
+* -- input capacitance and the detector's loss at the quiet operating point
 ac lin 1 2.44g 2.44g
 let yp = vmp#branch/v(tpd)
 let yn = vmn#branch/v(tnd)

@@ -6,11 +6,15 @@ S {}
 E {}
 T {wurx_pkdet -- differential NMOS peak detector with its replica (Hou, Super-regenerative Receiver for UWB-FM, 5.3 and Fig. 5.10).
 MF1/MF2 follow tp and tn onto the hold node s; the sinks discharge it, so s tracks the envelope's peaks.
-MF3/MF4, the replica, sit at the tank's quiet level (gates at VDD) with the same sink and capacitance: vref.
-vpk is s moved down by the sink current through R1 (~28 mV): the fixed part of the chain's trip level, set by
-a bias current and a poly resistor, so it holds where the comparator's own width-ratio trip shrinks (ss_cold).
-vpk - vref = (rise of s) - 10 uA x R1. Weak inversion: the rise of s is Ut ln I0(A / n Ut): 0.23 A at 50 mV,
-0.38 A at 100 mV, 0.54 A at 200 mV a node (gain_50/100/200, bench detect, tt, schematic).
+MF3/MF4, the replica, sit at the tank's quiet level with the same sink and capacitance: vref. Their gates take the
+tank's DC level through RCA/RCB (the RF cancels at their midpoint vcm; C8 filters what is left), so vref follows the
+coil's drop below VDD and the trip does not.
+vpk is s moved down by the sink current through R1 (~4.7 mV): the fixed part of the chain's trip level, set by
+a bias current and a poly resistor; the comparator's small width ratio adds 1.3-3.4 mV (wurx_comp).
+vpk - vref = (rise of s) - 10 uA x R1. Weak inversion: the rise of s is Ut ln I0(A / n Ut), ~A^2 / (4 n Ut) below
+n Ut: 0.23 A at 50 mV, 0.38 A at 100 mV, 0.53 A at 200 mV a node (gain_50/100/200, bench detect, tt, schematic).
+The chain trips at 42 mV a node at tt, 36-45 mV over the four corners, the same within 0.5 mV with the tank
+0 or 30 mV below VDD (trip_mv, trip_dcm30_mv): under the pair's limit cycle at the ramp's top (50-110 mV).
 An envelope follower, not a peak hold: s decays at ~18 mV/ns, so it follows the ramp's growth with ~2 mV lag;
 it does not hold a peak for 800 ns (droop_mv in bench detect). pk_rst (active high) enters through MI1,
 MI2 re-inverts it; MSW then adds a 40 uA sink that clears s in slot 0.} -200 -1100 0 0 0.25 0.25 {}
@@ -43,8 +47,8 @@ C {devices/lab_pin.sym} 470 -800 0 1 {name=l8 lab=vss}
 T {MF1/MF2: W=20u L=0.2u nf=4 -- 5 uA each at quiet, deep weak inversion (IC ~0.06): the exponential law gives
 the gain above. Area 4 um2: sigma(Vt) 2.5 mV a device with Avt 5 mV um; the kit's weak-inversion mismatch
 (vth0 and voff terms) is nearer 8 mV um, ~4 mV; six mismatch samples of bench detect at tt: dv0_mv 3.4 mV rms.
-Input 25-26 fF a node at 2.44 GHz, equal on tp and tn
-(cin_tp_ff, cin_tn_ff; bench detect, schematic). L=0.2u: transit ~35 ps against the 410 ps period.
+The detector alone loads each tank node with 25-27 fF at 2.44 GHz, equal on tp and tn (schematic; cin_tp_ff, cin_tn_ff
+in bench detect, 68-73 fF, add the sampler's input in track). L=0.2u: transit ~35 ps against the 410 ps period.
 Separate instances: each half draws its own mismatch.} 650 -845 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=MF3 L=0.2 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -64,22 +68,29 @@ C {devices/lab_pin.sym} 470 -630 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 430 -600 0 0 {name=l14 lab=vcm}
 C {devices/lab_pin.sym} 470 -570 0 1 {name=l15 lab=vref}
 C {devices/lab_pin.sym} 470 -600 0 1 {name=l16 lab=vss}
-T {MF3/MF4: as MF1/MF2 -- the replica at the tank's quiet level (VDD), same current density: vref = quiet s.} 650 -610 0 0 0.16 0.16 {}
+T {MF3/MF4: as MF1/MF2 -- the replica, same current density: vref = quiet s. Gates on vcm, the tank's DC level, not on
+VDD: the tank sits below VDD by the coil's drop (a few mV at tt, up to ~20 mV at ss_hot), which with the gates at VDD
+would have added to the trip level (trip_in_mv) one for one; trip_dcm30_mv (tank 30 mV below VDD) is trip_mv within 0.5 mV.} 650 -610 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -400 0 0 {name=R1 W=2.85 L=2.85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -430 0 0 {name=l17 lab=s}
 C {devices/lab_pin.sym} 300 -370 0 0 {name=l18 lab=vpk}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l19 lab=vss}
-T {R1: high-po 0.35u x 2u, ~3 kohm -- 10 uA through it puts vpk 26-33 mV below s (dv0_mv). With the comparator's
-6-15 mV the chain trips at 98-119 mV a node over the four corners (trip_mv; bench detect, schematic). An I x R
-shift has no Vt in it: it holds at ss_cold, where the comparator's width-ratio trip is smallest (least overdrive).} 650 -425 0 0 0.16 0.16 {}
+T {R1: high-po 2.85u x 2.85u, ~470 ohm (tt; 390-540 over the corners) -- 10 uA through it puts vpk 4.1-5.4 mV below s
+(dv0_mv). With the comparator's 1.3-3.4 mV the chain trips at 36-45 mV a node over the four corners (trip_mv; bench
+detect, schematic): the detector's rise at 40 mV is only ~7 mV, so the whole trip level is ~6-7.5 mV (trip_in_mv).
+An I x R shift has no Vt in it and holds at ss_cold, where the comparator's trip is smallest. Wide, so the contact
+heads (~115 ohm) stay a small part of it. The first cut's 0.35u x 2u (~3 kohm, ~30 mV) tripped at ~100 mV.} 650 -425 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -230 0 0 {name=l20 lab=vpk}
 C {devices/lab_pin.sym} 300 -170 0 0 {name=l21 lab=vss}
 C {devices/capa.sym} 450 -200 0 0 {name=C7 m=1 value=5f footprint=1206 device="wire load, est."}
 C {devices/lab_pin.sym} 450 -230 0 0 {name=l22 lab=s}
 C {devices/lab_pin.sym} 450 -170 0 0 {name=l23 lab=vss}
-T {C1: 7u x 7u MIM, ~0.1 pF -- holds s between RF peaks (ripple 10 uA x 205 ps / 0.1 pF ~ 20 mV, smoothed by R1-C2).
-C7: 5 fF -- wire load, est.: the hold node between the followers, MSW, R1 and C1.} 650 -215 0 0 0.16 0.16 {}
+T {C1: 7u x 7u MIM, ~0.1 pF, on vpk beside C2 -- vpk then carries the same capacitance as vref (C1 + C2 against C3 + C4)
+at the strobe's kick. On s behind R1 it left vpk ~0.1 pF short at the kick, which gave the comparator 0.7-3.3 mV of
+extra trip over the corners (as much as the 1.3-3.4 mV it now has in all). s keeps the followers' sources and its
+wiring; R1 into C1 + C2 (~0.25 ns) smooths the followers' ripple at 4.9 GHz.
+C7: 5 fF -- wire load, est.: the hold node between the followers, MSW and R1.} 650 -215 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l24 lab=vpk}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l25 lab=vss}
@@ -199,8 +210,8 @@ C {devices/lab_pin.sym} 430 1550 0 0 {name=l71 lab=rstb}
 C {devices/lab_pin.sym} 470 1580 0 1 {name=l72 lab=vss}
 C {devices/lab_pin.sym} 470 1550 0 1 {name=l73 lab=vss}
 T {Operating point, quiet (bench detect's circuit, schematic; tt 1.8 V 27 C / ss_cold 1.62 V -40 C):
-s ~1.06 / 0.81 V, vref = s within 1 mV, vpk 30 / 31 mV below; ib ~0.86 / 0.90 V.
-MF1-MF4 5 uA each, MS1/MS2 10 uA, MB 20 uA; MR 40 uA in slot 0 only.
+s ~1.04 / 0.81 V, vref = s within 1 mV, vpk 4.7 / 5.1 mV below; vcm = the tank's DC level; ib ~0.86 / 0.90 V.
+MF1-MF4 5 uA each, MS1/MS2 10 uA, MB 20 uA; MR 40 uA in slot 0 only; no DC in RCA/RCB.
 Supply: 40 uA quiet with ib, 48-58 uA mean over a bit (i_ua).} -200 -640 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 1750 0 0 {name=RCA W=0.35 L=40 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1720 0 0 {name=l74 lab=tp}
@@ -213,3 +224,11 @@ C {devices/lab_pin.sym} 430 1750 0 0 {name=l79 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1750 0 0 {name=C8 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1720 0 0 {name=l80 lab=vcm}
 C {devices/lab_pin.sym} 600 1780 0 0 {name=l81 lab=vdd}
+T {RCA/RCB: xhigh-po 0.35u x 40u, ~295 kohm (250-340 over the corners) -- tp and tn to vcm, the replica's gates. The
+RF is antiphase and cancels at vcm, which is an AC ground for it: each tank node sees ~1/R, 2.9-4.0 uS. With the
+followers the detector's loss is 3.4 uS (ss) to 4.5 uS (ff_cold) a node at 2.44 GHz (gin_tp_us, gin_tn_us; bench
+detect, schematic), under 10 uS. No DC flows: tp and tn sit at one DC level. Separate instances.
+C8: 10u x 10u MIM, ~0.2 pF, vcm to vdd -- with RCA || RCB (~150 kohm) tau ~35 ns: the tank's second harmonic, a
+common mode, is ~1000x down at vcm, and the fundamental left by the resistors' mismatch ~500x; the coil's drop,
+which moves with the tail current over a bit, is followed within ~0.1 us. To vdd, so vcm steps with the supply as
+the coil-fed tank nodes do. kT/C on vcm ~0.13 mV rms.} 650 1735 0 0 0.16 0.16 {}

@@ -358,3 +358,12 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   the park (0.8 LSB below the threshold, G = +37 uS) is several mV, comparable to d; and the load
   path allowed one step down only. Fix: the load path steps down up to three codes, retesting each,
   before it falls back (ctrl_tb: load_step_cycles 71; fallback bound 214 cycles).
+- **The detector's hold capacitor behind R1 added 0.7 to 3.3 mV to the bit path's trip.** Failed:
+  detect bench, design runs of the ~40 mV trip: with C1 on the hold node s, behind R1, vpk was
+  ~0.1 pF short of vref at the strobe's kick, so the comparator saw an imbalance as large as its
+  whole built-in trip at the new width ratio. Cause: unequal capacitance on the comparator's two
+  inputs. Fix: C1 moved onto vpk; the leftover is 0.1 to 0.3 mV.
+- **The detect bench's first runs were stopped by signoff's default 30-minute time-out.** Failed:
+  detect bench at three corners on a loaded machine (about an hour a corner). Cause: the bench's
+  15 transients at a 20 ps step. Fix: a configuration that runs detect gives it `minutes = 120`
+  (it is a design aid; signoff/wurx.toml does not run it).

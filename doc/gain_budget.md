@@ -18,7 +18,7 @@ alone, so a node sees i/2).
 | one LSB of G_net near the threshold | 132 uS (codes 16 to 17) | wake bench, bracketing step: G(16) = +115 uS, G(17) = -17 uS |
 | LNA Gm_eff (tank current per volt of source EMF) | 23.0 mS | s11 bench, gm_eff_ms |
 | input-referred noise (EMF, 50 ohm source included) | 1.32 nV/sqrt(Hz) | wake bench, .noise step |
-| trip level, tank amplitude a node | ~100 mV (89 to 118 mV over corners) | detect bench, trip_mv |
+| trip level, tank amplitude a node | 41.6 mV (35.8 to 44.7 mV over corners) | detect bench, trip_mv (design runs of this cut) |
 | ramp unit at the strobe | 14 uA, 58 uS of G_net (x1, x2, x4 by rh) | qdac bench (ramp current at 900 ns) |
 
 ## The two ends of the LSB, without the ramp (slots 1 to 4, T = 800 ns Q-enhanced)
@@ -35,6 +35,26 @@ A fixed trip level must sit above the worst '0' (4.5 mV rms; 3.7 sigma of a Rayl
 ends by nearly the same factor, so it cannot either: the regeneration that a ramp adds at G -> 0 is
 G_ramp T_r / (3 x 2C), but at one LSB below it is smaller by up to LSB x T_r / 2C (9 Np over the
 300 ns ramp). Hence the ramp-height search (controller, step 3).
+
+## The bit path's trip against the limit cycle (tt, one-bit runs at the park)
+
+At the strobe the tank cannot exceed the pair's limit cycle at the ramp's top. One received bit at
+the park (code 17, tt; the logic lines driven by bench sources as the controller drives them; the
+wake bench's input noise; design runs of the schematic before the trip was lowered), tank
+amplitude a node at the strobe:
+
+| rh | 8 | 12 | 16 | 20 | 24 |
+|---|---|---|---|---|---|
+| quiet '0' | 4.5 mV | 24 mV | 73 mV | 85 mV | 96 mV |
+| '1' at -65 dBm | 52 mV | 66 mV | 79 mV | 92 mV | 103 mV |
+
+A '1' settles to ~24 mV before the ramp and a '0' to ~3 mV; the ramp lifts both, the '1' to the
+limit cycle. A trip at ~100 mV sits on the limit cycle itself: no height separates '1' from '0'
+there, and the ramp-height search kept rh = 27, where both stay under it (the first cut's and
+attempt 2's 0000). The trip is now ~40 mV a node (detect bench: 41.6 mV tt, 44.7 ss_hot, 35.8
+ss_cold, 37.7 ff_cold), inside the window at rh ~8: the wake bench at tt keeps rh = 8 ('0' 8.6 mV at
+the strobe) and reads 1011. The margin of the '1' over the trip at the kept height is about 1.25 at
+tt (52 against 42 mV): the limit cycle's A1 (~40 mV) bounds it, and a larger A1 would widen it.
 
 ## The ramp-height search
 
