@@ -72,55 +72,51 @@ at the park, slots 3-4 the ramp, the strobe on CLK5's falling edge in slot 4. Wo
 ## Results
 
 All figures are from the schematic (xschem netlists with junction areas and estimated wire loads;
-nothing is drawn yet), made by the runs S below. Status: met, missed (listed in signoff/pending
-with its reason), or pending (its bench or part is not built).
+nothing is drawn yet), with the controller's RTL co-simulated where said, made by run C1 below.
+Status: met, missed (listed in signoff/pending with its reason), or pending (its bench or part is
+not built).
 
 | row | limit | figure | corner | view | run | status |
 |---|---|---|---|---|---|---|
-| park_decay | <= 0.95 | 0.0157 worst (ss_hot sample 3) | all four, 6 samples each | schematic | S | met |
-| park_grow | >= 1.05 | 0.686 at ss_hot sample 5 (G_net -4.7 uS by AC); all others >= 1.63 | all four, 6 samples each | schematic | S | missed |
-| dac_span | 1 to 63 | threshold code 6 (ff_cold) to 51 (ss_hot) | all four, 6 samples each | schematic | S | met |
-| rx_1011 | 0 errors | tt 3 (read 0000, park 17, rh 27); ss_hot, ss_cold, ff_cold not finished when this cut was submitted (over 97 CPU-minutes each) | all four | schematic + RTL | S | missed |
-| rx_1011_tt | 0 errors | 3 (read 0000; park 17 against an admittance threshold of 18, rh 27, trim 15, 63 cycles from reset release to cal_done) | tt | schematic + RTL | S | missed |
-| power | <= 12 mW | 3.913 mW (mean over the four bits) | tt | schematic | S | met |
-| s11 | <= -8 dB | -11.07 dB worst (ss_hot); tt -13.18 | all four | schematic | S | met |
-| park_trial_quiet (project row) | 0 | 0 at tt, ss_cold, ff_cold; 1 at ss_hot (the retest at 49 tripped after the one at 50) | all four, nominal draw | schematic + RTL | S | missed |
-| park_trial_trips (project row) | 1 | 1 at all four (P + 1 = 18, 50, 18, 6) | all four, nominal draw | schematic + RTL | S | met |
+| park_decay | <= 0.95 | 0.042 worst (ss_cold sample 2) on 18 samples; not measured at tt samples 3, 5 and ss_hot samples 1, 2, 4, 5 (ngspice stopped at the operating point) | all four, 6 samples each | schematic | C1 | missed |
+| park_grow | >= 1.05 | 13.5 worst (ss_hot sample 6) on the same 18 samples | all four, 6 samples each | schematic | C1 | missed |
+| dac_span | 1 to 63 | threshold codes 6 (ff_cold) to 50 (ss_hot) on the same 18 samples | all four, 6 samples each | schematic | C1 | missed |
+| rx_1011 | 0 errors | tt 0 (1011), ff_cold 0 (1011), ss_cold 1 (1111), ss_hot 1 (1111) | all four | schematic + RTL | C1 | missed |
+| rx_1011_tt | 0 errors | 0: read 1011; loaded at 18, stepped to the park 17 (admittance threshold 18), trim 14, rh 8; 24 cycles from reset release to cal_done | tt | schematic + RTL | C1 | met |
+| power | <= 12 mW | 3.827 mW (mean over the four bits) | tt | schematic | C1 | met |
+| s11 | <= -8 dB | -11.07 dB worst (ss_hot); tt -13.18 | all four | schematic | C1 | met |
+| park_trial_quiet (project row) | 0 | 0 at tt, ss_cold, ff_cold; 1 at ss_hot (the retest at 49 tripped on the input noise, held at 48) | all four, nominal draw | schematic + RTL | C1 | missed |
+| park_trial_trips (project row) | 1 | 1 at all four (P + 1 = 18, 50, 18, 6) | all four, nominal draw | schematic + RTL | C1 | met |
 | search_cycles | <= 150 | model not built; ctrl_tb worst 146 (trim search included) | all four | model | - | pending |
 | sensitivity | <= -72 dBm | model not built | all four | model | - | pending |
 | model_threshold | <= 1 LSB | model not built | all four | model | - | pending |
-| ctrl_bench | 0 failures | 0 (around a behavioural stand-in of the receiver, not the model) | tt | RTL | S | met (see note) |
-| ctrl_reset | 0 unknown outputs | 0 | tt | RTL | S | met |
+| ctrl_bench | 0 failures | 0 (around a behavioural stand-in of the receiver, not the model) | tt | RTL | C1 | met (see note) |
+| ctrl_reset | 0 unknown outputs | 0 | tt | RTL | C1 | met |
 | ctrl_slack_slow | >= 0 ns | flow not built | - | - | - | pending |
 | ctrl_slack_fast | >= 0 ns | flow not built | - | - | - | pending |
 | ctrl_route | 0 violations | flow not built | - | - | - | pending |
 | sensitivity_stretch | <= -78 dBm (stretch) | model not built | all four | model | - | pending |
 | offchannel | >= 10 dB (stretch) | model not built | tt | model | - | pending |
 
-S: `signoff sim signoff/wurx.toml BENCH` for every bench of signoff/wurx.toml (wake and trial at
-the four corners, park at the four corners with six samples each, s11, ctrl_tb), started
-2026-12-21 02:49 to 03:44 UTC in the working tree on this machine (8 cores shared by all of them),
-the same circuits and benches as submitted; run folders /work/runs/final on that machine, not kept.
-A whole `signoff run` in a clean clone was started once and stopped after two minutes (see CI
-time). ctrl_bench's row names a bench around the real-number model; until the model exists, its
-bench runs around tests/ctrl/rx_standin.sv (signoff/pending: ctrl_model_bench).
+C1: `.ci/run` (that is, `make test`) on a clean clone of commit 510393c, with an empty HOME, started
+2026-12-21 09:45 UTC on this machine (8 cores, shared for its first 20 minutes with two more wake
+runs); the circuits and benches are the same as submitted (the later commits change comments, the
+detect design aid and the documents). ctrl_bench's row names a bench around the real-number model;
+until the model exists, its bench runs around tests/ctrl/rx_standin.sv (signoff/pending:
+ctrl_model_bench).
 
-Also measured in S, with no row: threshold codes by admittance, nominal (six samples): tt 18
-(18-19), ss_hot 50 (49-51), ss_cold 18 (17-18), ff_cold 6 (6); one LSB of G_net at the
-threshold 127 uS (tt), 46 uS (ss_hot), 128 uS (ss_cold), 266 uS (ff_cold); resonance f0_ghz 2.404
-(tt), 2.265 (ss_hot), 2.281 (ss_cold), 2.553 (ff_cold), lower than the first cut's by the
-sampler's 42 to 47 fF a node; LNA Gm_eff 19.4 to 27.7 mS (s11 bench). Wake at tt: input-referred noise 1.33 nV/sqrt(Hz) (.noise), f0_tran 2.3485 GHz.
+Also from C1, with no row: the wake bench's ramp-height stand-in loaded rh 8 (tt), 12 (ss_hot), 12
+(ss_cold), 14 (ff_cold); cal_cycles 24 (tt), 22 (ff_cold), 24 (ss_cold) from reset release to
+cal_done after the load; power 3.83 (tt), 2.78 (ss_cold), 3.82 mW (ff_cold); resonance as the
+transient sees it 2.344 GHz (tt), 2.229 (ss_cold), 2.482 (ff_cold); LNA Gm_eff 19.4 to 27.7 mS (s11
+bench). The misses at ss_hot and ss_cold read the '0' of 1011 as 1: the bench's two-code back-off of
+the ramp height is ~0.5 Np there (doc/failures.md, attempt 3).
 
-Why rx_1011 is missed at tt (attempt 2 of 3): the search now parks where the admittance puts
-the park (17 against 18), but the ramp-height search kept rh = 27 and no '1' at -65 dBm reached
-the bit path's ~100 mV trip: every bit read 0. Not yet analysed (the run ended as this cut was
-submitted); the ramp at the kept height, the tone against the transient's resonance and the bit
-path's trip are the places to look.
-
-The sampler and the ramp (design runs of their benches, schematic): d = 6.5 to 6.9 mV a node at
-the four corners, trim step 1.15 to 1.19 mV a node, tap step 33 to 98 ps; ramp step at most 0.98 Np
-and span at rh = 31 of 10 to 19 Np; A1 = 38 to 47 mV a node (doc/gain_budget.md). Crossings of
-supply, temperature and passives: doc/crossings.md.
+The bit path (detect bench, design runs of this cut): trip 41.6 mV a node at tt, 44.7 ss_hot, 35.8
+ss_cold, 37.7 ff_cold, within 0.5 mV of that with the tank 30 mV below VDD. The sampler and the
+ramp (design runs): d = 6.5 to 6.9 mV a node, trim step 1.15 to 1.19 mV a node, ramp step at most
+0.98 Np and span at rh = 31 of 10 to 19 Np; A1 = 38 to 47 mV a node (doc/gain_budget.md).
+Crossings of supply, temperature and passives: doc/crossings.md.
 
 ## Commands
 
@@ -132,18 +128,18 @@ supply, temperature and passives: doc/crossings.md.
                     # then signoff/pending
 
 `make test` is what CI runs (.ci/run, which also installs what it uses). `make sim` and
-`make sim_ss_hot` run about 40 us of the receiver each (two hours on one thread) and are not part
-of CI; they have not been run on this cut (signoff/pending: recorded_runs).
+`make sim_ss_hot` run about 45 us of the receiver each (two to three hours on one thread) and are
+not part of CI; they have not been run on this cut (signoff/pending: recorded_runs).
 
-CI time. No clean-clone run of `.ci/run` has completed on this cut: one was started at 02:47 UTC and
-stopped after two minutes, to give the cores to the runs S. From S: a trial run takes 20 to 45
-minutes, a park sample about 5, and a wake run (about 22 us of the receiver from a stored park
-code) over 90 minutes (tt: about 100 minutes; the other three had not finished after 97 CPU-minutes), on one thread each with eight sharing the machine; about 800 CPU-minutes in
-all, so CI takes well over an hour on 8 cores, against the 30 minutes aimed at (signoff/pending:
-ci_time). Profile (ngspice rusage, tt, the receiver held static, 400 ns at a 37 ps step limit):
-10 858 time points, 22 900 iterations (2.1 a point), 4.3 ms a point of which 3.2 ms is device
-load: the receiver has about 330 MOSFETs, against about 130 in the first cut, the sampler and the
-ramp taking most of the rest.
+CI time. C1 took CI_WALL on a clean clone (the line "CI wall time" that .ci/run prints),
+against the 30 minutes aimed at (signoff/pending: ci_time). The wake runs set it: each is about
+18 us of the receiver (the trim run 2 us, four one-bit ramp runs, the load's retests and the bits)
+at about 4 CPU-minutes a microsecond with the co-simulation; a park sample takes 8 to 12 minutes.
+Profile (ngspice rusage, tt, one received bit at the park with static logic, reltol 1e-3, 2 us
+at a 37 ps step limit, one thread, seven such runs sharing the machine; a design run): 56 000 time
+points, 161 000 iterations (2.9 a point), 293 s, 5.2 ms a point of which 3.8 ms is device load: the
+receiver has about 330 MOSFETs, against about 130 in the first cut, the sampler and the ramp taking
+most of the rest.
 
 ## Sign-off
 
@@ -157,7 +153,7 @@ signoff/pending, which CI prints. This cut ends OPEN.
 ## Files
 
 xschem/ leaf schematics and symbols; spice/ the coil model, core and top; rtl/ the controller;
-benches/ the sign-off benches (s11.sp; park.tcl, which is also the trial bench; wake.tcl; both with
+benches/ the sign-off benches (s11.sp; park.tcl; wake.tcl, which also gives the trial rows; both with
 rx_lib.tcl) and design aids (tank.sp, qdac.sp, limit.sp, sampler.sp, detect.sp, run with
 `signoff sim` and a scratch configuration); tests/ the benches' own tests, the controller's
 self-checking bench and the planted fault; signoff/ the configuration, the locked limits and the

@@ -367,3 +367,22 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   detect bench at three corners on a loaded machine (about an hour a corner). Cause: the bench's
   15 transients at a 20 ps step. Fix: a configuration that runs detect gives it `minutes = 120`
   (it is a design aid; signoff/wurx.toml does not run it).
+- **1011 read 1111 at ss_hot and ss_cold (attempt 3 of 3 for rx_1011).** Failed: run C1 (clean-clone
+  CI, schematic + RTL): with the bit path at ~40 mV, tt and ff_cold read 1011; at ss_hot (held at
+  48, rh 12) and ss_cold (17, rh 12) the '0' read 1. Cause: the wake bench's stand-in for the
+  ramp-height search keeps the highest height whose one quiet bit read 0 and loads two codes less;
+  at the ss corners a code of rh is ~0.25 Np of regeneration (ramp runs at ss_hot: 7.5, 18.9 and
+  31 mV for a quiet bit at rh 8, 12 and 14), against ~0.4 at tt, so the back-off is ~0.5 Np where
+  the controller's own search (several quiet bits at the last heights, one 1.2 Np step of back-off)
+  is sized for 1.2 Np, and a '0' trips on the noise. At ss_hot the load also held one code lower
+  than the ramp runs' code. Fix: not made in this cut; the stand-in's back-off should be set in
+  regeneration (amplitude of the quiet bit at the strobe a factor ~3.3 under the trip), or the
+  controller's own search run on the loaded code.
+- **Six park samples stopped at the operating point (run C1).** Failed: park bench at tt samples 3
+  and 5 and ss_hot samples 1, 2, 4 and 5: "singular matrix: check node xtop.xcore.xpk.vcm" in the
+  AC start (ngspice recovered by gmin stepping; the bench stops on the warning), or the envelope
+  transient stopped at t = 7 fs with a time step too small at the replica follower MF4. Cause: the
+  detector's new common-mode node (two 295 kohm resistors from the tank nodes and a 0.2 pF MIM to
+  VDD, feeding only gates) leaves the operating point ill-conditioned at some mismatch draws; the
+  nominal draws and 18 samples run. Fix: not made; a DC path that defines vcm more firmly, or an
+  initial condition, is the candidate.
