@@ -131,8 +131,10 @@ Crossings of supply, temperature and passives: doc/crossings.md.
 `make sim_ss_hot` run about 45 us of the receiver each (two to three hours on one thread) and are
 not part of CI; they have not been run on this cut (signoff/pending: recorded_runs).
 
-CI time. C1 took CI_WALL on a clean clone (the line "CI wall time" that .ci/run prints),
-against the 30 minutes aimed at (signoff/pending: ci_time). The wake runs set it: each is about
+CI time. C1 took 70 min 38 s of wall time on a clean clone (4238 s by the shell's `time` around
+.ci/run; its `make test` ended on the pending list of the commit it ran, which still named rows that
+this cut mends, so .ci/run stopped before printing its own "CI wall time" line; the list has been
+fitted since), against the 30 minutes aimed at (signoff/pending: ci_time). The wake runs set it: each is about
 18 us of the receiver (the trim run 2 us, four one-bit ramp runs, the load's retests and the bits)
 at about 4 CPU-minutes a microsecond with the co-simulation; a park sample takes 8 to 12 minutes.
 Profile (ngspice rusage, tt, one received bit at the park with static logic, reltol 1e-3, 2 us
