@@ -232,3 +232,8 @@ C8: 10u x 10u MIM, ~0.2 pF, vcm to vdd -- with RCA || RCB (~150 kohm) tau ~35 ns
 common mode, is ~1000x down at vcm, and the fundamental left by the resistors' mismatch ~500x; the coil's drop,
 which moves with the tail current over a bit, is followed within ~0.1 us. To vdd, so vcm steps with the supply as
 the coil-fed tank nodes do. kT/C on vcm ~0.13 mV rms.} 650 1735 0 0 0.16 0.16 {}
+C {devices/code_shown.sym} -200 1900 0 0 {name=NODESET only_toplevel=false value=".nodeset v(vcm)=1.8"}
+T {NODESET: a starting guess for the operating point only. The kit's poly resistors are written with a voltage coefficient
+that grows with |v|, so their current levels off at large voltage; at some mismatch draws Newton's method then settles
+vcm at about -7e14 V, a false root (park bench, tt sample 3 and ss_hot sample 1). The guess puts it near VDD, where the
+true root is; it does not move the circuit.} -200 1980 0 0 0.16 0.16 {}
