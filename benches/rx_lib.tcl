@@ -34,9 +34,21 @@ proc lowest_below {gtable limit} {
 
 # Write a deck, run ngspice on it in dir, and return its log. Any ngspice error fails.
 proc run_ngspice {dir name text} {
-    set f [open [file join $dir $name.sp] w]; puts $f $text; close $f
-    set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1} err]} {
+    return [run_ngspice_finish [run_ngspice_start $dir $name $text]]
+}
+
+# The same in two halves, so that a bench can run two independent decks side by side (one
+# ngspice, one thread each): start returns a handle, finish waits for that run and returns its log.
+proc run_ngspice_start {dir name text} {
+    set sp [file join $dir $name.sp]; set log [file join $dir $name.log]
+    set f [open $sp w]; puts $f $text; close $f
+    # opened for writing, since all its output goes to the log; closing waits for it
+    return [list [open [list | ngspice -b $sp >& $log] w] $name $log]
+}
+
+proc run_ngspice_finish {handle} {
+    lassign $handle chan name log
+    if {[catch {close $chan} err]} {
         error "rx_lib: ngspice failed on $name: $err (see $log)"
     }
     set f [open $log]; set out [read $f]; close $f

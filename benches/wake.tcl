@@ -29,9 +29,13 @@
 #     cal_done, and the RF pin gets 1011 at -65 dBm (356 uV EMF peak), OOK at the transient's
 #     resonance, from the first bit edge after cal_done (the bench's pattern generator: XSPICE
 #     flip-flops, a shift register of cal_done clocked by QCLK). The input-referred noise of step 2
-#     is on the RF pin throughout, the retests included. The run stops one bit after the pattern's
+#     is on the RF pin throughout, the retests included. The run stops 150 ns after the pattern's
 #     end. With the argument `reset` the controller calibrates from reset instead (load low: trim,
 #     threshold search, retest, ramp-height search), and steps 4 and 5 are skipped.
+#     Steps 4 and 5 run side by side (two ngspice starts, one thread each).
+# Arguments for the recorded runs outside CI (Makefile): arf=V (the tone's EMF peak), iref=A (the
+# bench's bias), rst2=S (a second reset, 300 ns, from S: the run then goes on to the calibration
+# after it, and the bits are read from the pattern after the last cal_done).
 # The noise is an estimate from .noise: devices are silent in transient, so seeded trrandom sources
 # at the RF pin carry all of it, as narrow-band noise about the tone.
 # A bit is read from data 100 ns after the bit's end (valid high in slot 0 of the next bit).
@@ -40,7 +44,8 @@
 # counted: it is RTL), park_code, thr_code, rh_code, trim_code, cal_err, cal_cycles (CLK5 cycles
 # from reset release to cal_done; search_cycles from reset), trip_one_up, trip_at_park, retests (kicks
 # of the load's retests), held_code (the code at the run's end), rh_kept, rh_loaded, ramp_trial_N (mV),
-# f0_ghz, f0_tran_ghz, noise_nv (nV/sqrt(Hz)).
+# f0_ghz, f0_tran_ghz, noise_nv (nV/sqrt(Hz)), unknown_lines (controller lines left unknown for
+# 1 ns or more), cal_done_edges.
 
 source [file join [file dirname [info script]] rx_lib.tcl]
 
@@ -110,20 +115,28 @@ echo ring \$&t1 \$&t41
 .endc"
 }
 
-# The pattern generator: cal_done shifted by QCLK; 1011 is s1.!s2 + s3.!s5; done is s6.
-set pattern_extra {ap1 cdd qclkd null null s1 n1 pdff
+# The pattern generator: cal_done shifted by QCLK; 1011 is s1.!s2 + s3.!s5. The run stops 150 ns
+# after the fourth bit's end (s5 through a 300 ns edge), the last bit read: done is s5 and arm; arm
+# is high from tarm (0, or after a second reset the first pattern's s5 has passed).
+proc pattern_extra {tarm} {
+    set arm [expr {$tarm > 0 ? "pwl(0 0 $tarm 0 [expr {$tarm + 1e-9}] {vdd})" : "{vdd}"}]
+    return "ap1 cdd qclkd null null s1 n1 pdff
 ap2 s1 qclkd null null s2 n2 pdff
 ap3 s2 qclkd null null s3 n3 pdff
 ap4 s3 qclkd null null s4 n4 pdff
 ap5 s4 qclkd null null s5 n5 pdff
-ap6 s5 qclkd null null s6 n6 pdff
-apa [s1 n2] g1 pand
-apb [s3 n5] g2 pand
-apo [g1 g2] gate por
-apd [s6] [donea] gbridge
+apa \[s1 n2\] g1 pand
+apb \[s3 n5\] g2 pand
+apo \[g1 g2\] gate por
+varm armv 0 $arm
+aarm \[armv\] \[arm\] adcb
+apn \[s5 arm\] dn pand
+apd \[dn\] \[donea\] gstop
 .model pdff d_dff(clk_delay=1n)
 .model pand d_and
-.model por d_or}
+.model por d_or
+.model gstop dac_bridge(out_low=0 out_high=1 t_rise=300n t_fall=1n)"
+}
 
 # The trim run's extra lines: the RF gate held low; done at the first kick, or at cal_done (a trim
 # search with no usable flip raises cal_err and cal_done without a kick), through a 5 ns edge so
@@ -152,13 +165,19 @@ wrdata [file join $dir trim.txt] $lines
 }
 
 # Step 4: the flip code c0 of the sampler's trim, from the controller's trim search on transistors.
-# Returns {c0 err}: err 1 when the search raised cal_err (no usable flip).
-proc trim_run {dir h n root vdd} {
-    global trelease tmax K
+# trim_start starts the run (it needs nothing from step 5, so the two run side by side); trim_finish
+# waits for it and returns {c0 err}: err 1 when the search raised cal_err (no usable flip).
+proc trim_start {dir h n root} {
+    global trelease tmax trim_extra
     set sub [file join $dir trim]; file mkdir $sub
     set opts [dict create trel $trelease load 0 code 0 f0 2.44e9 sigma 0 arf 0]
-    global trim_extra
-    set text [run_ngspice $sub trim [cosim_deck $h $n $root $opts $trim_extra [trim_control $sub [expr {$trelease + 3e-6}] $tmax]]]
+    return [run_ngspice_start $sub trim [cosim_deck $h $n $root $opts $trim_extra [trim_control $sub [expr {$trelease + 3e-6}] $tmax]]]
+}
+
+proc trim_finish {handle dir vdd} {
+    global K
+    set sub [file join $dir trim]
+    set text [run_ngspice_finish $handle]
     set tab [table_until [read_table [file join $sub trim.txt]] [read_value $text tend]]
     set t [dict get $tab time]
     set kicks [rising_edges $t [dict get $tab v(ki)] [expr {$vdd / 2}]]
@@ -201,7 +220,7 @@ proc ramp_run {dir h n root code f0 sigma vdd} {
 }
 
 proc wake_control {dir tcap tmax vdd} {
-    set tab {v(ki) v(cal) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(t4) v(t3) v(t2) v(t1) v(t0) v(ce)}
+    set tab {v(ki) v(cal) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(t4) v(t3) v(t2) v(t1) v(t0) v(ce) v(cd) v(da) v(va) v(h4) v(h3) v(h2) v(h1) v(h0)}
     set lines ""
     foreach k {0 1 2 3} {
         append lines "let t = tb + [expr {($k + 1) * 1e-6 + 100e-9}]\nmeas tran d$k find v(da) at=\$&t\nmeas tran v$k find v(va) at=\$&t\necho bit $k \$&d$k \$&v$k\n"
@@ -213,9 +232,9 @@ proc wake_control {dir tcap tmax vdd} {
 save v(cmp) v(da) v(va) v(cd) v(ce) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(h4) v(h3) v(h2) v(h1) v(h0) v(t4) v(t3) v(t2) v(t1) v(t0) v(cal) v(qo) v(re) v(cc) v(pr) v(ki) v(gatea) v(donea) i(vdd) v(xtop.tp) v(xtop.tn) v(xtop.vpk) v(xtop.vref)
 stop when v(donea) > 0.5
 tran 1n $tcap 0 $tmax
-meas tran tcal when v(cd)=[expr {$vdd / 2.0}] rise=1
+meas tran tcal when v(cd)=[expr {$vdd / 2.0}] rise=last
 echo calibrated \$&tcal
-meas tran tgate when v(gatea)=0.5 rise=1
+meas tran tgate when v(gatea)=0.5 rise=1 td=\$&tcal
 let tb = floor(tgate*1e6 + 0.5)*1e-6
 echo pattern_start \$&tb
 let p = -$vdd*i(vdd)
@@ -232,8 +251,24 @@ wrdata [file join $dir wake.txt] $tab
 .endc"
 }
 
+# How many of the table's logic lines sit at the dac_bridge's unknown level (out_undef, 0.5 V) at
+# two table points in a row (1 ns apart): an edge (200 ps) crosses it at one point at most.
+proc unknown_lines {tab} {
+    set n 0
+    dict for {name values} $tab {
+        if {$name eq "time"} { continue }
+        set prev 0
+        foreach v $values {
+            set x [expr {abs($v - 0.5) < 0.05}]
+            if {$x && $prev} { incr n; break }
+            set prev $x
+        }
+    }
+    return $n
+}
+
 proc main {args} {
-    global env trelease tn tmax pattern arf pattern_extra
+    global env trelease tn tmax pattern arf
     set mode load; set more [dict create]
     foreach a $args {
         if {$a in {load reset}} { set mode $a; continue }
@@ -273,27 +308,44 @@ echo innoise \$&en
     set opts [dict merge [dict create trel $trelease load $load code $park f0 $ft sigma $sigma arf $arf] [dict remove $more arf]]
     if {$load} {
         # 4. the trim, 5. the ramp height: what the stored calibration holds
-        lassign [trim_run $dir $h $n $root $vdd] c0 terr
+        set trim [trim_start $dir $h $n $root]
+        if {[catch {ramp_run $dir $h $n $root $park $ft $sigma $vdd} ramp]} {
+            catch {run_ngspice_finish $trim}
+            error $ramp
+        }
+        lassign $ramp kept rh_in
+        lassign [trim_finish $trim $dir $vdd] c0 terr
         puts "trim_err = $terr"
         if {$terr} { error "wake: the trim search found no usable flip (cal_err): nothing to load" }
-        lassign [ramp_run $dir $h $n $root $park $ft $sigma $vdd] kept rh_in
         puts "rh_kept = $kept"
         puts "rh_loaded = $rh_in"
         dict set opts code [expr {$park + 1}]
         dict set opts trim_in $c0
         dict set opts rh_in $rh_in
-        # release, quench, up to four retests of 17 cycles, the bit edge, four bits and one more
-        set tcap [expr {$trelease + 76 * 200e-9 + 6.2e-6}]
+        # release, quench, up to four retests of 17 cycles, the bit edge and four bits
+        set tcap [expr {$trelease + 76 * 200e-9 + 5.2e-6}]
     } else {
         set tcap 45e-6
     }
+    # a second reset (rst2): the run goes on to a whole calibration after it, and the bits are read
+    # from the pattern that follows the last cal_done
+    set tarm 0
+    if {[dict exists $more rst2]} {
+        set r2 [dict get $more rst2]
+        set tarm [expr {$r2 + 4.6e-6}]
+        set tcap [expr {$r2 + 300e-9 + $tcap - $trelease}]
+    }
     # 6. the receiver, the controller acting; the search's decisions are read from its logic lines
     # even where the run fails to reach the pattern
-    set failed [catch {run_ngspice $dir wake_tran [cosim_deck $h $n $root $opts $pattern_extra [wake_control $dir $tcap $tmax $vdd]]} text]
+    set failed [catch {run_ngspice $dir wake_tran [cosim_deck $h $n $root $opts [pattern_extra $tarm] [wake_control $dir $tcap $tmax $vdd]]} text]
+    set log [file join $dir wake_tran.log]
+    set f [open $log]; set logtext [read $f]; close $f
+    set tab [table_until [read_table [file join $dir wake.txt]] [read_value $logtext tend]]
+    # the controller's lines at the bridges' unknown level (0.5 V) for two table points or more
+    puts "unknown_lines = [unknown_lines $tab]"
+    puts "cal_done_edges = [llength [rising_edges [dict get $tab time] [dict get $tab v(cd)] [expr {$vdd / 2}]]]"
     if {$load} {
-        set log [file join $dir wake_tran.log]
-        set f [open $log]; set logtext [read $f]; close $f
-        set dec [trial_decisions [table_until [read_table [file join $dir wake.txt]] [read_value $logtext tend]] [expr {$park + 1}] $vdd]
+        set dec [trial_decisions $tab [expr {$park + 1}] $vdd]
         set one_up [trip_one_up $dec $park 200e-9]
         # trip_at_park is judged only where the retest at P ran (P + 1 tripped and stepped down)
         set at_park [expr {[lindex $dec 2] == $park ? [trip_at_park $dec $park 2] : 1}]

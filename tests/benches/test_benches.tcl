@@ -123,6 +123,14 @@ if {[catch {run_ngspice $dir fake_envelope $fake} text]} {
     check "growing code: exp(+2)" {[near [env_ratio $text 14] [expr {exp(2.0)}] 0.01]}
 }
 fails "ngspice error fails the bench" { run_ngspice $dir broken "* broken\nx1 a b nosuchcell\n.tran 1n 10n\n.end\n" }
+# two runs side by side: each log comes back to its own finish, and a failing one still fails
+set ha [run_ngspice_start $dir side_a "* a\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho side_a_ok\n.endc\n.end\n"]
+set hb [run_ngspice_start $dir side_b "* broken\nx1 a b nosuchcell\n.tran 1n 10n\n.end\n"]
+fails "side-by-side run with an error fails" { run_ngspice_finish $hb }
+check "side-by-side run returns its own log" {[string match "*side_a_ok*" [run_ngspice_finish $ha]]}
+# --- wake: unknown_lines (0.5 V for two table points) ---
+check "unknown line held 2 points" {[unknown_lines [dict create time {0 1 2 3} v(a) {0 0.5 0.52 1.8} v(b) {0 0.5 1.8 0.5}]] == 1}
+check "edges are not unknown" {[unknown_lines [dict create time {0 1 2} v(a) {0 0.5 1.8} v(b) {1.8 0.49 0}]] == 0}
 
 # --- wake: read_bits, code_of, gate_pwl, read_value ---
 set bits "bit 0 1.79 1.8\nbit 1 0.01 1.8\nbit 2 1.8 1.79\nbit 3 1.78 1.8\n"
