@@ -67,17 +67,15 @@ proc need_env {names} {
     }
 }
 
-# The whole receiver with its logic lines held by bench levels: code from cval, the rest low.
-# RF: a 50 ohm source at the RF pin, arf (EMF peak) for five cycles of frf from t0; vrf is the
-# input of .noise (and may carry a source of its own, rfsrc). iac is a differential test current into the tank for the admittance (AC only).
-proc static_deck {header netlist root control {rfsrc "dc 0"}} {
-    return "* wurx receiver held static
-.include $header
+# The decks' common head: the netlists, the parameters params (cval among them), the supply, the
+# bench's bias and the code lines c5..c0 from cval.
+proc static_head {header netlist root params} {
+    return ".include $header
 .include $netlist
 .include $root/spice/wurx_coil.spice
 .include $root/spice/wurx_core.spice
 .include $root/spice/wurx_top.spice
-.param cval=0 arf=0 frf=2.44e9 t0=100n
+.param $params
 .func bit(v,k) {floor(v/2**k) - 2*floor(v/2**(k+1))}
 vdd vdd 0 {vdd}
 * the bench's bias: 20 uA with 1 Meg of output resistance
@@ -88,7 +86,15 @@ vc4 c4 0 {vdd*bit(cval,4)}
 vc3 c3 0 {vdd*bit(cval,3)}
 vc2 c2 0 {vdd*bit(cval,2)}
 vc1 c1 0 {vdd*bit(cval,1)}
-vc0 c0 0 {vdd*bit(cval,0)}
+vc0 c0 0 {vdd*bit(cval,0)}"
+}
+
+# The whole receiver with its logic lines held by bench levels: code from cval, the rest low.
+# RF: a 50 ohm source at the RF pin, arf (EMF peak) for five cycles of frf from t0; vrf is the
+# input of .noise (and may carry a source of its own, rfsrc). iac is a differential test current into the tank for the admittance (AC only).
+proc static_deck {header netlist root control {rfsrc "dc 0"}} {
+    return "* wurx receiver held static
+[static_head $header $netlist $root "cval=0 arf=0 frf=2.44e9 t0=100n"]
 vlo lo 0 0
 vrf rfa 0 $rfsrc
 brf rfs rfa v = (time > t0 && time < t0 + 5/frf) ? arf*sin(2*3.14159265*frf*(time - t0)) : 0
@@ -184,23 +190,7 @@ proc bits_deck {header netlist root f0 sigma control} {
     set V "{vdd}"
     set e 200e-12
     return "* wurx receiver, one received bit driven by bench sources
-.include $header
-.include $netlist
-.include $root/spice/wurx_coil.spice
-.include $root/spice/wurx_core.spice
-.include $root/spice/wurx_top.spice
-.param cval=0 rhv=0
-.func bit(v,k) {floor(v/2**k) - 2*floor(v/2**(k+1))}
-vdd vdd 0 {vdd}
-* the bench's bias: 20 uA with 1 Meg of output resistance
-iref vdd iref 20u
-rref vdd iref 1meg
-vc5 c5 0 {vdd*bit(cval,5)}
-vc4 c4 0 {vdd*bit(cval,4)}
-vc3 c3 0 {vdd*bit(cval,3)}
-vc2 c2 0 {vdd*bit(cval,2)}
-vc1 c1 0 {vdd*bit(cval,1)}
-vc0 c0 0 {vdd*bit(cval,0)}
+[static_head $header $netlist $root "cval=0 rhv=0"]
 vh4 h4 0 {vdd*bit(rhv,4)}
 vh3 h3 0 {vdd*bit(rhv,3)}
 vh2 h2 0 {vdd*bit(rhv,2)}

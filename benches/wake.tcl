@@ -149,18 +149,24 @@ adb [done] [donea] gslow
 .model por d_or
 .model gslow dac_bridge(out_low=0 out_high=1 t_rise=5n t_fall=5n)}
 
+# The control lines that end a run: its last time point (tend), and the vectors in names on the
+# tran step's grid, written to file as a table (read_table).
+proc table_lines {file names} {
+    return "let tend = time\[length(time) - 1\]
+echo tend \$&tend
+linearize $names
+set wr_singlescale
+set wr_vecnames
+wrdata $file $names"
+}
+
 proc trim_control {dir tstop tmax} {
     set lines {v(ki) v(cal) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(t4) v(t3) v(t2) v(t1) v(t0) v(ce)}
     return ".control
 save $lines v(donea)
 stop when v(donea) > 0.5
 tran 1n $tstop 0 $tmax
-let tend = time\[length(time) - 1\]
-echo tend \$&tend
-linearize $lines
-set wr_singlescale
-set wr_vecnames
-wrdata [file join $dir trim.txt] $lines
+[table_lines [file join $dir trim.txt] $lines]
 .endc"
 }
 
@@ -242,12 +248,7 @@ let tb4 = tb + 4e-6
 meas tran pavg avg p from=\$&tb to=\$&tb4
 echo power \$&pavg
 $lines
-let tend = time\[length(time) - 1\]
-echo tend \$&tend
-linearize $tab
-set wr_singlescale
-set wr_vecnames
-wrdata [file join $dir wake.txt] $tab
+[table_lines [file join $dir wake.txt] $tab]
 .endc"
 }
 

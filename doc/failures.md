@@ -383,6 +383,11 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   AC start (ngspice recovered by gmin stepping; the bench stops on the warning), or the envelope
   transient stopped at t = 7 fs with a time step too small at the replica follower MF4. Cause: the
   detector's new common-mode node (two 295 kohm resistors from the tank nodes and a 0.2 pF MIM to
-  VDD, feeding only gates) leaves the operating point ill-conditioned at some mismatch draws; the
-  nominal draws and 18 samples run. Fix: not made; a DC path that defines vcm more firmly, or an
-  initial condition, is the candidate.
+  VDD, feeding only gates). The operating point at tt sample 3 held vcm at -7.2e14 V: the kit writes
+  its poly resistors with a voltage coefficient that grows with |v| (a body resistance times
+  sqrt(1 + (k v)^2)), so at large voltage their current levels off and Newton's method has a false
+  root; at some mismatch draws it lands there (ss_hot sample 1 logged an overflow in the body
+  resistor's expression on the way). Fix: a `.nodeset v(vcm)=1.8` inside wurx_pkdet, a starting
+  guess for the operating point only; tt sample 3 then settles vcm at 1.797 V. Park bench, design
+  run of tt and ss_hot at six samples each: all twelve measured and met (decay worst 0.027 at tt
+  sample 5, grow worst 13.5 at ss_hot sample 6, threshold codes 18-19 and 50-52).
