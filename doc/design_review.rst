@@ -173,9 +173,11 @@ severity, the fix (or why there is none) and the test or run that now covers it.
    * - F6
      - No received bit drew detector or comparator mismatch.
      - moderate
-     - Three mismatch samples of the whole receiver at tt, outside CI, with the sampler's trim
-       searched on each.
-     - README, recorded runs
+     - Three mismatch samples of the whole receiver at tt, outside CI (every device drawn), on the
+       wake bench's load path with the trim from each sample's own trim run: trims 14, 19 and 13;
+       bits 0000, 0011 and 1011. The misses come from the ramp's start level and from the
+       stand-in's ramp runs coming before the retests (doc/failures.md); listed.
+     - doc/recorded_runs.md (make rec_mismatch); signoff/pending: recorded_runs
    * - F7
      - Source files opened with paragraphs of ports, steps and timing.
      - minor

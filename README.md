@@ -124,12 +124,19 @@ Crossings of supply, temperature and passives: doc/crossings.md.
     make sim        # the whole receiver from reset at typical, on transistors, with the controller
                     # acting (trim, threshold search, retest, ramp-height search): prints the bits
     make sim_ss_hot # the same at slow-hot
+    make rec        # the other recorded runs outside CI: three mismatch samples, bad inputs, supply
     make test       # the project's own tests, then `signoff run` on each configuration in signoff/,
                     # then signoff/pending
 
-`make test` is what CI runs (.ci/run, which also installs what it uses). `make sim` and
-`make sim_ss_hot` run about 45 us of the receiver each (two to three hours on one thread) and are
-not part of CI; they have not been run on this cut (signoff/pending: recorded_runs).
+`make test` is what CI runs (.ci/run, which also installs what it uses). `make sim`, `make
+sim_ss_hot` and `make rec` are not part of CI: the from-reset runs are about 36 us of the receiver
+(two to three hours on one thread), the others 10 to 25 us each. Their outcomes are in
+doc/recorded_runs.md. From reset (schematic + RTL, 2026-12-21, commit b8d785a):
+
+| run | bits | park (admittance threshold) | rh | trim | search_cycles | power |
+|---|---|---|---|---|---|---|
+| make sim (tt) | 1011, 0 errors | 17 (18) | 7 | 14 | 98 | 3.827 mW |
+| make sim_ss_hot | 1111, 1 error | 48 (50) | 13 | 14 | 93 | 4.517 mW |
 
 CI time. C1 took 70 min 38 s of wall time on a clean clone (4238 s by the shell's `time` around
 .ci/run; its `make test` ended on the pending list of the commit it ran, which still named rows that

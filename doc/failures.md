@@ -391,3 +391,37 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   guess for the operating point only; tt sample 3 then settles vcm at 1.797 V. Park bench, design
   run of tt and ss_hot at six samples each: all twelve measured and met (decay worst 0.027 at tt
   sample 5, grow worst 13.5 at ss_hot sample 6, threshold codes 18-19 and 50-52).
+
+## Recorded runs (outside CI, schematic + RTL; doc/recorded_runs.md)
+
+- **The ramp's start level has memory, so a bit's regeneration depends on the bits before it.**
+  Failed: the receiver from reset at ss_hot (`make sim_ss_hot`) read 1111 although the controller's
+  own ramp-height search picked rh 13 (park 48): the cause given under attempt 3 above (the wake
+  bench's two-code back-off) is not the whole story. Two bits with static logic at ss_hot (park 48,
+  rh 13, the same seeded input noise; design runs "10" and "00"): the second, quiet bit read 1 in
+  both, at 73 mV a node at the strobe, while the same quiet bit as the first bit of a run read 0 at
+  8.3 mV. It is not the '1' before it: the second bit's waveforms are the same in both runs. The
+  ramp MIM (vramp) started the first bit at 0.417 V (its rest, vst) and the second at 0.466 V.
+  Cause: while ramp_en is low, MN2 resets vramp onto vst, which only the start-level replica MR0
+  holds, at ~60 nA in weak inversion; the 2 pF MIM then settles with a time constant of about
+  C n Ut / I = 1.5 us, against the 600 ns that ramp_en is low each bit. The generator units start
+  in weak inversion, so +49 mV of start level is about three times their first current and ~1 Np
+  more regeneration. The wake bench's ramp stand-in judges a first bit after the operating point,
+  the weakest ramp, so it overrates the height. Fix: not made (rx_1011 has had its three attempts):
+  vst needs a driven reset, a small buffer or a much stronger replica.
+- **The retest at the admittance park trips on the input noise at tt too.** Failed: wake bench on
+  the load path at tt: mismatch samples 1 of 3, and the supply at 1.62 and 1.98 V: the retest at P
+  (one below the admittance threshold) tripped and the load held one code lower (trip_at_park 1).
+  Cause: the Q-enhanced noise with the LNA's input noise reaches d within 16 strobes closer under
+  the threshold than the estimate in doc/gain_budget.md (kT/C alone). The controller steps down as
+  designed.
+- **The wake bench's ramp stand-in judges a code that the load does not keep.** Failed: the same
+  three runs read 0000: the ramp runs, at the admittance park, kept rh 4 to 6 (their quiet bits
+  trip early, that close to the threshold), the load then held one code lower, and rh 2 to 4 gave
+  a '1' too little regeneration to trip. Cause: the stand-in's ramp runs come before the load's
+  retests and do not see where the retests end. Fix: not made (as above); the controller's own
+  search after the retest, or the ramp runs at the held code, is the remedy.
+- **ngspice stopped 34 ns into a '1' at -20 dBm.** Failed: wake bench on the load path at tt with
+  the tone at 63.2 mV EMF peak: the load held the park 17 (trip_one_up 1, trip_at_park 0, no
+  unknown line), then "time step too small" at 6.034 us at the controller's output bridge. Cause not
+  isolated. Fix: not made; the case is listed (signoff/pending: recorded_runs).

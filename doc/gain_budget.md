@@ -105,7 +105,12 @@ a_pred over a_d). Past the threshold the pair's limit cycle is A = A1 sqrt(dG / 
   (1.7 d / A1)^2 of an LSB of it: 0.07 LSB at tt, 0.09 at ss_hot: about 7 to 9% of chips.
 - It lands one code low when the Q-enhanced noise just below the threshold reaches d within a
   trial: sqrt(kT/C x G_noise / G_net) is about 1.4 mV rms at 0.05 LSB, so this zone is a few
-  hundredths of an LSB.
+  hundredths of an LSB by that estimate. The transistors say otherwise: with the LNA's input noise
+  on the RF pin (noise_nv 1.3 to 1.8 nV/sqrt(Hz)), the 16-strobe retest at the code one below the
+  admittance threshold tripped at ss_hot (run C1, 0.8 LSB below) and in three of five runs at tt
+  (mismatch sample 1 of 3, and the supply at 1.62 and 1.98 V; doc/recorded_runs.md), and the
+  controller held one code lower. The low dead zone is wider than estimated; it has not been
+  measured as a fraction of an LSB.
 
 A1 stays near 40 mV against the 80 mV aimed at: doubling it needs about twice the pair's overdrive,
 which raises the critical current to about 3 mA at ss_hot, past the DAC's 2.02 mA full scale

@@ -1,0 +1,54 @@
+# Recorded runs outside CI
+
+The whole receiver on transistors (schematic; nothing is drawn yet) with the controller's RTL
+co-simulated, run on 2026-12-21 on this machine, one ngspice thread a run, with the input noise
+of the wake bench's .noise step on the RF pin and fixed seeds. Each is a Makefile target (`make
+sim`, `make sim_ss_hot`, `make rec_NAME`) writing its own folder under build/. The from-reset runs
+ran at commit b8d785a, the others at 2f0fc26; the circuits and the controller are those of the
+cut that carries this file (the later commits change the benches' text and the documents; the
+benches' decks were diffed and are the same, apart from where the wake run stops: 150 ns after the
+last bit at 2f0fc26 and later, one bit after it at b8d785a).
+
+"Load" is the wake bench's path in CI: a stored calibration (the park P from the admittance plus
+one, the trim from the bench's own trim run, the ramp height from its four one-bit runs less two)
+loaded through the controller's port, retested, then 1011 at -65 dBm. "Reset" is the controller's
+whole calibration from reset (trim search, threshold search, retest, ramp-height search).
+
+## The receiver from reset
+
+| run | corner | bits | errors | park | admittance threshold | rh | trim | search_cycles | power |
+|---|---|---|---|---|---|---|---|---|---|
+| make sim | tt | 1011 | 0 | 17 | 18 | 7 | 14 | 98 (cal_done at 20.0 us) | 3.827 mW |
+| make sim_ss_hot | ss_hot | 1111 | 1 | 48 | 50 | 13 | 14 | 93 (cal_done at 19.0 us) | 4.517 mW |
+
+At ss_hot the '0' read 1 although the controller's own ramp-height search picked the height: the
+ramp's start level has memory (doc/failures.md, "Recorded runs").
+
+## Mismatch (every device drawn, seeds 1 to 3), tt, load
+
+`make rec_mismatch`. The issue asked for mismatch in the detector, comparator and sampler; the kit's
+switch draws it in every device, the pair and the LNA included.
+
+| sample | admittance threshold | rh kept / loaded | trim | retest | held | bits | errors | power |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 19 | 4 / 2 | 14 | P + 1 tripped, P tripped too | 17 | 0000 | 3 | 3.726 mW |
+| 2 | 19 | 6 / 4 | 19 | P + 1 tripped, P quiet | 18 | 0011 | 1 | 3.278 mW |
+| 3 | 18 | 8 / 6 | 13 | P + 1 tripped, P quiet | 17 | 1011 | 0 | 3.267 mW |
+
+One of three reads right. Sample 1: the load held one code under the ramp runs' code with rh 2, too
+little regeneration for a '1'. Sample 2: the first '1' read 0, the first bit after the retests,
+whose ramp starts lowest (the start level's memory).
+
+## Bad inputs, tt
+
+| run | what | outcome |
+|---|---|---|
+| rec_strong | a '1' at -20 dBm (63.2 mV EMF peak), load | the load held 17 (P + 1 tripped, P quiet), no unknown line; then ngspice stopped 34 ns into the first '1' (time step too small at the controller's output bridge, 6.034 us): no bit read. Listed |
+| rec_quiet | no input at all, load | 0000: every bit read 0; held 17, rh 8 |
+| rec_nobias | the bias current at zero, from reset | cal_err after 61 cycles (12.6 us), park 0, no hang, no unknown line; bits 0000; 0.242 mW |
+| rec_rstmid | a second reset (300 ns) at 7.5 us, in the second bit, load | see below |
+| rec_vlow | supply 1.62 V at 27 C, load | 0000: admittance threshold 21, rh kept 6, loaded 4; P + 1 and P tripped, held 19; 3.032 mW |
+| rec_vhigh | supply 1.98 V at 27 C, load | 0000: admittance threshold 18, rh kept 6, loaded 4; P + 1 and P tripped, held 16; 4.532 mW |
+
+"No unknown line": no controller output sat at the bridges' unknown level (0.5 V) for 1 ns or more
+(the wake bench's unknown_lines).
