@@ -3,7 +3,8 @@
 Each block's shortest bench, run once outside CI at the crossings that the supply and temperature
 ranges allow, beside the typical corner. All figures are from the schematic, in design runs with a
 scratch sign-off configuration that adds these corners to the locked ones (`signoff sim CONFIG
-BENCH --corner NAME`), on 2026-12-21 in the working tree of this cut:
+BENCH --corner NAME`), on 2026-12-21 in the working tree of this cut (the detector chain later the
+same day, below):
 
 | name | process | vdd | temp | res, cap |
 |---|---|---|---|---|
@@ -70,5 +71,18 @@ Misses here, listed in signoff/pending (sampler_crossings):
 
 ## Detector chain (detect bench)
 
-Not run at the crossings: with the sampler on the tank the bench runs 40 to 60 minutes a corner.
-Listed in signoff/pending (corner_crossings).
+Run at the four crossings on 2026-12-21 (commit 2f0fc26, reltol 1e-3 as in signoff/wurx.toml, the
+bench's own 20 ps step, one ngspice start a corner). The bit path's trip amplitude against the
+locked corners' 35.8 to 44.7 mV:
+
+| corner | trip_mv | trip_dcm30_mv | trip_in_mv | dv0_mv | quiet / out_25 / out_60 | decide_ns | out_next | clear_ns | i_ua |
+|---|---|---|---|---|---|---|---|---|---|
+| x_ss_cold_nom | 33.9 | 33.2 | 5.77 | -4.51 | 0 / 0 / 1 | 1.28 | 0 | 0.28 | 49.4 |
+| x_ff_hot_low | 44.3 | 44.0 | 7.12 | -4.89 | 0 / 0 / 1 | 0.61 | 0 | 0.24 | 49.5 |
+| x_ss_rclow | 36.2 | 35.9 | 5.60 | -3.97 | 0 / 0 / 1 | 1.01 | 0 | 0.27 | 52.3 |
+| x_ff_rchigh | 46.2 | 46.2 | 9.09 | -5.49 | 0 / 0 / 1 | 0.41 | 0 | 0.24 | 49.1 |
+
+The trip stays between 25 and 60 mV a node (out_25 0, out_60 1) at every crossing, under the pair's
+limit cycle at the ramp's top; the tank's 30 mV drop moves it by 0.7 mV at most. droop_mv is 99 to
+111 mV, as at the locked corners: the detector follows the envelope and does not hold a peak
+(doc/failures.md).

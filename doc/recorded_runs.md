@@ -46,7 +46,7 @@ whose ramp starts lowest (the start level's memory).
 | rec_strong | a '1' at -20 dBm (63.2 mV EMF peak), load | the load held 17 (P + 1 tripped, P quiet), no unknown line; then ngspice stopped 34 ns into the first '1' (time step too small at the controller's output bridge, 6.034 us): no bit read. Listed |
 | rec_quiet | no input at all, load | 0000: every bit read 0; held 17, rh 8 |
 | rec_nobias | the bias current at zero, from reset | cal_err after 61 cycles (12.6 us), park 0, no hang, no unknown line; bits 0000; 0.242 mW |
-| rec_rstmid | a second reset (300 ns) at 7.5 us, in the second bit, load | see below |
+| rec_rstmid | a second reset (300 ns) at 7.5 us, in the second bit, load | the controller restarted the load cleanly: cal_done rose twice, no unknown line, the second load held 17 (rh 8, trim 14) with cal_done at 12.0 us, and the 1011 after it read right (0 errors, 3.831 mW). (Its trip_at_park reads 1 only because that figure expects the two retests of one load and this run has two loads, four retests) |
 | rec_vlow | supply 1.62 V at 27 C, load | 0000: admittance threshold 21, rh kept 6, loaded 4; P + 1 and P tripped, held 19; 3.032 mW |
 | rec_vhigh | supply 1.98 V at 27 C, load | 0000: admittance threshold 18, rh kept 6, loaded 4; P + 1 and P tripped, held 16; 4.532 mW |
 
