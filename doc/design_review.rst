@@ -144,7 +144,8 @@ severity, the fix (or why there is none) and the test or run that now covers it.
        runs at tt and ss_hot as make targets (make sim, make sim_ss_hot). The step limit went from
        20 to 37 ps and reltol back to 1e-3 (the resonance the tone follows is measured at the same
        settings). The blocks grew (the sampler and the ramp took the receiver from ~130 to ~330
-       MOSFETs), so CI is still over 30 minutes: see README.
+       MOSFETs), so CI is still over 30 minutes: 66 min 18 s in run C2, about 5 CPU-hours, the park
+       samples first by the order of the locked rows (README; listed as ci_time).
      - clean-clone CI wall time, in the README
    * - F3
      - The ramp-height search judged a height on one quiet bit: a height whose noise trips 30% of

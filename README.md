@@ -72,45 +72,46 @@ at the park, slots 3-4 the ramp, the strobe on CLK5's falling edge in slot 4. Wo
 ## Results
 
 All figures are from the schematic (xschem netlists with junction areas and estimated wire loads;
-nothing is drawn yet), with the controller's RTL co-simulated where said, made by run C1 below.
+nothing is drawn yet), with the controller's RTL co-simulated where said, made by run C2 below.
 Status: met, missed (listed in signoff/pending with its reason), or pending (its bench or part is
 not built).
 
 | row | limit | figure | corner | view | run | status |
 |---|---|---|---|---|---|---|
-| park_decay | <= 0.95 | 0.042 worst (ss_cold sample 2) on 18 samples; not measured at tt samples 3, 5 and ss_hot samples 1, 2, 4, 5 (ngspice stopped at the operating point) | all four, 6 samples each | schematic | C1 | missed |
-| park_grow | >= 1.05 | 13.5 worst (ss_hot sample 6) on the same 18 samples | all four, 6 samples each | schematic | C1 | missed |
-| dac_span | 1 to 63 | threshold codes 6 (ff_cold) to 50 (ss_hot) on the same 18 samples | all four, 6 samples each | schematic | C1 | missed |
-| rx_1011 | 0 errors | tt 0 (1011), ff_cold 0 (1011), ss_cold 1 (1111), ss_hot 1 (1111) | all four | schematic + RTL | C1 | missed |
-| rx_1011_tt | 0 errors | 0: read 1011; loaded at 18, stepped to the park 17 (admittance threshold 18), trim 14, rh 8; 24 cycles from reset release to cal_done | tt | schematic + RTL | C1 | met |
-| power | <= 12 mW | 3.827 mW (mean over the four bits) | tt | schematic | C1 | met |
-| s11 | <= -8 dB | -11.07 dB worst (ss_hot); tt -13.18 | all four | schematic | C1 | met |
-| park_trial_quiet (project row) | 0 | 0 at tt, ss_cold, ff_cold; 1 at ss_hot (the retest at 49 tripped on the input noise, held at 48) | all four, nominal draw | schematic + RTL | C1 | missed |
-| park_trial_trips (project row) | 1 | 1 at all four (P + 1 = 18, 50, 18, 6) | all four, nominal draw | schematic + RTL | C1 | met |
+| park_decay | <= 0.95 | 0.042 worst (ss_cold sample 2), all 24 samples | all four, 6 samples each | schematic | C2 | met |
+| park_grow | >= 1.05 | 13.5 worst (ss_hot sample 6), all 24 samples | all four, 6 samples each | schematic | C2 | met |
+| dac_span | 1 to 63 | threshold codes 6 (ff_cold) to 52 (ss_hot sample 2), all 24 samples | all four, 6 samples each | schematic | C2 | met |
+| rx_1011 | 0 errors | tt 0 (1011), ff_cold 0 (1011), ss_cold 1 (1111), ss_hot 1 (1111) | all four | schematic + RTL | C2 | missed |
+| rx_1011_tt | 0 errors | 0: read 1011; loaded at 18, stepped to the park 17 (admittance threshold 18), trim 14, rh 8; 24 cycles from reset release to cal_done | tt | schematic + RTL | C2 | met |
+| power | <= 12 mW | 3.827 mW (mean over the four bits) | tt | schematic | C2 | met |
+| s11 | <= -8 dB | -11.07 dB worst (ss_hot); tt -13.14 | all four | schematic | C2 | met |
+| park_trial_quiet (project row) | 0 | 0 at tt, ss_cold, ff_cold; 1 at ss_hot (the retest at 49 tripped on the input noise, held at 48) | all four, nominal draw | schematic + RTL | C2 | missed |
+| park_trial_trips (project row) | 1 | 1 at all four (P + 1 = 18, 50, 18, 6) | all four, nominal draw | schematic + RTL | C2 | met |
 | search_cycles | <= 150 | model not built; ctrl_tb worst 146 (trim search included) | all four | model | - | pending |
 | sensitivity | <= -72 dBm | model not built | all four | model | - | pending |
 | model_threshold | <= 1 LSB | model not built | all four | model | - | pending |
-| ctrl_bench | 0 failures | 0 (around a behavioural stand-in of the receiver, not the model) | tt | RTL | C1 | met (see note) |
-| ctrl_reset | 0 unknown outputs | 0 | tt | RTL | C1 | met |
+| ctrl_bench | 0 failures | 0 (around a behavioural stand-in of the receiver, not the model) | tt | RTL | C2 | met (see note) |
+| ctrl_reset | 0 unknown outputs | 0 | tt | RTL | C2 | met |
 | ctrl_slack_slow | >= 0 ns | flow not built | - | - | - | pending |
 | ctrl_slack_fast | >= 0 ns | flow not built | - | - | - | pending |
 | ctrl_route | 0 violations | flow not built | - | - | - | pending |
 | sensitivity_stretch | <= -78 dBm (stretch) | model not built | all four | model | - | pending |
 | offchannel | >= 10 dB (stretch) | model not built | tt | model | - | pending |
 
-C1: `.ci/run` (that is, `make test`) on a clean clone of commit 510393c, with an empty HOME, started
-2026-12-21 09:45 UTC on this machine (8 cores, shared for its first 20 minutes with two more wake
-runs); the circuits and benches are the same as submitted (the later commits change comments, the
-detect design aid and the documents). ctrl_bench's row names a bench around the real-number model;
-until the model exists, its bench runs around tests/ctrl/rx_standin.sv (signoff/pending:
-ctrl_model_bench).
+C2: `.ci/run` (that is, `make test`) on a clean clone of commit f616d80, with an empty HOME, started
+2026-12-21 14:43 UTC on this machine (8 cores; two nice-lowered design runs of the detect bench and
+one recorded run shared it for its first 40 minutes). It ended SIGNOFF OPEN: every unmet row is on
+the pending list. The later commits change documents and the pending list only. ctrl_bench's row
+names a bench around the real-number model; until the model exists, its bench runs around
+tests/ctrl/rx_standin.sv (signoff/pending: ctrl_model_bench).
 
-Also from C1, with no row: the wake bench's ramp-height stand-in loaded rh 8 (tt), 12 (ss_hot), 12
+Also from C2, with no row: the wake bench's ramp-height stand-in loaded rh 8 (tt), 12 (ss_hot), 12
 (ss_cold), 14 (ff_cold); cal_cycles 24 (tt), 22 (ff_cold), 24 (ss_cold) from reset release to
-cal_done after the load; power 3.83 (tt), 2.78 (ss_cold), 3.82 mW (ff_cold); resonance as the
+cal_done after the load; power 3.83 (tt), 4.50 (ss_hot), 2.78 (ss_cold), 3.82 mW (ff_cold); resonance as the
 transient sees it 2.344 GHz (tt), 2.229 (ss_cold), 2.482 (ff_cold); LNA Gm_eff 19.4 to 27.7 mS (s11
-bench). The misses at ss_hot and ss_cold read the '0' of 1011 as 1: the bench's two-code back-off of
-the ramp height is ~0.5 Np there (doc/failures.md, attempt 3).
+bench). The misses at ss_hot and ss_cold read the '0' of 1011 as 1. The receiver from reset at
+ss_hot misses the same way with its own ramp-height search: the ramp's start level has memory, so
+bits after the first regenerate more than the first bit that the ramp runs judge (doc/failures.md).
 
 The bit path (detect bench, design runs of this cut): trip 41.6 mV a node at tt, 44.7 ss_hot, 35.8
 ss_cold, 37.7 ff_cold, within 0.5 mV of that with the tank 30 mV below VDD. The sampler and the
@@ -138,12 +139,15 @@ doc/recorded_runs.md. From reset (schematic + RTL, 2026-12-21, commit b8d785a):
 | make sim (tt) | 1011, 0 errors | 17 (18) | 7 | 14 | 98 | 3.827 mW |
 | make sim_ss_hot | 1111, 1 error | 48 (50) | 13 | 14 | 93 | 4.517 mW |
 
-CI time. C1 took 70 min 38 s of wall time on a clean clone (4238 s by the shell's `time` around
-.ci/run; its `make test` ended on the pending list of the commit it ran, which still named rows that
-this cut mends, so .ci/run stopped before printing its own "CI wall time" line; the list has been
-fitted since), against the 30 minutes aimed at (signoff/pending: ci_time). The wake runs set it: each is about
-18 us of the receiver (the trim run 2 us, four one-bit ramp runs, the load's retests and the bits)
-at about 4 CPU-minutes a microsecond with the co-simulation; a park sample takes 8 to 12 minutes.
+CI time. C2 took 66 min 18 s of wall time on a clean clone (3978 s by .ci/run's own line), against
+the 30 minutes aimed at (signoff/pending: ci_time). signoff starts the runs in the order of the
+specification's rows, and the locked limits list park's rows first, so the 24 park samples (about
+4 to 5 minutes each: two 1.1 us envelope transients) took the 8 cores for the first 13 to 14
+minutes; the four wake runs then took 45 to 52 minutes each (the trim run and the four one-bit
+ramp runs side by side, then about 10 us of the receiver with the controller co-simulated, at about
+4 CPU-minutes a microsecond). In all CI spends about 5 CPU-hours, so 8 cores need at least ~40
+minutes in any order. KLU in place of ngspice's default solver saved ~5% in a design run: device
+evaluation is most of the time.
 Profile (ngspice rusage, tt, one received bit at the park with static logic, reltol 1e-3, 2 us
 at a 37 ps step limit, one thread, seven such runs sharing the machine; a design run): 56 000 time
 points, 161 000 iterations (2.9 a point), 293 s, 5.2 ms a point of which 3.8 ms is device load: the
