@@ -339,9 +339,11 @@ echo innoise \$&en
     # 6. the receiver, the controller acting; the search's decisions are read from its logic lines
     # even where the run fails to reach the pattern
     set failed [catch {run_ngspice $dir wake_tran [cosim_deck $h $n $root $opts [pattern_extra $tarm] [wake_control $dir $tcap $tmax $vdd]]} text]
-    set log [file join $dir wake_tran.log]
-    set f [open $log]; set logtext [read $f]; close $f
-    set tab [table_until [read_table [file join $dir wake.txt]] [read_value $logtext tend]]
+    # a run that stopped before writing its table fails with ngspice's own message
+    if {[catch {
+        set f [open [file join $dir wake_tran.log]]; set logtext [read $f]; close $f
+        set tab [table_until [read_table [file join $dir wake.txt]] [read_value $logtext tend]]
+    } why]} { error [expr {$failed ? $text : $why}] }
     # the controller's lines at the bridges' unknown level (0.5 V) for two table points or more
     puts "unknown_lines = [unknown_lines $tab]"
     puts "cal_done_edges = [llength [rising_edges [dict get $tab time] [dict get $tab v(cd)] [expr {$vdd / 2}]]]"
