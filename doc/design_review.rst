@@ -144,7 +144,7 @@ severity, the fix (or why there is none) and the test or run that now covers it.
        runs at tt and ss_hot as make targets (make sim, make sim_ss_hot). The step limit went from
        20 to 37 ps and reltol back to 1e-3 (the resonance the tone follows is measured at the same
        settings). The blocks grew (the sampler and the ramp took the receiver from ~130 to ~330
-       MOSFETs), so CI is still over 30 minutes: 66 min 18 s in run C2, about 5 CPU-hours, the park
+       MOSFETs), so CI is still over 30 minutes: 58 min 54 s in run C3 (66 min 18 s in C2), about 5 CPU-hours, the park
        samples first by the order of the locked rows (README; listed as ci_time).
      - clean-clone CI wall time, in the README
    * - F3

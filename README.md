@@ -139,11 +139,13 @@ doc/recorded_runs.md. From reset (schematic + RTL, 2026-12-21, commit b8d785a):
 | make sim (tt) | 1011, 0 errors | 17 (18) | 7 | 14 | 98 | 3.827 mW |
 | make sim_ss_hot | 1111, 1 error | 48 (50) | 13 | 14 | 93 | 4.517 mW |
 
-CI time. C2 took 66 min 18 s of wall time on a clean clone (3978 s by .ci/run's own line), against
-the 30 minutes aimed at (signoff/pending: ci_time). signoff starts the runs in the order of the
+CI time. The last clean-clone run, C3 (commit 9a88036, started 15:53 UTC with the machine to itself,
+SIGNOFF OPEN, the same figures as C2), took 58 min 54 s of wall time (3534 s by .ci/run's own line);
+C2 took 66 min 18 s while sharing the machine. Both are over the 30 minutes aimed at
+(signoff/pending: ci_time). signoff starts the runs in the order of the
 specification's rows, and the locked limits list park's rows first, so the 24 park samples (about
 4 to 5 minutes each: two 1.1 us envelope transients) took the 8 cores for the first 13 to 14
-minutes; the four wake runs then took 45 to 52 minutes each (the trim run and the four one-bit
+minutes (12 to 13 in C3); the four wake runs then took 45 to 52 minutes each (38 to 46 in C3) (the trim run and the four one-bit
 ramp runs side by side, then about 10 us of the receiver with the controller co-simulated, at about
 4 CPU-minutes a microsecond). In all CI spends about 5 CPU-hours, so 8 cores need at least ~40
 minutes in any order. KLU in place of ngspice's default solver saved ~5% in a design run: device
