@@ -73,7 +73,6 @@ proc static_head {header netlist root params} {
     return ".include $header
 .include $netlist
 .include $root/spice/wurx_coil.spice
-.include $root/spice/wurx_core.spice
 .include $root/spice/wurx_top.spice
 .param $params
 .func bit(v,k) {floor(v/2**k) - 2*floor(v/2**(k+1))}
@@ -262,7 +261,6 @@ bnoise rfa 0 v = v(ni)*cos(2*3.14159265*$f0*time) + v(nq)*sin(2*3.14159265*$f0*t
 .include $header
 .include $netlist
 .include $root/spice/wurx_coil.spice
-.include $root/spice/wurx_core.spice
 .include $root/spice/wurx_top.spice
 vdd vdd 0 {vdd}
 * the bench's bias: 20 uA with 1 Meg of output resistance

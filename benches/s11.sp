@@ -15,12 +15,13 @@
 *   m1_vgs_v, m1_vds_v, m2_vds_v, stack_margin_v: the cascode's headroom with the tank at VDD;
 *               stack_margin_v = VDD - (Ls drop + M1 Vgs + 0.2 V for the cascode) - 0.15 V, >= 0.
 * The window: 2.40-2.48 GHz is the band of the specification's S11 row.
-* The load: the tank as in the receiver -- 2 nH Q 10 coils from vdd to tp and tn, wurx_pair with its
-* tail at 0.4 mA from a bench current source (the parked oscillator, below its threshold at tt),
-* out on tp, outd on tn. ib is 20 uA from a bench source with 1 Meg in parallel. At ff_cold the
-* 0.4 mA tail is above the pair's threshold; the AC run is linearised about the operating point
-* all the same. S11 depends a little on the tank's state: at tt, tails of 0.30 to 0.48 mA gave
-* -13.3 to -12.0 dB (schematic, this circuit with the tail changed).
+* The load: the tank as in the receiver -- 2 nH Q 10 coils from vdd to tp and tn, and the drawn core
+* (extracted) with its DAC at code 12 (0.38 mA of tail: the parked oscillator, below its threshold
+* at tt) and the detector on the tank; out on tp, outd on tn. ib and the core's two bias inputs
+* take 20 uA each from bench sources with 1 Meg in parallel. At ff_cold code 12 is above the pair's
+* threshold; the AC run is linearised about the operating point all the same. S11 depends a little
+* on the tank's state: at tt, tails of 0.30 to 0.48 mA gave -13.3 to -12.0 dB (schematic pair with a
+* bench tail source, before the core was drawn).
 * Lg (off-chip, Q 30) and Ls (on-chip, Q 10) are wurx_coil; the top level uses the same values.
 * Left out: noise; mismatch (a schematic AC run has none); large-signal behaviour (the tank is
 * parked, not oscillating); board and package parasitics other than Lg (a bond wire would be
@@ -38,9 +39,14 @@ xls ls 0 wurx_coil L=2.5n Q=10
 * the tank, as loaded in the receiver
 xl1 vdd tp wurx_coil L=2n Q=10
 xl2 vdd tn wurx_coil L=2n Q=10
-xp tp tn tail kick 0 wurx_pair
-vk kick 0 0
-itl tail 0 0.4m
+* code 12 = 001100: code3 and code2 high; q_off, ramp_en, kick, pk_rst and the ramp height low
+vhi hi 0 {vdd}
+vlo lo 0 0
+xcore tp tn lo lo hi hi lo lo lo lo lo lo lo lo lo lo lo vpk vref ibd ibp vdd 0 wurx_core
+iid vdd ibd 20u
+rid vdd ibd 1meg
+iip vdd ibp 20u
+rip vdd ibp 1meg
 * tank node held at AC ground only for the gm_eff analysis (1e12 ohm otherwise)
 .param rhold=1e12
 rhold tp vdd {rhold}

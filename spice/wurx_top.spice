@@ -16,4 +16,11 @@ xcore tp tn code5 code4 code3 code2 code1 code0 rh4 rh3 rh2 rh1 rh0 q_off ramp_e
 + vref ib_dac ib_pk vdd vss wurx_core
 xcmp vpk vref cmp_clk cmp tp tn cal ph1 ph0 trim4 trim3 trim2 trim1 trim0 vdd vss wurx_comp
 xbias iref ib_lna ib_dac ib_pk vdd vss wurx_bias
+* Wire loads, est., of the runs outside the drawn core (the core's own wiring is in its extraction):
+* tp and tn from the core's edge to the coils, the LNA's drains and the sampler; vpk and vref to the
+* comparator.
+cwtp tp vss 15f
+cwtn tn vss 15f
+cwpk vpk vss 20f
+cwrf vref vss 20f
 .ends wurx_top

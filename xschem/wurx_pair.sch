@@ -15,7 +15,6 @@ T {C1/C2: 31u x 31u MIM, 1.95 pF -- with ~0.18 pF of pair, LNA cascode, detector
 2.44 GHz with 2.0 nH. Bottom plate on vss.} -400 -220 0 0 0.25 0.25 {}
 T {C3: 1u x 1u MIM, 2.6 fF (the smallest MIM) -- a 1.8 V step on kick leaves 1.8 x 2.6f / 2.1p ~ 2.3 mV on tp,
 the search's start amplitude, far below the trip level.} -400 -150 0 0 0.25 0.25 {}
-T {C4/C5: 50 fF -- wire load, est.: tank nets between the pair, the MIM plates, coil pads and detector.} -400 -90 0 0 0.25 0.25 {}
 T {~1.5 V} 160 -80 0 0 0.2 0.2 {layer=8}
 T {~0.95 V, 0.46 mA at the threshold} 160 80 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 1 {name=M1 L=0.15 W=20 nf=4 mult=1
@@ -43,12 +42,6 @@ C {devices/lab_pin.sym} 480 30 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 0 0 0 {name=C3 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -30 0 0 {name=l13 lab=tp}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l14 lab=kick}
-C {devices/capa.sym} 640 0 0 0 {name=C4 m=1 value=50f footprint=1206 device="wire load, est."}
-C {devices/lab_pin.sym} 640 -30 0 0 {name=l15 lab=tp}
-C {devices/lab_pin.sym} 640 30 0 0 {name=l16 lab=vss}
-C {devices/capa.sym} 720 0 0 0 {name=C5 m=1 value=50f footprint=1206 device="wire load, est."}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l17 lab=tn}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l18 lab=vss}
 C {devices/iopin.sym} -300 100 0 0 {name=p1 lab=tp}
 C {devices/iopin.sym} -300 120 0 0 {name=p2 lab=tn}
 C {devices/iopin.sym} -300 140 0 0 {name=p3 lab=tail}

@@ -83,14 +83,10 @@ heads (~115 ohm) stay a small part of it. The first cut's 0.35u x 2u (~3 kohm, ~
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -230 0 0 {name=l20 lab=vpk}
 C {devices/lab_pin.sym} 300 -170 0 0 {name=l21 lab=vss}
-C {devices/capa.sym} 450 -200 0 0 {name=C7 m=1 value=5f footprint=1206 device="wire load, est."}
-C {devices/lab_pin.sym} 450 -230 0 0 {name=l22 lab=s}
-C {devices/lab_pin.sym} 450 -170 0 0 {name=l23 lab=vss}
 T {C1: 7u x 7u MIM, ~0.1 pF, on vpk beside C2 -- vpk then carries the same capacitance as vref (C1 + C2 against C3 + C4)
 at the strobe's kick. On s behind R1 it left vpk ~0.1 pF short at the kick, which gave the comparator 0.7-3.3 mV of
 extra trip over the corners (as much as the 1.3-3.4 mV it now has in all). s keeps the followers' sources and its
-wiring; R1 into C1 + C2 (~0.25 ns) smooths the followers' ripple at 4.9 GHz.
-C7: 5 fF -- wire load, est.: the hold node between the followers, MSW and R1.} 650 -215 0 0 0.16 0.16 {}
+wiring; R1 into C1 + C2 (~0.25 ns) smooths the followers' ripple at 4.9 GHz.} 650 -215 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l24 lab=vpk}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l25 lab=vss}
@@ -103,13 +99,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 450 200 0 0 {name=C4 model=cap_mim_m3_1 W=14 L
 C {devices/lab_pin.sym} 450 170 0 0 {name=l28 lab=vref}
 C {devices/lab_pin.sym} 450 230 0 0 {name=l29 lab=vss}
 T {C3/C4: as C1 + C2 -- vref carries the same capacitance as vpk, so the strobe's kick is common mode.} 650 190 0 0 0.16 0.16 {}
-C {devices/capa.sym} 300 400 0 0 {name=C5 m=1 value=20f footprint=1206 device="wire load, est."}
-C {devices/lab_pin.sym} 300 370 0 0 {name=l30 lab=vpk}
-C {devices/lab_pin.sym} 300 430 0 0 {name=l31 lab=vss}
-C {devices/capa.sym} 450 400 0 0 {name=C6 m=1 value=20f footprint=1206 device="wire load, est."}
-C {devices/lab_pin.sym} 450 370 0 0 {name=l32 lab=vref}
-C {devices/lab_pin.sym} 450 430 0 0 {name=l33 lab=vss}
-T {C5/C6: 20 fF -- wire load, est.: the vpk and vref runs to the comparator.} 650 390 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MB L=2 W=4 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
