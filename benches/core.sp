@@ -29,6 +29,8 @@ rid vdd ibd 1meg
 iip vdd ibp 20u
 rip vdd ibp 1meg
 xcore tp tn c5 c4 c3 c2 c1 c0 lo lo lo lo lo lo lo lo lo vpk vref ibd ibp vdd 0 wurx_core
+* the detector's operating-point guess, which the extraction drops (benches/rx_lib.tcl: vcm_nodeset)
+.nodeset v(xcore.xpk_vcm)=1.8
 * differential test current into the tank (AC only)
 iac tn tp dc 0 ac 1
 

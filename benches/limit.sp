@@ -33,6 +33,8 @@ vz z 0 0
 * pair's whole current comes through the coils; less the code-0 reading (leakage)
 vmd vdd vdt 0
 xcore tp tn c5 c4 c3 c2 c1 c0 z z z z z z z kick z vpk vref ibd ibp vdd 0 wurx_core
+* the detector's operating-point guess, which the extraction drops (benches/rx_lib.tcl: vcm_nodeset)
+.nodeset v(xcore.xpk_vcm)=1.8
 iac tn tp dc 0 ac 1
 .save v(tp) v(tn) i(vmd)
 .control

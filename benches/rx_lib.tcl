@@ -67,6 +67,14 @@ proc need_env {names} {
     }
 }
 
+# The detector's operating-point guess on the extracted core. The schematic of wurx_pkdet holds
+# `.nodeset v(vcm)=1.8` (the poly resistors' voltage coefficient gives vcm a false root far below
+# ground); the extraction drops it, so the decks give it by the extracted net's name. On the
+# schematic core the node does not exist and ngspice ignores the line.
+proc vcm_nodeset {} {
+    return ".nodeset v(xtop.xcore.xpk_vcm)=1.8"
+}
+
 # The decks' common head: the netlists, the parameters params (cval among them), the supply, the
 # bench's bias and the code lines c5..c0 from cval.
 proc static_head {header netlist root params} {
@@ -74,6 +82,7 @@ proc static_head {header netlist root params} {
 .include $netlist
 .include $root/spice/wurx_coil.spice
 .include $root/spice/wurx_top.spice
+[vcm_nodeset]
 .param $params
 .func bit(v,k) {floor(v/2**k) - 2*floor(v/2**(k+1))}
 vdd vdd 0 {vdd}
@@ -262,6 +271,7 @@ bnoise rfa 0 v = v(ni)*cos(2*3.14159265*$f0*time) + v(nq)*sin(2*3.14159265*$f0*t
 .include $netlist
 .include $root/spice/wurx_coil.spice
 .include $root/spice/wurx_top.spice
+[vcm_nodeset]
 vdd vdd 0 {vdd}
 * the bench's bias: 20 uA with 1 Meg of output resistance
 iref vdd iref $iref

@@ -43,6 +43,8 @@ xl2 vdd tn wurx_coil L=2n Q=10
 vhi hi 0 {vdd}
 vlo lo 0 0
 xcore tp tn lo lo hi hi lo lo lo lo lo lo lo lo lo lo lo vpk vref ibd ibp vdd 0 wurx_core
+* the detector's operating-point guess, which the extraction drops (benches/rx_lib.tcl: vcm_nodeset)
+.nodeset v(xcore.xpk_vcm)=1.8
 iid vdd ibd 20u
 rid vdd ibd 1meg
 iip vdd ibp 20u
