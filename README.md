@@ -5,12 +5,13 @@ short-range sensor-network radios. The tank rests just below oscillation (Q-enha
 code that the receiver finds itself at power-up, and a slope-controlled ramp drives it into
 regeneration once per bit: a shaped quench. Supply 1.62 to 1.98 V, -40 to 85 C, 1 Mb/s.
 
-Every analog block is on transistors (xschem schematics, not yet drawn) and the controller is
-synthesisable SystemVerilog co-simulated in ngspice. The threshold search judges the tank itself:
+Every analog block is on transistors (xschem schematics) and the controller is synthesisable
+SystemVerilog co-simulated in ngspice. The core (the pair with its tank, the quench DAC with its
+ramp, the peak detector) is drawn in Magic and every bench simulates its extraction. The threshold search judges the tank itself:
 the comparator has a second input, a track-and-hold on the tank nodes with an offset trim that
 the controller searches at every start, so a trial trips at 6 to 7 mV a node. The real-number
-model, the controller's flow, the core's layout and three of the four planted faults are not built
-yet; `signoff/pending` lists them with every unmet row.
+model, the controller's flow and two of the four planted faults are not built yet;
+`signoff/pending` lists them with every unmet row.
 
 ## Block diagram
 
@@ -43,7 +44,7 @@ yet; `signoff/pending` lists them with every unmet row.
 | wurx_comp | xschem/wurx_comp.sch | inp inn clk out sp sn cal ph1 ph0 trim4..trim0 vdd vss |
 | wurx_bias | xschem/wurx_bias.sch | iref ib_lna ib_dac ib_pk vdd vss |
 | wurx_coil | spice/wurx_coil.spice | a b (params L, Q at 2.44 GHz, 27 C; loss in the kit's metal-5 resistor) |
-| wurx_core | spice/wurx_core.spice | pair + qdac + pkdet |
+| wurx_core | spice/wurx_core.spice; drawn by layout/wurx_core.tcl | pair + qdac + pkdet, signed off as drawn (signoff/core.toml) and simulated as extracted |
 | wurx_top | spice/wurx_top.spice | rfin code5..code0 rh4..rh0 q_off ramp_en kick pk_rst cmp_clk cal ph1 ph0 trim4..trim0 cmp iref vdd vss |
 | wurx_ctrl | rtl/wurx_ctrl.sv | clk rst_n qclk cmp load code_in[5:0] trim_in[4:0] rh_in[4:0] -> code[5:0] rh[4:0] trim[4:0] ph[1:0] cal q_off ramp_en kick pk_rst cmp_clk data valid cal_done cal_err |
 

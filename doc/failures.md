@@ -392,6 +392,28 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   run of tt and ss_hot at six samples each: all twelve measured and met (decay worst 0.027 at tt
   sample 5, grow worst 13.5 at ss_hot sample 6, threshold codes 18-19 and 50-52).
 
+## Core layout (layout/wurx_core.tcl, signoff/core.toml)
+
+- **The sinks' implant ring overhung the cell's origin.** Failed: the ptap ring drawn 0.1 um from
+  the ramp part's edge put the generated implant 0.025 um outside (0, 0). Fix: the ring 0.2 um in.
+- **The poly resistors extracted as generic poly.** Failed: a GDS written after a DRC run in the
+  drc(full) style had no RPM/URPM implants, so RCA, RCB and R1 extracted as res_generic_po. Cause:
+  the GDS output style follows the last style set. Fix: `cif ostyle gdsii` before `gds write`,
+  and the GDS written before any DRC.
+- **MIM bottom plates too close.** Failed: the detector's hold MIMs 0.5 um apart broke Magic's
+  capm.11 and the kit's capm.2b (1.2 um between plates); the pair's kick MIM 1.3 um from C1's plate
+  broke capm.11 (1.34 um). Fix: plates 1.2 um apart, joined by met3 over their tops; C3 moved.
+- **Taps tied only through the substrate.** Failed: LVS ("join them with metal"): tap strips of the
+  detector reached vss only through the substrate. Fix: met1 ties to the ring.
+- **A stacked via2/via3 left too little met3.** Failed: met3.6 (minimum area 0.24 um^2) at the two
+  vdd via stacks of the top cell. Fix: a 0.6 um met3 pad under each stack.
+- **The detector's operating point failed on the extracted core.** Failed: park bench at tt,
+  mismatch sample 5: "singular matrix" at xtop.xcore.xpk_vcm. Cause: the `.nodeset v(vcm)=1.8`
+  that the schematic of wurx_pkdet holds for the poly resistors' false root is not part of the
+  extraction. Fix: the benches give the same guess by the extracted net's name
+  (benches/rx_lib.tcl: vcm_nodeset; core.sp, limit.sp, s11.sp); ngspice ignores it on the
+  schematic, where the node has another name.
+
 ## Recorded runs (outside CI, schematic + RTL; doc/recorded_runs.md)
 
 - **The ramp's start level has memory, so a bit's regeneration depends on the bits before it.**
