@@ -7,9 +7,9 @@ CELLS      := wurx_lna wurx_pair wurx_qdac wurx_pkdet wurx_comp wurx_bias
 SCH        := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS   := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCH))
 
-.PHONY: all netlist layout rtl sim sim_ss_hot check test clean
+.PHONY: all netlist layout extract rtl sim sim_ss_hot check test clean
 export OMP_NUM_THREADS := 1
-all: netlist layout rtl
+all: netlist layout extract rtl
 
 netlist: $(NETLISTS) build/spice/wurx_core_lvs.spice
 
@@ -29,6 +29,15 @@ build/layout/wurx_core.gds: layout/wurx_core.tcl
 	  </dev/null >wurx_core.magic.log 2>&1 || true
 	@test -s $@ || { echo "Magic wrote no $@ (see build/layout/wurx_core.magic.log)"; exit 1; }
 	@echo "drew wurx_core"
+
+# The netlist that signoff/wurx.toml's benches simulate: Magic's extraction of the core (signoff
+# extract, with its LVS match) with the parallel fingers merged and the shorted dummies left out.
+extract: build/extracted/wurx_core_sim.spice
+build/extracted/wurx_core_sim.spice: build/layout/wurx_core.gds build/spice/wurx_core_lvs.spice \
+  layout/merge_fingers.tcl signoff/core.toml
+	@signoff extract signoff/core.toml wurx_core >build/layout/wurx_core.extract.log 2>&1 || \
+	  { cat build/layout/wurx_core.extract.log; exit 1; }
+	@tclsh layout/merge_fingers.tcl build/extracted/wurx_core.spice $@
 
 # The layout's picture for the README and the datasheet (KLayout, the kit's layer colours).
 doc/layout.png: build/layout/wurx_core.gds doc/gen/layout_png.py

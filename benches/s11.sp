@@ -40,9 +40,10 @@ xls ls 0 wurx_coil L=2.5n Q=10
 xl1 vdd tp wurx_coil L=2n Q=10
 xl2 vdd tn wurx_coil L=2n Q=10
 * code 12 = 001100: code3 and code2 high; q_off, ramp_en, kick, pk_rst and the ramp height low
-vhi hi 0 {vdd}
-vlo lo 0 0
-xcore tp tn lo lo hi hi lo lo lo lo lo lo lo lo lo lo lo vpk vref ibd ibp vdd 0 wurx_core
+vone one 0 {vdd}
+vzero zero 0 0
+xcore tp tn zero zero one one zero zero zero zero zero zero zero zero zero zero zero vpk vref ibd ibp vdd 0
++ wurx_core
 * the detector's operating-point guess, which the extraction drops (benches/rx_lib.tcl: vcm_nodeset)
 .nodeset v(xcore.xpk_vcm)=1.8
 iid vdd ibd 20u
