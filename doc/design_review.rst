@@ -104,7 +104,8 @@ severity, the fix (or why there is none) and the test or run that now covers it.
        port.
      - serious
      - rh[2:0] added to wurx_ctrl, wurx_top, wurx_core and wurx_qdac; the search runs after the
-       park inside the 150 cycles. The model and the drawn core will carry it when built.
+       park inside the 150 cycles. The drawn core carries it (layout/wurx_core.tcl); the model
+       will when built.
      - wake bench (rh_code printed); ctrl_tb ramp cases
    * - C3
      - The search can park on a code that grows too slowly to trip in a trial, while the park bench

@@ -72,49 +72,57 @@ at the park, slots 3-4 the ramp, the strobe on CLK5's falling edge in slot 4. Wo
 
 ## Results
 
-All figures are from the schematic (xschem netlists with junction areas and estimated wire loads;
-nothing is drawn yet), with the controller's RTL co-simulated where said, made by run C2 below.
+All figures are from run C5 below. The core (pair, DAC, detector) is its extracted layout there
+(layout/wurx_core.tcl; Magic's extraction with the parallel fingers merged, doc/layout.md); the LNA,
+the comparator and the bias stay schematic (xschem netlists with junction areas and estimated wire
+loads), with the controller's RTL co-simulated where said. signoff's own table calls these rows
+"met on the schematic", since three blocks have no layout; its notes name them.
 Status: met, missed (listed in signoff/pending with its reason), or pending (its bench or part is
 not built).
 
 | row | limit | figure | corner | view | run | status |
 |---|---|---|---|---|---|---|
-| park_decay | <= 0.95 | 0.042 worst (ss_cold sample 2), all 24 samples | all four, 6 samples each | schematic | C2 | met |
-| park_grow | >= 1.05 | 13.5 worst (ss_hot sample 6), all 24 samples | all four, 6 samples each | schematic | C2 | met |
-| dac_span | 1 to 63 | threshold codes 6 (ff_cold) to 52 (ss_hot sample 2), all 24 samples | all four, 6 samples each | schematic | C2 | met |
-| rx_1011 | 0 errors | tt 0 (1011), ff_cold 0 (1011), ss_cold 1 (1111), ss_hot 1 (1111) | all four | schematic + RTL | C2 | missed |
-| rx_1011_tt | 0 errors | 0: read 1011; loaded at 18, stepped to the park 17 (admittance threshold 18), trim 14, rh 8; 24 cycles from reset release to cal_done | tt | schematic + RTL | C2 | met |
-| power | <= 12 mW | 3.827 mW (mean over the four bits) | tt | schematic | C2 | met |
-| s11 | <= -8 dB | -11.07 dB worst (ss_hot); tt -13.14 | all four | schematic | C2 | met |
-| park_trial_quiet (project row) | 0 | 0 at tt, ss_cold, ff_cold; 1 at ss_hot (the retest at 49 tripped on the input noise, held at 48) | all four, nominal draw | schematic + RTL | C2 | missed |
-| park_trial_trips (project row) | 1 | 1 at all four (P + 1 = 18, 50, 18, 6) | all four, nominal draw | schematic + RTL | C2 | met |
+| park_decay | <= 0.95 | 0.172 worst (ff_cold sample 6), all 24 samples | all four, 6 samples each | extracted core | C5 | met |
+| park_grow | >= 1.05 | 1.61 worst (tt sample 6), all 24 samples | all four, 6 samples each | extracted core | C5 | met |
+| dac_span | 1 to 63 | threshold codes 6 (ff_cold) to 53 (ss_hot samples 1 and 2), all 24 samples | all four, 6 samples each | extracted core | C5 | met |
+| rx_1011 | 0 errors | tt 0 (1011), ff_cold 0 (1011), ss_cold 1 (1111), ss_hot 1 (1111) | all four | extracted core + RTL | C5 | missed |
+| rx_1011_tt | 0 errors | 0: read 1011; loaded at 19, stepped to the park 18 (admittance threshold 19), trim 14, rh 6; 25 cycles from reset release to cal_done | tt | extracted core + RTL | C5 | met |
+| power | <= 12 mW | 3.874 mW (mean over the four bits) | tt | extracted core | C5 | met |
+| s11 | <= -8 dB | -11.04 dB worst (ss_hot); best corner -13.13 | all four | extracted core | C5 | met |
+| park_trial_quiet (project row) | 0 | 0 at tt, ss_cold, ff_cold; 1 at ss_hot (the retest at 50 tripped on the input noise, held at 49) | all four, nominal draw | extracted core + RTL | C5 | missed |
+| park_trial_trips (project row) | 1 | 1 at all four (P + 1 = 19, 51, 18, 6) | all four, nominal draw | extracted core + RTL | C5 | met |
 | search_cycles | <= 150 | model not built; ctrl_tb worst 146 (trim search included) | all four | model | - | pending |
 | sensitivity | <= -72 dBm | model not built | all four | model | - | pending |
 | model_threshold | <= 1 LSB | model not built | all four | model | - | pending |
-| ctrl_bench | 0 failures | 0 (around a behavioural stand-in of the receiver, not the model) | tt | RTL | C2 | met (see note) |
-| ctrl_reset | 0 unknown outputs | 0 | tt | RTL | C2 | met |
+| ctrl_bench | 0 failures | 0 (around a behavioural stand-in of the receiver, not the model) | tt | RTL | C5 | met (see note) |
+| ctrl_reset | 0 unknown outputs | 0 | tt | RTL | C5 | met |
 | ctrl_slack_slow | >= 0 ns | flow not built | - | - | - | pending |
 | ctrl_slack_fast | >= 0 ns | flow not built | - | - | - | pending |
 | ctrl_route | 0 violations | flow not built | - | - | - | pending |
 | sensitivity_stretch | <= -78 dBm (stretch) | model not built | all four | model | - | pending |
 | offchannel | >= 10 dB (stretch) | model not built | tt | model | - | pending |
 
-C2: `.ci/run` (that is, `make test`) on a clean clone of commit f616d80, with an empty HOME, started
-2026-12-21 14:43 UTC on this machine (8 cores; two nice-lowered design runs of the detect bench and
-one recorded run shared it for its first 40 minutes). It ended SIGNOFF OPEN: every unmet row is on
-the pending list. The later commits change documents and the pending list only. ctrl_bench's row
+C5: `.ci/run` (that is, `make test`) on a clean clone of commit 9c55633, with an empty HOME, started
+2026-12-21 19:38 UTC on this machine (8 cores; one design run of the wake bench shared it). core.toml
+ended SIGNOFF PASS (drc, lvs, pex, the core's row, the layout fault caught) and wurx.toml SIGNOFF
+OPEN: every unmet row is on the pending list. The later commits change documents and the pending
+list only. ctrl_bench's row
 names a bench around the real-number model; until the model exists, its bench runs around
 tests/ctrl/rx_standin.sv (signoff/pending: ctrl_model_bench).
 
-Also from C2, with no row: the wake bench's ramp-height stand-in loaded rh 8 (tt), 12 (ss_hot), 12
-(ss_cold), 14 (ff_cold); cal_cycles 24 (tt), 22 (ff_cold), 24 (ss_cold) from reset release to
-cal_done after the load; power 3.83 (tt), 4.50 (ss_hot), 2.78 (ss_cold), 3.82 mW (ff_cold); resonance as the
-transient sees it 2.344 GHz (tt), 2.229 (ss_cold), 2.482 (ff_cold); LNA Gm_eff 19.4 to 27.7 mS (s11
-bench). The misses at ss_hot and ss_cold read the '0' of 1011 as 1. The receiver from reset at
+Also from C5, with no row: the wake bench's ramp-height stand-in loaded rh 6 (tt), 16 (ss_hot), 20
+(ss_cold), 18 (ff_cold); cal_cycles 25 (tt), 30 (ss_hot), 23 (ss_cold), 26 (ff_cold) from reset
+release to cal_done after the load; power 3.87 (tt), 4.57 (ss_hot), 2.80 (ss_cold), 3.82 mW
+(ff_cold); resonance as the transient sees it 2.302 GHz (tt), 2.178 (ss_hot), 2.193 (ss_cold), 2.433
+(ff_cold). What the extraction moved against the schematic (run C2): doc/layout.md. The misses at ss_hot and ss_cold read the '0' of 1011 as 1. The receiver from reset at
 ss_hot misses the same way with its own ramp-height search: the ramp's start level has memory, so
 bits after the first regenerate more than the first bit that the ramp runs judge (doc/failures.md).
 
-The bit path (detect bench, design runs of this cut): trip 41.6 mV a node at tt, 44.7 ss_hot, 35.8
+The drawn core (signoff/core.toml, C5): 27 299 um^2 (155.9 x 174.8 um), 1 860 fF of extracted wiring
+capacitance (wurx_core.wiring_fF), the tank nodes within 0.7 fF of each other; the core with its
+coils alone reaches its threshold at code 16 (tt), 40 (ss_hot), 14 (ss_cold), 6 (ff_cold).
+
+The bit path (detect bench, design runs on the schematic before the drawing): trip 41.6 mV a node at tt, 44.7 ss_hot, 35.8
 ss_cold, 37.7 ff_cold, within 0.5 mV of that with the tank 30 mV below VDD. The sampler and the
 ramp (design runs): d = 6.5 to 6.9 mV a node, trim step 1.15 to 1.19 mV a node, ramp step at most
 0.98 Np and span at rh = 31 of 10 to 19 Np; A1 = 38 to 47 mV a node (doc/gain_budget.md).
@@ -140,13 +148,12 @@ doc/recorded_runs.md. From reset (schematic + RTL, 2026-12-21, commit b8d785a):
 | make sim (tt) | 1011, 0 errors | 17 (18) | 7 | 14 | 98 | 3.827 mW |
 | make sim_ss_hot | 1111, 1 error | 48 (50) | 13 | 14 | 93 | 4.517 mW |
 
-CI time. The last clean-clone run, C3 (commit 9a88036, started 15:53 UTC with the machine to itself,
-SIGNOFF OPEN, the same figures as C2), took 58 min 54 s of wall time (3534 s by .ci/run's own line);
-C2 took 66 min 18 s while sharing the machine. Both are over the 30 minutes aimed at
-(signoff/pending: ci_time). signoff starts the runs in the order of the
+CI time. The last clean-clone run, C5, took 58 min 48 s of wall time (3528 s by .ci/run's own
+line), over the 30 minutes aimed at (signoff/pending: ci_time); C3 (commit 9a88036, the schematic
+core) took 58 min 54 s. signoff starts the runs in the order of the
 specification's rows, and the locked limits list park's rows first, so the 24 park samples (about
-4 to 5 minutes each: two 1.1 us envelope transients) took the 8 cores for the first 13 to 14
-minutes (12 to 13 in C3); the four wake runs then took 45 to 52 minutes each (38 to 46 in C3) (the trim run and the four one-bit
+5 minutes each: two 1.1 us envelope transients) took the 8 cores for the first 15 minutes; the four
+wake runs then took about 48 minutes each (the trim run and the four one-bit
 ramp runs side by side, then about 10 us of the receiver with the controller co-simulated, at about
 4 CPU-minutes a microsecond). In all CI spends about 5 CPU-hours, so 8 cores need at least ~40
 minutes in any order. KLU in place of ngspice's default solver saved ~5% in a design run: device
@@ -168,10 +175,11 @@ signoff/pending, which CI prints. This cut ends OPEN.
 
 ## Files
 
-xschem/ leaf schematics and symbols; spice/ the coil model, core and top; rtl/ the controller;
+xschem/ leaf schematics and symbols; spice/ the coil model, core and top; layout/wurx_core.tcl the
+core's drawing (Magic; doc/layout.md); rtl/ the controller;
 benches/ the sign-off benches (s11.sp; park.tcl; wake.tcl, which also gives the trial rows; both with
-rx_lib.tcl) and design aids (tank.sp, qdac.sp, limit.sp, sampler.sp, detect.sp, run with
+rx_lib.tcl; core.sp, the drawn core's own row) and design aids (tank.sp, qdac.sp, limit.sp, sampler.sp, detect.sp, run with
 `signoff sim` and a scratch configuration); tests/ the benches' own tests, the controller's
-self-checking bench and the planted fault; signoff/ the configuration, the locked limits and the
-pending list; doc/ the gain budget, the design review table, the crossings, the datasheet and the
+self-checking bench and the planted faults; signoff/ the configurations (wurx.toml, core.toml), the
+locked limits and the pending list; doc/ the gain budget, the design review table, the crossings, the datasheet and the
 design failures.

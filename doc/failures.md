@@ -407,6 +407,13 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   detector reached vss only through the substrate. Fix: met1 ties to the ring.
 - **A stacked via2/via3 left too little met3.** Failed: met3.6 (minimum area 0.24 um^2) at the two
   vdd via stacks of the top cell. Fix: a 0.6 um met3 pad under each stack.
+- **The extracted core doubled every transient.** Failed: run C4 (clean-clone CI on the extracted
+  core) took about 12 minutes a park run against 5 to 6 on the schematic, so CI would have run past
+  100 minutes; it was stopped after 31 minutes. Cause: Magic extracts each finger and each unit as
+  a device, 484 MOSFETs in the core against the schematic's 160 (121 of them shorted dummies).
+  Fix: the benches simulate the extraction with parallel fingers merged (W, areas and perimeters
+  summed, nf the count) and the shorted dummies left out (layout/merge_fingers.tcl), which keeps
+  every wire capacitance.
 - **The detector's operating point failed on the extracted core.** Failed: park bench at tt,
   mismatch sample 5: "singular matrix" at xtop.xcore.xpk_vcm. Cause: the `.nodeset v(vcm)=1.8`
   that the schematic of wurx_pkdet holds for the poly resistors' false root is not part of the
