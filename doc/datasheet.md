@@ -1,8 +1,9 @@
 # wurx datasheet (first cut)
 
 2.4 GHz super-regenerative OOK wake-up receiver, SKY130, 1.62 to 1.98 V, -40 to 85 C, 1 Mb/s.
-Every figure here is from the schematic (no layout yet) and names its run; "run R" is `make test`
-started 2026-12-20 19:44 UTC on this machine (see README). Curves are not made yet.
+Every figure here is from the schematic, before the core was drawn, and names its run; "run R" is
+`make test` started 2026-12-20 19:44 UTC on this machine. The figures on the drawn core's
+extraction are in the README (run C5) and doc/layout.md. Curves are not made yet.
 
 ## Pins (wurx_top)
 
