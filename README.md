@@ -150,7 +150,9 @@ doc/recorded_runs.md. From reset (schematic + RTL, 2026-12-21, commit b8d785a):
 
 CI time. The last clean-clone run, C5, took 58 min 48 s of wall time (3528 s by .ci/run's own
 line), over the 30 minutes aimed at (signoff/pending: ci_time); C3 (commit 9a88036, the schematic
-core) took 58 min 54 s. signoff starts the runs in the order of the
+core) took 58 min 54 s. The extracted core costs no more than the schematic because the benches
+simulate it with its parallel fingers merged (147 MOSFETs; Magic's extraction as written has 484
+and doubled every transient: doc/layout.md, doc/failures.md). signoff starts the runs in the order of the
 specification's rows, and the locked limits list park's rows first, so the 24 park samples (about
 5 minutes each: two 1.1 us envelope transients) took the 8 cores for the first 15 minutes; the four
 wake runs then took about 48 minutes each (the trim run and the four one-bit
