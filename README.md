@@ -150,7 +150,8 @@ doc/recorded_runs.md. From reset (schematic + RTL, 2026-12-21, commit b8d785a):
 
 CI time. The last clean-clone run, C5, took 58 min 48 s of wall time (3528 s by .ci/run's own
 line), over the 30 minutes aimed at (signoff/pending: ci_time); C3 (commit 9a88036, the schematic
-core) took 58 min 54 s. The extracted core costs no more than the schematic because the benches
+core) took 58 min 54 s. C6, a clean clone of 5adf0c2 (C5's circuits and benches, later documents),
+took 66 min 20 s with the same verdicts and bits. The extracted core costs no more than the schematic because the benches
 simulate it with its parallel fingers merged (147 MOSFETs; Magic's extraction as written has 484
 and doubled every transient: doc/layout.md, doc/failures.md). signoff starts the runs in the order of the
 specification's rows, and the locked limits list park's rows first, so the 24 park samples (about
