@@ -43,8 +43,10 @@ proc env_ratio {text code} {
 # ngspice control: for each code, a transient with five cycles of -80 dBm at f0 from 100 ns;
 # prints "envelope CODE A0 A1": the peak of |v(tp,tn) - DC| over 1 ns from the burst's end (A0)
 # and from 1 us later (A1). The DC is the mean over the 40 ns before the burst.
-proc envelope_control {f0 codes tmax} {
+proc envelope_control {f0 codes tmax {plotdir ""}} {
     set te [expr {100e-9 + 5.0 / $f0}]
+    # with a plot folder (a design run for the datasheet's curve): each code's |v(tp,tn) - DC| there
+    set wr [expr {$plotdir ne "" ? "\n  wrdata $plotdir/envelope_\$c ve" : ""}]
     return ".control
 alterparam frf = $f0
 alterparam arf = 63e-6
@@ -58,7 +60,7 @@ foreach c $codes
   let ve = abs(vd - vdc)
   meas tran a0 max ve from=$te to=[expr {$te + 1e-9}]
   meas tran a1 max ve from=[expr {$te + 1e-6}] to=[expr {$te + 1.001e-6}]
-  echo envelope \$c \$&a0 \$&a1
+  echo envelope \$c \$&a0 \$&a1$wr
   destroy all
 end
 .endc"
@@ -69,7 +71,9 @@ proc main {args} {
     need_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
     set dir $env(SIGNOFF_DIR); set root [pwd]; set vdd $env(SIGNOFF_VDD)
     set h $env(SIGNOFF_HEADER); set n $env(SIGNOFF_NETLIST)
-    if {$args ne {}} { error "park: unknown argument $args" }
+    # `plot`: a design run that also writes the two envelopes for the datasheet (Makefile: doc/envelope.png)
+    set plot ""
+    if {$args eq {plot}} { set plot $dir } elseif {$args ne {}} { error "park: unknown argument $args" }
     # 1. resonance and admittance bracketing
     set g [bracket $dir $h $n $root]
     set thr [lowest_below $g 0.0]
@@ -83,7 +87,7 @@ proc main {args} {
     # above the park does not grow, or the park grows), the threshold on transistors is the
     # transient's: the park moves one code and the code beyond is run, at most twice
     set ratio [dict create]
-    set text [run_ngspice $dir park_tran [static_deck $h $n $root [envelope_control $f0 [list $park $up] $tmax]]]
+    set text [run_ngspice $dir park_tran [static_deck $h $n $root [envelope_control $f0 [list $park $up] $tmax $plot]]]
     dict set ratio $park [env_ratio $text $park]
     dict set ratio $up [env_ratio $text $up]
     set ac_park $park

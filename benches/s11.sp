@@ -92,6 +92,8 @@ let s11w = db((zinw - 50)/(zinw + 50))
 meas ac fmatch_hz min_at s11w
 let f_match = fmatch_hz/1e9
 echo "f_match_ghz = $&f_match"
+* the wide sweep's curve, in the run's folder, for the datasheet (doc/gen/s11_png.sh)
+wrdata s11_curve.txt s11w
 
 * Norton current into the tank node at 2.44 GHz
 alterparam rhold = 1e-3
