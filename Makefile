@@ -149,6 +149,7 @@ rec_vhigh: all build/rec.toml
 # The project's own tests: the benches' measurement code, and the controller's bench in Icarus.
 check: all
 	tclsh tests/benches/test_benches.tcl
+	tclsh tests/flow/test_reports.tcl
 	bash tests/ctrl/run_ctrl_tb.sh
 
 # The project's own tests, the sign-off of every configuration in signoff/, then the open items.
