@@ -454,3 +454,17 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   the tone at 63.2 mV EMF peak: the load held the park 17 (trip_one_up 1, trip_at_park 0, no
   unknown line), then "time step too small" at 6.034 us at the controller's output bridge. Cause not
   isolated. Fix: not made; the case is listed (signoff/pending: recorded_runs).
+
+## Controller flow (flow/ctrl_flow.tcl, OpenROAD on sky130hd; design runs)
+
+- **The port buffers broke the 0.5 ns edge limit on the controls.** Failed: 24 outputs had 0.51 to
+  0.54 ns edges at the slow corner. Cause: the flow's buffer_ports picked the delay cell
+  clkdlybuf4s15_1, which the kit's Liberty gives the footprint of the buf cells, and repair did not
+  swap it back. Fix: `BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4`.
+- **A duty-cycle margin broke cmp_clk's output budget.** Failed: -7.7 ns of slack on cmp_clk. Cause:
+  a 45/55 % duty cycle modelled as 10.2 ns of clock uncertainty between the two edges also landed on
+  the 5 ns budget of cmp_clk, which the falling edge launches. Fix: the margin dropped; the paths
+  between the two edges keep over 80 ns of slack.
+- **An SDC that named a missing clock passed silently.** Failed: the figures came out unchanged.
+  Cause: the flow and OpenSTA only warn (STA-0138). Fix: the script fails on any warning or error
+  line in its timing log.
