@@ -146,10 +146,12 @@ rec_vlow: all build/rec.toml
 rec_vhigh: all build/rec.toml
 	signoff sim build/rec.toml rec_load --corner tt --at vdd=1.98 --out build/$@
 
-# The project's own tests: the benches' measurement code, and the controller's bench in Icarus.
+# The project's own tests: the benches' measurement code, the flow's report readers, the model's
+# known answers, and the controller's bench around the model in Icarus.
 check: all
 	tclsh tests/benches/test_benches.tcl
 	tclsh tests/flow/test_reports.tcl
+	bash tests/model/run_model_tests.sh
 	bash tests/ctrl/run_ctrl_tb.sh
 
 # The project's own tests, the sign-off of every configuration in signoff/, then the open items.

@@ -1,5 +1,15 @@
 `timescale 1ns/1ps
-// ctrl_tb: self-checking bench of wurx_ctrl around rx_standin
+// ctrl_tb: self-checking bench of wurx_ctrl around the real-number model (model/wurx_model.sv)
+//
+// Each case sets the model's parameters for what it tests (bench values, not a corner's): a G
+// table with its threshold where the case wants it (growing at -2C/tau_g from it, slowly at
+// -2C/tau_slow just below it if the case asks, decaying at +2C/tau_d below, code 0 quenching at
+// G_Q unless it grows), A1 so that the growing codes' limit cycle is a_lim, the tank's frequency
+// and the kick's phase, the sampler's flip code and trim step, and a ramp table, noise and tone
+// that make the ramp-height cases. The expected outcomes come from those parameters: the tank's
+// free envelope in closed form (noise off in the trials), carried from reset through every
+// trial, quench and trim strobe as the controller schedules them; the ramp-height search
+// replayed over the bits seen.
 module ctrl_tb;
 
   localparam int K              = 5;    // detection level, trim steps from the flip
@@ -13,8 +23,21 @@ module ctrl_tb;
   localparam int N_SEEDS        = 40;   // seeds of each noisy ramp-height set
   localparam real PI            = 3.141592653589793;
   localparam real MIN_COVER     = 0.25; // least phase cover of a trial over tank frequencies
+  // the model's bench values
+  localparam real C_TB     = 2.15e-12;  // F a node
+  localparam real G_Q      = 2.0e-3;    // S: code 0 (the quench) where it decays: 200 ns is 93 Np
+  localparam real GM_TB    = 0.023;     // S
+  localparam real EMF_ONE  = 5.0e-3;    // V: a sent '1' (-42 dBm), trips at any height
+  localparam real TRIP_TB  = 10.0e-3;   // V a node: the bit path's trip
+  localparam real R_BIG    = 200.0e-6;  // S: the ramp of a height that trips (nmode 0): 13 Np
+  localparam real V_QUIET  = 1.0e-3;    // V: rms |V| of the quiet tank at tau_d (nmode 0, 1)
+  localparam real F_TB     = 2.4e9;     // Hz: the tank at df = 0 (480 RF periods in 200 ns)
+  localparam real TAU_D    = 300.0;     // ns: decay of the codes below the threshold
+  localparam real LSB_MV   = 1.2;       // the trim's step, mV a node
+  real lsb_v = LSB_MV * 1.0e-3;         // the same, V of held difference (samp_gain 0.5: a node)
 
-  logic       clk = 1'b0, qclk = 1'b0, rst_n = 1'b1, rf = 1'b0, load = 1'b0;
+  logic       clk = 1'b0, qclk = 1'b0, rst_n = 1'b1, load = 1'b0;
+  real        rf = 0.0, iref = 20.0e-6, vdd = 1.8, vss = 0.0;  // rf: EMF at the RF pin
   logic [5:0] code_in = 6'd0;
   logic [4:0] trim_in = 5'd16, rh_in = 5'd0;
   logic       cmp;
@@ -31,9 +54,10 @@ module ctrl_tb;
     .cal_done(cal_done), .cal_err(cal_err)
   );
 
-  rx_standin rx (
-    .code(code), .rh(rh), .trim(trim), .ph(ph), .cal(cal), .q_off(q_off), .ramp_en(ramp_en),
-    .kick(kick), .pk_rst(pk_rst), .cmp_clk(cmp_clk), .rf(rf), .cmp(cmp)
+  wurx_model rx (
+    .rfin(rf), .code(code), .rh(rh), .q_off(q_off), .ramp_en(ramp_en), .kick(kick),
+    .pk_rst(pk_rst), .cmp_clk(cmp_clk), .cal(cal), .ph(ph), .trim(trim), .cmp(cmp),
+    .iref(iref), .vdd(vdd), .vss(vss)
   );
 
   int failures = 0, unknown_outputs = 0, search_cycles = 0, load_cycles = 0, load_step_cycles = 0;
@@ -93,14 +117,33 @@ module ctrl_tb;
       strobe_pending = 1'b0;
     end
     if (tx_on && tx.size() > 0) begin
-      rf = tx.pop_front();
-      sent_bit.push_back(rf);
+      sent_bit.push_back(tx.pop_front());
       sent_pat.push_back(1);
     end else begin
-      rf = 1'b0;
       sent_bit.push_back(0);
       sent_pat.push_back(0);
     end
+    rf = (sent_bit[$] != 0) ? EMF_ONE : 0.0;
+  end
+
+  // nmode 2: each bit of the ramp-height search takes the next scripted outcome as a tone ('1')
+  // or none ('0') at the RF pin (a search bit: cal low and cal_done low 1 ns after its edge)
+  int  script[$];
+  bit  script_on = 1'b0;
+  always @(posedge qclk) begin
+    #1;
+    if (script_on && !tx_on && rst_n === 1'b1 && cal === 1'b0 && cal_done === 1'b0)
+      rf = (script.size() > 0 && script.pop_front() != 0) ? EMF_ONE : 0.0;
+  end
+
+  // Noise (nmode 0, 1): the input-referred noise only during the ramp-height search, so that
+  // the trials stay deterministic and reception reads the tone alone
+  bit  noise_case = 1'b0;
+  real en_case = 0.0;
+  always @(cal or cal_done or cal_err or rst_n) begin
+    rx.sync();
+    rx.en_v = (noise_case && rst_n === 1'b1 && cal === 1'b0 && cal_done === 1'b0 && cal_err === 1'b0)
+              ? en_case : 0.0;
   end
 
   // ---- Monitors ----
@@ -171,10 +214,10 @@ module ctrl_tb;
         if (int'(ph) != tap_of(n, 1'b1)) fail($sformatf("trial strobe %0d on tap %0d", n, ph));
         if (ex_c0_now >= 0 && int'(trim) != trim_of(n, ex_c0_now))
           fail($sformatf("trial strobe %0d at trim %0d, flip %0d", n, trim, ex_c0_now));
-        if (ex_c0_now == rx.c0 &&  // a stored zero that moved puts the levels off +-d
-            !near(rx.level_mv(int'(trim)), (pol_of(n) ? 1.0 : -1.0) * (K + 0.5) * rx.lsb_mv, 1e-9))
+        if (ex_c0_now == rx.samp_c0 &&  // a stored zero that moved puts the levels off +-d
+            !near(lvl(int'(trim)), (pol_of(n) ? 1.0 : -1.0) * (K + 0.5) * lsb_v, 1e-12))
           fail($sformatf("trial strobe %0d at level %0.2f mV, not %sd", n,
-                         rx.level_mv(int'(trim)), pol_of(n) ? "+" : "-"));
+                         1.0e3 * lvl(int'(trim)), pol_of(n) ? "+" : "-"));
         if (got_codes.size() == 0 || code !== got_codes[$])
           fail("code moved during a trial");
         t_prev_strobe = t_strobe;
@@ -274,8 +317,9 @@ module ctrl_tb;
       if (t_valid_r != t_qoff_r) fail("valid did not rise with slot 0");
     end
 
-  // ---- Expected behaviour: the specified calibration applied to the stand-in's physics; the
-  // ramp-height search is replayed over the outcomes seen, since noise trips are random ----
+  // ---- Expected behaviour: the specified calibration applied to the model's parameters (the
+  // reference tank below); the ramp-height search is replayed over the outcomes seen, since
+  // noise trips are random ----
   int ex_trims[$], ex_codes[$], ex_strobes[$], ex_trip[$];
   int ex_c0, ex_park, ex_rh;
   int ex_c0_first;  // flip code of the first trial's levels: the stored one on a load
@@ -283,33 +327,105 @@ module ctrl_tb;
   bit ex_err;
   bit ex_loaded;    // the stored calibration holds: no search
 
-  // Strobe (1..lim) of a trial at code c at which the stand-in trips; 0: none.
-  function automatic int trip_at(int c, int lim, bit rev);
-    real v;
-    bit o;
-    for (int n = 0; n < lim; n++) begin
-      v = rx.sample(c, 100.0 + 200.0 * n, tap_of(n, rev));
-      o = rx.out_of(v, trim_of(n, ex_c0));
-      if (pol_of(n) ? o : !o) return n + 1;
-    end
-    return 0;
+  // ---- The reference tank: the model's free envelope in closed form (noise off, no tone), on a
+  // time axis of its own (ns; phases only differ between events on it). v = Re{V e^{j 2 pi f0 t}};
+  // at a held G the amplitude follows the Bernoulli equation of the describing function,
+  //   x(t) = x0 e^{-kt} / (1 + b x0 (1 - e^{-kt}) / k),  x = |V|^2, k = G / C, b = LSB / (C A1^2)
+  // and the phase stays; a kick adds kick_v at kick_phase (+ pi when it falls). ----
+  real r_vr, r_vi, r_t;
+
+  function automatic real r_x(real x0, real g, real dt);
+    real k, b, t, e, q;
+    if (x0 <= 0.0 || dt <= 0.0) return x0;
+    k = g / rx.c_f; b = rx.lsb_s / (rx.c_f * rx.a1_v * rx.a1_v); t = dt * 1.0e-9;
+    e = $exp(-k * t);
+    q = (k * t > -1.0e-9 && k * t < 1.0e-9) ? t : (1.0 - e) / k;
+    return x0 * e / (1.0 + b * x0 * q);
   endfunction
 
-  task automatic push_trial(int c, int lim, output bit tripped);
-    int k;
-    k = trip_at(c, lim, 1'b1);
-    ex_codes.push_back(c); ex_strobes.push_back(k != 0 ? k : lim); ex_trip.push_back(k != 0);
-    tripped = k != 0;
+  function automatic real frac(real x);
+    return x - $floor(x);
+  endfunction
+
+  task automatic r_go(real t, real g);   // to t at G = g
+    real x0, f;
+    x0 = r_vr * r_vr + r_vi * r_vi;
+    if (x0 > 0.0) begin
+      f = $sqrt(r_x(x0, g, t - r_t) / x0);
+      r_vr = r_vr * f; r_vi = r_vi * f;
+    end
+    r_t = t;
   endtask
 
-  // The trim search: its strobes (if push) and the flip code it finds.
-  task automatic trim_search(bit push, output int c0);
+  task automatic r_kick(real t, bit rise);
+    real th;
+    th = rx.kick_phase + (rise ? 0.0 : PI) - 2.0 * PI * frac(rx.f0_hz * t * 1.0e-9);
+    r_vr = r_vr + rx.kick_v * $cos(th);
+    r_vi = r_vi + rx.kick_v * $sin(th);
+  endtask
+
+  // the sampler's held difference at ts (G = g since r_t): 2 samp_gain Re{V e^{j 2 pi f0 ts}}
+  function automatic real r_held(real ts, real g);
+    real x0, f, th;
+    x0 = r_vr * r_vr + r_vi * r_vi;
+    if (x0 <= 0.0) return 0.0;
+    f = $sqrt(r_x(x0, g, ts - r_t) / x0);
+    th = 2.0 * PI * frac(rx.f0_hz * ts * 1.0e-9);
+    return 2.0 * rx.samp_gain * f * (r_vr * $cos(th) - r_vi * $sin(th));
+  endfunction
+
+  // the trim's level: linear through samp_thr_p_v at c0 + K and samp_thr_m_v at c0 - 1 - K
+  function automatic real lvl(int t);
+    return rx.samp_thr_p_v + real'(t - (rx.samp_c0 + K)) * (rx.samp_thr_p_v - rx.samp_thr_m_v) / real'(2 * K + 1);
+  endfunction
+
+  function automatic real tap_ns(int p);
+    return rx.tap_s[p] * 1.0e9;
+  endfunction
+
+  // A trial at code c kicked at tk (quenched at g_code_s[0] since r_t): lim strobes at most,
+  // strobe n at tk + 100 + 200 n on tap_of(n, rev) at trim_of(n, ex_c0); returns the strobe that
+  // trips (1..lim, 0: none) and leaves the tank at the trial's end, the kick falling, quenched.
+  task automatic r_trial(int c, int lim, bit rev, real tk, output int k);
+    real ts;
+    bit o;
+    r_go(tk, rx.g_code_s[0]);
+    r_kick(tk, 1'b1);
+    k = 0;
+    for (int n = 0; n < lim && k == 0; n++) begin
+      ts = tk + 100.0 + 200.0 * n + tap_ns(tap_of(n, rev));
+      o = r_held(ts, rx.g_code_s[c]) > lvl(trim_of(n, ex_c0));
+      if (pol_of(n) ? o : !o) k = n + 1;
+    end
+    r_go(tk + 200.0 * ((k != 0) ? k : lim), rx.g_code_s[c]);
+    r_kick(r_t, 1'b0);
+  endtask
+
+  // Strobe k (1..lim) of a trial at code c from a tank at rest, on the flip ex_c0; 0: none.
+  task automatic trip_at(int c, int lim, bit rev, output int k);
+    r_vr = 0.0; r_vi = 0.0; r_t = 0.0;
+    r_trial(c, lim, rev, 0.0, k);
+  endtask
+
+  // A trial of the schedule: kicked at tk, pushed to the expected lists; tk moves to the next
+  // edge a kick can take (the trial's end), tripped says if it tripped.
+  task automatic push_trial(int c, int lim, inout real tk, output bit tripped);
+    int k;
+    r_trial(c, lim, 1'b1, tk, k);
+    ex_codes.push_back(c); ex_strobes.push_back(k != 0 ? k : lim); ex_trip.push_back(k != 0);
+    tripped = k != 0;
+    tk = r_t;
+  endtask
+
+  // The trim search, its strobes at ts0 + 200 j on tap 0 with the tank quenched: the trims (if
+  // push) and the flip code it finds.
+  task automatic trim_search(bit push, real ts0, output int c0);
     int acc, t;
     acc = 0;
     for (int b = 4; b >= 0; b--) begin
       t = acc | (1 << b);
       if (push) ex_trims.push_back(t);
-      if (rx.out_of(0.0, t)) acc = t;
+      if (r_held(ts0 + 200.0 * (4 - b) + tap_ns(0), rx.g_code_s[0]) > lvl(t)) acc = t;
     end
     c0 = acc + 1;
   endtask
@@ -318,37 +434,49 @@ module ctrl_tb;
     return c0 - 1 - K < 0 || c0 + K > 31;
   endfunction
 
-  // Stored calibration (load with a stored zero in range): retests of the loaded code and of up
-  // to three below it, stepping down on each trip, no lower than code 0, at the stored zero's
-  // levels; then, or without load, the trim search, trials and retest. The ramp-height search is
-  // checked by ramp_replay.
+  // The specified calibration on the reference tank, at the times the controller keeps (0: the
+  // edge after the synchroniser; the tank at rest): a stored calibration (load with a stored zero
+  // in range) retests the loaded code from 200 and up to three below it, each 200 after the last
+  // trial's end, stepping down on each trip, no lower than code 0, at the stored zero's levels;
+  // then, or without load, the trim search (strobes from 100, or 100 after the last retest) and
+  // the first trial 900 after its first strobe, each trial 200 after the last one's end, and the
+  // retest. The ramp-height search is checked by ramp_replay.
   task automatic reference(bit ld, int c_in, int t_in);
     int lo, hi, mid;
     bit tr;
+    real tk, ts0;
     ex_trims = {}; ex_codes = {}; ex_strobes = {}; ex_trip = {};
     ex_err = 1'b0; ex_park = 0; ex_loaded = 1'b0; ex_nload = 0;
-    trim_search(1'b0, ex_c0_found);
-    ex_c0_first = ex_c0_found;
+    r_vr = 0.0; r_vi = 0.0; r_t = 0.0;
+    ts0 = 100.0;
+    ex_c0_first = -1;
     if (ld && !level_err(t_in)) begin
       ex_c0 = t_in;
       ex_c0_first = t_in;
+      tk = 200.0;
       for (int c = c_in; c >= 0 && c > c_in - LOAD_RETESTS; c--) begin
         ex_nload++;
-        push_trial(c, 16, tr);
+        push_trial(c, 16, tk, tr);
         if (!tr) begin ex_park = c; ex_loaded = 1'b1; return; end
+        if (c != 0 && c > c_in - LOAD_RETESTS + 1) tk = tk + 200.0;
       end
+      ts0 = tk + 100.0;
     end
-    trim_search(1'b1, ex_c0);
+    trim_search(1'b1, ts0, ex_c0);
+    ex_c0_found = ex_c0;
+    if (ex_c0_first < 0) ex_c0_first = ex_c0;
     if (level_err(ex_c0)) begin ex_err = 1'b1; return; end
+    tk = ts0 + 900.0;
     lo = 0; hi = 64;
     while (lo < hi) begin
       mid = (lo + hi) / 2;
-      push_trial(mid, 8, tr);
+      push_trial(mid, 8, tk, tr);
+      tk = tk + 200.0;
       if (tr) hi = mid; else lo = mid + 1;
     end
     if (lo == 0 || lo == 64) begin ex_err = 1'b1; return; end
     ex_park = lo - 1;
-    push_trial(ex_park, 16, tr);
+    push_trial(ex_park, 16, tk, tr);
     if (tr) begin
       if (ex_park == 0) begin ex_err = 1'b1; return; end
       ex_park--;
@@ -424,7 +552,8 @@ module ctrl_tb;
   // Icarus takes no queue as a function argument: queues are compared as their printed lists.
   `define CTRL_TB_LIST(q, s) begin s = ""; foreach (q[i]) s = {s, (i ? "," : ""), $sformatf("%0d", q[i])}; end
 
-  // ---- Case set-up, applied to the stand-in after the reset ----
+  // ---- Case knobs (dflt, then each case's own); setup_tank and setup_bits turn them into the
+  // model's parameters after the reset ----
   int  nx_c0, nx_thr, nx_nmode, nx_ramp_h, nx_h_star, nx_seed, nx_code_in, nx_trim_in, nx_rh_in;
   int  nx_n_slow;
   real nx_tau_g, nx_tau_slow, nx_a_lim, nx_th0, nx_df, nx_p_star;
@@ -432,6 +561,12 @@ module ctrl_tb;
   int  nx_script[$];
   string nx_strobes;  // strobes of each trial the case is made for ("": not checked)
 
+  // c0 the sampler's flip code (0, 32: none); thr the lowest code that grows (64: none) at
+  // tau_g (ns); slow: the n_slow codes below it grow at tau_slow; a_lim (mV) the growing codes'
+  // limit cycle; th0 (rad) the kick's RF phase; df the tank: GHz off 2.4 GHz, or GHz itself if 1
+  // or more; nmode 0: heights from ramp_h trip quiet bits, 1: a share p_star trips at h_star,
+  // 2: quiet bits trip as script says; seed the noise's; load, code_in, trim_in, rh_in the load
+  // port; strobes the trials the case is made for.
   task automatic dflt();
     nx_c0 = 16; nx_thr = 17; nx_tau_g = 150.0; nx_tau_slow = 2000.0; nx_slow = 1'b0; nx_n_slow = 1;
     nx_a_lim = 1.0e3; nx_th0 = 0.0;
@@ -439,9 +574,146 @@ module ctrl_tb;
     nx_script = {}; nx_load = 1'b0; nx_code_in = 0; nx_trim_in = 16; nx_rh_in = 11; nx_strobes = "";
   endtask
 
+  // ---- The model's parameters for the case: the tank, the sampler and the bit path (before the
+  // reference, after the reset), then the ramp, noise and tone of the ramp-height cases (after
+  // it: they follow the expected park) ----
+
+  task automatic setup_tank();
+    real gg, gd, gs;
+    rx.sync();
+    rx.vr = 0.0; rx.vi = 0.0; rx.peak = 0.0;               // the tank at rest
+    rx.c_f = C_TB;
+    gg = 2.0 * C_TB / (nx_tau_g * 1.0e-9);
+    gd = 2.0 * C_TB / (TAU_D * 1.0e-9);
+    gs = 2.0 * C_TB / (nx_tau_slow * 1.0e-9);
+    for (int c = 0; c < 64; c++)
+      if (c >= nx_thr) rx.g_code_s[c] = -gg - 1.0e-9 * (c - nx_thr);  // 1 nS a code: an LSB at T = 0
+      else if (nx_slow && c >= nx_thr - nx_n_slow) rx.g_code_s[c] = -gs;
+      else rx.g_code_s[c] = (c == 0) ? G_Q : gd + 1.0e-9 * (nx_thr - 1 - c);  // an LSB at T = 64
+    rx.samp_thr_p_v = (K + 0.5) * lsb_v;                     // zero between c0 - 1 and c0
+    rx.samp_thr_m_v = -(K + 0.5) * lsb_v;
+    rx.refresh();                                            // LSB at the threshold
+    rx.a1_v = nx_a_lim * 1.0e-3 * $sqrt(rx.lsb_s / gg);    // limit cycle a_lim at the growing codes
+    rx.f0_hz = (nx_df >= 1.0) ? nx_df * 1.0e9 : F_TB + nx_df * 1.0e9;
+    rx.f_rf_hz = rx.f0_hz; rx.rf_phase = 0.0;
+    rx.kick_v = 3.0e-3;                                      // about d / 2
+    rx.kick_phase = nx_th0;
+    rx.gm_eff_s = GM_TB; rx.en_v = 0.0;
+    rx.trip_v = TRIP_TB;
+    lsb_v = LSB_MV * 1.0e-3;
+    rx.samp_c0 = nx_c0; rx.samp_gain = 0.5;                 // held: |V| cos, volts a node
+    for (int p = 0; p < 4; p++) rx.tap_s[p] = p / (8.0 * F_TB);  // an eighth of a period apart
+    rx.seed = nx_seed; rx.reseed();
+    for (int h = 0; h < 32; h++) for (int k = 0; k <= 40; k++) rx.ramp_s[h][k] = 0.0;
+    rx.park_code = 16;
+    rx.refresh();
+  endtask
+
+  // nmode 0: heights from ramp_h on trip any quiet bit (R_BIG regenerates the noise 13 Np to the
+  // limit cycle), lower heights add no ramp (the quiet tank stays at V_QUIET rms against a trip
+  // of 10 V_QUIET); the ramp copies the code's sinks, so at a park of 0 no height trips.
+  // nmode 1: a step of ramp at 200 ns, regenerating the quiet tank by about 1.2 Np more a height,
+  // so that a share of about p* of quiet bits trips at h*; p_tab holds the chance at each height
+  // from the variance equation. nmode 2: no ramp; the scripted outcomes come as tones.
+  real p_tab[32];
+  bit  use_tab = 1'b0;
+  int  p_key = -1;
+
+  task automatic setup_bits();
+    real gd, n_w;
+    gd = 2.0 * C_TB / (TAU_D * 1.0e-9);
+    rx.sync();
+    rx.park_code = (ex_park >= 1) ? ex_park : 1;
+    noise_case = nx_nmode != 2;
+    en_case = 2.0 * $sqrt(2.0 * gd * C_TB) * V_QUIET / GM_TB;  // E|V|^2 = (i_n/2)^2 / (2 G C)
+    script_on = nx_nmode == 2;
+    script = nx_script;
+    for (int h = 0; h < 32; h++) begin
+      n_w = $ln(TRIP_TB / (V_QUIET * $sqrt(-$ln(nx_p_star)))) + 1.2 * (h - nx_h_star);
+      for (int k = 0; k <= 40; k++)
+        case (nx_nmode)
+          0: rx.ramp_s[h][k] = (h >= nx_ramp_h) ? R_BIG : 0.0;
+          1: rx.ramp_s[h][k] = (k < 20) ? 0.0 : ((gd + 2.0 * C_TB * n_w / 105.0e-9 > 0.0) ?
+                                                 gd + 2.0 * C_TB * n_w / 105.0e-9 : 0.0);
+          default: rx.ramp_s[h][k] = 0.0;
+        endcase
+    end
+    rx.refresh();
+    if (nx_nmode == 1 && p_key != nx_h_star) begin
+      for (int h = 0; h < 32; h++) p_tab[h] = p_quiet(h);
+      p_key = nx_h_star;
+    end
+  endtask
+
+  // Chance that a quiet bit at the park trips at height h: E|V|^2 at the strobe from the
+  // variance equation of a quadrature, d(s2)/dt = -(G / C) s2 + S / 4C^2, in 1 ns steps with G
+  // held (400 ns Q-enhanced from a quenched tank, then 300 ns of the ramp); |V| Rayleigh.
+  function automatic real p_quiet(int h);
+    real sq, s2, g, z, tt, w;
+    int k;
+    sq = (0.5 * GM_TB * en_case) ** 2 / (4.0 * C_TB * C_TB);
+    s2 = 0.0;
+    for (int j = 0; j < 700; j++) begin
+      g = rx.g_code_s[ex_park];
+      if (j >= 400) begin
+        tt = (j - 400 + 0.5) / 10.0;
+        k = int'($floor(tt));
+        w = rx.ramp_s[h][k] + (tt - k) * (rx.ramp_s[h][k+1] - rx.ramp_s[h][k]);
+        g = g - w * real'(ex_park) / real'(rx.park_code);
+      end
+      z = g * 1.0e-9 / C_TB;
+      s2 = s2 * $exp(-z) + sq * 1.0e-9 * ((z > -1.0e-9 && z < 1.0e-9) ? 1.0 : (1.0 - $exp(-z)) / z);
+    end
+    return $exp(-TRIP_TB * TRIP_TB / (2.0 * s2));
+  endfunction
+
   // Figures of the last case, for the noisy sets.
   int  last_rh;
   real last_p0;
+
+  // ---- Cases whose path hangs on the tank's phase: the kick phase in 256 steps and, if scan_f,
+  // the tank frequency (5 MHz x (480 + i / 40), i = 0..39; or, with scan_a, the trial's worst
+  // frequency for the phase cover and 8 steps of 1.25 kHz x 2^k either side of it, and the
+  // limit cycle a_lim x (0.9 .. 1.1)) sought on the reference for the first that takes the path
+  // want; none: the case fails ----
+  localparam int P_RETEST0 = 1;  // the trim in range, code 0's search trial quiet, its retest trips
+  localparam int P_SEARCH0 = 2;  // the trim in range, the search ends on code 0 tripping
+
+  function automatic bit path_is(int want);
+    int n;
+    n = ex_codes.size();
+    if (!ex_err || level_err(ex_c0) || n < 2 || ex_codes[n-1] != 0) return 1'b0;
+    if (want == P_RETEST0) return ex_codes[n-2] == 0 && !ex_trip[n-2] && ex_trip[n-1];
+    return ex_codes[n-2] == 1 && ex_trip[n-2] && ex_trip[n-1];
+  endfunction
+
+  task automatic seek(string name, int want, bit scan_f, bit scan_a);
+    real a0, fw, cw;
+    a0 = nx_a_lim;
+    if (scan_a) begin
+      tap_cover(8, 1'b1, 4000, cw);
+      fw = cov_fo;
+    end
+    for (int m = 0; m < (scan_a ? 5 : 1); m++)
+      for (int i = 0; i < (scan_a ? 17 : (scan_f ? 40 : 1)); i++)
+        for (int j = 0; j < 256; j++) begin
+          if (scan_a) begin
+            nx_a_lim = a0 * (0.9 + 0.05 * m);
+            nx_df = 5.0e-3 * (480.0 + fw);                     // GHz
+            if (i < 8) nx_df = nx_df - 1.25e-6 * (2 ** (7 - i));
+            else if (i > 8) nx_df = nx_df + 1.25e-6 * (2 ** (i - 9));
+          end else if (scan_f) nx_df = 5.0e-3 * (480.0 + i / 40.0);
+          nx_th0 = 2.0 * PI * j / 256.0;
+          setup_tank();
+          reference(nx_load, nx_code_in, nx_trim_in);
+          if (path_is(want)) begin
+            $display("note: %s: kick phase %0.4f rad, tank at %0.7f GHz, a_lim %0.2f mV take the path",
+                     name, nx_th0, rx.f0_hz / 1.0e9, nx_a_lim);
+            return;
+          end
+        end
+    fail($sformatf("%s: no kick phase or tank frequency takes the path the case is made for", name));
+  endtask
 
   // ---- One case ----
   //   skew: qclk against CLK5; rphase: CLK5 cycle of the bit at reset release; on_edge: release
@@ -472,17 +744,14 @@ module ctrl_tb;
         cal_err !== 1'b0)
       fail($sformatf("%s: outputs not at their reset values: %b", name, outs));
     strobe_pending = 1'b0;
-    rx.c0 = nx_c0; rx.thr = nx_thr; rx.tau_g = nx_tau_g; rx.tau_slow = nx_tau_slow; rx.slow = nx_slow; rx.n_slow = nx_n_slow;
-    rx.a_lim = nx_a_lim;
-    rx.th0 = nx_th0; rx.df_ghz = nx_df; rx.nmode = nx_nmode; rx.ramp_h = nx_ramp_h;
-    rx.h_star = nx_h_star; rx.p_star = nx_p_star; rx.seed = nx_seed; rx.xs_seed = -1; rx.script = nx_script;
-    rx.noise_on = 1'b1;
+    setup_tank();
     load = nx_load; code_in = 6'(nx_code_in); trim_in = 5'(nx_trim_in); rh_in = 5'(nx_rh_in);
     qskew = skew;
     tx_on = 1'b0; tx = {};
     got_trims = {}; got_codes = {}; got_strobes = {}; got_trip = {}; got_rh = {}; got_rt = {};
     rx_bits = {}; rx_pattern_ok = 0;
     reference(nx_load, nx_code_in, nx_trim_in);
+    setup_bits();
     ex_c0_now = -1; ex_park_now = -1; ex_rh_now = -1; ex_trim_now = -1;
 
     // hold reset over two bit periods (the new skew settles), release in the chosen phase
@@ -511,7 +780,6 @@ module ctrl_tb;
       n++;
       #1;
     end
-    rx.noise_on = 1'b0;
     #60;  // the last ramp bit's outcome is logged 50 ns after its strobe
     if (cal_done !== 1'b1) fail($sformatf("%s: no cal_done within %0d cycles", name, WATCHDOG));
     if (full && n > MAX_CAL_CYCLES) fail($sformatf("%s: calibration took %0d cycles", name, n));
@@ -548,7 +816,8 @@ module ctrl_tb;
         fail($sformatf("%s: %0d ramp bits, the search needs %0d", name, got_rt.size(), used));
       `CTRL_TB_LIST(got_rh, gs)  `CTRL_TB_LIST(ex_rtry, es)
       if (gs != es) fail($sformatf("%s: ramp heights %s, expected %s", name, gs, es));
-      hq = (nx_ramp_h > 31) ? 31 : nx_ramp_h - 1;  // largest quiet height
+      // largest quiet height (at a park of 0 there is no ramp: the ramp copies the code's sinks)
+      hq = (nx_ramp_h > 31 || ex_park == 0) ? 31 : nx_ramp_h - 1;
       if (nx_nmode == 0 && ex_rh != (hq > 0 ? hq - 1 : 0))
         fail($sformatf("%s: search keeps rh %0d with heights from %0d tripping", name, ex_rh, nx_ramp_h));
     end
@@ -569,7 +838,7 @@ module ctrl_tb;
     `CTRL_TB_LIST(got_trip, gs)    `CTRL_TB_LIST(ex_trip, es)
     if (gs != es) fail($sformatf("%s: trial trips %s, expected %s", name, gs, es));
     last_rh = int'(rh);
-    last_p0 = (nx_nmode == 1) ? rx.p_noise(int'(rh)) : 0.0;
+    last_p0 = (nx_nmode == 1) ? p_tab[rh] : 0.0;
 
     // reception: two quiet bits, 1011, three quiet bits; or, after cal_err, bits with no valid
     rx_bits = {};
@@ -605,8 +874,8 @@ module ctrl_tb;
     dflt(); nx_df = df; nx_th0 = th0; nx_a_lim = a_lim; nx_tau_g = tau_g; nx_ramp_h = 8;
     run_case(name, 0.0, rphase, 0, 1, 0, 0, 0, 1);
     f0 = failures;
-    k1 = trip_at(17, 8, 1'b1);
-    k0 = trip_at(17, 8, 1'b0);
+    trip_at(17, 8, 1'b1, k1);
+    trip_at(17, 8, 1'b0, k0);
     if (k1 == 0 || int'(code) != 16 || cal_err !== 1'b0)
       fail($sformatf("%s: code 17 trips at strobe %0d of 8; parked at %0d, cal_err %0d", name, k1,
                      code, cal_err));
@@ -615,12 +884,14 @@ module ctrl_tb;
     if (failures != f0) misses.push_back(name);
   endtask
 
-  // The specified ramp-height search taken over every outcome with the stand-in's noise
-  // chances p(h) (nmode 1): the mean of p(rh kept) ("0" error), or the chance that the rh kept
-  // is hs - 1, the noisy height kept less the back-off.
+  // The specified ramp-height search taken over every outcome with the noise chances p(h): a
+  // Rayleigh envelope with p(h*) = p* and 1.2 Np a height (ramp_bound), or the model's p_tab
+  // (use_tab, the noisy sets): the mean of p(rh kept) ("0" error), or the chance that the rh
+  // kept is hs - 1, the noisy height kept less the back-off.
   function automatic real p_nz(int h, int hs, real ps);
     real z;
     if (h < 0) h = 0;
+    if (use_tab) return p_tab[h];                          // the model's chances (noisy sets)
     z = $sqrt(-2.0 * $ln(ps)) * $exp(1.2 * real'(hs - h));
     return $exp(-z * z / 2.0);
   endfunction
@@ -650,7 +921,7 @@ module ctrl_tb;
   // under the 70% that one bit a height gives ((1-p*)^3 = 34% at 0.3).
   task automatic noisy_set(string name, int hs, real ps, real max_kept);
     int kept, above, f0;
-    real perr, pk;
+    real perr, pk, pe;
     kept = 0; above = 0; perr = 0.0; f0 = failures;
     for (int s = 0; s < N_SEEDS; s++) begin
       dflt();
@@ -660,12 +931,15 @@ module ctrl_tb;
       if (last_rh >= hs) above++;
       perr += last_p0 / N_SEEDS;
     end
+    use_tab = 1'b1;
     pk = ramp_mean(0, 4, 1'b0, hs, ps, 1'b1);
+    pe = ramp_mean(0, 4, 1'b0, hs, ps, 1'b0);
+    use_tab = 1'b0;
     if (real'(kept) / N_SEEDS > max_kept || pk > max_kept)
       fail($sformatf("%s: noisy height kept %0d of %0d times, chance %0.3f", name, kept, N_SEEDS, pk));
-    $display("case %-14s h*=%0d p*=%0.2f: kept %0d/%0d (chance %0.3f, limit %0.2f), rh >= h* %0d/%0d, mean '0' error at rh %0.1e seen, %0.1e exact %s",
-             name, hs, ps, kept, N_SEEDS, pk, max_kept, above, N_SEEDS, perr,
-             ramp_mean(0, 4, 1'b0, hs, ps, 1'b0), failures == f0 ? "ok" : "FAIL");
+    $display("case %-14s h*=%0d p*=%0.2f (model: p(h*-1) %0.3f, p(h*) %0.3f, p(h*+1) %0.3f): kept %0d/%0d (chance %0.3f, limit %0.2f), rh >= h* %0d/%0d, mean '0' error at rh %0.1e seen, %0.1e exact %s",
+             name, hs, ps, p_tab[hs - 1], p_tab[hs], p_tab[hs + 1], kept, N_SEEDS, pk, max_kept, above,
+             N_SEEDS, perr, pe, failures == f0 ? "ok" : "FAIL");
     if (failures != f0) misses.push_back(name);
   endtask
 
@@ -723,7 +997,13 @@ module ctrl_tb;
     // slow growth just above the threshold: only the retest's 16 strobes see it
     dflt(); nx_slow = 1; nx_ramp_h = 6;            run_case("slow17", 0.0, 1, 0, 1, 0, 0, 0, 1);
     dflt(); nx_slow = 1; nx_thr = 46; nx_c0 = 12;  run_case("slow46", 0.0, 3, 0, 1, 0, 0, 0, 1);
-    dflt(); nx_slow = 1; nx_thr = 1;               run_case("slow1",  0.0, 2, 0, 0, 0, 0, 0, 1);
+    // Code 0 growing slowly: its G is the quench's, so the tank cannot be quenched and carries
+    // each trial's oscillation into the next, settling at code 0's limit cycle (a_lim 28 mV and
+    // tau_slow 300 ns make it about 20 mV: missed by 8 strobes at the worst phase and frequency,
+    // caught by 16). The kick phase, tank frequency and a_lim are sought for the path the case
+    // is made for: code 0's trial quiet, its retest tripping: cal_err.
+    dflt(); nx_slow = 1; nx_thr = 1; nx_a_lim = 28.0; nx_tau_slow = 300.0;
+    seek("slow1", P_RETEST0, 1'b1, 1'b1);                run_case("slow1",  0.0, 2, 0, 0, 0, 0, 0, 1);
 
     // RF phase: a limit cycle of 7.2 mV, just above d (6.6 mV), that only the - polarity, or
     // only one tap, catches
@@ -757,7 +1037,7 @@ module ctrl_tb;
       if (failures != f0) misses.push_back("ph_cover");
       tank_case("blind_7_8", 5.0e-3 * (480.0 + 7.0 / 8.0), PI / 8.0, 1.0e3, 150.0, 2);
       tank_case("blind_3_8", 5.0e-3 * (480.0 + 3.0 / 8.0), PI / 8.0, 1.0e3, 150.0, 3);
-      tank_case("ph_worst_f", 5.0e-3 * (480.0 + fw), tw, 1.05 * (K + 0.5) * rx.lsb_mv / c8,
+      tank_case("ph_worst_f", 5.0e-3 * (480.0 + fw), tw, 1.05 * (K + 0.5) * LSB_MV / c8,
                 100.0, 4);
     end
 
@@ -806,15 +1086,23 @@ module ctrl_tb;
     dflt(); nx_load = 1; nx_code_in = 3; nx_thr = 1; nx_rh_in = 21;
     run_case("load_hold_zero",   0.0, 2, 0, 1, 0, 0, 0, 0);
     // code 0 trips: the steps end there, the calibration from reset finds code 0 tripping too
-    // and raises cal_err; from a loaded 0, 1 and 2
+    // and raises cal_err; from a loaded 0, 1 and 2. Code 0 growing, the tank cannot be quenched:
+    // the trim search after the retests reads its oscillation, so the kick phase and tank
+    // frequency are sought for which it still finds a flip code in range
     dflt(); nx_load = 1; nx_code_in = 0; nx_thr = 0; nx_rh_in = 31;
+    seek("load_zero", P_SEARCH0, 1'b1, 1'b0);
     run_case("load_zero",        0.0, 4, 0, 0, 0, 0, 0, 0);
     dflt(); nx_load = 1; nx_code_in = 1; nx_thr = 0; nx_rh_in = 31;
+    seek("load_one_zero", P_SEARCH0, 1'b1, 1'b0);
     run_case("load_one_zero",    0.0, 0, 0, 0, 0, 0, 0, 0);
     dflt(); nx_load = 1; nx_code_in = 2; nx_thr = 0; nx_rh_in = 31;
+    seek("load_two_zero", P_SEARCH0, 1'b1, 1'b0);
     run_case("load_two_zero",    0.0, 1, 0, 0, 0, 0, 0, 0);
-    // code 0 trips only slowly: the search parks at 0, whose retest trips: cal_err
-    dflt(); nx_load = 1; nx_code_in = 2; nx_thr = 1; nx_slow = 1; nx_rh_in = 31;
+    // code 0 trips only slowly: the search parks at 0, whose retest trips: cal_err (code 0's
+    // limit cycle about 20 mV as in slow1; kick phase, tank frequency, a_lim sought for that path)
+    dflt(); nx_load = 1; nx_code_in = 2; nx_thr = 1; nx_slow = 1; nx_rh_in = 31; nx_a_lim = 28.0;
+    nx_tau_slow = 300.0;
+    seek("load_two_slow0", P_RETEST0, 1'b1, 1'b1);
     run_case("load_two_slow0",   0.0, 2, 0, 0, 0, 0, 0, 0);
     // the stored zero at the ends of its range holds; one past them is stale: the calibration
     // from reset, trim search first, no cal_err

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Compile and run the controller's self-checking bench (ctrl_tb) in Icarus.
+# Compile and run the controller's self-checking bench (ctrl_tb) in Icarus, around the real-number
+# model (model/wurx_model.sv).
 # Prints the bench's case lines, load_cycles = N (a quiet load of a stored calibration, release
 # to cal_done), load_step_cycles = N (the longest load that holds after steps down), and ends
 # with its three figures:
@@ -13,7 +14,7 @@ out=${SIGNOFF_DIR:-$root/build/run/ctrl}
 mkdir -p "$out"
 
 iverilog -g2012 -Wall -Wno-timescale -o "$out/ctrl_tb.vvp" \
-  "$root/rtl/wurx_ctrl.sv" "$here/rx_standin.sv" "$here/ctrl_tb.sv" \
+  "$root/rtl/wurx_ctrl.sv" "$root/model/wurx_model.sv" "$here/ctrl_tb.sv" \
   > "$out/compile.log" 2>&1
 rc=$?
 cat "$out/compile.log"
