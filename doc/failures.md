@@ -468,3 +468,23 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
 - **An SDC that named a missing clock passed silently.** Failed: the figures came out unchanged.
   Cause: the flow and OpenSTA only warn (STA-0138). Fix: the script fails on any warning or error
   line in its timing log.
+
+## Real-number model (model/wurx_model.sv, benches/model_run.sv, ctrl_tb; Icarus)
+
+- **The comparator read x at every strobe.** Failed: ctrl_tb around the model counted unknown
+  outputs from the first strobe. Cause: in Icarus, `$isunknown` of a concatenation of known signals
+  returned 1. Fix: the test is `(^{...}) === 1'bx`.
+- **The parameter reader crashed or misread names.** Cause: in Icarus, `string'(byte)` stops vvp, and
+  `"\r"` is not an escape (it dropped the r of `ramp_s`). Fix: substr and numeric character codes.
+- **The harness took 238 CPU-s a corner.** Cause: an Icarus step costs 15 to 60 us, and strong tones
+  were stepped at the describing function's bound throughout. Fix: up to four ramp pieces in one
+  step with one noise draw while the tank is linear, a longer step once a tone's envelope is
+  steady, and fine BER points placed from the predicted crossing: about 115 s.
+- **A compressed '1' read 2.3 % low at 10 ns steps under the ramp.** Cause: the trapezoid of |V|^2
+  overstates the describing function's mean over a step of exponential growth. Fix: G over the step
+  solved as a fixed point with the log mean of |V|^2: within 0.6 % of 0.5 ns steps (tests/model).
+- **ctrl_tb's code-0 cases lost their paths around the model.** Cause: code 0's G is also the
+  quench's, so where code 0 grows (the cases slow1, load_zero, load_one_zero, load_two_zero,
+  load_two_slow0) each trial's oscillation carries into the next, which the stand-in did not model.
+  Fix: those cases search the kick phase and tank frequency (and A1) on the bench's reference until
+  the path they were made for appears, and print what they found.
