@@ -150,6 +150,7 @@ rec_vhigh: all build/rec.toml
 # known answers, and the controller's bench around the model in Icarus.
 check: all
 	tclsh tests/benches/test_benches.tcl
+	tclsh tests/benches/test_model_bench.tcl
 	tclsh tests/flow/test_reports.tcl
 	bash tests/model/run_model_tests.sh
 	bash tests/ctrl/run_ctrl_tb.sh

@@ -18,7 +18,8 @@
 //                   calibration, random equiprobable bits; log-interpolated between the two powers
 //                   that bracket 1e-3, sens_bits bits counted at each (a bracket's upper point
 //                   without an error counts as 0.5 errors). If no power up to the sweep's top
-//                   reaches 1e-3: the top, and ber_floor = the BER there
+//                   reaches 1e-3: the top, and ber_floor = the BER there; if the '0' error alone
+//                   (half of zero_err) is above 1e-3, no sweep runs: the top, and ber_floor = that half
 //   sens_244_dbm    the same with the tone at 2.44 GHz; offch_db: the same at f0 + 20 MHz, less
 //                   sens_dbm
 //   model_thr_code  park + 1 of seed 1; adm_thr_code: T
@@ -233,7 +234,7 @@ module model_run;
     if (p < lo) p = lo;
     if (p > hi + 2.0) p = hi + 2.0;
     p = $floor(p); found = 1'b0; guard = 0;
-    while (!found && guard < 40) begin
+    while (!found && guard < int'(P_TOP - P_START) + 20) begin
       guard++;
       if (!fm[int'(p) + 300]) begin
         point(p, f_hz, fbits, keep, "", b);
@@ -318,9 +319,22 @@ module model_run;
       soff = P_TOP; roff = 1'b0; floff = 1.0;
     end else begin
       measure(-300.0, rx.f0_hz, bits, 1'b0, z_e, z_n);
-      sweep(rx.f0_hz, P_START, cbits, bits, 1'b1, sens, reached, fl, nb);
-      sweep(F_244, reached ? sens : P_START, cbits, bits, 1'b0, s244, r244, fl244, j);
-      sweep(rx.f0_hz + F_OFFCH, reached ? sens : P_START, cbits, bits, 1'b0, soff, roff, floff, j);
+      if (0.5 * real'(z_e) / z_n > BER_AIM) begin
+        // Half the bits are '0's, which read the same at any power: their error alone puts the
+        // BER above the aim everywhere, so no sweep can reach it. The floor is that half.
+        $display("note: the '0' error at the kept height (%0d of %0d) alone puts the BER above %0.0e at every power: no sweep", z_e, z_n, BER_AIM);
+        fl = 0.5 * real'(z_e) / z_n; nb = z_n;
+        sens = P_TOP; reached = 1'b0;
+        s244 = P_TOP; r244 = 1'b0; fl244 = fl;
+        soff = P_TOP; roff = 1'b0; floff = fl;
+        // coarse points for the curve alone
+        if (bfile != "")
+          for (real p = P_START; p <= P_TOP + 0.5; p = p + 10.0) point(p, rx.f0_hz, cbits, 1'b1, ", coarse", u);
+      end else begin
+        sweep(rx.f0_hz, P_START, cbits, bits, 1'b1, sens, reached, fl, nb);
+        sweep(F_244, reached ? sens : P_START, cbits, bits, 1'b0, s244, r244, fl244, j);
+        sweep(rx.f0_hz + F_OFFCH, reached ? sens : P_START, cbits, bits, 1'b0, soff, roff, floff, j);
+      end
     end
 
     if (bfile != "") begin
