@@ -488,3 +488,21 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   load_two_slow0) each trial's oscillation carries into the next, which the stand-in did not model.
   Fix: those cases search the kick phase and tank frequency (and A1) on the bench's reference until
   the path they were made for appears, and print what they found.
+
+## Model bench (benches/model.tcl; design runs at tt and ss_hot on the extracted core)
+
+- **The ramp's current rang.** Failed: read at a 1 ns step with the trapezoidal rule, the coils'
+  current rang by +-7 uA. Cause: ramp_en's edge strikes the tank's common mode, which that step
+  cannot resolve, so the trapezoidal rule aliased it. Fix: Gear's rule for the ramp transients; it
+  matched a 50 ps trapezoidal run within 0.1 uA.
+- **A bisection silently returned 0 V.** Failed: the comparator's trip read 0. Cause: a loop vector
+  was named `lo`, which is also a node name, so ngspice wrote the assignments into the transient's
+  plot and lost them. Fix: prefixed vector names, and a result within 1 % of its range's end now
+  fails the bench.
+- **.noise aborted.** Cause: a `save` list left it no data. Fix: .noise runs before anything is saved.
+- **The harness ran 23 minutes at ss_hot and stopped.** Failed: with the '0' error at the kept
+  height at 0.38, the BER stayed near 1e-2 at every power, and the fine BER walk gave up before the
+  sweep's top with no bracket. Cause: the '0's read alike at any power, so no power could reach
+  1e-3, and the walk's step bound was shorter than the sweep. Fix: where half the '0' error is
+  above 1e-3 the harness reports that floor without a sweep (12 s at ss_hot), and the walk's
+  bound covers the whole sweep.
