@@ -7,10 +7,12 @@ set xlabel "time (us)"
 set ylabel "DAC code"
 set grid
 set key top right
+set yrange [0:60]
 plot "build/plot_bits.dat" using 1:2 with steps lw 2 title "code", \
-     "" using 1:($3*60) with steps lw 1 title "cal (x60)", \
+     "" using 1:($3*40) with steps lw 1 title "cal (x40)", \
      "" using 1:($4*50) with steps lw 1 title "cal_done (x50)"
 set ylabel "logic"
+set key top left
 set yrange [-0.2:4.6]
 set ytics ("sent" 0.5, "data" 2, "valid" 3.5)
 plot "build/plot_bits.dat" using 1:($7*0.9+0.05) with steps lw 2 title "sent (1011, -65 dBm)", \

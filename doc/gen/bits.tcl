@@ -1,14 +1,15 @@
 #!/usr/bin/env tclsh
 # Curves for doc/bits.png from a run of the wake bench (make sim: wake.txt, its table of logic lines
 # at 1 ns, and command.log with pattern_us): the DAC code, cal, cal_done, data and valid against time,
-# and the pattern sent (1011 from pattern_us on, one bit a microsecond). Logic levels are read at half
+# and the pattern sent (1011 from pattern_us on, one bit a microsecond), to 100 ns after its end. Logic levels are read at half
 # the supply (vdd, from the run's corner: 1.8 V at tt). Usage: bits.tcl RUNDIR OUT [VDD]
 lassign $argv dir out vdd
 if {$vdd eq ""} { set vdd 1.8 }
 set f [open [file join $dir command.log]]; set log [read $f]; close $f
-if {![regexp -line {^pattern_us = (\S+)$} $log - tb] || ![string is double -strict $tb]} {
+if {![regexp -line {^pattern_us = (\S+)$} $log - tbus] || ![string is double -strict $tbus]} {
     puts stderr "bits.tcl: no pattern_us in $dir/command.log"; exit 1
 }
+set tb [expr {$tbus * 1e-6}]
 set f [open [file join $dir wake.txt]]
 set head [gets $f]
 set names [lrange $head 0 end]
@@ -19,7 +20,7 @@ foreach w $want {
     set col($w) $i
 }
 set o [open $out w]
-puts $o "# t_us code cal cal_done data valid sent  (from $dir; sent: 1011 from [format %.3f $tb] us)"
+puts $o "# t_us code cal cal_done data valid sent  (from $dir; sent: 1011 from [format %.3f $tbus] us)"
 set pattern {1 0 1 1}
 set n 0
 while {[gets $f line] >= 0} {
@@ -27,6 +28,7 @@ while {[gets $f line] >= 0} {
     incr n
     if {$n % 10} continue
     set t [lindex $line 0]
+    if {$t > $tb + 4.1e-6} break
     set code 0
     foreach w {v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)} { set code [expr {2 * $code + ([lindex $line $col($w)] > $vdd / 2)}] }
     set lv {}
