@@ -1,7 +1,8 @@
 # Recorded runs outside CI
 
-The whole receiver on transistors (schematic; nothing is drawn yet) with the controller's RTL
-co-simulated, run on 2026-12-21 on this machine, one ngspice thread a run, with the input noise
+The whole receiver on transistors with the controller's RTL co-simulated. The first section is on
+the drawn core's extraction (2026-12-22); the others were run on the schematic, before the core was
+drawn, on 2026-12-21 on this machine, one ngspice thread a run, with the input noise
 of the wake bench's .noise step on the RF pin and fixed seeds. Each is a Makefile target (`make
 sim`, `make sim_ss_hot`, `make rec_NAME`) writing its own folder under build/. The from-reset runs
 ran at commit b8d785a, the others at 2f0fc26; the circuits and the controller are those of the
@@ -14,7 +15,19 @@ one, the trim from the bench's own trim run, the ramp height from its four one-b
 loaded through the controller's port, retested, then 1011 at -65 dBm. "Reset" is the controller's
 whole calibration from reset (trim search, threshold search, retest, ramp-height search).
 
-## The receiver from reset
+## The receiver from reset, extracted core
+
+`make sim` on the drawn core's extraction (the LNA, comparator and bias schematic, the controller's
+RTL co-simulated), run on 2026-12-22 at commit 73c35a5's circuits (the datasheet's curve
+doc/bits.png comes from this run's table): 33 min 2 s of wall time, 32 min 19 s of CPU, one thread.
+
+| run | corner | bits | errors | park | admittance threshold | rh | trim | search_cycles | power |
+|---|---|---|---|---|---|---|---|---|---|
+| make sim | tt | 1011 | 0 | 18 | 19 | 6 | 14 | 103 (cal_done at 21.0 us) | 3.878 mW |
+
+`make sim_ss_hot` was not run again on the extracted core.
+
+## The receiver from reset, schematic core
 
 | run | corner | bits | errors | park | admittance threshold | rh | trim | search_cycles | power |
 |---|---|---|---|---|---|---|---|---|---|
