@@ -1,32 +1,59 @@
-# wurx datasheet (first cut)
+# wurx datasheet
 
-2.4 GHz super-regenerative OOK wake-up receiver, SKY130, 1.62 to 1.98 V, -40 to 85 C, 1 Mb/s.
-Every figure here is from the schematic, before the core was drawn, and names its run; "run R" is
-`make test` started 2026-12-20 19:44 UTC on this machine. The figures on the drawn core's
-extraction are in the README (run C5) and doc/layout.md. Curves are not made yet.
+2.4 GHz super-regenerative on-off-keying wake-up receiver, SKY130, RF pin to data bit, 1 Mb/s.
+Supply 1.62 to 1.98 V, -40 to 85 C. The receiver finds its own quench bias at power-up: a
+controller searches the quench DAC's code for the oscillator's threshold, parks one code below it
+and searches the height of a shaped ramp that drives the tank into regeneration once a bit.
+
+Every figure names its view and the run that made it:
+- **extracted**: the drawn core (pair, tank capacitors, quench DAC with its ramp, peak detector) as
+  Magic extracted it, with the LNA, the comparator and the bias as schematics;
+- **schematic**: xschem netlists with junction areas and estimated wire loads;
+- **model**: the real-number model (model/wurx_model.sv) with the controller's RTL, its parameters
+  simulated on the extracted receiver at the same corner in the same run; its noise is an estimate
+  from .noise (ngspice has no periodic noise analysis and its devices are silent in transient).
+
+Runs: **C7** is the clean-clone CI run named in the README (`make test`); **S1** is `make sim` on
+2026-12-22 (the receiver from reset at tt, extracted core, doc/recorded_runs.md); **P1** is `make
+plots` on 2026-12-22 (the curves' own design runs, at the commits that carry them).
 
 ## Pins (wurx_top)
 
 | pin | dir | function |
 |---|---|---|
 | rfin | in | RF pin, 50 ohm; the off-chip gate coil Lg (9 nH, Q 30) is part of the match |
-| code5..code0 | in | quench DAC code, 32 uA a step (controller output) |
-| rh4..rh0 | in | ramp height, 0 to 31 (controller output) |
-| q_off | in | 1: all DAC current steered to vdd (quench) |
+| code5..code0 | in | quench DAC code, 32 uA a step (from the controller) |
+| rh4..rh0 | in | ramp height, 0 to 31 (from the controller) |
+| q_off | in | 1: the DAC's current steered away from the tail (quench) |
 | ramp_en | in | 1: the ramp runs; 0: the ramp is held at its start level |
-| kick | in | step that seeds the tank at each search trial |
+| kick | in | step that seeds the tank at each search trial (0.7 to 0.9 mV a node, model bench, C7) |
 | pk_rst | in | peak detector reset |
-| cmp_clk | in | comparator strobe (high = decide) |
+| cmp_clk | in | comparator strobe (rising edge decides) |
 | cal | in | 1: the strobe judges the track-and-hold on the tank (search); 0: the peak detector (bits) |
-| ph1, ph0 | in | sampling tap of the track-and-hold, four taps ~1/8 RF period apart |
-| trim4..trim0 | in | the track-and-hold's offset trim, ~1.15 mV a node a step at 1.8 V |
+| ph1, ph0 | in | sampling tap of the track-and-hold, four taps about 1/8 RF period apart |
+| trim4..trim0 | in | the track-and-hold's offset trim |
 | cmp | out | comparator decision, held between strobes |
 | iref | in | 20 uA bias reference, sunk by the receiver |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-The controller (wurx_ctrl) adds clk (CLK5, 5 MHz), rst_n, qclk (1 MHz, rising with CLK5 at each
-bit edge), load, code_in[5:0], trim_in[4:0] and rh_in[4:0] (a stored calibration: park code, the sampler's flip code, ramp height) and the outputs data, valid, cal_done,
-cal_err.
+## Pins (wurx_ctrl, the controller)
+
+| pin | dir | function |
+|---|---|---|
+| clk | in | CLK5, 5 MHz |
+| rst_n | in | asynchronous reset, active low; released through a two-register synchroniser |
+| qclk | in | 1 MHz, rising with CLK5's rising edge at each bit edge |
+| cmp | in | from wurx_top |
+| load | in | sampled at reset release: 1 restores a stored calibration instead of searching |
+| code_in[5:0], trim_in[4:0], rh_in[4:0] | in | the stored calibration: park code, the sampler's flip code, ramp height |
+| code, rh, trim, ph, cal, q_off, ramp_en, kick, pk_rst, cmp_clk | out | to wurx_top |
+| data | out | the received bit, updated at each bit edge |
+| valid | out | high for one CLK5 cycle with each received bit |
+| cal_done | out | calibration finished (with or without cal_err) |
+| cal_err | out | the trim or the threshold out of range: the DAC parked at code 0, no bits |
+
+The controller is synthesisable SystemVerilog; through the kit's stock OpenROAD flow (sky130hd,
+`flow/ctrl_flow.tcl`) it is 1 103 cells in a 16 819 um^2 core, routed with no violation (C7).
 
 ## Timing of a bit (five CLK5 cycles from QCLK's rising edge)
 
@@ -41,28 +68,82 @@ cmp_clk  _______________________|‾|__   strobe: CLK5's falling edge in slot 4 
 data/valid                            ^ bit read at the bit edge, valid for one cycle
 ```
 
-Calibration after reset: the sampler's trim (5 strobes, tank quenched), a seven-trial binary search
-of the DAC code (kick, then up to 8 strobes each through four taps and both polarities), a
-16-strobe retest of the park, and a five-bit ramp-height search on quiet bits; 146 CLK5 cycles at
-worst (ctrl_tb, RTL). From a stored calibration (load high): the retest of the stored code only,
-20 cycles when it holds (ctrl_tb, RTL).
+Slot 0 quenches the tank and resets the detector; in slots 1 and 2 the tank rests just below
+oscillation at the parked code (Q-enhanced: the input tone builds up, the selectivity is set
+here); in slots 3 and 4 the ramp adds current and the tank regenerates; the comparator strobes
+100 ns before the next quench, so that strobe and reset never share an edge. The bit sent in
+slot k of QCLK's period is on `data` from the next bit edge on.
 
-## Over corners (first cut, run R of 2026-12-20; superseded by the README's results)
+## Calibration
 
-| | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| supply, temperature | 1.8 V, 27 C | 1.62 V, 85 C | 1.62 V, -40 C | 1.98 V, -40 C |
-| resonance f0 (GHz) | 2.429 | 2.288 | 2.303 | 2.581 |
-| worst S11, 2.40-2.48 GHz (dB) | -13.18 | -11.07 | -11.87 | -13.14 |
-| LNA Gm_eff (mS) | 23.0 | 19.4 | 22.9 | 27.7 |
-| threshold code by admittance (6 samples) | 16-18 | 44-47 | 16-17 | 5-6 |
-| worst decay at the park / growth one code up | 0.403 / 20.7 | 0.142 / 1.57 | 0.101 / 14.7 | 6.4e-5 / 11.2 |
-| input-referred noise (nV/sqrt(Hz), .noise) | 1.33 | 1.74 | 1.16 | 1.01 |
-| park code found by the controller | 23 | 55 | 22 | 9 |
-| 1011 at -65 dBm: bits read (errors) | 0000 (3) | 1111 (1) | 1011 (0) | 0000 (3) |
-| mean supply power while receiving (mW) | 4.09 | 4.74 | 2.94 | 4.00 |
+From reset (load low), in CLK5 cycles from reset release (ctrl_tb, RTL, C7):
+1. Synchroniser, 2 cycles.
+2. The sampler's trim search with the tank quenched, 5 strobes: the flip code c0.
+3. The threshold search: seven binary trials over the 64 codes and "none", each one quench cycle,
+   a step on `kick`, and up to 8 strobes that sample the tank through four taps, at +d (trim
+   c0 + 5) and -d (trim c0 - 6). A trial trips when the tank grows past d (6.8 to 8.8 mV a node,
+   model bench, C7). The park is one code below the lowest code that trips.
+4. The retest of the park, 16 strobes: a trip steps it one code down.
+5. The ramp-height search on quiet bits (eleven bits, one step of back-off).
+6. cal_done; bits from the next bit edge. Worst case 146 cycles (ctrl_tb); the model with the
+   controller takes 100 to 110 cycles at the four corners over 20 noise seeds (C7).
 
-The receiver listens at its tank's resonance (no channel tuning yet): 2.29 to 2.58 GHz over the
-corners. Sensitivity and the response to a 2.44 GHz tone belong to the real-number model, which is
-not built. The misses at tt, ss_hot and ff_cold, and their cause, are in README and
-signoff/pending.
+Code 0 tripping, no code tripping, or a trim search with no flip raises cal_err.
+
+From a stored calibration (load high, code_in, trim_in and rh_in as a previous calibration left
+them): the stored code is retested for 16 strobes; a trip steps one code down and retests, up to
+three codes; a trip at the third step falls back to the whole calibration. 20 cycles when the
+stored code holds, at most 71 with steps (ctrl_tb). The retest steps only down: the threshold
+moves about 0.26 codes a degree at the slow corner (extracted core: code 19 at -40 C to 51 at
+85 C, park bench, C7), so a chip that has warmed since its stored calibration parks further below
+its threshold and hears less. Calibrate from reset after a rise of 4 C or more (one code at the
+slow corner's rate).
+
+## Over corners
+
+tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, slow devices, resistors and capacitors high; ss_cold:
+1.62 V, -40 C, slow; ff_cold: 1.98 V, -40 C, fast, resistors and capacitors low.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit | view | run |
+|---|---|---|---|---|---|---|---|
+| TABLE | | | | | | | C7 |
+
+The receiver listens at its tank's resonance, which lies outside 2.40 to 2.48 GHz at every corner
+with this cut (no frequency trim yet): the benches and the model put the tone there. The
+sensitivity to a 2.44 GHz tone is the row sens_244_dbm.
+
+## Curves
+
+S11 at the RF pin against frequency, at the four corners (s11 bench, LNA schematic loaded by the
+extracted core at code 12; P1, `make doc/s11.png`):
+
+![S11](s11.png)
+
+The tank's envelope after a five-cycle -80 dBm burst at the park and one code up (park bench, tt,
+extracted core; P1, `make doc/envelope.png`): the park decays by about 1e-6 in 1 us, one code up
+grows to the pair's limit cycle.
+
+![envelope](envelope.png)
+
+The receiver from reset at tt (S1, `make doc/bits.png` from `make sim`): the DAC code through the
+trim search, the binary search, the retest and the ramp-height search; then 1011 at -65 dBm, read
+right.
+
+![bits](bits.png)
+
+The bit error rate against input power at 1 Mb/s, tone at the tank's resonance, with the
+calibration that seed 1 leaves (model, parameters from the extracted receiver; P1, `make
+doc/ber.png`). At ss_hot and ss_cold the '0' error at the ramp height that the search keeps holds
+the BER above 1e-3 at every power (signoff/pending: sensitivity).
+
+![BER](ber.png)
+
+The drawn core, 155.9 x 174.8 um (layout/wurx_core.tcl; `make doc/layout.png`):
+
+![layout](layout.png)
+
+## Not met in this cut
+
+signoff/pending lists every miss with its cause; the ones a user meets: the '0' of 1011 reads 1 at
+the slow corners on the extracted receiver (rx_1011); the model's sensitivity misses -72 dBm at
+tt (by less than 0.1 dB), ss_hot and ss_cold; the tank rests outside the band (no frequency trim).
