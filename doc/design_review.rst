@@ -3,9 +3,10 @@ Design review
 
 The plan of wurx was broken with worked cases before design work (findings R1 to R10),
 a second reading of the plan added cases C1 to C4, and a review of the first cut and of the
-revised threshold search added F1 to F8 and S1 to S5. Each row names the failing case, its
-severity, the fix (or why there is none) and the test or run that now covers it. Runs named
-"CI" are ``signoff run signoff/wurx.toml`` in ``make test``; all figures are from the schematic.
+revised threshold search added F1 to F8 and S1 to S5; a review of the extracted core added E1 to
+E6 and e1 to e5. Each row names the failing case, its severity, the fix (or why there is none) and
+the test or run that now covers it. Runs named "CI" are ``signoff run signoff/wurx.toml`` in
+``make test``; figures of rows R1 to S5 are from the schematic, of E1 to e5 from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +26,8 @@ severity, the fix (or why there is none) and the test or run that now covers it.
        A fixed ramp cannot serve both ends of an LSB, so the controller's ramp-height search picks
        rh per chip: the largest height at which the judged quiet bits stay quiet, less one step.
      - wake bench, rows rx_1011_tt and rx_1011 (input noise from .noise as seeded trrandom);
-       qdac bench (design aid) for the ramp; the model's two ends of the LSB are not built (pending:
-       model)
+       qdac bench (design aid) for the ramp; the model bench (its '0' error at the kept height,
+       zero_err, and sens_dbm, which misses at tt, ss_hot and ss_cold: signoff/pending)
    * - R2
      - The DAC's full scale missed the critical current at ss_hot.
      - serious
@@ -38,8 +39,8 @@ severity, the fix (or why there is none) and the test or run that now covers it.
      - serious
      - Each trial starts from the kick (2.6 fF MIM, ~2.3 mV) with the RF idle; the sampler's level
        d (6.5 to 6.9 mV a node at 1.8 V) is about three kicks, so a trip means growth.
-     - wake bench, rows park_trial_quiet and park_trial_trips (CI); ctrl_tb cases; model_threshold
-       pending
+     - wake bench, rows park_trial_quiet and park_trial_trips (CI); ctrl_tb cases around the model;
+       model bench, row model_threshold (CI)
    * - R4
      - A long burst drove the park bench's tank into limiting.
      - serious
@@ -58,7 +59,8 @@ severity, the fix (or why there is none) and the test or run that now covers it.
      - moderate
      - Seven trials.
      - ctrl_tb cases T = 0, 1, 17, 46, 63, none and a sweep of every threshold; ctrl_tb.search_cycles
-       (146 at worst with the trim search, retest and ramp search); model.search_cycles pending
+       (146 at worst with the trim search, retest and ramp search); model bench, row search_cycles
+       (CI, 20 noise seeds a corner)
    * - R7
      - The chance of landing in the gap between the park rows was understated.
      - moderate
@@ -71,13 +73,14 @@ severity, the fix (or why there is none) and the test or run that now covers it.
      - moderate
      - Budgeted with the pad and ESD: the LNA reaches 19 to 28 mS (s11 bench, gm_eff_ms), below
        the plan's 40 mS; input Q ~1.6. The gain budget uses the measured figure.
-     - s11 row at four corners (CI); the model's LNA characterisation is pending
+     - s11 row at four corners (CI); the model bench measures Gm_eff on the whole receiver at each
+       corner (gm_eff_ms, CI)
    * - R9
      - The resonance leaves the band at the cap corners, and the benches hid it.
      - moderate
      - Every bench finds the resonance at its corner and prints f0_ghz (2.30 GHz at ss_hot to 2.60
-       GHz at ff_cold in the park runs). sens_244_dbm belongs to the model (pending).
-     - park and wake benches print f0_ghz; datasheet pending
+       GHz at ff_cold in the park runs); the model prints the sensitivity to a 2.44 GHz tone.
+     - park and wake benches print f0_ghz; model bench, sens_244_dbm (CI); doc/datasheet.md
    * - R10
      - The strobe and the quench reset shared a clock edge.
      - moderate
@@ -104,8 +107,8 @@ severity, the fix (or why there is none) and the test or run that now covers it.
        port.
      - serious
      - rh[2:0] added to wurx_ctrl, wurx_top, wurx_core and wurx_qdac; the search runs after the
-       park inside the 150 cycles. The drawn core carries it (layout/wurx_core.tcl); the model
-       will when built.
+       park inside the 150 cycles. The drawn core carries it (layout/wurx_core.tcl), and so does
+       the model (model/wurx_model.sv).
      - wake bench (rh_code printed); ctrl_tb ramp cases
    * - C3
      - The search can park on a code that grows too slowly to trip in a trial, while the park bench
@@ -169,9 +172,9 @@ severity, the fix (or why there is none) and the test or run that now covers it.
    * - F5
      - The receiver listens 100 to 140 MHz outside the band at ss_hot and ff_cold.
      - moderate
-     - No row: channel tuning is later work. The benches print f0_ghz; the model's sensitivity at
-       2.44 GHz and the datasheet's statement wait for the model.
-     - park and wake benches (f0_ghz); signoff/pending: model
+     - No row: channel tuning is later work. The benches print f0_ghz; the model prints the
+       sensitivity at 2.44 GHz (sens_244_dbm), and the datasheet states both.
+     - park and wake benches (f0_ghz); model bench (sens_244_dbm, CI); doc/datasheet.md
    * - F6
      - No received bit drew detector or comparator mismatch.
      - moderate
@@ -217,7 +220,7 @@ severity, the fix (or why there is none) and the test or run that now covers it.
      - high
      - Trials of one quench cycle and 8 strobes, kick ~2.3 mV (about d / 3), 16-strobe retest,
        5-strobe trim search: 146 cycles at worst.
-     - ctrl_tb search_cycles; model.search_cycles pending
+     - ctrl_tb search_cycles; model bench, row search_cycles (CI)
    * - S4
      - The ramp never reached a noise trip at some corners.
      - high
@@ -230,3 +233,51 @@ severity, the fix (or why there is none) and the test or run that now covers it.
      - As F2.
      - clean-clone CI wall time, in the README
 
+   * - E1
+     - The tank rests outside 2.40 to 2.48 GHz at every corner on the extracted core (2.358 GHz tt,
+       2.225 ss_hot, 2.241 ss_cold, 2.499 ff_cold): a 2.44 GHz transmitter is about 24 dB down the
+       parked tank's response at tt, and the benches move the tone to the tank.
+     - critical
+     - A frequency trim (a binary bank of switched MIMs on tp and tn, code ftune in the stored
+       calibration); not built in this cut.
+     - model bench, sens_244_dbm (the sensitivity to a 2.44 GHz tone, printed); signoff/pending:
+       tank_resonance
+   * - E2
+     - The ramp-height back-off is one code, about 0.3 Np at ss_hot, not a regeneration of ~1.2 Np:
+       the '0' error at the kept height is far above 1e-3.
+     - serious
+     - A back-off in nepers, with the measured nepers a code in ctrl_tb's cases; not built in this
+       cut.
+     - model bench: zero_err 0.38 at ss_hot and 3e-3 at ss_cold, so sens_dbm misses there
+       (signoff/pending: sensitivity)
+   * - E3
+     - A chip that parks one code high oscillates and is deaf; the sampler's phase cover k is 1.9 to
+       2.8, so the share is larger than estimated.
+     - serious
+     - Finer phase cover and a trim stepped from a reference; not built in this cut.
+     - model bench, park_off_share (the share of draws parked one code off, printed at each corner)
+   * - E4
+     - A stored calibration is retested only downward: a chip that warmed parks further below its
+       threshold with no error raised.
+     - serious
+     - A two-sided reload; not built in this cut. The datasheet states the temperature change after
+       which to calibrate from reset.
+     - doc/datasheet.md (Calibration)
+   * - E5
+     - The DAC barely spans ss_hot (thresholds 51 to 53 of 63).
+     - serious
+     - At least 20 % headroom on tank loss with the trim in place; not built in this cut.
+     - park bench, row dac_span (CI)
+   * - E6
+     - The '1' at the strobe is bound by the limit cycle, 1 to 2 dB over the trip.
+     - serious
+     - A1, the ramp's last step and the trip sized together; not built in this cut.
+     - model bench: at tt the BER falls from 0.4 to 1e-3 over 3 dB at -72 dBm, the '1' against
+       the trip (signoff/pending: sensitivity)
+   * - e1 to e5
+     - The sampler's offset (12.4 mV rms), the bit path's offset, the kick driven by the bench, the
+       quench current steered to VDD, and the controller's decisions shown at the nominal draw only.
+     - moderate to minor
+     - Not built in this cut.
+     - signoff/pending: sampler_offset, bit_path_offset, trial_samples; the receiver over mismatch
+       is later work
