@@ -9,9 +9,11 @@ Every analog block is on transistors (xschem schematics) and the controller is s
 SystemVerilog co-simulated in ngspice. The core (the pair with its tank, the quench DAC with its
 ramp, the peak detector) is drawn in Magic and every bench simulates its extraction. The threshold search judges the tank itself:
 the comparator has a second input, a track-and-hold on the tank nodes with an offset trim that
-the controller searches at every start, so a trial trips at 6 to 7 mV a node. The real-number
-model, the controller's flow and two of the four planted faults are not built yet;
-`signoff/pending` lists them with every unmet row.
+the controller searches at every start, so a trial trips at 7 to 9 mV a node. A real-number model
+of the receiver (model/wurx_model.sv) takes its parameters from block simulations at each corner in
+the same CI run and, with the controller, gives the search's length, the threshold against the
+transistors' and the sensitivity; the controller goes through the kit's stock OpenROAD flow
+(flow/). The datasheet is doc/datasheet.md. `signoff/pending` lists every unmet row with its cause.
 
 ## Block diagram
 
@@ -47,6 +49,7 @@ model, the controller's flow and two of the four planted faults are not built ye
 | wurx_core | spice/wurx_core.spice; drawn by layout/wurx_core.tcl | pair + qdac + pkdet, signed off as drawn (signoff/core.toml) and simulated as extracted |
 | wurx_top | spice/wurx_top.spice | rfin code5..code0 rh4..rh0 q_off ramp_en kick pk_rst cmp_clk cal ph1 ph0 trim4..trim0 cmp iref vdd vss |
 | wurx_ctrl | rtl/wurx_ctrl.sv | clk rst_n qclk cmp load code_in[5:0] trim_in[4:0] rh_in[4:0] -> code[5:0] rh[4:0] trim[4:0] ph[1:0] cal q_off ramp_en kick pk_rst cmp_clk data valid cal_done cal_err |
+| wurx_model | model/wurx_model.sv | the pins of wurx_top in its order, buses as vectors; rfin (the tone's EMF peak), iref, vdd and vss are reals |
 
 Against the architecture's port list: the DAC, core, top and controller carry the ramp height
 `rh[4:0]` (doc/gain_budget.md); the LNA has the port `ls` for its degeneration coil, which sits
@@ -135,6 +138,8 @@ Crossings of supply, temperature and passives: doc/crossings.md.
                     # acting (trim, threshold search, retest, ramp-height search): prints the bits
     make sim_ss_hot # the same at slow-hot
     make rec        # the other recorded runs outside CI: three mismatch samples, bad inputs, supply
+    make plots      # the datasheet's curves (doc/*.png) from their own design runs; doc/bits.png
+                    # needs `make sim` first
     make test       # the project's own tests, then `signoff run` on each configuration in signoff/,
                     # then signoff/pending
 
@@ -179,10 +184,14 @@ signoff/pending, which CI prints. This cut ends OPEN.
 ## Files
 
 xschem/ leaf schematics and symbols; spice/ the coil model, core and top; layout/wurx_core.tcl the
-core's drawing (Magic; doc/layout.md); rtl/ the controller;
+core's drawing (Magic; doc/layout.md); rtl/ the controller; model/ the real-number model; flow/ the
+controller's OpenROAD flow script (ctrl_flow.tcl) with its configuration, SDC and timing;
 benches/ the sign-off benches (s11.sp; park.tcl; wake.tcl, which also gives the trial rows; both with
-rx_lib.tcl; core.sp, the drawn core's own row) and design aids (tank.sp, qdac.sp, limit.sp, sampler.sp, detect.sp, run with
-`signoff sim` and a scratch configuration); tests/ the benches' own tests, the controller's
-self-checking bench and the planted faults; signoff/ the configurations (wurx.toml, core.toml), the
-locked limits and the pending list; doc/ the gain budget, the design review table, the crossings, the datasheet and the
-design failures.
+rx_lib.tcl; model.tcl, the model's parameters and figures, with model_run.sv, the model's run
+harness; core.sp, the drawn core's own row) and design aids (tank.sp, qdac.sp, limit.sp, sampler.sp,
+detect.sp, run with `signoff sim` and a scratch configuration); tests/ the benches' own tests, the
+model's known-answer tests, the flow's report readers' tests, the controller's self-checking bench
+around the model, test inputs (tests/cases) and the planted faults (tests/faults: two in circuits,
+one in the layout, one in the logic); signoff/ the configurations (wurx.toml, core.toml), the
+locked limits and the pending list; doc/ the datasheet and its curves (doc/gen: their generators),
+the gain budget, the design review table, the crossings, the recorded runs and the design failures.
