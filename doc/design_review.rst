@@ -37,8 +37,10 @@ the test or run that now covers it. Runs named "CI" are ``signoff run signoff/wu
    * - R3
      - The search judged amplitude, not growth.
      - serious
-     - Each trial starts from the kick (2.6 fF MIM, ~2.3 mV) with the RF idle; the sampler's level
-       d (6.5 to 6.9 mV a node at 1.8 V) is about three kicks, so a trip means growth.
+     - Each trial starts from the kick (2.6 fF MIM; 0.7 to 0.9 mV a node through a 200 ps edge, model
+       bench on the extracted core, against ~2.3 mV planned) with the RF idle; the sampler's level
+       d (6.5 to 6.9 mV a node at 1.8 V on the schematic; 6.8 to 8.8 mV on the extracted core, model
+       bench) is about three planned kicks and about ten measured ones, so a trip means growth.
      - wake bench, rows park_trial_quiet and park_trial_trips (CI); ctrl_tb cases around the model;
        model bench, row model_threshold (CI)
    * - R4

@@ -65,8 +65,8 @@ cal_done when the stored code holds, 17 more a step (ctrl_tb: load_cycles 20, lo
 ## Calibration and the per-bit sequence
 
 At reset release the controller searches the trim with the tank quenched (5 strobes), then the
-DAC code: seven binary trials over 65 outcomes, each one quench cycle, a step on `kick` (~2.3 mV in
-the tank) and up to 8 strobes, strobe n sampling at tap n mod 4 against +d (trim c0 + 5) for
+DAC code: seven binary trials over 65 outcomes, each one quench cycle, a step on `kick` (0.7 to 0.9 mV a node
+through the bench's 200 ps edge, model bench; ~2.3 mV was the plan's estimate for an ideal step) and up to 8 strobes, strobe n sampling at tap n mod 4 against +d (trim c0 + 5) for
 n mod 8 < 4, else at tap 3 - n mod 4 against -d (trim c0 - 6). The park is one code below the
 lowest code that trips, retested for 16 strobes. Then the ramp-height search (five bits, extra quiet
 bits at the last heights, one step of back-off) and the bits: slot 0 quench, slots 1-2 Q-enhanced
