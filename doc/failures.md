@@ -512,8 +512,9 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
 - **The kick leaves about a third of the planned amplitude.** Seen: one step on `kick` through the
   benches' 200 ps edge leaves 0.78 mV a node at tt (0.71 to 0.86 mV over the corners, an exponential
   fit of the envelope back to the edge), against the ~2.3 mV estimated for an ideal step on the
-  2.6 fF capacitor. Cause: the estimate took the whole step onto tp alone; the tank shares the
-  charge between both nodes and its 2 pF a node, and the 200 ps edge is a tenth of an RF period.
+  2.6 fF capacitor. Cause (by hand, not simulated apart): 4.7 fC onto tp moves tp alone by about
+  2.2 mV, which is 1.1 mV a node of differential amplitude, and an edge of 200 ps, about half an RF
+  period, passes less of the step at the tank's frequency.
   Not changed in this cut: the model's search, with the measured kick, ends within 100 to 110
   cycles at the four corners (model bench), but the growth from the kick to d takes longer than
   planned, which widens the low dead zone (design review S3; a driver inverter in the core, e3, is
