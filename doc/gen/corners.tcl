@@ -68,8 +68,10 @@ row "search length, worst of 20 noise seeds (CLK5 cycles; limit <= 150)" "" mode
 row "model's threshold against the transistors' (LSB; limit <= 1)" "" model model {{spec c} {fig $spec model $c thr_err_lsb}}
 row "share of 200 draws parked one code off" %.3f model model {{spec c} {fig $spec model $c park_off_share}}
 row "'0' error at the kept ramp height (10 000 quiet bits)" %.2g model model {{spec c} {fig $spec model $c zero_err}}
-row "sensitivity, BER 1e-3 at 1 Mb/s, tone at f0 (dBm; limit <= -72)" %.2f model model {{spec c} {fig $spec model $c sens_dbm}}
-row "sensitivity to a 2.44 GHz tone (dBm)" %.2f model model {{spec c} {fig $spec model $c sens_244_dbm}}
+# the harness prints the sweep's top (-20 dBm) where no power reaches 1e-3
+proc sens {v} { expr {$v >= -20.0 ? "not reached by -20" : [format %.2f $v]} }
+row "sensitivity, BER 1e-3 at 1 Mb/s, tone at f0 (dBm; limit <= -72)" "" model model {{spec c} {sens [fig $spec model $c sens_dbm]}}
+row "sensitivity to a 2.44 GHz tone (dBm)" "" model model {{spec c} {sens [fig $spec model $c sens_244_dbm]}}
 row "1011 at -65 dBm, from a stored calibration: bits read" "" "extracted + RTL" wake {{spec c} {fig $spec wake $c rx_bits}}
 row "park code held / ramp height loaded" "" "extracted + RTL" wake {{spec c} {return "[fig $spec wake $c park_code] / [fig $spec wake $c rh_code]"}}
 row "mean supply power while receiving (mW; limit <= 12 at tt)" %.2f "extracted + RTL" wake {{spec c} {fig $spec wake $c power_mw}}

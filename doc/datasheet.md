@@ -13,9 +13,12 @@ Every figure names its view and the run that made it:
   simulated on the extracted receiver at the same corner in the same run; its noise is an estimate
   from .noise (ngspice has no periodic noise analysis and its devices are silent in transient).
 
-Runs: **C7** is the clean-clone CI run named in the README (`make test`); **S1** is `make sim` on
-2026-12-22 (the receiver from reset at tt, extracted core, doc/recorded_runs.md); **P1** is `make
-plots` on 2026-12-22 (the curves' own design runs, at the commits that carry them).
+Runs: **C7** is the clean-clone CI run of commit b374ca5 (`.ci/run`, that is `make test`, on
+2026-12-22 from 03:32 UTC, 8 cores); **S1** is `make sim` on
+2026-12-22 (the receiver from reset at tt, extracted core, doc/recorded_runs.md); **P1** is the curves' own
+design runs on 2026-12-22 (`signoff sim` of the s11 bench at the four corners, of the park bench with
+`plot` at tt and of the model bench with `ber` at the four corners, as the targets of `make plots`
+run them; the circuits are C7's).
 
 ## Pins (wurx_top)
 
@@ -94,8 +97,8 @@ From a stored calibration (load high, code_in, trim_in and rh_in as a previous c
 them): the stored code is retested for 16 strobes; a trip steps one code down and retests, up to
 three codes; a trip at the third step falls back to the whole calibration. 20 cycles when the
 stored code holds, at most 71 with steps (ctrl_tb). The retest steps only down: the threshold
-moves about 0.26 codes a degree at the slow corner (extracted core: code 19 at -40 C to 51 at
-85 C, park bench, C7), so a chip that has warmed since its stored calibration parks further below
+moves about 0.26 codes a degree on the slow devices (extracted core: code 18 at -40 C to 51 at
+85 C, wake bench's admittance threshold at the nominal draw, C7), so a chip that has warmed since its stored calibration parks further below
 its threshold and hears less. Calibrate from reset after a rise of 4 C or more (one code at the
 slow corner's rate).
 
@@ -104,9 +107,48 @@ slow corner's rate).
 tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, slow devices, resistors and capacitors high; ss_cold:
 1.62 V, -40 C, slow; ff_cold: 1.98 V, -40 C, fast, resistors and capacitors low.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | limit | view | run |
-|---|---|---|---|---|---|---|---|
-| TABLE | | | | | | | C7 |
+All from run C7 (the benches' logs of `signoff run signoff/wurx.toml`; the table is written by
+doc/gen/corners.tcl from that run's folder). The wake bench loads a stored calibration (the park
+plus one, the trim and ramp height from its own runs) and runs the nominal draw; the park bench
+draws six mismatch samples a corner.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | view | bench |
+|---|---|---|---|---|---|---|
+| tank resonance at the park, AC (GHz) | 2.358 | 2.225 | 2.241 | 2.499 | extracted | wake |
+| admittance threshold code, nominal draw | 19 | 51 | 18 | 6 | extracted | wake |
+| admittance threshold code, 6 mismatch samples | 19 to 20 | 51 to 53 | 18 to 19 | 6 to 7 | extracted | park |
+| envelope ratio at the park, worst of 6 samples (limit <= 0.95) | 0.0975 | 0.0841 | 0.0464 | 0.172 | extracted | park |
+| envelope ratio one code up, worst of 6 samples (limit >= 1.05) | 1.61 | 12.3 | 78.2 | 1.65 | extracted | park |
+| worst S11, 2.40-2.48 GHz (dB; limit <= -8) | -13.11 | -11.04 | -11.81 | -13.13 | schematic LNA, extracted core as load | s11 |
+| LNA current (mA) | 1.489 | 1.377 | 1.314 | 1.635 | schematic | s11 |
+| input-referred noise at f0 (nV/sqrt(Hz), .noise) | 1.33 | 1.76 | 1.17 | 1.0 | extracted | model |
+| LNA Gm_eff into the tank (mS) | 23.3 | 20.3 | 23.0 | 26.5 | extracted | model |
+| tank capacitance a node (pF) | 2.228 | 2.438 | 2.471 | 2.011 | extracted | model |
+| one LSB of G_net at the threshold (uS a node) | 127.0 | 47.0 | 131.8 | 270.1 | extracted | model |
+| A1, limit cycle one LSB past the threshold (mV a node) | 38.6 | 32.7 | 34.4 | 45.4 | extracted | model |
+| search's detection level d (mV a node) | 7.45 | 8.76 | 6.76 | 6.8 | extracted (sampler schematic) | model |
+| bit path's trip (mV a node) | 39.3 | 41.3 | 32.7 | 34.8 | extracted (comparator schematic) | model |
+| search length, worst of 20 noise seeds (CLK5 cycles; limit <= 150) | 100 | 110 | 105 | 110 | model | model |
+| model's threshold against the transistors' (LSB; limit <= 1) | 0 | 1 | 0 | 0 | model | model |
+| share of 200 draws parked one code off | 0.035 | 0.065 | 0.06 | 0.015 | model | model |
+| '0' error at the kept ramp height (10 000 quiet bits) | 0 | 0.38 | 0.003 | 0 | model | model |
+| sensitivity, BER 1e-3 at 1 Mb/s, tone at f0 (dBm; limit <= -72) | -71.92 | not reached by -20 | not reached by -20 | -80.77 | model | model |
+| sensitivity to a 2.44 GHz tone (dBm) | -42.46 | not reached by -20 | not reached by -20 | -47.33 | model | model |
+| 1011 at -65 dBm, from a stored calibration: bits read | 1011 | 1111 | 1111 | 1011 | extracted + RTL | wake |
+| park code held / ramp height loaded | 18 / 6 | 49 / 16 | 17 / 20 | 5 / 18 | extracted + RTL | wake |
+| mean supply power while receiving (mW; limit <= 12 at tt) | 3.87 | 4.57 | 2.8 | 3.82 | extracted + RTL | wake |
+
+At ss_hot and ss_cold the ramp height that the search keeps lets quiet bits read 1 (0.38 and 3e-3
+of '0's, model), so no power brings the BER to 1e-3 there; on transistors the '0' of 1011 reads 1 at
+the same corners. Both wait for a back-off in nepers and a driven ramp start (signoff/pending).
+At tt the BER falls from 0.4 at -75 dBm to 1.3e-3 at -72 dBm and 0 at -71 dBm (10 000 bits a point):
+the '1' at the kept height only just regenerates to the trip, so the sensitivity is set by that
+margin rather than by noise.
+
+The controller (ctrl_flow, C7): worst slack 0.643 ns at the slow corner (ss_n40C_1v60, hold) and
+0.159 ns at the fast corner (ff_n40C_1v95, hold) with a 5 % derate, 0 routing and antenna
+violations, 1 103 cells; its self-checking bench around the model (ctrl_tb): 0 failures, 0 unknown
+outputs after reset, 146 cycles at worst from reset to cal_done.
 
 The receiver listens at its tank's resonance, which lies outside 2.40 to 2.48 GHz at every corner
 with this cut (no frequency trim yet): the benches and the model put the tone there. The
