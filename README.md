@@ -75,7 +75,7 @@ at the park, slots 3-4 the ramp, the strobe on CLK5's falling edge in slot 4. Wo
 
 ## Results
 
-All figures are from run C5 below. The core (pair, DAC, detector) is its extracted layout there
+All figures are from run C7 below. The core (pair, DAC, detector) is its extracted layout there
 (layout/wurx_core.tcl; Magic's extraction with the parallel fingers merged, doc/layout.md); the LNA,
 the comparator and the bias stay schematic (xschem netlists with junction areas and estimated wire
 loads), with the controller's RTL co-simulated where said. signoff's own table calls these rows
@@ -85,35 +85,38 @@ not built).
 
 | row | limit | figure | corner | view | run | status |
 |---|---|---|---|---|---|---|
-| park_decay | <= 0.95 | 0.172 worst (ff_cold sample 6), all 24 samples | all four, 6 samples each | extracted core | C5 | met |
-| park_grow | >= 1.05 | 1.61 worst (tt sample 6), all 24 samples | all four, 6 samples each | extracted core | C5 | met |
-| dac_span | 1 to 63 | threshold codes 6 (ff_cold) to 53 (ss_hot samples 1 and 2), all 24 samples | all four, 6 samples each | extracted core | C5 | met |
-| rx_1011 | 0 errors | tt 0 (1011), ff_cold 0 (1011), ss_cold 1 (1111), ss_hot 1 (1111) | all four | extracted core + RTL | C5 | missed |
-| rx_1011_tt | 0 errors | 0: read 1011; loaded at 19, stepped to the park 18 (admittance threshold 19), trim 14, rh 6; 25 cycles from reset release to cal_done | tt | extracted core + RTL | C5 | met |
-| power | <= 12 mW | 3.874 mW (mean over the four bits) | tt | extracted core | C5 | met |
-| s11 | <= -8 dB | -11.04 dB worst (ss_hot); best corner -13.13 | all four | extracted core | C5 | met |
-| park_trial_quiet (project row) | 0 | 0 at tt, ss_cold, ff_cold; 1 at ss_hot (the retest at 50 tripped on the input noise, held at 49) | all four, nominal draw | extracted core + RTL | C5 | missed |
-| park_trial_trips (project row) | 1 | 1 at all four (P + 1 = 19, 51, 18, 6) | all four, nominal draw | extracted core + RTL | C5 | met |
-| search_cycles | <= 150 | model not built; ctrl_tb worst 146 (trim search included) | all four | model | - | pending |
-| sensitivity | <= -72 dBm | model not built | all four | model | - | pending |
-| model_threshold | <= 1 LSB | model not built | all four | model | - | pending |
-| ctrl_bench | 0 failures | 0 (around a behavioural stand-in of the receiver, not the model) | tt | RTL | C5 | met (see note) |
-| ctrl_reset | 0 unknown outputs | 0 | tt | RTL | C5 | met |
-| ctrl_slack_slow | >= 0 ns | flow not built | - | - | - | pending |
-| ctrl_slack_fast | >= 0 ns | flow not built | - | - | - | pending |
-| ctrl_route | 0 violations | flow not built | - | - | - | pending |
-| sensitivity_stretch | <= -78 dBm (stretch) | model not built | all four | model | - | pending |
-| offchannel | >= 10 dB (stretch) | model not built | tt | model | - | pending |
+| park_decay | <= 0.95 | 0.172 worst (ff_cold sample 6), all 24 samples | all four, 6 samples each | extracted core | C7 | met |
+| park_grow | >= 1.05 | 1.61 worst (tt sample 6), all 24 samples | all four, 6 samples each | extracted core | C7 | met |
+| dac_span | 1 to 63 | threshold codes 6 (ff_cold) to 53 (ss_hot samples 1 and 2), all 24 samples | all four, 6 samples each | extracted core | C7 | met |
+| rx_1011 | 0 errors | tt 0 (1011), ff_cold 0 (1011), ss_cold 1 (1111), ss_hot 1 (1111) | all four | extracted core + RTL | C7 | missed |
+| rx_1011_tt | 0 errors | 0: read 1011; loaded at 19, stepped to the park 18 (admittance threshold 19), trim 14, rh 6; 25 cycles from reset release to cal_done | tt | extracted core + RTL | C7 | met |
+| power | <= 12 mW | 3.874 mW (mean over the four bits) | tt | extracted core | C7 | met |
+| s11 | <= -8 dB | -11.04 dB worst (ss_hot); best corner -13.13 | all four | extracted core | C7 | met |
+| park_trial_quiet (project row) | 0 | 0 at tt, ss_cold, ff_cold; 1 at ss_hot (the retest at 50 tripped on the input noise, held at 49) | all four, nominal draw | extracted core + RTL | C7 | missed |
+| park_trial_trips (project row) | 1 | 1 at all four (P + 1 = 19, 51, 18, 6) | all four, nominal draw | extracted core + RTL | C7 | met |
+| search_cycles | <= 150 | 100 (tt), 110 (ss_hot), 105 (ss_cold), 110 (ff_cold): worst of 20 noise seeds from reset | all four | model | C7 | met |
+| sensitivity | <= -72 dBm | -71.92 (tt), -80.77 (ff_cold); ss_hot and ss_cold reach no 1e-3 up to -20 dBm (the '0' error at the kept ramp height, 0.38 and 3e-3, alone holds the BER above it); 10 000 bits a point | all four | model | C7 | missed |
+| model_threshold | <= 1 LSB | 0 (tt, ss_cold, ff_cold), 1 (ss_hot): worst of 20 seeds, against the admittance threshold 19, 51, 18, 6 | all four | model | C7 | met |
+| ctrl_bench | 0 failures | 0 (around the real-number model); worst calibration 146 cycles | tt | RTL + model | C7 | met |
+| ctrl_reset | 0 unknown outputs | 0 | tt | RTL + model | C7 | met |
+| ctrl_slack_slow | >= 0 ns | 0.643 ns (hold; setup 1.93 ns), ss_n40C_1v60, 5% derate | - | routed (OpenROAD, sky130hd) | C7 | met |
+| ctrl_slack_fast | >= 0 ns | 0.159 ns (hold; setup 3.92 ns), ff_n40C_1v95, 5% derate | - | routed (OpenROAD, sky130hd) | C7 | met |
+| ctrl_route | 0 violations | 0 (detailed route DRC and antennas), 1 103 cells | - | routed (OpenROAD, sky130hd) | C7 | met |
+| sensitivity_stretch | <= -78 dBm (stretch) | as sensitivity: met at ff_cold only | all four | model | C7 | missed (stretch) |
+| offchannel | >= 10 dB (stretch) | 17.59 dB (a tone at f0 + 20 MHz, BER 1e-3 at -54.33 against -71.92 dBm) | tt | model | C7 | met (stretch) |
 
-C5: `.ci/run` (that is, `make test`) on a clean clone of commit 9c55633, with an empty HOME, started
-2026-12-21 19:38 UTC on this machine (8 cores; one design run of the wake bench shared it). core.toml
-ended SIGNOFF PASS (drc, lvs, pex, the core's row, the layout fault caught) and wurx.toml SIGNOFF
-OPEN: every unmet row is on the pending list. The later commits change documents and the pending
-list only. ctrl_bench's row
-names a bench around the real-number model; until the model exists, its bench runs around
-tests/ctrl/rx_standin.sv (signoff/pending: ctrl_model_bench).
+C7: `.ci/run` (that is, `make test`) on a clean clone of commit b374ca5, with an empty HOME, started
+2026-12-22 03:32 UTC on this machine (8 cores, nothing else running): 36 min 36 s of wall time and
+3.19 CPU-hours (11 377 s user, 119 s system). core.toml ended SIGNOFF PASS; wurx.toml ended SIGNOFF
+FAIL on one item, the model's circuit fault (lna_cascode_gate): signoff counts no catch on a row
+that already misses (sensitivity), and that fault now stands on the pending list. C8, a clean clone
+of the commit that lists it (5ecba3a: the circuits, benches and faults of C7), is named with its
+verdict below. The transistor rows' figures are the same as C5's (commit 9c55633, the same
+circuits) in every figure compared.
+The model's figures come from parameters that the model bench simulates at the corner in the same
+run (doc/datasheet.md has them all): its Gm_eff, noise, C, LSB, A1, kick, trip and d.
 
-Also from C5, with no row: the wake bench's ramp-height stand-in loaded rh 6 (tt), 16 (ss_hot), 20
+Also from C7 (and C5), with no row: the wake bench's ramp-height stand-in loaded rh 6 (tt), 16 (ss_hot), 20
 (ss_cold), 18 (ff_cold); cal_cycles 25 (tt), 30 (ss_hot), 23 (ss_cold), 26 (ff_cold) from reset
 release to cal_done after the load; power 3.87 (tt), 4.57 (ss_hot), 2.80 (ss_cold), 3.82 mW
 (ff_cold); resonance as the transient sees it 2.302 GHz (tt), 2.178 (ss_hot), 2.193 (ss_cold), 2.433
@@ -128,7 +131,9 @@ coils alone reaches its threshold at code 16 (tt), 40 (ss_hot), 14 (ss_cold), 6 
 The bit path (detect bench, design runs on the schematic before the drawing): trip 41.6 mV a node at tt, 44.7 ss_hot, 35.8
 ss_cold, 37.7 ff_cold, within 0.5 mV of that with the tank 30 mV below VDD. The sampler and the
 ramp (design runs): d = 6.5 to 6.9 mV a node, trim step 1.15 to 1.19 mV a node, ramp step at most
-0.98 Np and span at rh = 31 of 10 to 19 Np; A1 = 38 to 47 mV a node (doc/gain_budget.md).
+0.98 Np and span at rh = 31 of 10 to 19 Np; A1 = 38 to 47 mV a node (doc/gain_budget.md). On the
+extracted receiver the model bench (C7) measures d = 6.8 to 8.8 mV a node, A1 = 32.7 to 45.4 mV a
+node and the bit path's trip at 32.7 to 41.3 mV a node (doc/datasheet.md).
 Crossings of supply, temperature and passives: doc/crossings.md.
 
 ## Commands
@@ -144,28 +149,31 @@ Crossings of supply, temperature and passives: doc/crossings.md.
                     # then signoff/pending
 
 `make test` is what CI runs (.ci/run, which also installs what it uses). `make sim`, `make
-sim_ss_hot` and `make rec` are not part of CI: the from-reset runs are about 36 us of the receiver
-(two to three hours on one thread), the others 10 to 25 us each. Their outcomes are in
-doc/recorded_runs.md. From reset (schematic + RTL, 2026-12-21, commit b8d785a):
+sim_ss_hot` and `make rec` are not part of CI: the from-reset runs are about 26 us of the receiver
+(half an hour on one thread with the machine otherwise idle, up to three hours on a shared one), the
+others 10 to 25 us each. Their outcomes are in
+doc/recorded_runs.md. From reset (S1: extracted core + RTL, 2026-12-22, 33 min on one thread; the
+others schematic + RTL, 2026-12-21, commit b8d785a):
 
 | run | bits | park (admittance threshold) | rh | trim | search_cycles | power |
 |---|---|---|---|---|---|---|
-| make sim (tt) | 1011, 0 errors | 17 (18) | 7 | 14 | 98 | 3.827 mW |
-| make sim_ss_hot | 1111, 1 error | 48 (50) | 13 | 14 | 93 | 4.517 mW |
+| make sim (tt), extracted core, S1 | 1011, 0 errors | 18 (19) | 6 | 14 | 103 | 3.878 mW |
+| make sim (tt), schematic | 1011, 0 errors | 17 (18) | 7 | 14 | 98 | 3.827 mW |
+| make sim_ss_hot, schematic | 1111, 1 error | 48 (50) | 13 | 14 | 93 | 4.517 mW |
 
-CI time. The last clean-clone run, C5, took 58 min 48 s of wall time (3528 s by .ci/run's own
-line), over the 30 minutes aimed at (signoff/pending: ci_time); C3 (commit 9a88036, the schematic
-core) took 58 min 54 s. C6, a clean clone of 5adf0c2 (C5's circuits and benches, later documents),
-took 66 min 20 s with the same verdicts and bits. The extracted core costs no more than the schematic because the benches
-simulate it with its parallel fingers merged (147 MOSFETs; Magic's extraction as written has 484
-and doubled every transient: doc/layout.md, doc/failures.md). signoff starts the runs in the order of the
-specification's rows, and the locked limits list park's rows first, so the 24 park samples (about
-5 minutes each: two 1.1 us envelope transients) took the 8 cores for the first 15 minutes; the four
-wake runs then took about 48 minutes each (the trim run and the four one-bit
-ramp runs side by side, then about 10 us of the receiver with the controller co-simulated, at about
-4 CPU-minutes a microsecond). In all CI spends about 5 CPU-hours, so 8 cores need at least ~40
-minutes in any order. KLU in place of ngspice's default solver saved ~5% in a design run: device
-evaluation is most of the time.
+CI time. C7, the last clean-clone run, took 36 min 36 s of wall time on 8 cores and 3.19 CPU-hours,
+over the 30 minutes and 3 CPU-hours aimed at (signoff/pending: ci_time); C5 (before the model and
+the flow, on a machine shared with a design run) took 58 min 48 s and about 5 CPU-hours. In C7
+signoff started the 24 park samples first (the locked rows list park's first), about 2 minutes of
+CPU each alone and twice that beside the other runs; the wake bench's four long runs (about 10 us of
+the receiver with the controller co-simulated) started about 15 minutes in and ended about
+31 minutes in; the model bench took about 5 CPU-minutes a corner and the controller's flow about
+4; the faults ran last (321 s, the model's four corners again among them). The longest bench
+therefore sets the wall time; a cheaper wake would change what its rows judge, so it was not made.
+The extracted core costs no more than the schematic because the benches simulate it with its
+parallel fingers merged (147 MOSFETs; Magic's extraction as written has 484 and doubled every
+transient: doc/layout.md, doc/failures.md). KLU in place of ngspice's default solver saved ~5% in
+a design run: device evaluation is most of the time.
 Profile (ngspice rusage, tt, one received bit at the park with static logic, reltol 1e-3, 2 us
 at a 37 ps step limit, one thread, seven such runs sharing the machine; a design run): 56 000 time
 points, 161 000 iterations (2.9 a point), 293 s, 5.2 ms a point of which 3.8 ms is device load: the
