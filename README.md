@@ -113,8 +113,10 @@ that already misses (sensitivity), and that fault now stands on the pending list
 clean clone of the commit that lists it (5ecba3a: the circuits, benches and faults of C7), with an
 empty HOME, from 04:20 UTC: exit 0, core.toml SIGNOFF PASS, wurx.toml SIGNOFF OPEN (every miss on the
 pending list; the layout and logic faults caught), 36 min 14 s of wall time on 8 cores and 3.30
-CPU-hours (11 771 s user, 122 s system), with the same figures as C7. The commits after 5ecba3a
-change documents only. The transistor rows' figures are the same as C5's (commit 9c55633, the same
+CPU-hours (11 771 s user, 122 s system), with the same figures as C7. C9, `.ci/run` on a clone of
+623e3b3 beside the project (so that signoff's lock check compared the locked limits: PASS), with an
+empty HOME, from 05:04 UTC: exit 0, the same verdicts, 38 min 21 s on 8 cores, 3.25 CPU-hours
+(11 590 s user, 118 s system). The commits after it change documents only. The transistor rows' figures are the same as C5's (commit 9c55633, the same
 circuits) in every figure compared.
 The model's figures come from parameters that the model bench simulates at the corner in the same
 run (doc/datasheet.md has them all): its Gm_eff, noise, C, LSB, A1, kick, trip and d.
@@ -164,8 +166,8 @@ others schematic + RTL, 2026-12-21, commit b8d785a):
 | make sim (tt), schematic | 1011, 0 errors | 17 (18) | 7 | 14 | 98 | 3.827 mW |
 | make sim_ss_hot, schematic | 1111, 1 error | 48 (50) | 13 | 14 | 93 | 4.517 mW |
 
-CI time. C8, the last clean-clone run, took 36 min 14 s of wall time on 8 cores and 3.30 CPU-hours
-(C7: 36 min 36 s, 3.19 CPU-hours),
+CI time. C9, the last clean-clone run, took 38 min 21 s of wall time on 8 cores and 3.25 CPU-hours
+(C8: 36 min 14 s, 3.30 CPU-hours; C7: 36 min 36 s, 3.19 CPU-hours),
 over the 30 minutes and 3 CPU-hours aimed at (signoff/pending: ci_time); C5 (before the model and
 the flow, on a machine shared with a design run) took 58 min 48 s and about 5 CPU-hours. In C7
 signoff started the 24 park samples first (the locked rows list park's first), about 2 minutes of
