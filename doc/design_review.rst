@@ -240,10 +240,12 @@ the test or run that now covers it. Runs named "CI" are ``signoff run signoff/wu
        2.225 ss_hot, 2.241 ss_cold, 2.499 ff_cold): a 2.44 GHz transmitter is about 24 dB down the
        parked tank's response at tt, and the benches move the tone to the tank.
      - critical
-     - A frequency trim (a binary bank of switched MIMs on tp and tn, code ftune in the stored
-       calibration); not built in this cut.
-     - model bench, sens_244_dbm (the sensitivity to a 2.44 GHz tone, printed); signoff/pending:
-       tank_resonance
+     - A frequency trim, wurx_ftune: an 8-bit binary bank of kit MIMs on tp and tn switched by
+       NMOS, code ftune held by the controller from the stored calibration; the fixed MIMs cut to
+       26.35 um, so that ss_hot rings above 2.44 GHz with the bank off and ff_cold below it with the
+       bank on. Every bench finds ftune by AC at its corner and sample.
+     - park bench, row f0_on_channel (f0 at the park within half a step of 2.44 GHz, 24 samples,
+       CI); wake, model and core benches print ftune and f0_ghz
    * - E2
      - The ramp-height back-off is one code, about 0.3 Np at ss_hot, not a regeneration of ~1.2 Np:
        the '0' error at the kept height is far above 1e-3.
@@ -262,24 +264,50 @@ the test or run that now covers it. Runs named "CI" are ``signoff run signoff/wu
      - A stored calibration is retested only downward: a chip that warmed parks further below its
        threshold with no error raised.
      - serious
-     - A two-sided reload; not built in this cut. The datasheet states the temperature change after
-       which to calibrate from reset.
+     - A two-sided reload; later work, with the margins in the bit decision. The datasheet states
+       the temperature change after which to calibrate from reset.
      - doc/datasheet.md (Calibration)
    * - E5
      - The DAC barely spans ss_hot (thresholds 51 to 53 of 63).
      - serious
-     - At least 20 % headroom on tank loss with the trim in place; not built in this cut.
-     - park bench, row dac_span (CI)
+     - With the tank at 2.44 GHz the coil loses less at ss_hot (its parallel loss falls as 1/f^2),
+       which leaves the DAC at least 20 % of headroom with the trim's switches in place; the DAC
+       is unchanged.
+     - park bench, row dac_headroom (-G(63)/G(0) at least 0.2, 24 samples, CI); the crossing run
+       at ss_hot with coil Q 8 (doc/crossings.md)
    * - E6
      - The '1' at the strobe is bound by the limit cycle, 1 to 2 dB over the trip.
      - serious
      - A1, the ramp's last step and the trip sized together; not built in this cut.
      - model bench: at tt the BER falls from 0.4 to 1e-3 over 3 dB at -72 dBm, the '1' against
        the trip (signoff/pending: sensitivity)
-   * - e1 to e5
-     - The sampler's offset (12.4 mV rms), the bit path's offset, the kick driven by the bench, the
-       quench current steered to VDD, and the controller's decisions shown at the nominal draw only.
-     - moderate to minor
-     - Not built in this cut.
-     - signoff/pending: sampler_offset, bit_path_offset, trial_samples; the receiver over mismatch
-       is later work
+   * - e1
+     - The sampler's offset is 12.4 mV rms, three times the estimate from device areas.
+     - moderate
+     - A bench that separates its terms, then dummy switches or bottom-plate sampling; later work,
+       the receiver over mismatch.
+     - signoff/pending: sampler_offset
+   * - e2
+     - The bit path's offset cannot be trimmed: one sample in six read 1 with equal inputs.
+     - moderate
+     - An offset trim on the bit path searched at reset, or a larger pair; later work, the
+       receiver over mismatch.
+     - signoff/pending: bit_path_offset
+   * - e3
+     - The kick reaches the tank's 2.6 fF capacitor from the bench's bridge, with no driver in the
+       core.
+     - moderate
+     - An inverter inside the core drives it; later work, with the margins in the bit decision.
+     - reading of spice/wurx_core.spice; wake bench
+   * - e4
+     - The code's current is steered to VDD while quenched, not switched off.
+     - minor (power is 4 mW of 12)
+     - Switch it off where the DAC's start-up allows; later work, the receiver over mismatch.
+     - wake bench, row power
+   * - e5
+     - The park rows judge a code that the bench picks; the controller's decisions on transistors
+       are shown at the nominal draw of each corner only.
+     - moderate
+     - The receiver's decisions at mismatch samples, recorded; later work, the receiver over
+       mismatch.
+     - signoff/pending: trial_samples

@@ -16,12 +16,14 @@ the bank's range. The switch's drain and source rest at vss through its junction
 (tens of mV) stays far below the junctions' turn-on. Each code bit enters through this cell's own inverter pair.} -400 -900 0 0 0.3 0.3 {}
 T {Sizes, bit k (k = 0..7): MIM sides 1.2u x 2^(k/2), rounded to 0.01u (1.20 1.70 2.40 3.39 4.80 6.79 9.60 13.58):
 binary for a zero edge bias, so at each corner's edge bias (0.055u ff to 0.245u ss) the upper bits are slightly
-less than binary: neighbouring codes overlap and no code leaves a gap in frequency. LSB 3.6 fF a node at tt:
-a step of about 1.4 MHz at 2.44 GHz, under half the parked tank's widest bandwidth at ss_hot (one LSB of G_net
-over 2 pi C). Switch W = 0.7u x 2^k, L = 0.15u: Ron x C is the same for every bit (Ron of the 0.7u switch about
-1.2 kOhm at ss_hot), so the switched capacitor's Q is about 50 at 2.44 GHz and the bank on at mid-scale adds
-under 0.1 mS a node; its junctions give about 0.5 fF a um when off, which a wider switch would add to the
-bank-off capacitance and so to the range it must span. Inverters W = 0.65u/1.3u: minimum logic, static lines.} -400 -650 0 0 0.25 0.25 {}
+less than binary: neighbouring codes overlap and no code leaves a gap in frequency. The LSB (1.2u, the smallest
+side that keeps the bank's range) changes the tank by 3.1 fF a node at tt, 4.0 at ss_hot, 2.3 at ff_cold (bank
+alone, AC at 2.44 GHz, schematic): a step of 1.8, 2.4 and 1.3 MHz, under half the parked tank's widest
+bandwidth (one LSB of G_net over 2 pi C, about 5 MHz at ss_hot). Switch W = 0.7u x 2^k, L = 0.15u: Ron x C is
+the same for every bit; at the code that tunes each corner to 2.44 GHz the bank adds 70 uS a node at ss_hot
+(code 20) and 160 uS at tt (109) and ff_cold (216), the switched capacitors' Q being about 25 at ss_hot and 40
+at tt; its junctions give about 0.5 fF a um when off, which a wider switch would add to the bank-off
+capacitance and so to the range it must span. Inverters W = 0.65u/1.3u: minimum logic, static lines.} -400 -650 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=tp}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=tn}
 C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=ftune7}
