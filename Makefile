@@ -146,6 +146,19 @@ rec_vlow: all build/rec.toml
 rec_vhigh: all build/rec.toml
 	signoff sim build/rec.toml rec_load --corner tt --at vdd=1.98 --out build/$@
 
+# The factory trim of ftune on the model (benches/model_run.sv +ftune_scan), outside CI: a 2.44 GHz
+# tone at -65 dBm sending 1011 four times, ftune over the parameter file's code +-24, each code
+# calibrated from reset; prints the window, the run of codes that read right and its middle.
+# FTUNE_PARAMS: the parameter file (a model bench's model_params.txt; the tt test case unless given).
+FTUNE_PARAMS ?= tests/cases/model_params_tt.txt
+.PHONY: rec_ftune
+rec_ftune: rtl/wurx_ctrl.sv model/wurx_model.sv benches/model_run.sv
+	@mkdir -p build/rec_ftune
+	iverilog -g2012 -Wall -Wno-timescale -o build/rec_ftune/model_run.vvp rtl/wurx_ctrl.sv model/wurx_model.sv benches/model_run.sv
+	vvp -n build/rec_ftune/model_run.vvp +params=$(FTUNE_PARAMS) +ftune_scan >build/rec_ftune/rec_ftune.log 2>&1 || \
+	  { tail -5 build/rec_ftune/rec_ftune.log; exit 1; }
+	@grep -h -E '^(note: ftune [0-9]+\.\.|ftune_[a-z_]+ =)' build/rec_ftune/rec_ftune.log
+
 # The project's own tests: the benches' measurement code, the flow's report readers, the model's
 # known answers, and the controller's bench around the model in Icarus.
 check: all

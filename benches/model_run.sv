@@ -3,6 +3,9 @@
 //
 // Run by benches/model.tcl at each corner with the parameters it characterised:
 //   vvp -n model_run.vvp +params=FILE [+seeds=N] [+draws=N] [+bits=N] [+ber_out=FILE]
+// The controller's ftune_in is the file's ftune, the code the parameters were measured at, so that
+// every figure is at the channel that the parameters hold. With +ftune_scan[=H] it runs the
+// datasheet's factory trim of ftune instead (below) and prints only that.
 // Prints its figures as `name = number` lines (every figure is the model's, at the parameters'
 // corner), other lines start with "note:". Ends through $finish, or $fatal (non-zero exit) on a
 // missing or garbled parameter file, or a run that does not finish.
@@ -23,6 +26,17 @@
 //   sens_244_dbm    the same with the tone at 2.44 GHz; offch_db: the same at f0 + 20 MHz, less
 //                   sens_dbm
 //   model_thr_code  park + 1 of seed 1; adm_thr_code: T
+// +ftune_scan[=H]: the factory trim of ftune on a chip seen only at its pins. For each code of the
+// window ftune +-H (H = 24 unless given; the file's ftune, clipped to 0..255), in turn: reset with
+// ftune_in at the code and load low, the RF pin quiet, a calibration from reset (noise seed 1000 +
+// code); then a 2.44 GHz tone at -65 dBm sending 1011 four times, read through data and valid. A
+// code passes when its calibration ends without cal_err and all 16 bits read right. The pick is
+// the middle of the longest run of passing codes (ftune_pick, below).
+//   ftune_window_lo, ftune_window_hi   the window
+//   ftune_run_lo, ftune_run_hi         the longest run of passing codes
+//   ftune_pick                         its middle: the trim to store
+//   ftune_chan_code                    the code whose f0 lies nearest 2.44 GHz by the file's f0_hz,
+//                                      ftune and f_step_hz (the model's own answer, to compare)
 // The harness's arithmetic, tested by tests/model/model_run_tests.sv.
 package model_run_pkg;
   // EMF peak of a tone of p_dbm available from 50 ohm: V_emf,peak = sqrt(8 R P)
@@ -39,6 +53,40 @@ package model_run_pkg;
     if (b_hi <= 0.0) b_hi = 0.5 / n_hi;
     return p_lo + ($log10(b_lo) - $log10(aim)) / ($log10(b_lo) - $log10(b_hi)) * (p_hi - p_lo);
   endfunction
+
+  // The factory pick of ftune over a window of n codes from lo (pass[i]: code lo + i read right):
+  // the longest run of passing codes (of two as long, the one whose middle lies nearer the
+  // window's centre, lo + (n - 1) / 2; then the lower) and its middle, the lower of two. No
+  // passing code, a run that reaches either end of the window (its middle is then unknown), or a
+  // window outside 0..255 or under 3 codes is no pick: $fatal.
+  task automatic ftune_pick(input bit [255:0] pass, input int n, input int lo, output int r_lo,
+                            output int r_hi, output int pick);
+    int a, best_a, best_b, len, best_len, dc, best_dc;
+    if (n < 3 || n > 256 || lo < 0 || lo + n > 256)
+      $fatal(1, "model_run: no pick: a window of %0d codes from %0d", n, lo);
+    best_len = 0; best_a = -1; best_b = -1; best_dc = 0;
+    a = -1;
+    for (int i = 0; i <= n; i++) begin
+      if (i < n && pass[i]) begin
+        if (a < 0) a = i;
+      end else if (a >= 0) begin
+        len = i - a;
+        dc = (a + i - 1) / 2 - (n - 1) / 2;               // the run's middle from the centre
+        if (dc < 0) dc = -dc;
+        if (len > best_len || (len == best_len && dc < best_dc)) begin
+          best_len = len; best_a = a; best_b = i - 1; best_dc = dc;
+        end
+        a = -1;
+      end
+    end
+    if (best_len == 0) $fatal(1, "model_run: no pick: no code of %0d..%0d reads right", lo, lo + n - 1);
+    if (best_a == 0 || best_b == n - 1)
+      $fatal(1, "model_run: no pick: the run %0d..%0d reaches the window's end (%0d..%0d): widen it",
+             lo + best_a, lo + best_b, lo, lo + n - 1);
+    r_lo = lo + best_a;
+    r_hi = lo + best_b;
+    pick = (r_lo + r_hi) / 2;
+  endtask
 endpackage
 
 module model_run;
@@ -61,18 +109,20 @@ module model_run;
   logic       cmp;
   logic [5:0] code;
   logic [4:0] rh, trim;
+  logic [7:0] ftune, ft_in = 8'd0;  // ft_in: the stored frequency trim on the load port
   logic [1:0] ph;
   logic       cal, q_off, ramp_en, kick, pk_rst, cmp_clk, data, valid, cal_done, cal_err;
 
   wurx_ctrl #(.K(K)) ctrl (
     .clk(clk), .rst_n(rst_n), .qclk(qclk), .cmp(cmp), .load(1'b0), .code_in(6'd0),
-    .trim_in(5'd16), .rh_in(5'd0), .code(code), .rh(rh), .trim(trim), .ph(ph), .cal(cal),
+    .trim_in(5'd16), .rh_in(5'd0), .ftune_in(ft_in), .code(code), .rh(rh), .trim(trim),
+    .ftune(ftune), .ph(ph), .cal(cal),
     .q_off(q_off), .ramp_en(ramp_en), .kick(kick), .pk_rst(pk_rst), .cmp_clk(cmp_clk),
     .data(data), .valid(valid), .cal_done(cal_done), .cal_err(cal_err)
   );
 
   wurx_model rx (
-    .rfin(rf), .code(code), .rh(rh), .q_off(q_off), .ramp_en(ramp_en), .kick(kick),
+    .rfin(rf), .code(code), .rh(rh), .ftune(ftune), .q_off(q_off), .ramp_en(ramp_en), .kick(kick),
     .pk_rst(pk_rst), .cmp_clk(cmp_clk), .cal(cal), .ph(ph), .trim(trim), .cmp(cmp),
     .iref(iref), .vdd(vdd), .vss(vss)
   );
@@ -86,7 +136,8 @@ module model_run;
 
   int  qn = 0;          // QCLK periods so far
   int  tx_left = 0;     // bits still to send
-  bit  tx_rand = 1'b0;  // 1: random bits, 0: quiet bits
+  int  tx_mode = 0;     // 0: quiet bits, 1: random bits, 2: 1011 repeated
+  int  tx_k = 0;        // bits of the pattern sent
   real tx_emf = 0.0;    // EMF peak of a '1', V
   bit  tx_bit[16];      // the bit sent in each period (by period mod 16), and whether it is
   bit  tx_due[16];      // still to be counted (bit's zero start value: none)
@@ -96,7 +147,11 @@ module model_run;
     bit b;
     qn++;
     if (tx_left > 0) begin
-      b = tx_rand ? next_bit() : 1'b0;
+      case (tx_mode)
+        1: b = next_bit();
+        2: begin b = tx_k % 4 != 1; tx_k++; end         // 1 0 1 1
+        default: b = 1'b0;
+      endcase
       tx_bit[qn % 16] = b;
       tx_due[qn % 16] = 1'b1;
       tx_left--;
@@ -146,8 +201,9 @@ module model_run;
     cycles = n;
   endtask
 
-  // ---- Bits at one power and tone frequency: nbits random (or quiet) bits, counted ----
-  task automatic measure(input real p_dbm, input real f_hz, input int nbits, input bit rnd,
+  // ---- Bits at one power and tone frequency: nbits quiet, random or 1011 bits (mode 0, 1, 2),
+  // counted ----
+  task automatic measure(input real p_dbm, input real f_hz, input int nbits, input int mode,
                          output int errs, output int bits);
     int w;
     @(posedge qclk);
@@ -155,7 +211,8 @@ module model_run;
     rx.sync();
     rx.f_rf_hz = f_hz;
     tx_emf = emf_of(p_dbm);
-    tx_rand = rnd;
+    tx_mode = mode;
+    tx_k = 0;
     n_bits = 0; n_err = 0;
     tx_left = nbits;
     w = 0;
@@ -184,7 +241,7 @@ module model_run;
   task automatic point(input real p, input real f_hz, input int nb, input bit keep, input string tag,
                        output real ber);
     int e, n;
-    measure(p, f_hz, nb, 1'b1, e, n);
+    measure(p, f_hz, nb, 1, e, n);
     ber = real'(e) / n;
     if (keep) begin pts_p.push_back(p); pts_b.push_back(ber); pts_n.push_back(n); end
     $display("note: f %0.4f GHz  %7.2f dBm  BER %0.2e (%0d/%0d%s)", f_hz / 1.0e9, p, ber, e, n, tag);
@@ -257,6 +314,41 @@ module model_run;
     reached = 1'b1; nbits = fbits;
   endtask
 
+  // ---- The factory trim of ftune (+ftune_scan[=H]): see the header ----
+  localparam real P_FTUNE = -65.0;   // dBm, the tone that the trim is judged with
+  localparam int  N_FTUNE = 16;      // bits a code: 1011 four times
+  task automatic ftune_scan();
+    int h, lo, hi, cycles, park, e, n, r_lo, r_hi, pick, chan;
+    bit err;
+    bit [255:0] pass;
+    string map;
+    if (!$value$plusargs("ftune_scan=%d", h)) h = 24;
+    if (h < 1 || h > 127) $fatal(1, "model_run: +ftune_scan=%0d: the half-window must be 1..127", h);
+    lo = rx.ftune_cal - h; if (lo < 0) lo = 0;
+    hi = rx.ftune_cal + h; if (hi > 255) hi = 255;
+    pass = '0; map = "";
+    for (int k = lo; k <= hi; k++) begin
+      ft_in = 8'(k);
+      calibrate(1000 + k, 1'b0, cycles, park, err);
+      if (err) begin e = N_FTUNE; n = 0; end
+      else measure(P_FTUNE, F_244, N_FTUNE, 2, e, n);
+      if (ftune !== 8'(k)) $fatal(1, "model_run: ftune %0d with ftune_in %0d", ftune, k);
+      pass[k - lo] = !err && e == 0 && n == N_FTUNE;
+      map = {map, pass[k - lo] ? "#" : "."};
+      $display("note: ftune %0d: tank %0.4f GHz, tone %+0.2f MHz off it; park %0d rh %0d cal_err %0d; %0d of %0d bits wrong",
+               k, rx.f_tank_hz / 1.0e9, (F_244 - rx.f_tank_hz) / 1.0e6, park, rh, err, e, N_FTUNE);
+    end
+    chan = rx.ftune_cal + int'($floor((rx.f0_hz - F_244) / rx.f_step_hz + 0.5));
+    $display("note: ftune %0d..%0d read 1011 x4 at %0.0f dBm, 2.44 GHz ('#' right): %s", lo, hi, P_FTUNE, map);
+    ftune_pick(pass, hi - lo + 1, lo, r_lo, r_hi, pick);
+    $display("ftune_window_lo = %0d", lo);
+    $display("ftune_window_hi = %0d", hi);
+    $display("ftune_run_lo = %0d", r_lo);
+    $display("ftune_run_hi = %0d", r_hi);
+    $display("ftune_pick = %0d", pick);
+    $display("ftune_chan_code = %0d", chan);
+  endtask
+
   // ---- The run ----
   initial begin
     string pfile, bfile;
@@ -274,6 +366,11 @@ module model_run;
     if (seeds < 1 || draws < 1 || bits < 100) $fatal(1, "model_run: seeds, draws >= 1 and bits >= 100");
     cbits = (bits / 50 > 100) ? bits / 50 : 100;      // bits of a coarse point
     rx.load_params(pfile);
+    ft_in = 8'(rx.ftune_cal);
+    if ($test$plusargs("ftune_scan")) begin
+      ftune_scan();
+      $finish;
+    end
     t_adm = rx.thr_code;
     lsb = rx.lsb_s;
     foreach (g0[c]) g0[c] = rx.g_code_s[c];
@@ -318,7 +415,7 @@ module model_run;
       s244 = P_TOP; r244 = 1'b0; fl244 = 1.0;
       soff = P_TOP; roff = 1'b0; floff = 1.0;
     end else begin
-      measure(-300.0, rx.f0_hz, bits, 1'b0, z_e, z_n);
+      measure(-300.0, rx.f0_hz, bits, 0, z_e, z_n);
       if (0.5 * real'(z_e) / z_n > BER_AIM) begin
         // Half the bits are '0's, which read the same at any power: their error alone puts the
         // BER above the aim everywhere, so no sweep can reach it. The floor is that half.

@@ -27,7 +27,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# About 1 100 cells, 92 of them registers: a core of 16 800 um^2 at 40 %, easy to place and route.
+# About 1 150 cells, 101 of them registers: a core of 18 200 um^2 at 40 %, easy to place and route.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 

@@ -23,17 +23,18 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Drivers and loads.
-set analog_out [get_ports {code[*] rh[*] trim[*] ph[*] cal q_off ramp_en kick pk_rst cmp_clk}]
+set analog_out [get_ports {code[*] rh[*] trim[*] ftune[*] ph[*] cal q_off ramp_en kick pk_rst cmp_clk}]
 set pin_out    [get_ports {data valid cal_done cal_err}]
-set stored_in  [get_ports {load code_in[*] trim_in[*] rh_in[*]}]
+set stored_in  [get_ports {load code_in[*] trim_in[*] rh_in[*] ftune_in[*]}]
 # CLK5, qclk, rst_n and the stored calibration arrive through an input pad's core-side buffer or
 # a neighbouring register: a drive-2 buffer.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk qclk rst_n}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $stored_in
 # cmp comes from the comparator's SR latch, minimum-size gates: a drive-1 inverter.
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports cmp]
-# Each control enters an analog block's own input inverter (~3 fF of gate) at the end of ~150 um
-# of metal 2-3 from the controller to the core (~0.13 fF/um, ~20 fF): 25 fF.
+# Each control enters an analog block's own input inverter (~3 fF of gate; ftune the trim bank's
+# in the core) at the end of ~150 um of metal 2-3 from the controller to the core (~0.13 fF/um,
+# ~20 fF): 25 fF.
 set_load 0.025 $analog_out
 # Each pin output drives an I/O pad's OUT input (sky130_ef_io gpiov2: 37 fF) over ~500 um to the
 # pad ring (~60 fF): 0.1 pF.
@@ -56,9 +57,10 @@ set_input_delay -clock clk -min -2.0 [get_ports qclk]
 set_input_delay {*}$outside -clock_fall -max 8.0 [get_ports cmp]
 set_input_delay {*}$outside -clock_fall -min 0.5 [get_ports cmp]
 
-# load and the stored calibration: held in CLK5-domain registers beside the controller, written
-# while rst_n is low and read two cycles after its release. Their clock-to-output and wire at the
-# slow corner is under 3 ns; the fastest clock-to-output of a sky130 register at ff is about 0.2 ns.
+# load and the stored calibration (code, trim, ramp height, ftune): held in CLK5-domain registers
+# beside the controller, written while rst_n is low and read two cycles after its release. Their
+# clock-to-output and wire at the slow corner is under 3 ns; the fastest clock-to-output of a
+# sky130 register at ff is about 0.2 ns.
 set_input_delay {*}$outside -max 3.0 $stored_in
 set_input_delay {*}$outside -min 0.2 $stored_in
 

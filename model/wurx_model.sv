@@ -5,9 +5,14 @@
 // The parameters come from block simulations at one corner (benches/model.tcl writes them;
 // load_params reads them); every figure that this model gives is the model's, at that corner.
 //
-// Left out (the parameters hold them at the corner and the park): the tank's frequency moving with
-// the code (one f0 for all codes), vdd and vss (read by no equation: the parameters are taken at
-// the corner's supply), the detector's and the comparators' own noise and offsets past what the
+// The tank's resonance follows the frequency trim: f0(ftune) = f0_hz - (ftune - ftune_cal)
+// f_step_hz, ftune_cal and f_step_hz from the file (keys ftune and f_step_hz).
+//
+// Left out (the parameters hold them at the corner, the park and ftune_cal): the tank's frequency
+// moving with the DAC code (one f0 for all codes), every other parameter moving with ftune (the
+// bank's loss and capacitance: G, C, Gm_eff and the noise stay as measured at ftune_cal; only f0
+// follows ftune, in steps of f_step_hz), vdd and vss (read by no equation: the parameters are
+// taken at the corner's supply), the detector's and the comparators' own noise and offsets past what the
 // parameters hold, the tank's own noise apart from what the input-referred noise carries, the
 // kick's charge on the sampler's strobes, and what a missing bias does to the detector and the
 // comparators.
@@ -15,6 +20,7 @@ module wurx_model (
   input  real        rfin,     // EMF peak of the OOK tone at the RF pin, V (0: no tone)
   input  logic [5:0] code,     // quench DAC code
   input  logic [4:0] rh,       // ramp height
+  input  logic [7:0] ftune,    // the tank's frequency trim: f0 falls as ftune rises
   input  logic       q_off,    // 1: the DAC's current steered away (quench)
   input  logic       ramp_en,  // 1: the ramp runs; 0: the ramp held in reset
   input  logic       kick,     // each step leaves kick_v in the tank
@@ -34,7 +40,9 @@ module wurx_model (
   localparam int  K_LO   = 6;       // samp_thr_m_v at samp_c0 - K_LO (the controller's K = 5)
 
   // ---- Parameters at the corner (SI units; names and meaning as in model_params.txt) ----
-  real f0_hz        = 2.4e9;   // tank resonance at the park code
+  real f0_hz        = 2.4e9;   // tank resonance at the park code, at ftune = ftune_cal
+  int  ftune_cal    = 0;       // the frequency trim the parameters were measured at (key ftune)
+  real f_step_hz    = 1.4e6;   // the tank's step a ftune code near ftune_cal, Hz (> 0: f0 falls)
   real c_f          = 2.0e-12; // capacitance a node: half of d Im(Y_node)/d omega at f0
   real g_code_s[64];           // G_net a node at each code (Q-enhanced logic), S; < 0 grows
   real gm_eff_s     = 0.0;     // LNA: current into tp per volt of source EMF, S
@@ -51,8 +59,9 @@ module wurx_model (
   real tap_s[4];               // sampler: cmp_clk rising to the sampling instant, by ph, s
 
   // ---- Set by a bench (call sync() before changing any of these in a run) ----
-  // The model carries the tone's complex envelope around f0, not its carrier: the tone's
-  // frequency enters only as the envelope's rotation at f_rf_hz - f0_hz, so it is a variable.
+  // The model carries the tone's complex envelope around the tank's resonance f0(ftune), not its
+  // carrier: the tone's frequency enters only as the envelope's rotation at f_rf_hz - f0(ftune),
+  // so it is a variable.
   real f_rf_hz      = 2.4e9;   // the tone's frequency (load_params sets it to f0_hz)
   real rf_phase     = 0.0;     // the tone's phase at t = 0, rad
   real kick_phase   = 0.0;     // the tank's RF phase at a rising kick (a falling one: + pi), rad
@@ -65,6 +74,8 @@ module wurx_model (
   // ---- Derived by refresh() ----
   int  thr_code     = 64;      // admittance threshold T: lowest code with g_code_s < 0 (64: none)
   real lsb_s        = 0.0;     // LSB = g_code_s[T-1] - g_code_s[T] (T held to 1..63)
+  real f_tank_hz    = 2.4e9;   // the tank's resonance at the ftune pins, f0(ftune) (retune)
+  logic [7:0] ftune_t = 8'hxx; // the ftune that f_tank_hz was made for (unknown: f0_hz)
 
   // the ramp's row at rh, scaled by code / park_code, and the key it was made for
   real row[41];
@@ -72,7 +83,7 @@ module wurx_model (
   real row_scale = -1.0;
 
   // ---- State ----
-  real vr = 0.0, vi = 0.0;     // complex envelope a node: v(t) = Re{V exp(j 2 pi f0 t)}, V
+  real vr = 0.0, vi = 0.0;     // complex envelope a node: v(t) = Re{V exp(j 2 pi f0(ftune) t)}, V
   real t_st = 0.0;             // time of the state, ns
   real peak = 0.0;             // detector: largest |V| since pk_rst fell
   real t_ramp = 0.0;           // ramp_en's last rise, ns
@@ -114,7 +125,32 @@ module wurx_model (
       $fatal(1, "wurx_model: c_f, f0_hz, a1_v must be positive and park_code 1..63");
     if (!(samp_thr_p_v > samp_thr_m_v))
       $fatal(1, "wurx_model: samp_thr_p_v %g not above samp_thr_m_v %g", samp_thr_p_v, samp_thr_m_v);
+    if (ftune_cal < 0 || ftune_cal > 255 || !(f_step_hz > 0.0) || !(f0_of(255) > 0.0))
+      $fatal(1, "wurx_model: ftune_cal %0d not in 0..255, or f_step_hz %g or f0 at ftune 255 not positive",
+             ftune_cal, f_step_hz);
+    ftune_t = 8'hxx;                              // f_tank_hz made again from the pins
+    retune();
     loaded = 1'b1;
+  endfunction
+
+  // The tank's resonance at frequency trim ft.
+  function automatic real f0_of(int ft);
+    return f0_hz - real'(ft - ftune_cal) * f_step_hz;
+  endfunction
+
+  // The tank to the resonance of the ftune pins (f0_hz while they are unknown). The envelope turns
+  // with it, V' = V exp(j 2 pi (f_old - f_new) t), so that the node's voltage Re{V exp(j 2 pi f t)}
+  // is the same at the state's time t_st: the trim moves the frequency, not the tank's charge.
+  function automatic void retune();
+    real f, th, r, i;
+    if (ftune === ftune_t && !$isunknown(ftune)) return;
+    f = $isunknown(ftune) ? f0_hz : f0_of(int'(ftune));
+    th = 2.0 * PI * frac((f_tank_hz - f) * t_st * 1.0e-9);
+    r = vr * $cos(th) - vi * $sin(th);
+    i = vr * $sin(th) + vi * $cos(th);
+    vr = r; vi = i;
+    f_tank_hz = f;
+    ftune_t = ftune;
   endfunction
 
   // A number as ngspice or Tcl prints it: sign, digits with one optional point, optional exponent.
@@ -146,7 +182,7 @@ module wurx_model (
   // unknown or missing name, wrong count or non-number ends the run ($fatal).
   task automatic load_params(input string path);
     int fd, ln, eq, nv, hrow, seen_f0, seen_c, seen_g, seen_gm, seen_en, seen_a1, seen_kick;
-    int seen_park, seen_trip, seen_c0, seen_p, seen_m, seen_gain, seen_tap, n_ramp;
+    int seen_park, seen_trip, seen_c0, seen_p, seen_m, seen_gain, seen_tap, seen_ft, seen_fs, n_ramp;
     int seen_rh[32];
     string line, name, rest, tok;
     real v[64];
@@ -155,6 +191,7 @@ module wurx_model (
     if (fd == 0) $fatal(1, "wurx_model: cannot open the parameter file '%s'", path);
     seen_f0 = 0; seen_c = 0; seen_g = 0; seen_gm = 0; seen_en = 0; seen_a1 = 0; seen_kick = 0;
     seen_park = 0; seen_trip = 0; seen_c0 = 0; seen_p = 0; seen_m = 0; seen_gain = 0; seen_tap = 0;
+    seen_ft = 0; seen_fs = 0;
     n_ramp = 0;
     foreach (seen_rh[h]) seen_rh[h] = 0;
     ln = 0;
@@ -186,6 +223,8 @@ module wurx_model (
         end else tok = {tok, rest.substr(i, i)};
       end
       if      (name == "f0_hz")        begin want(path, ln, name, nv, 1, seen_f0);   f0_hz = v[0]; end
+      else if (name == "ftune")        begin want(path, ln, name, nv, 1, seen_ft);   ftune_cal = whole(path, ln, v[0], 0, 255); end
+      else if (name == "f_step_hz")    begin want(path, ln, name, nv, 1, seen_fs);   f_step_hz = v[0]; end
       else if (name == "c_f")          begin want(path, ln, name, nv, 1, seen_c);    c_f = v[0]; end
       else if (name == "g_code_s")     begin want(path, ln, name, nv, 64, seen_g);   foreach (g_code_s[c]) g_code_s[c] = v[c]; end
       else if (name == "gm_eff_s")     begin want(path, ln, name, nv, 1, seen_gm);   gm_eff_s = v[0]; end
@@ -209,11 +248,13 @@ module wurx_model (
       else $fatal(1, "wurx_model: %s line %0d: unknown name '%s'", path, ln, name);
     end
     $fclose(fd);
-    if (!(seen_f0 && seen_c && seen_g && seen_gm && seen_en && seen_a1 && seen_kick && seen_park &&
-          seen_trip && seen_c0 && seen_p && seen_m && seen_gain && seen_tap))
-      $fatal(1, "wurx_model: %s lacks a name (f0 c g gm en a1 kick park trip c0 p m gain tap: %0d%0d%0d%0d%0d%0d%0d%0d%0d%0d%0d%0d%0d%0d)",
-             path, seen_f0, seen_c, seen_g, seen_gm, seen_en, seen_a1, seen_kick, seen_park,
-             seen_trip, seen_c0, seen_p, seen_m, seen_gain, seen_tap);
+    if (!(seen_f0 && seen_ft && seen_fs && seen_c && seen_g && seen_gm && seen_en && seen_a1 &&
+          seen_kick && seen_park && seen_trip && seen_c0 && seen_p && seen_m && seen_gain && seen_tap))
+      $fatal(1, "wurx_model: %s lacks a name (f0 ftune f_step c g gm en a1 kick park trip c0 p m gain tap: %0d%0d%0d%0d%0d%0d%0d%0d%0d%0d%0d%0d%0d%0d%0d%0d)",
+             path, seen_f0, seen_ft, seen_fs, seen_c, seen_g, seen_gm, seen_en, seen_a1, seen_kick,
+             seen_park, seen_trip, seen_c0, seen_p, seen_m, seen_gain, seen_tap);
+    if (!(f_step_hz > 0.0))
+      $fatal(1, "wurx_model: %s: f_step_hz %g is not positive (f0 falls as ftune rises)", path, f_step_hz);
     if (n_ramp != 32) $fatal(1, "wurx_model: %s has %0d ramp_s lines, not 32", path, n_ramp);
     if (!(gm_eff_s >= 0.0) || !(en_v >= 0.0) || !(kick_v >= 0.0) || !(trip_v > 0.0) || !(samp_gain > 0.0))
       $fatal(1, "wurx_model: %s: gm_eff_s, en_v, kick_v must be >= 0, trip_v and samp_gain > 0", path);
@@ -319,7 +360,7 @@ module wurx_model (
     s_bl    = lsb_s / (a1_v * a1_v);
     s_b     = s_bl / c_f;
     s_nf    = 0.5 * gm_eff_s * en_v / (2.0 * c_f);
-    s_wr    = 2.0 * PI * (f_rf_hz - f0_hz);
+    s_wr    = 2.0 * PI * (f_rf_hz - f_tank_hz);
     s_ia    = 0.5 * gm_eff_s * rf_l;
     // with a tone on, the level it drives the tank to: the smaller of the linear steady state
     // |i / Y|^2 and the compressed one, (|i| A1^2 / LSB)^(2/3)
@@ -438,7 +479,7 @@ module wurx_model (
     if (s_tone) begin
       // i(t0) = gm_eff EMF / 2 at the tone's phase, and its turn over the step exp(j w h)
       if (s_t_i != t0) begin
-        th = 2.0 * PI * frac((f_rf_hz - f0_hz) * t0 * 1.0e-9) + rf_phase;
+        th = 2.0 * PI * frac((f_rf_hz - f_tank_hz) * t0 * 1.0e-9) + rf_phase;
         s_ir = s_ia * $cos(th);
         s_ii = s_ia * $sin(th);
       end
@@ -548,12 +589,13 @@ module wurx_model (
   endtask
 
   // ==== Inputs: the tank is advanced to each change with the inputs in force before it ====
-  always @(rfin or code or rh or q_off or ramp_en or kick or pk_rst or iref) begin
+  always @(rfin or code or rh or ftune or q_off or ramp_en or kick or pk_rst or iref) begin
     real th;
     sync();
+    retune();
     if (kick !== kick_l && kick_l !== 1'bx && kick !== 1'bx && kick !== 1'bz) begin
       // a step on kick: kick_v at kick_phase (rising) or opposite (falling) in the tank's RF
-      th = kick_phase + (kick ? 0.0 : PI) - 2.0 * PI * frac(f0_hz * $realtime * 1.0e-9);
+      th = kick_phase + (kick ? 0.0 : PI) - 2.0 * PI * frac(f_tank_hz * $realtime * 1.0e-9);
       vr = vr + kick_v * $cos(th);
       vi = vi + kick_v * $sin(th);
     end
@@ -579,11 +621,11 @@ module wurx_model (
     logic o;
     real ts, th;
     sync();
-    if ((^{cal, ph, trim, code, q_off, pk_rst, ramp_en}) === 1'bx || !loaded) o = 1'bx;
+    if ((^{cal, ph, trim, code, ftune, q_off, pk_rst, ramp_en}) === 1'bx || !loaded) o = 1'bx;
     else if (cal) begin
       ts = $realtime + tap_s[ph] * 1.0e9;
       advance_to(ts);
-      th = 2.0 * PI * frac(f0_hz * ts * 1.0e-9);
+      th = 2.0 * PI * frac(f_tank_hz * ts * 1.0e-9);
       held = 2.0 * samp_gain * (vr * $cos(th) - vi * $sin(th));
       o = held > samp_level(int'(trim));
     end else o = peak > trip_v;

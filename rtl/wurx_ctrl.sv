@@ -11,9 +11,11 @@ module wurx_ctrl #(
   input  logic [5:0] code_in,   // the stored park code
   input  logic [4:0] trim_in,   // the stored sampler zero (flip code of the trim search)
   input  logic [4:0] rh_in,     // the stored ramp height
+  input  logic [7:0] ftune_in,  // the stored frequency trim (factory): taken, load high or low
   output logic [5:0] code,      // quench DAC code
   output logic [4:0] rh,        // ramp height
   output logic [4:0] trim,      // sampler offset trim
+  output logic [7:0] ftune,     // the tank's frequency trim: ftune_in from reset release on
   output logic [1:0] ph,        // sampler phase tap
   output logic       cal,       // 1: strobes judge the tank sampler; 0: the bit path
   output logic       q_off,     // 1: all DAC current steered away from the tail (quench)
@@ -31,6 +33,8 @@ module wurx_ctrl #(
   // 1-2 synchroniser; 3-7 the five trim strobes, which also make the first trial's quench
   // cycle; 8 the first kick; 7 trials of 9 end by 70; the retest (quench, 16 strobes) by 87;
   // the bit edge by 91; 11 ramp bits of 5 cycles: cal_done at 146, against 150.
+  // ftune: ftune_in at edge 3, with the first code (load high or low), held until the next reset;
+  // 0 while reset is low. The trim search and every trial come after it.
   // Load, a stored calibration: edge 3 sets the code and starts the quench cycle, 4 the kick;
   // a quiet retest's 16 strobes: cal_done at 20, reception from the next bit edge. A tripping
   // retest steps the code down one and retests, each step at most 17 cycles more (quench, 16
@@ -76,6 +80,7 @@ module wurx_ctrl #(
   logic       strobe;      // cmp_clk wanted in the second half of this cycle
   logic       qs, qs_d;    // qclk sampled on CLK5's falling edge, and the sample before
   logic       cf, cr;      // cmp_clk: falling-edge toggle and its rising-edge copy
+  logic       ft_held;     // ftune taken since the reset
 
   // ---- Falling edge: qclk samples and the strobe's rising half ----
   always_ff @(negedge clk or negedge rst_n) begin
@@ -103,6 +108,18 @@ module wurx_ctrl #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) rst_sync <= 2'b00;
     else        rst_sync <= {rst_sync[0], 1'b1};
+  end
+
+  // ---- Frequency trim: taken once, on the first edge after the synchroniser (S_INIT's), and
+  // held by its own flag, so that no state of the sequencer can take it again ----
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ftune   <= 8'd0;
+      ft_held <= 1'b0;
+    end else if (rst_sync[1] && !ft_held) begin
+      ftune   <= ftune_in;
+      ft_held <= 1'b1;
+    end
   end
 
   // ---- Trim search ----

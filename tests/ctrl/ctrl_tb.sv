@@ -9,7 +9,9 @@
 // that make the ramp-height cases. The expected outcomes come from those parameters: the tank's
 // free envelope in closed form (noise off in the trials), carried from reset through every
 // trial, quench and trim strobe as the controller schedules them; the ramp-height search
-// replayed over the bits seen.
+// replayed over the bits seen. The frequency trim: the model's f0 follows the controller's ftune
+// (f0_hz, ftune_cal and f_step_hz set so that the case's ftune_in puts the tank at the case's
+// frequency), and every case checks ftune through reset and release and changes ftune_in after it.
 module ctrl_tb;
 
   localparam int K              = 5;    // detection level, trim steps from the flip
@@ -34,28 +36,32 @@ module ctrl_tb;
   localparam real F_TB     = 2.4e9;     // Hz: the tank at df = 0 (480 RF periods in 200 ns)
   localparam real TAU_D    = 300.0;     // ns: decay of the codes below the threshold
   localparam real LSB_MV   = 1.2;       // the trim's step, mV a node
+  localparam int  FT_CAL   = 100;       // the model's ftune_cal
+  localparam real F_STEP   = 1.4e6;     // Hz: the model's f_step_hz
   real lsb_v = LSB_MV * 1.0e-3;         // the same, V of held difference (samp_gain 0.5: a node)
 
   logic       clk = 1'b0, qclk = 1'b0, rst_n = 1'b1, load = 1'b0;
   real        rf = 0.0, iref = 20.0e-6, vdd = 1.8, vss = 0.0;  // rf: EMF at the RF pin
   logic [5:0] code_in = 6'd0;
   logic [4:0] trim_in = 5'd16, rh_in = 5'd0;
+  logic [7:0] ftune_in = 8'd0;
   logic       cmp;
   logic [5:0] code;
   logic [4:0] rh, trim;
+  logic [7:0] ftune;
   logic [1:0] ph;
   logic       cal, q_off, ramp_en, kick, pk_rst, cmp_clk, data, valid, cal_done, cal_err;
 
   wurx_ctrl #(.K(K)) dut (
     .clk(clk), .rst_n(rst_n), .qclk(qclk), .cmp(cmp), .load(load), .code_in(code_in),
-    .trim_in(trim_in), .rh_in(rh_in),
-    .code(code), .rh(rh), .trim(trim), .ph(ph), .cal(cal), .q_off(q_off), .ramp_en(ramp_en),
+    .trim_in(trim_in), .rh_in(rh_in), .ftune_in(ftune_in),
+    .code(code), .rh(rh), .trim(trim), .ftune(ftune), .ph(ph), .cal(cal), .q_off(q_off), .ramp_en(ramp_en),
     .kick(kick), .pk_rst(pk_rst), .cmp_clk(cmp_clk), .data(data), .valid(valid),
     .cal_done(cal_done), .cal_err(cal_err)
   );
 
   wurx_model rx (
-    .rfin(rf), .code(code), .rh(rh), .q_off(q_off), .ramp_en(ramp_en), .kick(kick),
+    .rfin(rf), .code(code), .rh(rh), .ftune(ftune), .q_off(q_off), .ramp_en(ramp_en), .kick(kick),
     .pk_rst(pk_rst), .cmp_clk(cmp_clk), .cal(cal), .ph(ph), .trim(trim), .cmp(cmp),
     .iref(iref), .vdd(vdd), .vss(vss)
   );
@@ -149,7 +155,7 @@ module ctrl_tb;
   // ---- Monitors ----
   bit mon = 1'b0;  // armed from the first reset on
 
-  wire [27:0] outs = {code, rh, trim, ph, cal, q_off, ramp_en, kick, pk_rst, cmp_clk, data, valid,
+  wire [35:0] outs = {code, rh, trim, ftune, ph, cal, q_off, ramp_en, kick, pk_rst, cmp_clk, data, valid,
                       cal_done, cal_err};
   always @(outs or posedge clk or negedge clk or posedge mon)
     if (mon && $isunknown(outs)) begin
@@ -181,6 +187,46 @@ module ctrl_tb;
     if (pk_rst === 1'b0) t_pk_f = $realtime;
     if (mon && t_pk_chg == t_strobe) fail("pk_rst changed on the strobe's rising edge");
   end
+
+  // ftune: 0 while reset is low; after a release, ftune_in as it stood at the release, taken on
+  // a rising edge of CLK5 (the third after the release, with the first code; the second or third
+  // if the release falls on an edge), once, and held while ftune_in changes (run_case changes it
+  // from the fifth edge on).
+  int      ft_now = -1;     // ftune expected from the take on (-1: reset, or not yet taken)
+  int      ft_rel = -1;     // ftune_in at the release
+  int      ft_changes = 0;  // changes of ftune since the release
+  realtime t_rel = -1.0;
+  always @(ftune) begin
+    if (mon && rst_n === 1'b0 && ftune !== 8'd0) fail($sformatf("ftune %b while reset is low", ftune));
+    if (mon && rst_n === 1'b1) begin
+      ft_changes++;
+      if (ft_changes > 1) fail($sformatf("ftune changed again to %0d after its take", ftune));
+      if (clk !== 1'b1 || $realtime <= t_rel) fail("ftune changed off a rising edge after the release");
+      if (ft_rel < 0 || ftune !== 8'(ft_rel))
+        fail($sformatf("ftune took %0d, ftune_in at the release was %0d", ftune, ft_rel));
+    end
+  end
+
+  // the rising edges after a release, the release's own edge not counted (on_edge: a release on
+  // a rising edge, which the synchroniser may or may not count)
+  task automatic ft_watch(bit on_edge, int after);
+    int k;
+    k = 0;
+    while (k < 5 && rst_n === 1'b1) begin
+      @(posedge clk);
+      if ($realtime <= t_rel) continue;
+      k++;
+      #1;
+      if (rst_n !== 1'b1) break;
+      if ((k == 1 || (k == 2 && !on_edge)) && ftune !== 8'd0)
+        fail($sformatf("ftune %0d at edge %0d after the release, before the synchroniser", ftune, k));
+      if (k == 3) begin
+        if (ftune !== 8'(ft_rel)) fail($sformatf("ftune %0d at edge 3 after the release, ftune_in %0d", ftune, ft_rel));
+        ft_now = ft_rel;
+      end
+      if (k == 5) ftune_in = 8'(after);  // a new stored value: not taken until the next reset
+    end
+  endtask
 
   // Logs of the case under way: trim strobes, trials (search, retest), ramp-height bits.
   int got_trims[$], got_codes[$], got_strobes[$], got_trip[$], got_rh[$], got_rt[$];
@@ -274,6 +320,7 @@ module ctrl_tb;
         fail("kick did not step on the tank's release edge");
       if (t_kick_r - t_qoff_r < 199.999) fail("trial without a full quench cycle");
       if (t_kick_r - t_code_chg < 199.999) fail("trial code not set during the quench cycle");
+      if (ft_now < 0 || ftune !== 8'(ft_now)) fail($sformatf("trial at ftune %0d, not the released %0d", ftune, ft_rel));
     end
   end
 
@@ -333,6 +380,7 @@ module ctrl_tb;
   //   x(t) = x0 e^{-kt} / (1 + b x0 (1 - e^{-kt}) / k),  x = |V|^2, k = G / C, b = LSB / (C A1^2)
   // and the phase stays; a kick adds kick_v at kick_phase (+ pi when it falls). ----
   real r_vr, r_vi, r_t;
+  real r_f0;  // the tank at the case's ftune_in: the model's f0(ftune) after the release
 
   function automatic real r_x(real x0, real g, real dt);
     real k, b, t, e, q;
@@ -359,7 +407,7 @@ module ctrl_tb;
 
   task automatic r_kick(real t, bit rise);
     real th;
-    th = rx.kick_phase + (rise ? 0.0 : PI) - 2.0 * PI * frac(rx.f0_hz * t * 1.0e-9);
+    th = rx.kick_phase + (rise ? 0.0 : PI) - 2.0 * PI * frac(r_f0 * t * 1.0e-9);
     r_vr = r_vr + rx.kick_v * $cos(th);
     r_vi = r_vi + rx.kick_v * $sin(th);
   endtask
@@ -370,7 +418,7 @@ module ctrl_tb;
     x0 = r_vr * r_vr + r_vi * r_vi;
     if (x0 <= 0.0) return 0.0;
     f = $sqrt(r_x(x0, g, ts - r_t) / x0);
-    th = 2.0 * PI * frac(rx.f0_hz * ts * 1.0e-9);
+    th = 2.0 * PI * frac(r_f0 * ts * 1.0e-9);
     return 2.0 * rx.samp_gain * f * (r_vr * $cos(th) - r_vi * $sin(th));
   endfunction
 
@@ -555,7 +603,7 @@ module ctrl_tb;
   // ---- Case knobs (dflt, then each case's own); setup_tank and setup_bits turn them into the
   // model's parameters after the reset ----
   int  nx_c0, nx_thr, nx_nmode, nx_ramp_h, nx_h_star, nx_seed, nx_code_in, nx_trim_in, nx_rh_in;
-  int  nx_n_slow;
+  int  nx_n_slow, nx_ftune_in, nx_ftune_after;
   real nx_tau_g, nx_tau_slow, nx_a_lim, nx_th0, nx_df, nx_p_star;
   bit  nx_slow, nx_load;
   int  nx_script[$];
@@ -564,14 +612,16 @@ module ctrl_tb;
   // c0 the sampler's flip code (0, 32: none); thr the lowest code that grows (64: none) at
   // tau_g (ns); slow: the n_slow codes below it grow at tau_slow; a_lim (mV) the growing codes'
   // limit cycle; th0 (rad) the kick's RF phase; df the tank: GHz off 2.4 GHz, or GHz itself if 1
-  // or more; nmode 0: heights from ramp_h trip quiet bits, 1: a share p_star trips at h_star,
-  // 2: quiet bits trip as script says; seed the noise's; load, code_in, trim_in, rh_in the load
-  // port; strobes the trials the case is made for.
+  // or more (at ftune = ftune_in, taken at the release; ftune_after: ftune_in from the fifth edge
+  // after it, which ftune must not take); nmode 0: heights from ramp_h trip quiet bits, 1: a
+  // share p_star trips at h_star, 2: quiet bits trip as script says; seed the noise's; load,
+  // code_in, trim_in, rh_in, ftune_in the load port; strobes the trials the case is made for.
   task automatic dflt();
     nx_c0 = 16; nx_thr = 17; nx_tau_g = 150.0; nx_tau_slow = 2000.0; nx_slow = 1'b0; nx_n_slow = 1;
     nx_a_lim = 1.0e3; nx_th0 = 0.0;
     nx_df = 0.0; nx_nmode = 0; nx_ramp_h = 32; nx_h_star = 16; nx_p_star = 0.3; nx_seed = 1;
     nx_script = {}; nx_load = 1'b0; nx_code_in = 0; nx_trim_in = 16; nx_rh_in = 11; nx_strobes = "";
+    nx_ftune_in = 150; nx_ftune_after = 105;
   endtask
 
   // ---- The model's parameters for the case: the tank, the sampler and the bit path (before the
@@ -594,8 +644,11 @@ module ctrl_tb;
     rx.samp_thr_m_v = -(K + 0.5) * lsb_v;
     rx.refresh();                                            // LSB at the threshold
     rx.a1_v = nx_a_lim * 1.0e-3 * $sqrt(rx.lsb_s / gg);    // limit cycle a_lim at the growing codes
-    rx.f0_hz = (nx_df >= 1.0) ? nx_df * 1.0e9 : F_TB + nx_df * 1.0e9;
-    rx.f_rf_hz = rx.f0_hz; rx.rf_phase = 0.0;
+    // the case's tank frequency at ftune = ftune_in: f0(ftune) = f0_hz - (ftune - FT_CAL) F_STEP
+    r_f0 = (nx_df >= 1.0) ? nx_df * 1.0e9 : F_TB + nx_df * 1.0e9;
+    rx.ftune_cal = FT_CAL; rx.f_step_hz = F_STEP;
+    rx.f0_hz = r_f0 + real'(nx_ftune_in - FT_CAL) * F_STEP;
+    rx.f_rf_hz = r_f0; rx.rf_phase = 0.0;
     rx.kick_v = 3.0e-3;                                      // about d / 2
     rx.kick_phase = nx_th0;
     rx.gm_eff_s = GM_TB; rx.en_v = 0.0;
@@ -708,7 +761,7 @@ module ctrl_tb;
           reference(nx_load, nx_code_in, nx_trim_in);
           if (path_is(want)) begin
             $display("note: %s: kick phase %0.4f rad, tank at %0.7f GHz, a_lim %0.2f mV take the path",
-                     name, nx_th0, rx.f0_hz / 1.0e9, nx_a_lim);
+                     name, nx_th0, r_f0 / 1.0e9, nx_a_lim);
             return;
           end
         end
@@ -741,11 +794,13 @@ module ctrl_tb;
     if (code !== 6'd0 || rh !== 5'd0 || trim !== 5'd16 || ph !== 2'd0 || cal !== 1'b1 ||
         q_off !== 1'b1 || ramp_en !== 1'b0 || kick !== 1'b0 || pk_rst !== 1'b1 ||
         cmp_clk !== 1'b0 || data !== 1'b0 || valid !== 1'b0 || cal_done !== 1'b0 ||
-        cal_err !== 1'b0)
+        cal_err !== 1'b0 || ftune !== 8'd0)
       fail($sformatf("%s: outputs not at their reset values: %b", name, outs));
     strobe_pending = 1'b0;
     setup_tank();
     load = nx_load; code_in = 6'(nx_code_in); trim_in = 5'(nx_trim_in); rh_in = 5'(nx_rh_in);
+    ftune_in = 8'(nx_ftune_in);
+    ft_now = -1; ft_rel = -1; ft_changes = 0;
     qskew = skew;
     tx_on = 1'b0; tx = {};
     got_trims = {}; got_codes = {}; got_strobes = {}; got_trip = {}; got_rh = {}; got_rt = {};
@@ -758,6 +813,8 @@ module ctrl_tb;
     repeat (3) @(posedge qclk);
     #(200.0 * rphase - skew + (on_edge ? 0.0 : 150.0));
     rst_n = 1'b1;
+    t_rel = $realtime; ft_rel = int'(ftune_in);
+    fork ft_watch(on_edge, nx_ftune_after); join_none
     ex_c0_now = ex_c0_first;
     ex_park_now = ex_park;
     ex_trim_now = ex_err ? -1 : ex_c0;
@@ -827,6 +884,9 @@ module ctrl_tb;
                      code, rh, cal_err, cal, ex_park, ex_rh, ex_err));
     if (!ex_err && int'(trim) != ex_c0)
       fail($sformatf("%s: trim %0d after calibration, expected %0d", name, trim, ex_c0));
+    if (ftune !== 8'(nx_ftune_in) || ft_changes != (nx_ftune_in != 0) || ftune_in !== 8'(nx_ftune_after))
+      fail($sformatf("%s: ftune %0d after calibration (%0d changes), ftune_in %0d at the release and %0d now",
+                     name, ftune, ft_changes, nx_ftune_in, ftune_in));
     `CTRL_TB_LIST(got_trims, gs)   `CTRL_TB_LIST(ex_trims, es)
     if (gs != es) fail($sformatf("%s: trim strobes %s, expected %s", name, gs, es));
     `CTRL_TB_LIST(got_codes, gs)   `CTRL_TB_LIST(ex_codes, es)
@@ -855,14 +915,15 @@ module ctrl_tb;
       fail($sformatf("%s: %0d of the 4 pattern bits received", name, rx_pattern_ok));
     if (!ex_err && nbits < 9) fail($sformatf("%s: %0d valid bits in 10 bit periods", name, nbits));
     if (ex_err && nbits != 0) fail($sformatf("%s: %0d valid bits after cal_err", name, nbits));
+    if (ftune !== 8'(nx_ftune_in)) fail($sformatf("%s: ftune %0d after reception, %0d taken", name, ftune, nx_ftune_in));
     rxs = "";
     foreach (rx_bits[i]) rxs = {rxs, $sformatf("%0d", rx_bits[i])};
     if (rxs.len() == 0) rxs = "-";
     `CTRL_TB_LIST(got_codes, gs)
     if (gs.len() == 0) gs = "-";
     if (!quiet || failures != f0)
-      $display("case %-14s c0=%0d T=%0d: code=%0d rh=%0d trim=%0d cal_err=%0d cycles=%0d trials=%s trims=%0d rx=%s %s",
-               name, nx_c0, nx_thr, code, rh, trim, cal_err, n, gs, got_trims.size(), rxs,
+      $display("case %-14s c0=%0d T=%0d: code=%0d rh=%0d trim=%0d ftune=%0d cal_err=%0d cycles=%0d trials=%s trims=%0d rx=%s %s",
+               name, nx_c0, nx_thr, code, rh, trim, ftune, cal_err, n, gs, got_trims.size(), rxs,
                failures == f0 ? "ok" : "FAIL");
     if (failures != f0) misses.push_back(name);
   endtask
@@ -1062,7 +1123,7 @@ module ctrl_tb;
       nx_strobes = "16";
       run_case($sformatf("load_quiet_p%0d", p), 0.0, p, 0, 1, 0, 0, 0, 0);
     end
-    dflt(); nx_load = 1; nx_code_in = 17; nx_rh_in = 7;
+    dflt(); nx_load = 1; nx_code_in = 17; nx_rh_in = 7; nx_ftune_in = 3;
     run_case("load_once",        0.0, 1, 0, 1, 0, 0, 0, 0);
     dflt(); nx_load = 1; nx_code_in = 18; nx_rh_in = 7; nx_ramp_h = 7;
     run_case("load_twice",       0.0, 2, 0, 1, 0, 0, 0, 0);
@@ -1080,7 +1141,7 @@ module ctrl_tb;
     nx_tau_slow = 2700.0; nx_th0 = PI; nx_rh_in = 3; nx_strobes = "16,16,16,16";
     run_case("load_steps_late",  0.0, 0, 0, 1, 0, 0, 0, 0);
     // the threshold drifted four codes down: four retests trip, the calibration from reset
-    dflt(); nx_load = 1; nx_code_in = 20; nx_ramp_h = 7;
+    dflt(); nx_load = 1; nx_code_in = 20; nx_ramp_h = 7; nx_ftune_in = 240;
     run_case("load_four_trip",   0.0, 1, 0, 1, 0, 0, 0, 0);
     // three steps from code 3 hold at code 0
     dflt(); nx_load = 1; nx_code_in = 3; nx_thr = 1; nx_rh_in = 21;
@@ -1136,6 +1197,20 @@ module ctrl_tb;
       run_case($sformatf("load_late_p%0d", p), 0.0, p, 0, 1, 0, 0, 0, 0);
     end
 
+    // the frequency trim (every case checks it too): ftune_in taken at the release with load low
+    // and high, at the ends of its range, on a release on a rising edge of CLK5; held while
+    // ftune_in changes after the release; a second reset, in slot 3 of a bit, takes a new value
+    dflt(); nx_ftune_in = 0; nx_ftune_after = 255; nx_ramp_h = 6;
+    run_case("ftune_0",          0.0, 3, 0, 1, 0, 0, 0, 1);
+    dflt(); nx_ftune_in = 8'hA5; nx_ftune_after = 8'h5A; nx_ramp_h = 6;
+    run_case("ftune_load0",      0.0, 1, 0, 1, 0, 0, 0, 1);
+    dflt(); nx_ftune_in = 77; nx_ftune_after = 78; nx_ramp_h = 6;
+    run_case("ftune_reset2",     0.0, 4, 0, 1, 1, 0, 0, 1);
+    dflt(); nx_load = 1; nx_code_in = 16; nx_rh_in = 9; nx_ftune_in = 8'h3C; nx_ftune_after = 8'hC3;
+    run_case("ftune_load1",      0.0, 2, 0, 1, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 16; nx_rh_in = 9; nx_ftune_in = 255; nx_ftune_after = 0;
+    run_case("ftune_255_edge",   0.0, 0, 1, 1, 0, 0, 0, 0);
+
     // reset in the middle of a bit, in the middle of a trial; clean restarts
     dflt(); nx_ramp_h = 6;
     run_case("rst_mid_bit",      0.0, 1, 0, 1, 1, 0, 0, 1);
@@ -1158,6 +1233,7 @@ module ctrl_tb;
       nx_thr = t; nx_c0 = 6 + (t * 7) % 21; nx_th0 = real'(t % 8) * 3.141592653589793 / 4.0;
       nx_a_lim = (t % 2) ? 7.2 : 1.0e3; nx_ramp_h = (t * 5) % 33;
       nx_trim_in = (t * 11) % 32; nx_rh_in = (t * 3) % 32;  // load low: not used
+      nx_ftune_in = (t * 37 + 11) % 256; nx_ftune_after = 255 - nx_ftune_in;
       run_case($sformatf("sweep_t%0d", t), real'(t % 3) - 1.0, t % 5, 0, 0, 0, 0, 0, 1);
     end
 

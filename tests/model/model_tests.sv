@@ -12,12 +12,13 @@ module model_tests;
   real        rf = 0.0, iref = 20.0e-6, vdd = 1.8, vss = 0.0;
   logic [5:0] code = 6'd16;
   logic [4:0] rh = 5'd0, trim = 5'd16;
+  logic [7:0] ftune = 8'd150;  // the file's ftune: the tank at f0_hz
   logic [1:0] ph = 2'd0;
   logic       q_off = 1'b1, ramp_en = 1'b0, kick = 1'b0, pk_rst = 1'b1, cmp_clk = 1'b0, cal = 1'b1;
   logic       cmp;
 
   wurx_model m (
-    .rfin(rf), .code(code), .rh(rh), .q_off(q_off), .ramp_en(ramp_en), .kick(kick),
+    .rfin(rf), .code(code), .rh(rh), .ftune(ftune), .q_off(q_off), .ramp_en(ramp_en), .kick(kick),
     .pk_rst(pk_rst), .cmp_clk(cmp_clk), .cal(cal), .ph(ph), .trim(trim), .cmp(cmp),
     .iref(iref), .vdd(vdd), .vss(vss)
   );
@@ -70,6 +71,9 @@ module model_tests;
     // ---- parameter file as read ----
     check("params_threshold", m.thr_code == 17 && near(m.lsb_s, 1.30e-4, 1.0e-3),
           $sformatf("T %0d (17), LSB %g S (1.30e-4)", m.thr_code, m.lsb_s));
+    check("params_ftune", m.ftune_cal == 150 && m.f_step_hz == 1.4e6 && m.f_tank_hz == m.f0_hz,
+          $sformatf("ftune %0d (150), f_step_hz %g (1.4e6), tank %0.6f GHz at the pins' %0d (f0_hz %0.6f)",
+                    m.ftune_cal, m.f_step_hz, m.f_tank_hz / 1.0e9, ftune, m.f0_hz / 1.0e9));
     check("params_ramp_row", near(m.ramp_s[31][30], 31.0 * 31.6e-6, 2.0e-3) && m.ramp_s[0][40] == 0.0 &&
           near(m.ramp_s[1][15], 31.6e-6 * 0.25, 2.0e-3),
           $sformatf("ramp_s[31][30] %g, [1][15] %g", m.ramp_s[31][30], m.ramp_s[1][15]));
@@ -160,6 +164,79 @@ module model_tests;
     end
     rf = 0.0;
 
+    // ---- the frequency trim: f0(ftune) = f0_hz - (ftune - ftune_cal) f_step_hz. Two codes up
+    // lower the tank by two steps, three down raise it by three ----
+    ftune = 8'(m.ftune_cal + 2); #1; m.sync();
+    got = m.f_tank_hz - m.f0_hz;
+    ftune = 8'(m.ftune_cal - 3); #1; m.sync();
+    x = m.f_tank_hz - m.f0_hz;
+    check("ftune_steps", near(got, -2.0 * m.f_step_hz, 1.0e-6) && near(x, 3.0 * m.f_step_hz, 1.0e-6),
+          $sformatf("ftune + 2: %0.4f MHz (-2 steps: %0.4f); ftune - 3: %0.4f MHz (%0.4f)", got / 1.0e6,
+                    -2.0e-6 * m.f_step_hz, x / 1.0e6, 3.0e-6 * m.f_step_hz));
+    // a tone at f0(ftune) drives the tank to i / G at any ftune (code 15, small signal): at the
+    // file's ftune, at 40 codes up and at 60 down, each to within 1 % of the same steady state
+    begin
+      real v[3];
+      int fts[3];
+      fts = '{0, 40, -60};
+      for (int i = 0; i < 3; i++) begin
+        ftune = 8'(m.ftune_cal + fts[i]);
+        rest_then(15);
+        m.sync(); m.f_rf_hz = m.f0_of(int'(ftune)); m.rf_phase = 0.0;
+        rf = 20.0e-6;
+        #400; m.sync();
+        v[i] = mag();
+        rf = 0.0;
+      end
+      want = 0.5 * m.gm_eff_s * 20.0e-6 / m.g_code_s[15];
+      check("ftune_tone_on_f0", near(v[0], want, 0.01) && near(v[1], want, 0.01) && near(v[2], want, 0.01),
+            $sformatf("|V| %g, %g, %g at ftune %0d, %0d, %0d against i / G = %g", v[0], v[1], v[2],
+                      m.ftune_cal, m.ftune_cal + 40, m.ftune_cal - 60, want));
+    end
+    // a tone at f0_hz with the trim two codes up: the tank two steps below it, so the tone is
+    // 2 f_step_hz above the tank: |1 / (1 + j x)| and phase -atan(x), x = 2C 2 pi df / G > 0
+    // (the sign tells a tank moved the wrong way)
+    begin
+      real df, vr_t, vi_t, th;
+      ftune = 8'(m.ftune_cal + 2);
+      rest_then(15);
+      m.sync(); m.f_rf_hz = m.f0_hz; m.rf_phase = 0.0;
+      rf = 20.0e-6;
+      #400; m.sync();
+      df = 2.0 * m.f_step_hz;
+      g = m.g_code_s[15];
+      x = 2.0 * m.c_f * 2.0 * PI * df / g;
+      want = 0.5 * m.gm_eff_s * 20.0e-6 / g / $sqrt(1.0 + x * x);
+      th = -2.0 * PI * (df * $realtime * 1.0e-9 - $floor(df * $realtime * 1.0e-9));
+      vr_t = m.vr * $cos(th) - m.vi * $sin(th);
+      vi_t = m.vr * $sin(th) + m.vi * $cos(th);
+      got = $atan2(vi_t, vr_t);
+      check("ftune_detuned", near(mag(), want, 0.01) && got - (-$atan(x)) < 0.01 && (-$atan(x)) - got < 0.01,
+            $sformatf("|V| %g against %g, phase %0.4f against %0.4f rad (tone %0.2f MHz above the tank)",
+                      mag(), want, got, -$atan(x), df / 1.0e6));
+      rf = 0.0;
+      m.sync(); m.f_rf_hz = m.f0_hz;
+    end
+    // the trim moves the frequency, not the charge: a ringing tank keeps its node voltage
+    // Re{V exp(j 2 pi f t)} across a change of ftune, and rings at the new frequency after it
+    begin
+      real v0, v1, ta;
+      ftune = 8'(m.ftune_cal);
+      m.kick_v = 1.0e-3; m.kick_phase = 0.3;
+      rest_then(15);
+      kick = 1'b1;
+      #37.123; m.sync();
+      ta = $realtime;
+      v0 = m.vr * $cos(2.0 * PI * m.frac(m.f_tank_hz * ta * 1.0e-9)) - m.vi * $sin(2.0 * PI * m.frac(m.f_tank_hz * ta * 1.0e-9));
+      ftune = 8'(m.ftune_cal + 37); #0; m.sync();
+      v1 = m.vr * $cos(2.0 * PI * m.frac(m.f_tank_hz * ta * 1.0e-9)) - m.vi * $sin(2.0 * PI * m.frac(m.f_tank_hz * ta * 1.0e-9));
+      check("ftune_continuous", near(v1, v0, 1.0e-6) && (v0 > 1.0e-4 || v0 < -1.0e-4) &&
+            near(m.f_tank_hz, m.f0_hz - 37.0 * m.f_step_hz, 1.0e-12),
+            $sformatf("node %g V before the change, %g V after; tank %0.6f GHz", v0, v1, m.f_tank_hz / 1.0e9));
+      kick = 1'b0;
+      ftune = 8'(m.ftune_cal);
+    end
+
     // ---- the ramp, small signal: ln|V(t)/V0| = -(G t - integral of the table's ramp) / 2C ----
     for (int i = 0; i < 2; i++) begin
       c = (i == 0) ? 16 : 18;
@@ -200,22 +277,26 @@ module model_tests;
 
     // ---- the sampler: held 2 |V| cos(2 pi f0 t + arg V) samp_gain at tap_s[ph] after the edge ----
     m.kick_v = 2.0e-3;
-    for (int p = 0; p < 4; p++) begin
+    for (int p = 0; p < 5; p++) begin
       real ts, tk;
+      string tname;
+      ftune = 8'(m.ftune_cal + ((p == 4) ? 37 : 0));   // the last on tap 1, the tank 37 codes down
       rest_then(16);
-      cal = 1'b1; ph = 2'(p); trim = 5'd17;
+      cal = 1'b1; ph = 2'(p % 4 + p / 4); trim = 5'd17;
       m.kick_phase = 0.7;
       kick = 1'b1; tk = $realtime;
       #100 cmp_clk = 1'b1;
-      ts = $realtime + m.tap_s[p] * 1.0e9;
+      ts = $realtime + m.tap_s[ph] * 1.0e9;
       #5 cmp_clk = 1'b0;
       a = 2.0e-3 * $exp(-m.g_code_s[16] * (ts - tk) * 1.0e-9 / (2.0 * m.c_f));
-      want = 2.0 * m.samp_gain * a * $cos(2.0 * PI * m.f0_hz * (ts - tk) * 1.0e-9 + 0.7);
-      check($sformatf("sampler_tap%0d", p), want - m.held < 0.01 * 2.0 * a && m.held - want < 0.01 * 2.0 * a &&
+      want = 2.0 * m.samp_gain * a * $cos(2.0 * PI * m.f0_of(int'(ftune)) * (ts - tk) * 1.0e-9 + 0.7);
+      if (p == 4) tname = "sampler_ftune"; else tname = $sformatf("sampler_tap%0d", p);
+      check(tname, want - m.held < 0.01 * 2.0 * a && m.held - want < 0.01 * 2.0 * a &&
             cmp === (want > m.samp_level(17)),
             $sformatf("held %g V against %g, cmp %b", m.held, want, cmp));
       kick = 1'b0;
     end
+    ftune = 8'(m.ftune_cal);
 
     // ---- the trim's levels, and the trim search's reading with the tank quenched ----
     check("samp_levels", near(m.samp_level(m.samp_c0 + 5), m.samp_thr_p_v, 1.0e-9) &&
@@ -297,6 +378,11 @@ module model_tests;
     #100 cmp_clk = 1'b1; #10 cmp_clk = 1'b0;
     check("unknown_input", cmp === 1'bx, $sformatf("cmp %b with trim %b", cmp, trim));
     trim = 5'd16;
+    #100 cmp_clk = 1'b1; #10 cmp_clk = 1'b0;
+    ftune = 8'bx0010110;
+    #100 cmp_clk = 1'b1; #10 cmp_clk = 1'b0;
+    check("unknown_ftune", cmp === 1'bx, $sformatf("cmp %b with ftune %b", cmp, ftune));
+    ftune = 8'(m.ftune_cal);
     #100 cmp_clk = 1'b1; #10 cmp_clk = 1'b0;
 
     // ---- no bias: no tone current, code ignored (G = g_code_s[0]) ----

@@ -3,7 +3,7 @@
 # tests/model/model_tests.sv on tests/cases/model_params_tt.txt, then garbled copies of that
 # file, each of which must stop the run ($fatal, non-zero exit) with its own reason, copies that
 # must still load (CRLF line ends, comments after the numbers), and the harness's arithmetic
-# (tests/model/model_run_tests.sv).
+# (tests/model/model_run_tests.sv: the BER crossing and the factory pick of ftune).
 # Ends with "N passed, M failed"; exits non-zero on any failure, or if anything cannot run.
 # Output folder: $SIGNOFF_DIR if set, else build/run/model_tests under the repository.
 set -u
@@ -73,6 +73,13 @@ bad ramp_short 's/^\(ramp_s = 3 .*\) [^ ]*$/\1/'              'ramp_s has 41 num
 bad park_half  's/^park_code = .*/park_code = 16.5/'          'not a whole number'
 bad thr_order  's/^samp_thr_m_v = .*/samp_thr_m_v = 0.02/'    'not above samp_thr_m_v'
 bad tap_far    's/^tap_s = .*/tap_s = 1.2e-10 1.7e-10 2.3e-10 1e-6/' 'outside 0 to 50 ns'
+bad ftune_missing '/^ftune /d'                                'lacks a name'
+bad fstep_missing '/^f_step_hz /d'                            'lacks a name'
+bad ftune_half  's/^ftune = .*/ftune = 150.5/'                'not a whole number in 0..255'
+bad ftune_range 's/^ftune = .*/ftune = 256/'                  'not a whole number in 0..255'
+bad ftune_twice '$a ftune = 151'                              'ftune given twice'
+bad fstep_sign  's/^f_step_hz = .*/f_step_hz = -1.4e6/'       'f_step_hz -1.4e+06 is not positive'
+bad fstep_word  's/^f_step_hz = .*/f_step_hz = 1.4MHz/'       'is not a number'
 bad empty      empty                                          'lacks a name'
 bad no_file    none                                           'cannot open'
 
@@ -118,6 +125,16 @@ else
       passed=$((passed + 1)); echo "PASS bad_bracket_$b"
     else
       failed=$((failed + 1)); echo "FAIL bad_bracket_$b: exit $rc"
+    fi
+  done
+  # windows with no pick of ftune: none right, a run at either end, past code 255, under 3 codes
+  for b in 1 2 3 4 5; do
+    vvp -n "$out/model_run_tests.vvp" +badpick=$b > "$out/bad_pick_$b.log" 2>&1
+    rc=$?
+    if [ $rc -ne 0 ] && grep -q 'no pick' "$out/bad_pick_$b.log"; then
+      passed=$((passed + 1)); echo "PASS bad_pick_$b"
+    else
+      failed=$((failed + 1)); echo "FAIL bad_pick_$b: exit $rc"
     fi
   done
 fi
