@@ -22,7 +22,9 @@ transistors' and the sensitivity; the controller goes through the kit's stock Op
                        |            |            |
  RF pin --Lg(9 nH, off-chip)--[pad+ESD]--[LNA]--out--> tp ===== tank ===== tn <--outd (idle twin)
  50 ohm                        Ls 2.5 nH  cascode      |  cross-coupled NMOS pair  |  coils 2 nH Q10 to VDD
-                                                       |           tail            |  MIM 1.95 pF a node
+                                                       |           tail            |  MIM 1.40 pF a node
+                                                       |  [ftune: 8-bit bank of switched MIMs, tp to tn]
+                                                       |            ^  ftune[7:0]  |
                                                        |            |              |
                                                        |  [quench DAC: 6-bit code -> standing current;
                                                        |   ramp = copy of the code's sinks x rh x shape]
@@ -34,29 +36,33 @@ transistors' and the sensitivity; the controller goes through the kit's stock Op
                                                         + second StrongARM (search, cal high); SR latch]
                                                             | cmp       ^ cmp_clk cal ph[1:0] trim[4:0]
                                                  [wurx_ctrl, SystemVerilog, CLK5] --> data, valid, cal_done, cal_err
-                                                            ^ load, code_in[5:0], trim_in[4:0], rh_in[4:0] (a stored calibration)
+                                                            ^ load, code_in[5:0], trim_in[4:0], rh_in[4:0], ftune_in[7:0] (a stored calibration)
 ```
 
 | cell | kind | ports |
 |---|---|---|
 | wurx_lna | xschem/wurx_lna.sch | rfin ls out outd ib vdd vss |
 | wurx_pair | xschem/wurx_pair.sch | tp tn tail kick vss |
+| wurx_ftune | xschem/wurx_ftune.sch | tp tn ftune7..ftune0 vdd vss |
 | wurx_qdac | xschem/wurx_qdac.sch | code5..code0 rh4..rh0 q_off ramp_en tail ib vdd vss |
 | wurx_pkdet | xschem/wurx_pkdet.sch | tp tn vpk vref pk_rst ib vdd vss |
 | wurx_comp | xschem/wurx_comp.sch | inp inn clk out sp sn cal ph1 ph0 trim4..trim0 vdd vss |
 | wurx_bias | xschem/wurx_bias.sch | iref ib_lna ib_dac ib_pk vdd vss |
 | wurx_coil | spice/wurx_coil.spice | a b (params L, Q at 2.44 GHz, 27 C; loss in the kit's metal-5 resistor) |
-| wurx_core | spice/wurx_core.spice; drawn by layout/wurx_core.tcl | pair + qdac + pkdet, signed off as drawn (signoff/core.toml) and simulated as extracted |
-| wurx_top | spice/wurx_top.spice | rfin code5..code0 rh4..rh0 q_off ramp_en kick pk_rst cmp_clk cal ph1 ph0 trim4..trim0 cmp iref vdd vss |
-| wurx_ctrl | rtl/wurx_ctrl.sv | clk rst_n qclk cmp load code_in[5:0] trim_in[4:0] rh_in[4:0] -> code[5:0] rh[4:0] trim[4:0] ph[1:0] cal q_off ramp_en kick pk_rst cmp_clk data valid cal_done cal_err |
+| wurx_core | spice/wurx_core.spice; drawn by layout/wurx_core.tcl | pair + ftune + qdac + pkdet, signed off as drawn (signoff/core.toml) and simulated as extracted |
+| wurx_top | spice/wurx_top.spice | rfin code5..code0 rh4..rh0 ftune7..ftune0 q_off ramp_en kick pk_rst cmp_clk cal ph1 ph0 trim4..trim0 cmp iref vdd vss |
+| wurx_ctrl | rtl/wurx_ctrl.sv | clk rst_n qclk cmp load code_in[5:0] trim_in[4:0] rh_in[4:0] ftune_in[7:0] -> code[5:0] rh[4:0] trim[4:0] ftune[7:0] ph[1:0] cal q_off ramp_en kick pk_rst cmp_clk data valid cal_done cal_err |
 | wurx_model | model/wurx_model.sv | the pins of wurx_top in its order, buses as vectors; rfin (the tone's EMF peak), iref, vdd and vss are reals |
 
 Against the architecture's port list: the DAC, core, top and controller carry the ramp height
 `rh[4:0]` (doc/gain_budget.md); the LNA has the port `ls` for its degeneration coil, which sits
 outside it; wurx_bias has no `ib_cmp`, since both StrongARM latches are clocked and take no bias;
 wurx_comp's sampler inputs are `sp sn` (the tank nodes). The controller's load port restores a
-stored calibration, as after a sleep: the park code, the sampler's flip code (trim_in) and the
-ramp height. It skips the trim and ramp-height searches, retests the loaded code for 16 strobes (a
+stored calibration, as after a sleep: the park code, the sampler's flip code (trim_in), the
+ramp height and the tank's frequency trim (ftune_in). ftune_in is taken at every reset release, load
+high or low, and held until the next reset (0 while reset is low): it is a factory trim that the
+integrator stores (doc/datasheet.md gives the procedure that finds it from the pins); a frequency
+calibration against CLK5 and tuning to other channels are later work. The load skips the trim and ramp-height searches, retests the loaded code for 16 strobes (a
 trip steps it down one code and retests, up to three codes below the loaded one; a trip at the
 third step or at code 0, or a stored trim that leaves the detection levels out of range, falls back
 to the whole calibration from the trim search) and receives: 20 CLK5 cycles from release to
@@ -148,6 +154,8 @@ Crossings of supply, temperature and passives: doc/crossings.md.
                     # acting (trim, threshold search, retest, ramp-height search): prints the bits
     make sim_ss_hot # the same at slow-hot
     make rec        # the other recorded runs outside CI: three mismatch samples, bad inputs, supply
+    make rec_ftune  # the datasheet's factory trim of ftune, on the model: a 2.44 GHz tone, ftune
+                    # swept, the middle of the codes that read 1011 kept
     make plots      # the datasheet's curves (doc/*.png) from their own design runs; doc/bits.png
                     # needs `make sim` first
     make test       # the project's own tests, then `signoff run` on each configuration in signoff/,
