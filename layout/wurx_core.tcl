@@ -1,13 +1,13 @@
-# wurx_core -- the drawn core: the pair with its tank and kick capacitors, the quench DAC (sinks and
-# shaped ramp) and the peak detector, from the kit's own devices (Magic PCells; the MIMs over the
-# PCell's 30 um are painted). Each part is drawn as its own cell by the procs below, then placed and
-# joined by short straight wires in draw_wurx_core. Run in batch from build/layout (`make layout`):
+# wurx_core -- the drawn core: the pair with its tank and kick capacitors, the tank's frequency trim,
+# the quench DAC (sinks and shaped ramp) and the peak detector, from the kit's own devices (Magic
+# PCells; painted are the MIMs outside the PCell's 2 to 30 um and the trim's, whose bottom plates
+# share one met3 sheet a tank node). Each part is drawn as its own cell by the procs below, then
+# placed and joined by short straight wires in draw_wurx_core. Run in batch from build/layout (`make layout`):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/wurx_core.tcl
 # Coordinates are in um, origin at each cell's lower-left. Writes wurx_core.gds in the working folder.
 
-# wurx_tank.tcl -- the oscillator pair with its tank MIMs (wurx_pair) and the peak detector (wurx_pkdet).
-# Coordinates in um, origin at each cell's lower-left. Devices are the kit's PCells; the 31 um tank MIMs
-# and the 1 um kick MIM are painted (outside the PCell's 2..30 um range).
+# The oscillator pair with its tank MIMs (wurx_pair) and the peak detector (wurx_pkdet). The tank MIMs
+# and the 1 um kick MIM are painted.
 
 # ---- pair helpers -----------------------------------------------------------------------------
 proc pr_box {layer x1 y1 x2 y2} {
@@ -56,11 +56,14 @@ proc pr_port {name idx layer x1 y1 x2 y2} {
 }
 
 # ---- wurx_pair --------------------------------------------------------------------------------
+set tank_mim 25.7
+proc pair_width {} { return [expr {2*(2.0+$::tank_mim) + 17.0}] }
 proc draw_wurx_pair {} {
     load wurx_pair -silent
     snap internal
-    set W 83.0; set H 34.0
-    set cx 41.5; set cy 27.2          ;# pair row centre: between the MIMs, near the top edge where the coils land
+    set M $::tank_mim                 ;# tank MIM side: the trim's bank (wurx_ftune) adds the rest
+    set W [pair_width]; set H 34.0
+    set cx [expr {$W/2}]; set cy 27.2 ;# pair row centre: between the MIMs, near the top edge where the coils land
     # outer guard ring on vss around the whole part; 1 um wide so the MIM plates' vss vias sit on it
     pr_ring 0 0 $W $H 1.0
 
@@ -126,11 +129,13 @@ proc draw_wurx_pair {} {
     pr_box via2   [expr {$cx-1.9}] [expr {$cy+0.03}] [expr {$cx+1.9}] [expr {$cy+0.31}]
     pr_box metal3 [expr {$cx-0.5}] 0 [expr {$cx+0.5}] [expr {$cy+0.45}]
 
-    # C1 (tp) left and C2 (tn) right of the pair, mirror images, 31 x 31 um, bottom plates on vss
-    pr_mim 2.0 2.0 31 31
-    pr_mim [expr {$W-33.0}] 2.0 31 31
-    # bottom plates reach over the outer ring's sides; via2 and via1 columns tie them to the ring
-    foreach x1 {0 81.3} x2 {1.7 83.0} xv2 {0.19 82.81} xv1 {0.53 82.47} {
+    # C1 (tp) left and C2 (tn) right of the pair, mirror images, bottom plates on vss
+    pr_mim 2.0 2.0 $M $M
+    pr_mim [expr {$W-2.0-$M}] 2.0 $M $M
+    # bottom plates reach over the outer ring's sides (0.3 um short of the cell's edge, where the
+    # trim's pins pass); via2 and via1 columns tie them to the ring
+    foreach x1 [list 0.3 [expr {$W-1.7}]] x2 [list 1.7 [expr {$W-0.3}]] xv2 [list 1.0 [expr {$W-1.0}]] \
+            xv1 [list 0.53 [expr {$W-0.53}]] {
         pr_box metal3 $x1 1.0 $x2 33.0
         pr_box metal2 [expr {min($xv2,$xv1)-0.14}] 1.0 [expr {max($xv2,$xv1)+0.14}] 33.0
         pr_box via2 [expr {$xv2-0.14}] 1.2 [expr {$xv2+0.14}] 32.8
@@ -150,9 +155,10 @@ proc draw_wurx_pair {} {
     pr_port tn   2 metal4 [expr {$cx+5.4}] [expr {$H-1.0}] [expr {$cx+7.4}] $H
     pr_port tail 3 metal3 [expr {$cx-0.5}] 0 [expr {$cx+0.5}] 1.0
     pr_port kick 4 metal2 [expr {$kx-0.25}] 0 [expr {$kx+0.25}] 1.0
-    pr_box metal2 30.0 0 32.0 1.0
-    pr_via via1 31.0 0.5 1.2 0.26 0.06 0.06 0.06 0.06
-    pr_port vss  5 metal2 30.0 0 32.0 1.0
+    set xv [expr {$cx-10.5}]
+    pr_box metal2 [expr {$xv-1.0}] 0 [expr {$xv+1.0}] 1.0
+    pr_via via1 $xv 0.5 1.2 0.26 0.06 0.06 0.06 0.06
+    pr_port vss  5 metal2 [expr {$xv-1.0}] 0 [expr {$xv+1.0}] 1.0
     select top cell
 }
 
@@ -467,6 +473,38 @@ proc qs_port {name idx layer x1 y1 x2 y2} {
     port make $idx
 }
 
+# the logic's n-well from x1 to x2 (y 1.4..5.0) with its vdd rail: an n-tap under met1 at y 2.1
+proc qs_logic_rail {x1 x2} {
+    qs_r nwell $x1 1.4 $x2 5.0
+    qs_r ntap [expr {$x1 + 0.4}] 1.8 [expr {$x2 - 0.4}] 2.4
+    qs_r li [expr {$x1 + 0.4}] 1.8 [expr {$x2 - 0.4}] 2.4
+    qs_r ntapc [expr {$x1 + 0.52}] 2.015 [expr {$x2 - 0.52}] 2.185
+    qs_r m1 [expr {$x1 + 0.1}] 1.65 [expr {$x2 - 0.4}] 2.55
+    qs_r mcon [expr {$x1 + 0.52}] 2.015 [expr {$x2 - 0.52}] 2.185
+}
+
+# two inverters in series (n: instance prefix) on that rail, PMOS row at y 3.0, NMOS row at 5.6: the
+# input inverter (a/b) at X+3.0 with its input via1 at (X+3.65, 4.965), the output inverter (c/d) at
+# X+0.8 with its output on the met1 drain strip at X+0.58; NMOS sources up to a ptap guard at y 11.9
+proc qs_buffer {n X} {
+    foreach {sfx xi} [list a [expr {$X + 3.0}] c [expr {$X + 0.8}]] {
+        qs_dev ${n}${sfx}n nfet 0.65 0.15 bot $xi 5.6 {viagate 0}
+        qs_dev ${n}${sfx}p pfet 1.3 0.15 top $xi 3.0 {viagate 0}
+        # gate joint (li) between the two gate contacts, input stub to the right
+        qs_r li [expr {$xi - 0.085}] 4.5 [expr {$xi + 0.085}] 5.41
+        qs_r li [expr {$xi - 0.085}] 4.88 [expr {$xi + 0.735}] 5.05
+        qs_mcon [expr {$xi + 0.65}] 4.965
+        # drains joined (met1), PMOS source down to the vdd rail, NMOS source up to the guard
+        qs_r m1 [expr {$xi - 0.335}] 4.2 [expr {$xi - 0.105}] 5.7
+        qs_r m1 [expr {$xi + 0.105}] 2.5 [expr {$xi + 0.335}] 3.1
+        qs_r m1 [expr {$xi + 0.105}] 6.2 [expr {$xi + 0.335}] 11.9
+        qs_mcon [expr {$xi + 0.22}] 11.9
+    }
+    # cb: output of a/b to the input of c/d
+    qs_r m1 [expr {$X + 1.305}] 4.82 [expr {$X + 2.895}] 5.11
+    qs_v1 [expr {$X + 3.65}] 4.965
+}
+
 # bit of the array cell in active row r (0..2), column c (0..20): row-major index i is
 # point-symmetric (62-i) about the centre cell 31 (MS0); the pair j = min(i, 62-i) takes bit
 # 5 - (trailing zeros of j+1), which interleaves every bit through both halves of the array
@@ -604,34 +642,14 @@ proc draw_wurx_qdac_sink {} {
     # ================= logic: seven inverter pairs at the bottom, away from the tank ==========
     # pair p at X = 8.5 + 6p: input inverter (a/b) at X+3.0, output inverter (c/d) at X+0.8;
     # PMOS row in the n-well at the bottom (vdd rail on an n-tap), NMOS row above
-    qs_r nwell 1.4 1.4 52.6 5.0
-    qs_r ntap 1.8 1.8 52.2 2.4
-    qs_r li 1.8 1.8 52.2 2.4
-    qs_r ntapc 1.92 2.015 52.08 2.185
-    qs_r m1 1.5 1.65 52.2 2.55
-    qs_r mcon 1.92 2.015 52.08 2.185
+    qs_logic_rail 1.4 52.6
     set names {0 1 2 3 4 5 q}
     for {set p 0} {$p < 7} {incr p} {
         set n [lindex $names $p]
         set X [expr {8.5 + 6.0 * $p}]
-        foreach {sfx xi} [list a [expr {$X + 3.0}] c [expr {$X + 0.8}]] {
-            qs_dev mi${n}${sfx}n nfet 0.65 0.15 bot $xi 5.6 {viagate 0}
-            qs_dev mi${n}${sfx}p pfet 1.3 0.15 top $xi 3.0 {viagate 0}
-            # gate joint (li) between the two gate contacts, input stub to the right
-            qs_r li [expr {$xi - 0.085}] 4.5 [expr {$xi + 0.085}] 5.41
-            qs_r li [expr {$xi - 0.085}] 4.88 [expr {$xi + 0.735}] 5.05
-            qs_mcon [expr {$xi + 0.65}] 4.965
-            # drains joined (met1), PMOS source down to the vdd rail, NMOS source up to the guard
-            qs_r m1 [expr {$xi - 0.335}] 4.2 [expr {$xi - 0.105}] 5.7
-            qs_r m1 [expr {$xi + 0.105}] 2.5 [expr {$xi + 0.335}] 3.1
-            qs_r m1 [expr {$xi + 0.105}] 6.2 [expr {$xi + 0.335}] 11.9
-            qs_mcon [expr {$xi + 0.22}] 11.9
-        }
-        # cb: output of a/b to the input of c/d
-        qs_r m1 [expr {$X + 1.305}] 4.82 [expr {$X + 2.895}] 5.11
+        qs_buffer mi$n $X
         # code input on met2 from the bottom edge
         set xin [expr {$X + 3.65}]
-        qs_v1 $xin 4.965
         if {$n eq "q"} {set pn q_off; set pi 7} else {set pn code$n; set pi [expr {6 - $n}]}
         qs_port $pn $pi m2 [expr {$xin - 0.16}] 0 [expr {$xin + 0.16}] 4.965
     }
@@ -827,6 +845,23 @@ proc qr_dev {b name model w l g s d {mode ""}} {
     set e [expr {$l/2.0 + 0.145}]
     lappend qr($b,sd,pins) [list $s [expr {$ox - $e}]] [list $d [expr {$ox + $e}]]
     if {$mode eq ""} { lappend qr($b,g,pins) [list $g $ox] }
+}
+
+# one row of a common-centroid array at band b's cursor: an end dummy, then for each entry of row a
+# unit X<u><bit>_<r>_<c> on gate g, source s and drain d (%k stands for its bit) or, at "d", a dummy
+# X<dm><r>_<c>, and an end dummy
+proc qr_array_row {b u dm r row w l g s d} {
+    qr_dev $b X${dm}${r}l n $w $l vss vss vss dummy
+    set c 0
+    foreach k $row {
+        if {$k eq "d"} {
+            qr_dev $b X${dm}${r}_$c n $w $l vss vss vss dummy
+        } else {
+            qr_dev $b X${u}${k}_${r}_$c n $w $l {*}[string map [list %k $k] [list $g $s $d]]
+        }
+        incr c
+    }
+    qr_dev $b X${dm}${r}r n $w $l vss vss vss dummy
 }
 
 # ---------------------------------------------------------------- wiring tables
@@ -1086,29 +1121,10 @@ proc draw_wurx_qdac_ramp {} {
     for {set r 0} {$r < 6} {incr r} {
         set b A$r
         qr_band $b n
-        qr_dev $b XDA${r}l n 2 0.5 vss vss vss dummy
-        for {set c 0} {$c < 16} {incr c} {
-            set k [expr {($r == 0 || $r == 5) ? "d" : [lindex $ma [expr {$r-1}] $c]}]
-            if {$k eq "d"} {
-                qr_dev $b XDA${r}_$c n 2 0.5 vss vss vss dummy
-            } else {
-                qr_dev $b XMA${k}_${r}_$c n 2 0.5 vg vss a$k
-            }
-        }
-        qr_dev $b XDA${r}r n 2 0.5 vss vss vss dummy
+        set row [expr {($r == 0 || $r == 5) ? [lrepeat 16 d] : [lindex $ma [expr {$r-1}]]}]
+        qr_array_row $b MA DA $r $row 2 0.5 vg vss a%k
         qr_at $b $xr
-        if {$r < 4} {
-            qr_dev $b XDU${r}l n 2 1 vss vss vss dummy
-            for {set c 0} {$c < 8} {incr c} {
-                set k [lindex $mu $r $c]
-                if {$k eq "d"} {
-                    qr_dev $b XDU${r}_$c n 2 1 vss vss vss dummy
-                } else {
-                    qr_dev $b XMU${k}_${r}_$c n 2 1 vramp vss c$k
-                }
-            }
-            qr_dev $b XDU${r}r n 2 1 vss vss vss dummy
-        }
+        if {$r < 4} { qr_array_row $b MU DU $r [lindex $mu $r] 2 1 vramp vss c%k }
     }
     # vss on track 0; copy drains a5..a0 and generator drains c4..c0 above it, MSB lowest where the
     # x ranges allow (nets whose ranges do not overlap share a track); gates: vg (copies), vramp (MU)
@@ -1181,16 +1197,7 @@ proc draw_wurx_qdac_ramp {} {
             qr_dev $b XMCB n 0.5 2 lb vss lb diode
         }
         qr_at $b $xr
-        qr_dev $b XDC${r}l n 0.5 2 vss vss vss dummy
-        for {set c 0} {$c < 8} {incr c} {
-            set k [lindex $mu $r $c]
-            if {$k eq "d"} {
-                qr_dev $b XDC${r}_$c n 0.5 2 vss vss vss dummy
-            } else {
-                qr_dev $b XMC${k}_${r}_$c n 0.5 2 lb c$k u$k
-            }
-        }
-        qr_dev $b XDC${r}r n 0.5 2 vss vss vss dummy
+        qr_array_row $b MC DC $r [lindex $mu $r] 0.5 2 lb c%k u%k
     }
     # vss on track 0; cascode sources c4..c0 mostly below their drains u4..u0, the left devices' nets
     # vst, vg, gsum, lb sharing those tracks; the shared cascode gate lb on one track
@@ -1379,13 +1386,159 @@ proc draw_wurx_qdac_ramp {} {
 }
 
 # ==================================================================================================
+# wurx_ftune -- the tank's frequency trim. Bit k is one row up the axis (bit 0 lowest): the MIM CPk
+# on tp left of the axis and its mirror CNk on tn right of it, bottom plates on the tank node, top
+# plates on a_k and b_k; the switch MSk on the axis between them, turned a quarter so that its
+# fingers stack up the axis, a_k combed out to the left and b_k to the right, mirror images. The
+# bottom plates of a node lie on one met3 sheet, which joins the pair's met4 tank tap (axis -/+6.4
+# um) at the bottom edge to the detector's at the top. The inverter pairs MIka..MIkd are one row at
+# the bottom edge (the DAC's logic pattern); each g_k climbs the axis on its own met3 line. ftune7..0
+# enter on the left edge, vdd on the right. Coordinates in um, origin at the lower-left; the axis
+# at x = 22.
+
+# via2 onto a 0.3 um met3 line at x, its pads pushed by dx (+/-0.05) away from a neighbouring line
+proc ft_v2 {x y dx} {
+    set x [expr {$x + $dx}]
+    pr_box metal2 [expr {$x - 0.2}] [expr {$y - 0.14}] [expr {$x + 0.2}] [expr {$y + 0.14}]
+    pr_box metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    pr_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# the switch MSk: the kit's nfet (nf fingers of w, gate contacts on both sides) turned a quarter, so
+# that its strips run across the axis; centred at (x, y)
+proc ft_switch {k x y w nf} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 ft_tmp w $w l 0.15 nf $nf guard 0 topc 1 botc 1 viagate 0
+    set def [instance list celldef ft_tmp]
+    select cell ft_tmp
+    delete
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    select cell [getcell $def 90 child 0 0]
+    identify xms$k
+    select clear
+}
+
+# bit k in the row from y0 up: its inverter pair in the logic row, the switch, the two MIMs and
+# their wiring. Returns the row's top.
+proc ft_bit {k y0} {
+    set ax 22.0
+    set s [lindex {1.20 1.70 2.40 3.39 4.80 6.79 9.60 13.58} $k]  ;# MIM side, 1.2 um x 2^(k/2)
+    set nf [lindex {1 1 1 2 4 8 16 32} $k]                         ;# MSk, W = 0.7 um x 2^k, in
+    set wf [lindex {0.7 1.4 2.8 2.8 2.8 2.8 2.8 2.8} $k]           ;# fingers of 2.8 um at most
+    set hn [expr {$nf * 0.24}]                     ;# half the switch's strips' span
+    set hr [expr {max($s + 0.9, 2*$hn + 2.5)}]     ;# the MIM with capm.2a's 0.84 um, or the switch's stack
+    set yc [expr {$y0 + $hr/2}]
+    set yd [expr {$yc - 0.05}]                     ;# the switch with its tap (below) and gate lead (above)
+    set xl [expr {$ax + ($k - 3.5)*0.6}]           ;# g_k's met3 line
+
+    # logic: the inverter pair at X; ftune_k on met2 from the left edge at its own level, the
+    # lowest for the pair farthest right, up to the input via; g_k on met2 at its own level to its line
+    set X [expr {2.36 + 5.0*$k}]
+    qs_buffer xmi$k $X
+    set yi [expr {1.3 + 0.4*(7 - $k)}]
+    pr_box metal2 0 [expr {$yi - 0.1}] [expr {$X + 3.75}] [expr {$yi + 0.1}]
+    pr_box metal2 [expr {$X + 3.55}] [expr {$yi - 0.1}] [expr {$X + 3.75}] 4.965
+    pr_port ftune$k [expr {10 - $k}] metal2 0 [expr {$yi - 0.1}] 0.5 [expr {$yi + 0.1}]
+    set xo [expr {$X + 0.58}]; set yo [expr {6.7 + 0.7*$k}]
+    qs_r m1 [expr {$xo - 0.115}] 6.2 [expr {$xo + 0.115}] [expr {$yo + 0.1}]
+    qs_v1 $xo $yo
+    pr_box metal2 [expr {min($xo, $xl) - 0.14}] [expr {$yo - 0.15}] [expr {max($xo, $xl) + 0.14}] [expr {$yo + 0.15}]
+    ft_v2 $xl $yo 0.05
+
+    # switch, with a ptap strip under it (li only; latch-up)
+    ft_switch $k $ax $yd $wf $nf
+    qs_ptap [expr {$ax - 3.0}] [expr {$yd - $hn - 1.045}] [expr {$ax + 3.0}] [expr {$yd - $hn - 0.545}]
+    # gate: the contacts alternate sides finger by finger; an li column on each side and an li bar
+    # over the top strip join them, and g_k lands on the bar on the axis (mcon, met1, via1, met2, via2)
+    set gt [expr {$yd + $hn + 0.51}]
+    foreach side {-1 1} {
+        set x1 [expr {$ax + $side*($wf/2 + 0.19)}]; set x2 [expr {$ax + $side*($wf/2 + 0.36)}]
+        pr_box locali [expr {min($x1,$x2)}] [expr {$yd - $hn + 0.075}] [expr {max($x1,$x2)}] $gt
+    }
+    pr_box locali [expr {$ax - $wf/2 - 0.36}] [expr {$gt - 0.17}] [expr {$ax + $wf/2 + 0.36}] $gt
+    qs_mcon $ax [expr {$gt - 0.085}]
+    set yg [expr {$yd + $hn + 1.0}]
+    pr_box metal1 [expr {$ax - 0.13}] [expr {$gt - 0.23}] [expr {$ax + 0.13}] $yg
+    pr_via via1 $ax $yg 0.26 0.26 0 0.06 0.06 0.06
+    pr_box metal2 [expr {min($ax, $xl) - 0.19}] [expr {$yg - 0.15}] [expr {max($ax, $xl) + 0.19}] [expr {$yg + 0.15}]
+    ft_v2 $xl $yg -0.05
+    pr_box metal3 [expr {$xl - 0.15}] [expr {$yo - 0.15}] [expr {$xl + 0.15}] [expr {$yg + 0.15}]
+
+    # a_k: the even strips (from the top) combed out to the left; b_k: the odd ones, to the right.
+    # Each comb leaves from its strip nearest the centre: via1, met2, via2, a met3 island 1.4 um from
+    # the MIMs (capm.2b_a, capm.11), via3 and met4 into its MIM's top plate; the MIM's bottom plate
+    # lies on the tank node's met3 sheet
+    foreach side {-1 1} par {0 1} {
+        set ys {}
+        for {set i $par} {$i <= $nf} {incr i 2} { lappend ys [expr {$yd + $hn - 0.48*$i}] }
+        set yn [lindex $ys 0]
+        foreach y $ys { if {abs($y - $yd) < abs($yn - $yd)} { set yn $y } }
+        set xe [expr {$ax + $side*$wf/2}]; set xc [expr {$ax + $side*($wf/2 + 0.5)}]
+        set xo [expr {$ax + $side*($wf/2 + 0.85)}]
+        foreach y $ys { pr_box metal1 [expr {min($xe,$xc)}] [expr {$y - 0.115}] [expr {max($xe,$xc)}] [expr {$y + 0.115}] }
+        pr_box metal1 [expr {min($xc,$xo)}] [expr {[tcl::mathfunc::min {*}$ys] - 0.115}] \
+            [expr {max($xc,$xo)}] [expr {[tcl::mathfunc::max {*}$ys] + 0.115}]
+        set x1 [expr {$ax + $side*2.85}]; set x2 [expr {$ax + $side*3.7}]
+        pr_box metal1 [expr {min($xo,$x1)}] [expr {$yn - 0.13}] [expr {max($xo,$x1)}] [expr {$yn + 0.13}]
+        pr_via via1 $x1 $yn 0.26 0.26 0 0.06 0.06 0.06
+        pr_box metal2 [expr {min($x1,$x2)}] [expr {$yn - 0.19}] [expr {max($x1,$x2)}] [expr {$yn + 0.19}]
+        pr_via via2 $x2 $yn 0.28 0.28 0.06 0.06 0.06 0.06
+        pr_box metal3 [expr {$x2 - 0.3}] [expr {$yn - 0.3}] [expr {$x2 + 0.3}] [expr {$yn + 0.9}]
+        pr_via via3 $x2 [expr {$yn + 0.6}] 0.32 0.32 0.06 0.06 0.06 0.06
+        set xm [expr {$ax + $side*(5.4 + $s/2)}]
+        pr_box metal4 [expr {min($x2 - $side*0.22, $ax + $side*5.8)}] [expr {min($yn + 0.3, $yc - 0.2)}] \
+            [expr {max($x2 - $side*0.22, $ax + $side*5.8)}] [expr {max($yn + 0.9, $yc + 0.2)}]
+        pr_mim [expr {$xm - $s/2}] [expr {$yc - $s/2}] $s $s
+    }
+    return [expr {$y0 + $hr}]
+}
+
+proc draw_wurx_ftune {} {
+    global qs_cells
+    array unset qs_cells
+    load wurx_ftune -silent
+    snap internal
+    set W 44.0; set ax 22.0
+    # logic row: n-well and vdd rail, the guard above the NMOS row (li, tied to the ring)
+    qs_logic_rail 1.4 [expr {$W - 1.4}]
+    qs_ptap 0 11.6 $W 12.2
+    set y 12.6
+    for {set k 0} {$k < 8} {incr k} { set y [ft_bit $k $y] }
+    set H [expr {$y + 1.8}]
+    pr_ring 0 0 $W $H 1.0
+    # the tank nodes: one met3 sheet each under all its MIMs (the gaps between bottom plates filled,
+    # capm.2b), from the first MIM (1 um clear of the highest g_k level, g7 under tn's sheet) to the
+    # top; met4 taps at both edges, on the pair's axis -/+6.4
+    foreach side {-1 1} n {tp tn} i {1 2} {
+        set x1 [expr {$ax + $side*7.4}]; set x2 [expr {$ax + $side*5.4}]
+        set x3 [expr {$ax + $side*5.1}]; set x4 [expr {$ax + $side*(5.4 + 13.58 + 0.3)}]
+        pr_box metal3 [expr {min($x3,$x4)}] 12.75 [expr {max($x3,$x4)}] [expr {$y + 0.8}]
+        pr_box metal4 [expr {min($x1,$x2)}] 0 [expr {max($x1,$x2)}] 13.3
+        pr_box metal4 [expr {min($x1,$x2)}] $y [expr {max($x1,$x2)}] $H
+        foreach yv [list 13.0 [expr {$y + 0.4}]] { pr_via via3 [expr {$ax + $side*6.4}] $yv 1.4 0.32 0.06 0.06 0.06 0.06 }
+        pr_port $n $i metal4 [expr {min($x1,$x2)}] 0 [expr {max($x1,$x2)}] 1.0
+    }
+    # vdd: the rail to the right edge on met2; vss on the ring
+    pr_via via1 [expr {$W - 2.2}] 2.1 0.26 0.26 0.06 0.06 0.06 0.06
+    pr_box metal2 [expr {$W - 2.39}] 1.91 $W 2.29
+    pr_port vdd 11 metal2 [expr {$W - 0.5}] 1.91 $W 2.29
+    pr_box metal2 [expr {$ax - 1.0}] 0 [expr {$ax + 1.0}] 1.0
+    pr_via via1 $ax 0.5 1.2 0.26 0.06 0.06 0.06 0.06
+    pr_port vss 12 metal2 [expr {$ax - 1.0}] 0 [expr {$ax + 1.0}] 1.0
+    select top cell
+    return $H
+}
+
+# ==================================================================================================
 # wurx_core -- the parts placed and joined.
 # Floor plan: the DAC's sinks (bottom left) and its ramp (bottom right) with an 11.5 um channel
 # between them for the eight nets they share; the pair right above the sinks, so that the tail runs
-# 2 um straight up from MON into the pair's sources; the detector right above the pair, its tp/tn
-# met4 taps on the pair's (the coils attach there). The ramp MIM sits in the ramp's far corner,
-# away from the tank. Logic inputs enter on the bottom edge (code, q_off, rh, ramp_en) and the
-# detector's lines on the top edge. vdd comes on met5 to each part; vss rings are joined in met1.
+# 2 um straight up from MON into the pair's sources; the trim right above the pair and the detector
+# above the trim, all three on the pair's axis (x 41.5), the trim's spines joining the pair's tp/tn
+# met4 taps to the detector's (the coils attach at the pair's). The ramp MIM sits in the ramp's far
+# corner, away from the tank. Logic inputs enter on the bottom edge (code, q_off, rh, ramp_en, and
+# ftune down the core's left edge) and the detector's lines on the top edge. vdd comes on met5 to
+# each part; vss rings are joined in met1 or by abutment.
 
 # a via2 (met2-met3) pad and via3/via4 stacks centred on (x, y)
 proc wc_via2 {x y} { pr_via via2 $x $y 0.28 0.28 0.06 0.06 0.06 0.06 }
@@ -1415,12 +1568,14 @@ proc draw_wurx_core {} {
     draw_wurx_pkdet
     draw_wurx_qdac_sink
     draw_wurx_qdac_ramp
+    set hf [draw_wurx_ftune]
     load wurx_core -silent
     snap internal
-    set xs 11.1; set xr 84.0; set yp 92.8; set xk 14.5; set yk 126.8
+    set xs 11.1; set xr 84.0; set yp 92.8; set yf 126.8; set xk 14.5; set yk [expr {$yf + $hf}]
     wc_place wurx_qdac_sink xsink $xs 0
     wc_place wurx_qdac_ramp xramp $xr 0
-    wc_place wurx_pair      xpair 0 $yp
+    wc_place wurx_pair      xpair [expr {41.5 - [pair_width]/2.0}] $yp   ;# its axis at x 41.5
+    wc_place wurx_ftune     xft   19.5 $yf     ;# 44 um wide, the same axis
     wc_place wurx_pkdet     xpk   $xk $yk
 
     # tail: MON's drains (sink top edge) straight up into the pair's sources
@@ -1443,21 +1598,38 @@ proc draw_wurx_core {} {
     # ib_dac leaves on the bottom edge, on its own column
     pr_box metal3 80.8 0 81.2 37.79
 
-    # kick: from the pair's bottom edge, left through the gap to the core's left edge
+    # kick: from the pair's bottom edge, left through the gap to the core's left edge, on met3 under
+    # the ftune columns
     pr_box metal2 35.05 91.5 35.55 93.3
-    pr_box metal2 0 91.5 35.55 91.8
+    pr_box metal2 3.8 91.5 35.55 91.8
+    wc_via2 4.0 91.65
+    pr_box metal3 0 91.45 4.2 91.85
 
     # vdd on met5: the sink's vdd stub, a trunk up the channel's right side, branches to the
     # ramp's top-edge port and the detector's left-edge port
     wc_via2 62.2 1.3; wc_via3 62.2 1.3; wc_via4 62.2 1.3
     pr_box metal5 61.25 0.5 84.8 2.1
-    pr_box metal5 83.2 0.5 84.8 155.1
+    pr_box metal5 83.2 0.5 84.8 [expr {$yk + 28.3}]
     pr_box metal2 100.6 124.4 101.0 127.0
     wc_via2 100.8 126.3; wc_via3 100.8 126.3; wc_via4 100.8 126.3
     pr_box metal5 83.2 125.5 101.75 127.1
-    pr_box metal3 11.5 153.9 15.5 154.7
-    wc_via3 12.5 154.3; wc_via4 12.5 154.3
-    pr_box metal5 11.55 153.5 84.8 155.1
+    pr_box metal3 11.5 [expr {$yk + 27.1}] 15.5 [expr {$yk + 27.9}]
+    wc_via3 12.5 [expr {$yk + 27.5}]; wc_via4 12.5 [expr {$yk + 27.5}]
+    pr_box metal5 11.55 [expr {$yk + 26.7}] 84.8 [expr {$yk + 28.3}]
+    # and to the trim's right-edge port on met2
+    pr_box metal2 63.5 [expr {$yf + 1.91}] 84.2 [expr {$yf + 2.29}]
+    wc_via2 84.0 [expr {$yf + 2.1}]; wc_via3 84.0 [expr {$yf + 2.1}]
+    pr_box metal4 83.2 [expr {$yf + 1.3}] 84.8 [expr {$yf + 2.9}]       ;# via4 inside the trunk
+    pr_box via4 83.41 [expr {$yf + 1.51}] 84.59 [expr {$yf + 2.69}]
+
+    # ftune7..ftune0: met2 from the trim's left edge to a column each at the core's left edge, clear
+    # of the pair's plates, straight down to the bottom edge (the lowest level to the column farthest
+    # right, so that none crosses)
+    for {set k 0} {$k < 8} {incr k} {
+        set y [expr {$yf + 1.3 + 0.4*(7 - $k)}]; set x [expr {0.3 + 0.45*$k}]
+        pr_box metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] 19.5 [expr {$y + 0.1}]
+        pr_box metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $y
+    }
 
     # ports, in the .subckt order of spice/wurx_core.spice
     wc_port tp 1 metal4 34.1 126.3 36.1 127.3
@@ -1469,16 +1641,20 @@ proc draw_wurx_core {} {
     foreach x {26.2 22.2 13.4 10.2 5.4} n {rh4 rh3 rh2 rh1 rh0} {
         wc_port $n $i metal2 [expr {$xr+$x}] 0 [expr {$xr+$x+0.4}] 0.5; incr i
     }
-    wc_port q_off   14 metal2 [expr {$xs+47.99}] 0 [expr {$xs+48.31}] 0.5
-    wc_port ramp_en 15 metal2 [expr {$xr+3.0}] 0 [expr {$xr+3.4}] 0.5
-    wc_port kick    16 metal2 0 91.5 0.5 91.8
-    wc_port pk_rst  17 metal2 [expr {$xk+7.8}] [expr {$yk+47.5}] [expr {$xk+8.2}] [expr {$yk+48.0}]
-    wc_port vpk     18 metal2 [expr {$xk+6.8}] [expr {$yk+47.5}] [expr {$xk+7.2}] [expr {$yk+48.0}]
-    wc_port vref    19 metal2 [expr {$xk+46.8}] [expr {$yk+47.5}] [expr {$xk+47.2}] [expr {$yk+48.0}]
-    wc_port ib_dac  20 metal3 80.8 0 81.2 0.5
-    wc_port ib_pk   21 metal2 [expr {$xk+4.8}] [expr {$yk+47.5}] [expr {$xk+5.2}] [expr {$yk+48.0}]
-    wc_port vdd     22 metal2 [expr {$xs+50.6}] 0 [expr {$xs+51.6}] 0.5
-    wc_port vss     23 metal2 [expr {$xs+3.0}] 0 [expr {$xs+6.0}] 0.5
+    for {set k 7} {$k >= 0} {incr k -1} {
+        set x [expr {0.3 + 0.45*$k}]
+        wc_port ftune$k $i metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.5; incr i
+    }
+    wc_port q_off   22 metal2 [expr {$xs+47.99}] 0 [expr {$xs+48.31}] 0.5
+    wc_port ramp_en 23 metal2 [expr {$xr+3.0}] 0 [expr {$xr+3.4}] 0.5
+    wc_port kick    24 metal3 0 91.45 0.5 91.85
+    wc_port pk_rst  25 metal2 [expr {$xk+7.8}] [expr {$yk+47.5}] [expr {$xk+8.2}] [expr {$yk+48.0}]
+    wc_port vpk     26 metal2 [expr {$xk+6.8}] [expr {$yk+47.5}] [expr {$xk+7.2}] [expr {$yk+48.0}]
+    wc_port vref    27 metal2 [expr {$xk+46.8}] [expr {$yk+47.5}] [expr {$xk+47.2}] [expr {$yk+48.0}]
+    wc_port ib_dac  28 metal3 80.8 0 81.2 0.5
+    wc_port ib_pk   29 metal2 [expr {$xk+4.8}] [expr {$yk+47.5}] [expr {$xk+5.2}] [expr {$yk+48.0}]
+    wc_port vdd     30 metal2 [expr {$xs+50.6}] 0 [expr {$xs+51.6}] 0.5
+    wc_port vss     31 metal2 [expr {$xs+3.0}] 0 [expr {$xs+6.0}] 0.5
     select top cell
 }
 

@@ -8,8 +8,9 @@ T {wurx_ftune -- the tank's frequency trim: eight binary-weighted pairs of MIM c
 each pair joined by an NMOS between the two capacitors. A bit on puts its capacitor on each node (the pair in
 series across the tank, its middle at the switch); off, each capacitor sees only the switch's junction, about a
 fifth of it. ftune = 0 is the highest frequency. The fixed capacitors in wurx_pair put the tank at ss_hot (MIM
-high, 85 C) above 2.44 GHz with the bank off; the full bank brings ff_cold (MIM low, -40 C) below it (AC on
-the core's extraction with this bank as schematic: ss_hot 2.48 GHz at ftune 0, ff_cold 2.39 GHz at 255).
+high, 85 C) above 2.44 GHz with the bank off; the full bank brings ff_cold (MIM low, -40 C) below it. On the
+extracted core in the whole receiver (AC at the park, design runs) the code nearest 2.44 GHz is 32 at ss_hot,
+41 at ss_cold, 120 at tt and 228 at ff_cold: about 30 codes (40 MHz) to spare at each end.
 The bottom plates (metal 3, the side with the larger parasitic to substrate) are on tp and tn, where that
 parasitic is a fixed, lossless part of the tank; the top plates meet the switch, whose off-capacitance sets
 the bank's range. The switch's drain and source rest at vss through its junctions: the tank's swing on them
@@ -20,9 +21,9 @@ less than binary: neighbouring codes overlap and no code leaves a gap in frequen
 side that keeps the bank's range) changes the tank by 3.1 fF a node at tt, 4.0 at ss_hot, 2.3 at ff_cold (bank
 alone, AC at 2.44 GHz, schematic): a step of 1.8, 2.4 and 1.3 MHz, under half the parked tank's widest
 bandwidth (one LSB of G_net over 2 pi C, about 5 MHz at ss_hot). Switch W = 0.7u x 2^k, L = 0.15u: Ron x C is
-the same for every bit; at the code that tunes each corner to 2.44 GHz the bank adds 70 uS a node at ss_hot
-(code 20) and 160 uS at tt (109) and ff_cold (216), the switched capacitors' Q being about 25 at ss_hot and 40
-at tt; its junctions give about 0.5 fF a um when off, which a wider switch would add to the bank-off
+the same for every bit; at the code that tunes each corner to 2.44 GHz the bank adds 95 uS a node at ss_hot
+(code 32) and about 170 uS at tt (120) and ff_cold (228), of which the off switches' junctions are 8 to 16 uS
+(bank alone, schematic); the switched capacitors' Q is about 25 at ss_hot and 40 at tt; its junctions give about 0.5 fF a um when off, which a wider switch would add to the bank-off
 capacitance and so to the range it must span. Inverters W = 0.65u/1.3u: minimum logic, static lines.} -400 -650 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=tp}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=tn}

@@ -11,9 +11,10 @@ T {M1/M2: W=20u L=0.15u nf=4 -- critical tail 0.46 mA at tt (gm ~3.0 mS a side),
 (tank bench): inside the 2.02 mA DAC with one LSB of G_net >= 69 uS everywhere (R7 wants >= 40 uS). W=40u put the
 LSB at 215 uS at tt, W=16u let gm flatten at ss_hot (32 uS an LSB). Minimum L for the least Cgs per gm.
 Separate instances so that each half draws its own mismatch.} -400 -300 0 0 0.25 0.25 {}
-T {C1/C2: 26.35u x 26.35u MIM, 1.40 pF at tt -- the fixed part of the tank: with the frequency trim (wurx_ftune)
-all off, ss_hot (MIM high, 85 C) rings at 2.48 GHz, above 2.44 GHz by a margin for the bank's wiring; 31u put
-every corner's resonance below the band (extracted core: tt 2.358, ss_hot 2.225 GHz). Bottom plate on vss.} -400 -220 0 0 0.25 0.25 {}
+T {C1/C2: 25.7u x 25.7u MIM, 1.33 pF at tt -- the fixed part of the tank: with the frequency trim (wurx_ftune)
+all off, ss_hot (MIM high, 85 C) rings about 50 MHz above 2.44 GHz, and the trim's code for 2.44 GHz sits about
+30 codes from either end at the four corners (extracted core, whole receiver); 31u put every corner's resonance
+below the band (extracted core: tt 2.358, ss_hot 2.225 GHz). Bottom plate on vss.} -400 -220 0 0 0.25 0.25 {}
 T {C3: 1u x 1u MIM, 2.6 fF (the smallest MIM) -- a 1.8 V step on kick leaves 1.8 x 2.6f / 2.1p ~ 2.3 mV on tp,
 the search's start amplitude, far below the trip level.} -400 -150 0 0 0.25 0.25 {}
 T {~1.5 V} 160 -80 0 0 0.2 0.2 {layer=8}
@@ -34,10 +35,10 @@ C {devices/lab_pin.sym} 260 -30 0 1 {name=l5 lab=tn}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l6 lab=tp}
 C {devices/lab_pin.sym} 260 30 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=26.35 L=26.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=25.7 L=25.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l9 lab=tp}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 0 0 0 {name=C2 model=cap_mim_m3_1 W=26.35 L=26.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 0 0 0 {name=C2 model=cap_mim_m3_1 W=25.7 L=25.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -30 0 0 {name=l11 lab=tn}
 C {devices/lab_pin.sym} 480 30 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 0 0 0 {name=C3 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
