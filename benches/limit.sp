@@ -9,8 +9,12 @@
 * settled amplitude a node A = max of (v(tp) - v(tn))/2 over the last 200 ns of 2.5 us, and
 * A1 = A / sqrt(dG), dG = (I_code - I_c)/32 uA.
 *   a1_first_mv, a1_second_mv   A1 at the two codes (mV a node); thr_code, ic_ma as found.
+* The frequency trim is fixed at ftune 134: the code that puts this tank's resonance at the park
+* nearest 2.44 GHz at tt (2.4398 GHz; the core bench's search run on this deck's tank, on the core
+* extracted before the bank was drawn, with the bank as schematic). A design aid at tt, where the
+* limit cycle's A1 is read; at another corner the tank rings elsewhere, which moves A1 little.
 .include ../spice/wurx_coil.spice
-.param cval=0
+.param cval=0 ftv=134
 .func bit(v,k) {floor(v/2**k) - 2*floor(v/2**(k+1))}
 vdd vdd 0 {vdd}
 iid vdd ibd 20u
@@ -28,11 +32,20 @@ vc3 c3 0 {vdd*bit(cval,3)}
 vc2 c2 0 {vdd*bit(cval,2)}
 vc1 c1 0 {vdd*bit(cval,1)}
 vc0 c0 0 {vdd*bit(cval,0)}
+vf7 f7 0 {vdd*bit(ftv,7)}
+vf6 f6 0 {vdd*bit(ftv,6)}
+vf5 f5 0 {vdd*bit(ftv,5)}
+vf4 f4 0 {vdd*bit(ftv,4)}
+vf3 f3 0 {vdd*bit(ftv,3)}
+vf2 f2 0 {vdd*bit(ftv,2)}
+vf1 f1 0 {vdd*bit(ftv,1)}
+vf0 f0 0 {vdd*bit(ftv,0)}
 vz z 0 0
 * the tail current, read in the coils' supply (an extracted core has no device to probe): the
 * pair's whole current comes through the coils; less the code-0 reading (leakage)
 vmd vdd vdt 0
-xcore tp tn c5 c4 c3 c2 c1 c0 z z z z z z z kick z vpk vref ibd ibp vdd 0 wurx_core
+xcore tp tn c5 c4 c3 c2 c1 c0 z z z z z f7 f6 f5 f4 f3 f2 f1 f0 z z kick z vpk vref ibd ibp vdd 0
++ wurx_core
 * the detector's operating-point guess, which the extraction drops (benches/rx_lib.tcl: vcm_nodeset)
 .nodeset v(xcore.xpk_vcm)=1.8
 iac tn tp dc 0 ac 1

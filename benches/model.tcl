@@ -7,8 +7,12 @@
 # compiled and run in Icarus on that file, and its figures are printed. Nothing is read from another
 # run. Where the tank is concerned the circuit is the whole receiver (wurx_top, the extracted core)
 # with one netlist; the sampler and the bit path's comparator are simulated alone where said.
+#  0. AC, logic lines held (rx_lib.tcl: tune, as in the park bench): the frequency trim ftune, the
+#     trim code whose resonance at the park lies nearest 2.44 GHz, and its step there (f_step_hz:
+#     the larger gap to the neighbouring trim codes' resonances). Every later run is at that ftune,
+#     and model_params.txt gives it as ftune.
 #  1. AC, logic lines held as in the Q-enhanced slots: G_net a node at each code's own resonance
-#     (susceptance zero, interpolated on a 1 MHz grid), codes 0..63, with the coils' current at
+#     (susceptance zero, interpolated on the trim search's 1 MHz grid), codes 0..63, with the coils' current at
 #     each code's operating point; C a node from the susceptance's slope at the park's resonance.
 #     T, the admittance threshold, is the lowest code with G < 0; the park P = T - 1.
 #  2. At P: the LNA's current into tp per volt of EMF at f0 (two AC runs: the tank's differential
@@ -35,11 +39,12 @@
 #     (bisection on the coils' supply ends, 12 steps), and with a 2.44 GHz tone at two phases and
 #     none, four strobes through ph 0..3: the tap delays (clk rising to the hold opening) and the
 #     track's gain (held difference over the differential amplitude, mean over the taps).
-# Runs 1 and 6, 2-3 and 4, 5 and the comparator side by side: two ngspice processes at most, one
-# thread each. char_cpu_s is the sum of the ngspice processes' CPU time (user + system, from the
+# Runs 0 then 1 beside 6 (0 beside its scan), 2-3 and 4, 5 and the comparator side by side: two
+# ngspice processes at most, one thread each. char_cpu_s is the sum of the ngspice processes' CPU time (user + system, from the
 # kernel's rusage of each process, read with bash's `times`).
 # Logic lines that a transient drives come through 1 kohm with 200 ps edges.
-# Figures (besides the harness's): f0_ghz, c_pf, gm_eff_ms, noise_nv, a1_mv, kick_mv, trip_mv, d_mv
+# Figures (besides the harness's): ftune, f0_ghz (AC, at P with ftune), f0_err_mhz (|f0 - 2.44 GHz|),
+# f_step_mhz, c_pf, gm_eff_ms, noise_nv, a1_mv, kick_mv, trip_mv, d_mv
 # (samp_thr_p_v / 2 / samp_gain, a node), lsb_us, g_park_us, ramp_top_us (rh 31 at 300 ns),
 # char_thr_code (T), tank_decay_ac_per_us (G_park / 2C) beside tank_decay_tran_per_us (the kick's
 # envelope), a1_code and a1_dg_lsb (where A1 was taken), trip_in_mv (the comparator's trip at its
@@ -51,10 +56,10 @@ source [file join [file dirname [info script]] rx_lib.tcl]
 
 set tmax 37e-12
 set K 5
-set names {f0_hz c_f g_code_s gm_eff_s en_v a1_v kick_v ramp_s park_code trip_v samp_c0
+set names {f0_hz ftune f_step_hz c_f g_code_s gm_eff_s en_v a1_v kick_v ramp_s park_code trip_v samp_c0
     samp_thr_p_v samp_thr_m_v samp_gain tap_s}
-set counts {f0_hz 1 c_f 1 g_code_s 64 gm_eff_s 1 en_v 1 a1_v 1 kick_v 1 ramp_s {32 41} park_code 1
-    trip_v 1 samp_c0 1 samp_thr_p_v 1 samp_thr_m_v 1 samp_gain 1 tap_s 4}
+set counts {f0_hz 1 ftune 1 f_step_hz 1 c_f 1 g_code_s 64 gm_eff_s 1 en_v 1 a1_v 1 kick_v 1 ramp_s {32 41}
+    park_code 1 trip_v 1 samp_c0 1 samp_thr_p_v 1 samp_thr_m_v 1 samp_gain 1 tap_s 4}
 set harness_figures {search_cycles thr_err_lsb park_off_share zero_err zero_bits sens_dbm sens_bits
     sens_244_dbm offch_db model_thr_code adm_thr_code}
 
@@ -353,12 +358,17 @@ proc logic_src {name node init times levels vdd} {
 }
 
 # The whole receiver with its logic pins bound to nodes (pins: dict of wurx_top's logic pins to
-# nodes; the others held low); codes from cval; a quiet 50 ohm source on the RF pin (vrf, the input
-# of .noise and of the gain's AC) and a differential test current into the tank (iac, AC only).
+# nodes; the ftune pins on the trim lines from ftv, the others held low); codes from cval; a quiet
+# 50 ohm source on the RF pin (vrf, the input of .noise and of the gain's AC) and a differential
+# test current into the tank (iac, AC only).
 proc rx_deck {h n root params pins lines control} {
-    set order {rh4 rh3 rh2 rh1 rh0 q_off ramp_en kick pk_rst cmp_clk cal ph1 ph0 trim4 trim3 trim2 trim1 trim0}
+    set order {rh4 rh3 rh2 rh1 rh0 ftune7 ftune6 ftune5 ftune4 ftune3 ftune2 ftune1 ftune0 q_off ramp_en
+        kick pk_rst cmp_clk cal ph1 ph0 trim4 trim3 trim2 trim1 trim0}
+    set held [dict create ftune7 f7 ftune6 f6 ftune5 f5 ftune4 f4 ftune3 f3 ftune2 f2 ftune1 f1 ftune0 f0]
     dict for {p -} $pins { if {$p ni $order} { error "model: wurx_top has no logic pin $p" } }
-    set nodes [lmap p $order { expr {[dict exists $pins $p] ? [dict get $pins $p] : "lo"} }]
+    set nodes [lmap p $order {
+        expr {[dict exists $pins $p] ? [dict get $pins $p] : [dict exists $held $p] ? [dict get $held $p] : "lo"}
+    }]
     return "* wurx receiver, model characterisation
 [static_head $h $n $root $params]
 vlo lo 0 0
@@ -375,14 +385,20 @@ $control
 }
 
 # 1. G_net, resonance, C and the coils' current at every code; the detector's quiet levels.
-proc gtable_control {vdd} {
+# window: the sweep {fa fb} (the trim search's, so that each code's G is the one the search saw);
+# empty, 160 MHz about the resonance at code 0.
+proc gtable_control {vdd {window {}}} {
     set out ".control
 save v(xtop.tp) v(xtop.tn) v(xtop.vref) v(xtop.vpk) l.xtop.xlt1.l1#branch l.xtop.xlt2.l1#branch
 op
 let vrq = v(xtop.vref)
 let vpq = v(xtop.vpk)
 echo quiet \$&vrq \$&vpq
-ac lin 401 2.0g 3.0g
+"
+    if {[llength $window] == 2} {
+        append out "set fa = [lindex $window 0]\nset fb = [lindex $window 1]\n"
+    } else {
+        append out "ac lin 401 2.0g 3.0g
 let zm = abs(v(xtop.tp) - v(xtop.tn))
 meas ac fwide max_at zm
 let fa = fwide - 80e6
@@ -391,6 +407,7 @@ set fa = \"\$&fa\"
 set fb = \"\$&fb\"
 destroy all
 "
+    }
     for {set c 0} {$c < 64} {incr c} {
         foreach k {5 4 3 2 1 0} { append out "alter vc$k dc = [expr {($c >> $k) & 1 ? $vdd : 0}]\n" }
         append out "op
@@ -729,7 +746,7 @@ echo amp0 \$&a_hi \$&a_lo
 # ---- main ----
 
 proc main {args} {
-    global env tmax K names harness_figures trip_levels char_cpu
+    global env tmax K names harness_figures trip_levels char_cpu tune_code f_target
     need_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
     set dir $env(SIGNOFF_DIR); set root [pwd]; set vdd $env(SIGNOFF_VDD)
     set plus {}
@@ -743,13 +760,19 @@ proc main {args} {
     set vhalf [expr {$vdd / 2.0}]
     set tk 5.1e-9
 
-    # 1 and 6: the AC table beside the sampler (scan, then thresholds and tone)
-    set ha [run_start $dir model_gtable [rx_deck $h $n $root "cval=0" {} "" [gtable_control $vdd]]]
+    # 0 and 1: the frequency trim, then the AC table at it, beside 6: the sampler (scan, then
+    # thresholds and tone)
+    set hu [run_start $dir model_tune [rx_deck $h $n $root "cval=0" {} "" [tune_control "v(xtop.tp) - v(xtop.tn)" $vdd $tune_code 0]]]
     if {[catch {
         set outs [lmap l [tagged [run_deck $dir model_samp_scan [samp_scan_deck $h $n $root $vdd]] flip 2] { lindex $l 1 }]
         if {[llength $outs] != 32} { error "model: want 32 flip lines, found [llength $outs]" }
         set c0 [flip_code $outs $vhalf]
         if {$c0 < $K + 1 || $c0 + $K > 31} { error "model: flip code $c0 leaves trim c0 - [expr {$K + 1}] or c0 + $K out of range" }
+    } err]} { fail_after $hu $err }
+    set tu [tune_read [run_finish $hu]]
+    set ft [dict get $tu ft]
+    set ha [run_start $dir model_gtable [rx_deck $h $n $root "cval=0 ftv=$ft" {} "" [gtable_control $vdd [dict get $tu window]]]]
+    if {[catch {
         set stext [run_deck $dir model_samp [samp_deck $h $n $root $c0 $vdd]]
     } err]} { fail_after $ha $err }
     set gtext [run_finish $ha]
@@ -792,10 +815,10 @@ proc main {args} {
 * bench capacitor across the tank: holds its differential mode still (no DC, no common-mode current)
 cdm xtop.tp xtop.tn 1u"
     set rpins [dict create rh4 h4 rh3 h3 rh2 h2 rh1 h1 rh0 h0 ramp_en re]
-    set hr [run_start $dir model_ramp [rx_deck $h $n $root "cval=$park" $rpins $ramp_lines [ramp_control $vdd $tr]]]
+    set hr [run_start $dir model_ramp [rx_deck $h $n $root "cval=$park ftv=$ft" $rpins $ramp_lines [ramp_control $vdd $tr]]]
     if {[catch {
         set kick [logic_src ki ki 0 [list [expr {$tk - 0.1e-9}]] {1} $vdd]
-        set ptext [run_deck $dir model_park [rx_deck $h $n $root "cval=$park" {kick ki} $kick [park_control $f0 $tk $tmax]]]
+        set ptext [run_deck $dir model_park [rx_deck $h $n $root "cval=$park ftv=$ft" {kick ki} $kick [park_control $f0 $tk $tmax]]]
         set zd [tagged1 $ptext zdiff 2]
         set gm [gm_eff [tagged1 $ptext vdrf 2] $zd]
         set en [lindex [tagged1 $ptext innoise 1] 0]
@@ -805,7 +828,7 @@ cdm xtop.tp xtop.tn 1u"
         lassign [fit_envelope $kenv $tk] rate kick_v
         lassign [a1_code $gt $thr $lsb $cf 100e-9] ca tau
         set tend [expr {$tk + 9 * $tau}]
-        set atext [run_deck $dir model_a1 [rx_deck $h $n $root "cval=$ca" {kick ki} $kick [a1_control $tend $tau $tmax]]]
+        set atext [run_deck $dir model_a1 [rx_deck $h $n $root "cval=$ca ftv=$ft" {kick ki} $kick [a1_control $tend $tau $tmax]]]
         lassign [tagged1 $atext a1amp 4] mxl mnl mxp mnp
         set dga [expr {-[gval $gt $ca] / $lsb}]
         set a1 [a1_from [expr {($mxl - $mnl) / 4}] [expr {($mxp - $mnp) / 4}] $dga]
@@ -814,7 +837,7 @@ cdm xtop.tp xtop.tn 1u"
 
     # 5: the detector at held amplitudes beside the comparator's DC trip
     lassign [trip_parts $f0 $trip_levels $vdd] tlines tctl
-    set ht [run_start $dir model_trip [rx_deck $h $n $root "cval=0" {cmp_clk cc} $tlines $tctl]]
+    set ht [run_start $dir model_trip [rx_deck $h $n $root "cval=0 ftv=$ft" {cmp_clk cc} $tlines $tctl]]
     if {[catch {
         set ctrip [inside [lindex [tagged1 [run_deck $dir model_comp [comp_deck $h $n $vrefq $vdd]] cmptrip 1] 0] 0.02 "the comparator's trip"]
     } err]} { fail_after $ht $err }
@@ -826,14 +849,17 @@ cdm xtop.tp xtop.tn 1u"
     lassign [strobe_bracket $amps [lmap l $tl { lindex $l 4 }] $vhalf] s0 s1
 
     # the parameters
-    set p [dict create f0_hz $f0 c_f $cf gm_eff_s $gm en_v $en a1_v $a1 kick_v $kick_v park_code $park \
+    set p [dict create f0_hz $f0 ftune $ft f_step_hz [dict get $tu fstep] c_f $cf gm_eff_s $gm en_v $en a1_v $a1 kick_v $kick_v park_code $park \
         trip_v $trip samp_c0 $c0 samp_thr_p_v $thp samp_thr_m_v $thm samp_gain $sgain tap_s $taps]
     dict set p g_code_s [lmap c [lsort -integer [dict keys $gt]] { gval $gt $c }]
     dict set p ramp_s [lmap rh [lsort -integer [dict keys $ramp]] { dict get $ramp $rh }]
     set file [file join $dir model_params.txt]
     set f [open $file w]; puts -nonewline $f [params_text $p]; close $f
 
+    puts "ftune = $ft"
     puts "f0_ghz = [format %.4f [expr {$f0 / 1e9}]]"
+    puts "f0_err_mhz = [format %.3f [expr {abs($f0 - $f_target) / 1e6}]]"
+    puts "f_step_mhz = [format %.3f [expr {[dict get $tu fstep] / 1e6}]]"
     puts "c_pf = [format %.4f [expr {$cf * 1e12}]]"
     puts "gm_eff_ms = [format %.3f [expr {$gm * 1e3}]]"
     puts "noise_nv = [format %.3f [expr {$en * 1e9}]]"

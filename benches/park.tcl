@@ -4,12 +4,16 @@
 # One corner and one mismatch sample per call (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER,
 # SIGNOFF_NETLIST and SIGNOFF_VDD). Every run holds the whole receiver (wurx_top) with the same
 # netlist, so all see the same mismatch draw (the pair's offsets included, drawn before any search).
-#  1. AC, logic lines held: the tank's resonance, then its per-node conductance G(code) =
-#     2 Re(i/v(tp,tn)) at the resonance of each code, bracketed for the lowest code with G < 0
-#     (thr_code). The sampler of the comparator is on the tank, as in every mode. The park P is one
-#     code below.
-#  2. Two transients, at P and P + 1, each with a five-RF-cycle burst of -80 dBm (63 uV EMF peak)
-#     at the resonance: about 3 mV in the tank, linear (a long burst drives the tank into limiting).
+#  1. AC, logic lines held (rx_lib.tcl: tune): the frequency trim ftune and the threshold, each
+#     where the other leaves it. The tank's per-node conductance G(code) = 2 Re(i/v(tp,tn)) at the
+#     resonance of each code, bracketed for the lowest code with G < 0 (thr_ac_code); the park P is
+#     one code below; ftune is the trim code whose resonance at P lies nearest 2.44 GHz. The sampler
+#     of the comparator is on the tank, as in every mode. Then G at codes 0 and 63 with that ftune,
+#     each at its own resonance: headroom = -G(63)/G(0), the DAC's headroom on tank loss (G(0) is the
+#     loaded tank's loss with no tail current; 0.2: the full scale still overcomes 20% more loss).
+#  2. Two transients at that ftune, at P and P + 1, each with a five-RF-cycle burst of -80 dBm (63 uV
+#     EMF peak) at the AC resonance: about 3 mV in the tank, linear (a long burst drives the tank
+#     into limiting).
 #     decay_ratio and grow_ratio are the envelope of v(tp,tn), less its DC, 1 us after the burst's
 #     end over the envelope at its end. The threshold on transistors is the lowest code whose
 #     envelope grows (architecture: "Threshold on transistors"); the admittance only brackets it.
@@ -20,7 +24,9 @@
 # The search's own decisions at P and P + 1 on transistors (trip_at_park, trip_one_up) come from the
 # wake bench, whose controller loads P + 1 and must step to P: at the nominal draw of each corner.
 # Figures: thr_code (on transistors), thr_ac_code (by admittance), park_code, park_moved, decay_ratio,
-# grow_ratio, f0_ghz, g_park_us, g_up_us (per node, at the final park and the code above).
+# grow_ratio, ftune, f0_ghz (AC, at the AC park with ftune), f0_err_mhz (|f0 - 2.44 GHz|), f_step_mhz
+# (the larger gap to the neighbouring trim codes' resonances there), headroom, tune_rounds, g_park_us,
+# g_up_us (per node, at the final park and the code above).
 # Transients at a 37 ps step limit (11 points an RF period: the trapezoidal rule then rings an LC
 # about 2.5% low, which moves no decay or growth rate; at 40 ps, 2500 steps landed on a clock edge
 # and ngspice stopped with a time step too small).
@@ -43,11 +49,12 @@ proc env_ratio {text code} {
 # ngspice control: for each code, a transient with five cycles of -80 dBm at f0 from 100 ns;
 # prints "envelope CODE A0 A1": the peak of |v(tp,tn) - DC| over 1 ns from the burst's end (A0)
 # and from 1 us later (A1). The DC is the mean over the 40 ns before the burst.
-proc envelope_control {f0 codes tmax {plotdir ""}} {
+proc envelope_control {f0 ft codes tmax {plotdir ""}} {
     set te [expr {100e-9 + 5.0 / $f0}]
     # with a plot folder (a design run for the datasheet's curve): each code's |v(tp,tn) - DC| there
     set wr [expr {$plotdir ne "" ? "\n  wrdata $plotdir/envelope_\$c ve" : ""}]
     return ".control
+alterparam ftv = $ft
 alterparam frf = $f0
 alterparam arf = 63e-6
 foreach c $codes
@@ -67,27 +74,34 @@ end
 }
 
 proc main {args} {
-    global env tmax
+    global env tmax f_target
     need_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
     set dir $env(SIGNOFF_DIR); set root [pwd]; set vdd $env(SIGNOFF_VDD)
     set h $env(SIGNOFF_HEADER); set n $env(SIGNOFF_NETLIST)
     # `plot`: a design run that also writes the two envelopes for the datasheet (Makefile: doc/envelope.png)
     set plot ""
     if {$args eq {plot}} { set plot $dir } elseif {$args ne {}} { error "park: unknown argument $args" }
-    # 1. resonance and admittance bracketing
-    set g [bracket $dir $h $n $root]
-    set thr [lowest_below $g 0.0]
+    # 1. the frequency trim and the admittance bracketing, with the DAC's headroom
+    set tu [tune $dir $h $n $root $vdd 1]
+    set g [dict get $tu g]
+    set thr [dict get $tu thr]
+    set ft [dict get $tu ft]
     if {$thr == 0 || $thr == 64} { error "park: threshold code $thr leaves no park in the DAC's range" }
     set park [expr {$thr - 1}]
     set up $thr
-    set f0 [lindex [dict get $g $park] 0]
+    set f0 [dict get $tu f0]
     puts "thr_ac_code = $thr"
+    puts "ftune = $ft"
     puts "f0_ghz = [format %.4f [expr {$f0 / 1e9}]]"
+    puts "f0_err_mhz = [format %.3f [expr {abs($f0 - $f_target) / 1e6}]]"
+    puts "f_step_mhz = [format %.3f [expr {[dict get $tu fstep] / 1e6}]]"
+    puts "headroom = [format %.4f [dict get $tu headroom]]"
+    puts "tune_rounds = [dict get $tu rounds]"
     # 2. the two envelope transients; where the transient disagrees with the admittance (the code
     # above the park does not grow, or the park grows), the threshold on transistors is the
     # transient's: the park moves one code and the code beyond is run, at most twice
     set ratio [dict create]
-    set text [run_ngspice $dir park_tran [static_deck $h $n $root [envelope_control $f0 [list $park $up] $tmax $plot]]]
+    set text [run_ngspice $dir park_tran [static_deck $h $n $root [envelope_control $f0 $ft [list $park $up] $tmax $plot]]]
     dict set ratio $park [env_ratio $text $park]
     dict set ratio $up [env_ratio $text $up]
     set ac_park $park
@@ -99,7 +113,7 @@ proc main {args} {
         } else break
         foreach c [list $park $up] {
             if {[dict exists $ratio $c]} continue
-            set text [run_ngspice $dir park_tran_$c [static_deck $h $n $root [envelope_control $f0 [list $c] $tmax]]]
+            set text [run_ngspice $dir park_tran_$c [static_deck $h $n $root [envelope_control $f0 $ft [list $c] $tmax]]]
             dict set ratio $c [env_ratio $text $c]
         }
     }

@@ -17,7 +17,11 @@
 * The window: 2.40-2.48 GHz is the band of the specification's S11 row.
 * The load: the tank as in the receiver -- 2 nH Q 10 coils from vdd to tp and tn, and the drawn core
 * (extracted) with its DAC at code 12 (0.38 mA of tail: the parked oscillator, below its threshold
-* at tt) and the detector on the tank; out on tp, outd on tn. ib and the core's two bias inputs
+* at tt) and the detector on the tank; out on tp, outd on tn. The frequency trim is fixed at ftune
+* 108 at every corner: the code that puts the receiver's resonance at the park nearest 2.44 GHz at
+* tt (park bench, tt, on the core extracted before the bank was drawn, with the bank as schematic:
+* 2.4409 GHz); the other corners' own codes (21 at ss_hot) move the tank, not the LNA's match, and
+* the whole band 2.40-2.48 GHz is swept at each corner all the same. ib and the core's two bias inputs
 * take 20 uA each from bench sources with 1 Meg in parallel. At ff_cold code 12 is above the pair's
 * threshold; the AC run is linearised about the operating point all the same. S11 depends a little
 * on the tank's state: at tt, tails of 0.30 to 0.48 mA gave -13.3 to -12.0 dB (schematic pair with a
@@ -39,11 +43,12 @@ xls ls 0 wurx_coil L=2.5n Q=10
 * the tank, as loaded in the receiver
 xl1 vdd tp wurx_coil L=2n Q=10
 xl2 vdd tn wurx_coil L=2n Q=10
-* code 12 = 001100: code3 and code2 high; q_off, ramp_en, kick, pk_rst and the ramp height low
+* code 12 = 001100: code3 and code2 high; ftune 108 = 01101100; q_off, ramp_en, kick, pk_rst and
+* the ramp height low
 vone one 0 {vdd}
 vzero zero 0 0
-xcore tp tn zero zero one one zero zero zero zero zero zero zero zero zero zero zero vpk vref ibd ibp vdd 0
-+ wurx_core
+xcore tp tn zero zero one one zero zero zero zero zero zero zero zero one one zero one one zero zero
++ zero zero zero zero vpk vref ibd ibp vdd 0 wurx_core
 * the detector's operating-point guess, which the extraction drops (benches/rx_lib.tcl: vcm_nodeset)
 .nodeset v(xcore.xpk_vcm)=1.8
 iid vdd ibd 20u

@@ -4,9 +4,11 @@
 #
 # One corner per call (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD).
 # Every ngspice start holds the same receiver netlist. What the controller loads (code, trim, ramp
-# height) comes from this bench's own runs at this corner, steps 1, 4 and 5:
-#  1. AC with the receiver held static: the tank's resonance and its conductance by code,
-#     bracketed as in the park bench; the park P is one code below the lowest code with G < 0.
+# height, ftune) comes from this bench's own runs at this corner, steps 1, 4 and 5:
+#  1. AC with the receiver held static (rx_lib.tcl: tune, as in the park bench): the frequency trim
+#     ftune and the tank's conductance by code at it; the park P is one code below the lowest code
+#     with G < 0, and ftune the trim code whose resonance at P lies nearest 2.44 GHz. Every later
+#     step runs at that ftune.
 #  2. .noise at P: the input-referred noise density at the resonance, as an EMF at the RF pin
 #     (the 50 ohm source's own noise included).
 #  3. A 250 ns transient at P with the same time-step limit (37 ps, 11 points an RF period; one that
@@ -16,13 +18,14 @@
 #     noise go where the transient's tank rings; f0_tran_ghz is printed beside f0_ghz.
 #  4. The trim: wurx_ctrl co-simulated from reset (load low), the RF pin quiet, stopped at the first
 #     kick: the trim search (tank quenched) has then set trim to the flip code c0 plus K (K = 5).
-#  5. The ramp height: four received '0' bits at P with the input noise of step 2 and the logic lines
+#  5. The ramp height: received '0' bits at P with the input noise of step 2 and the logic lines
 #     driven by bench sources as the controller drives them (rx_lib.tcl: bits_deck), one ngspice
 #     start each, a binary search over rh[4:1] for the highest height whose quiet bit reads 0,
-#     less two steps. The controller's own search judges eleven bits with a back-off of one step;
+#     less two steps; its four decisions taken in two rounds of three starts side by side (the
+#     two heights that the next step may try are run beside the one it tries: ramp_run). The controller's own search judges eleven bits with a back-off of one step;
 #     this shorter one stands in for it here (the receiver from reset, `make sim`, runs the real one).
 #  6. wurx_top on transistors with wurx_ctrl co-simulated (rx_lib.tcl: cosim_deck), load high with
-#     code P + 1, trim c0 and the ramp height of step 5: a stored calibration one code stale. The
+#     code P + 1, trim c0, the ramp height of step 5 and ftune: a stored calibration one code stale. The
 #     retest of P + 1 must trip within a search trial's 8 strobes (trip_one_up = 1) and step to P,
 #     whose retest must stay quiet (trip_at_park = 0; a trip there steps down again, up to three
 #     codes below the loaded one, before the controller falls back to the whole calibration); then
@@ -31,8 +34,9 @@
 #     flip-flops, a shift register of cal_done clocked by QCLK). The input-referred noise of step 2
 #     is on the RF pin throughout, the retests included. The run stops 150 ns after the pattern's
 #     end. With the argument `reset` the controller calibrates from reset instead (load low: trim,
-#     threshold search, retest, ramp-height search), and steps 4 and 5 are skipped.
-#     Steps 4 and 5 run side by side (two ngspice starts, one thread each).
+#     threshold search, retest, ramp-height search), and steps 4 and 5 are skipped; ftune_in is
+#     step 1's code on both paths (the controller takes it at reset release, load high or low).
+#     Step 4 runs beside step 5's rounds (up to four ngspice starts, one thread each).
 # Arguments for the recorded runs outside CI (Makefile): arf=V (the tone's EMF peak), iref=A (the
 # bench's bias), rst2=S (a second reset, 300 ns, from S: the run then goes on to the calibration
 # after it, and the bits are read from the pattern after the last cal_done).
@@ -44,8 +48,10 @@
 # counted: it is RTL), park_code, thr_code, rh_code, trim_code, cal_err, cal_cycles (CLK5 cycles
 # from reset release to cal_done; search_cycles from reset), trip_one_up, trip_at_park, retests (kicks
 # of the load's retests), held_code (the code at the run's end), rh_kept, rh_loaded, ramp_trial_N (mV),
-# f0_ghz, f0_tran_ghz, noise_nv (nV/sqrt(Hz)), unknown_lines (controller lines left unknown for
-# 1 ns or more), cal_done_edges.
+# ftune (step 1's), ftune_code (the controller's ftune lines at the pattern's start), f0_ghz (AC, at
+# P with ftune), f0_err_mhz (|f0 - 2.44 GHz|), f_step_mhz (the larger gap to the neighbouring trim
+# codes' resonances at P), f0_tran_ghz, noise_nv (nV/sqrt(Hz)), unknown_lines (controller lines left
+# unknown for 1 ns or more), cal_done_edges.
 
 source [file join [file dirname [info script]] rx_lib.tcl]
 
@@ -97,10 +103,11 @@ proc code_of {volts vdd} {
 
 # The resonance as the transient sees it, at the given code: zero crossings of v(tp,tn), less its DC, over 40 cycles
 # of the ringing that follows a five-cycle burst. Prints "ring T1 T41".
-proc ring_control {code f0 tmax} {
+proc ring_control {code ft f0 tmax} {
     set te [expr {100e-9 + 5.0 / $f0}]
     return ".control
 alterparam cval = $code
+alterparam ftv = $ft
 alterparam frf = $f0
 alterparam arf = 1e-3
 reset
@@ -173,10 +180,10 @@ tran 1n $tstop 0 $tmax
 # Step 4: the flip code c0 of the sampler's trim, from the controller's trim search on transistors.
 # trim_start starts the run (it needs nothing from step 5, so the two run side by side); trim_finish
 # waits for it and returns {c0 err}: err 1 when the search raised cal_err (no usable flip).
-proc trim_start {dir h n root} {
+proc trim_start {dir h n root ftune} {
     global trelease tmax trim_extra
     set sub [file join $dir trim]; file mkdir $sub
-    set opts [dict create trel $trelease load 0 code 0 f0 2.44e9 sigma 0 arf 0]
+    set opts [dict create trel $trelease load 0 code 0 f0 2.44e9 sigma 0 arf 0 ftune_in $ftune]
     return [run_ngspice_start $sub trim [cosim_deck $h $n $root $opts $trim_extra [trim_control $sub [expr {$trelease + 3e-6}] $tmax]]]
 }
 
@@ -196,10 +203,16 @@ proc trim_finish {handle dir vdd} {
 }
 
 # Step 5: the ramp height, a binary search over rh[4:1] on received '0' bits (bits_deck), each one
-# ngspice start: a height is kept when the strobe reads 0. Returns {kept loaded}; loaded = kept - 2.
-proc ramp_control {code rh tmax} {
+# ngspice start: a height is kept when the strobe reads 0. The search runs two steps a round: for
+# kept K and steps b1 = 2 b2 the binary search tries K + b1, then K + b1 + b2 if that was kept, else
+# K + b2; a round runs all three side by side (one thread each) and ramp_step takes the same
+# decisions from them. Two rounds of three starts in place of four starts one after another: the
+# same noise (trrandom's fixed seed) reaches each height in either order, so the kept height is the
+# binary search's. Returns {kept loaded}; loaded = kept - 2.
+proc ramp_control {code ft rh tmax} {
     return ".control
 alterparam cval = $code
+alterparam ftv = $ft
 alterparam rhv = $rh
 reset
 save v(cmp) v(xtop.tp) v(xtop.tn)
@@ -211,16 +224,49 @@ echo rampbit $rh \$&dec \$&amp
 .endc"
 }
 
-proc ramp_run {dir h n root code f0 sigma vdd} {
+# A ramp trial's outcome from its "rampbit RH DEC AMP" line: {quiet amp}, quiet 1 when the strobe
+# read 0 (DEC below vdd / 2). A missing, repeated or garbled line fails.
+proc ramp_bit {text rh vdd} {
+    set hits [regexp -all -inline -line "^\\s*rampbit\\s+$rh\\s+(\\S+)\\s+(\\S+)\\s*$" $text]
+    if {[llength $hits] != 3 || ![string is double -strict [lindex $hits 1]] || ![string is double -strict [lindex $hits 2]]} {
+        error "wake: no decision at ramp height $rh"
+    }
+    return [list [expr {[lindex $hits 1] < $vdd / 2 ? 1 : 0}] [lindex $hits 2]]
+}
+
+# Two steps of the binary search from kept, with steps b1 then b2: quiet is a dict height -> 1 (the
+# strobe read 0) or 0. A height that the path needs and that was not run fails.
+proc ramp_step {kept b1 b2 quiet} {
+    foreach b [list $b1 $b2] {
+        set try [expr {$kept + $b}]
+        if {![dict exists $quiet $try]} { error "wake: ramp height $try was not run" }
+        if {[dict get $quiet $try]} { set kept $try }
+    }
+    return $kept
+}
+
+proc ramp_run {dir h n root code ftune f0 sigma vdd} {
     global tmax
     set kept 0
-    foreach b {16 8 4 2} {
-        set try [expr {$kept + $b}]
-        set text [run_ngspice $dir ramp_$try [bits_deck $h $n $root $f0 $sigma [ramp_control $code $try $tmax]]]
-        set hits [regexp -all -inline -line "^\\s*rampbit\\s+$try\\s+(\\S+)\\s+(\\S+)\\s*$" $text]
-        if {[llength $hits] != 3 || ![string is double -strict [lindex $hits 1]]} { error "wake: no decision at ramp height $try" }
-        puts "ramp_trial_$try = [format %.1f [expr {[lindex $hits 2] * 1e3}]]"
-        if {[lindex $hits 1] < $vdd / 2} { set kept $try }
+    foreach {b1 b2} {16 8 4 2} {
+        set tries [list [expr {$kept + $b2}] [expr {$kept + $b1}] [expr {$kept + $b1 + $b2}]]
+        set handles {}
+        foreach try $tries {
+            lappend handles [run_ngspice_start $dir ramp_$try [bits_deck $h $n $root $f0 $sigma [ramp_control $code $ftune $try $tmax]]]
+        }
+        # every start is waited for, the first failure then raised
+        set quiet [dict create]; set err ""
+        foreach try $tries hd $handles {
+            if {[catch {ramp_bit [run_ngspice_finish $hd] $try $vdd} r]} {
+                if {$err eq ""} { set err $r }
+                continue
+            }
+            lassign $r q amp
+            dict set quiet $try $q
+            puts "ramp_trial_$try = [format %.1f [expr {$amp * 1e3}]]"
+        }
+        if {$err ne ""} { error $err }
+        set kept [ramp_step $kept $b1 $b2 $quiet]
     }
     return [list $kept [expr {$kept >= 2 ? $kept - 2 : 0}]]
 }
@@ -231,11 +277,11 @@ proc wake_control {dir tcap tmax vdd} {
     foreach k {0 1 2 3} {
         append lines "let t = tb + [expr {($k + 1) * 1e-6 + 100e-9}]\nmeas tran d$k find v(da) at=\$&t\nmeas tran v$k find v(va) at=\$&t\necho bit $k \$&d$k \$&v$k\n"
     }
-    foreach n {c5 c4 c3 c2 c1 c0 h4 h3 h2 h1 h0 t4 t3 t2 t1 t0 ce} {
+    foreach n {c5 c4 c3 c2 c1 c0 h4 h3 h2 h1 h0 t4 t3 t2 t1 t0 f7 f6 f5 f4 f3 f2 f1 f0 ce} {
         append lines "meas tran s_$n find v($n) at=\$&tb\necho line $n \$&s_$n\n"
     }
     return ".control
-save v(cmp) v(da) v(va) v(cd) v(ce) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(h4) v(h3) v(h2) v(h1) v(h0) v(t4) v(t3) v(t2) v(t1) v(t0) v(cal) v(qo) v(re) v(cc) v(pr) v(ki) v(gatea) v(donea) i(vdd) v(xtop.tp) v(xtop.tn) v(xtop.vpk) v(xtop.vref)
+save v(cmp) v(da) v(va) v(cd) v(ce) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(h4) v(h3) v(h2) v(h1) v(h0) v(t4) v(t3) v(t2) v(t1) v(t0) v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(cal) v(qo) v(re) v(cc) v(pr) v(ki) v(gatea) v(donea) i(vdd) v(xtop.tp) v(xtop.tn) v(xtop.vpk) v(xtop.vref)
 stop when v(donea) > 0.5
 tran 1n $tcap 0 $tmax
 meas tran tcal when v(cd)=[expr {$vdd / 2.0}] rise=last
@@ -269,7 +315,7 @@ proc unknown_lines {tab} {
 }
 
 proc main {args} {
-    global env trelease tn tmax pattern arf
+    global env trelease tn tmax pattern arf f_target
     set mode load; set more [dict create]
     foreach a $args {
         if {$a in {load reset}} { set mode $a; continue }
@@ -280,16 +326,18 @@ proc main {args} {
     need_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
     set dir $env(SIGNOFF_DIR); set root [pwd]; set vdd $env(SIGNOFF_VDD)
     set h $env(SIGNOFF_HEADER); set n $env(SIGNOFF_NETLIST)
-    # 1. resonance and threshold bracketing
-    set g [bracket $dir $h $n $root]
-    set thr [lowest_below $g 0.0]
+    # 1. the frequency trim and the threshold bracketing
+    set tu [tune $dir $h $n $root $vdd]
+    set thr [dict get $tu thr]
+    set ftune [dict get $tu ft]
     if {$thr == 0 || $thr == 64} { error "wake: threshold code $thr leaves no park in the DAC's range" }
     set park [expr {$thr - 1}]
-    set f0 [lindex [dict get $g $park] 0]
+    set f0 [dict get $tu f0]
     # 2. input-referred noise at the resonance, at that code
     set fa [expr {$f0 - 1e6}]; set fb [expr {$f0 + 1e6}]
     set nc ".control
 alterparam cval = $park
+alterparam ftv = $ftune
 reset
 noise v(xtop.tp,xtop.tn) vrf lin 3 $fa $fb
 setplot noise1
@@ -300,17 +348,20 @@ echo innoise \$&en
     if {$en <= 0} { error "wake: input-referred noise $en is not positive" }
     set sigma [expr {$en / sqrt($tn)}]
     # 3. the resonance as the transient sees it
-    set ft [ring_frequency [run_ngspice $dir wake_ring [static_deck $h $n $root [ring_control $park $f0 $tmax]]]]
+    set ft [ring_frequency [run_ngspice $dir wake_ring [static_deck $h $n $root [ring_control $park $ftune $f0 $tmax]]]]
     puts "thr_code = $thr"
+    puts "ftune = $ftune"
     puts "f0_ghz = [format %.4f [expr {$f0 / 1e9}]]"
+    puts "f0_err_mhz = [format %.3f [expr {abs($f0 - $f_target) / 1e6}]]"
+    puts "f_step_mhz = [format %.3f [expr {[dict get $tu fstep] / 1e6}]]"
     puts "f0_tran_ghz = [format %.4f [expr {$ft / 1e9}]]"
     puts "noise_nv = [format %.3f [expr {$en * 1e9}]]"
     set load [expr {$mode eq "reset" ? 0 : 1}]
-    set opts [dict merge [dict create trel $trelease load $load code $park f0 $ft sigma $sigma arf $arf] [dict remove $more arf]]
+    set opts [dict merge [dict create trel $trelease load $load code $park f0 $ft sigma $sigma arf $arf ftune_in $ftune] [dict remove $more arf]]
     if {$load} {
         # 4. the trim, 5. the ramp height: what the stored calibration holds
-        set trim [trim_start $dir $h $n $root]
-        if {[catch {ramp_run $dir $h $n $root $park $ft $sigma $vdd} ramp]} {
+        set trim [trim_start $dir $h $n $root $ftune]
+        if {[catch {ramp_run $dir $h $n $root $park $ftune $ft $sigma $vdd} ramp]} {
             catch {run_ngspice_finish $trim}
             error $ramp
         }
@@ -361,10 +412,11 @@ echo innoise \$&en
     if {![regexp -line {^\s*pattern_start\s+\S+\s*$} $text]} { error "wake: calibration did not end within the run (no pattern)" }
     lassign [read_bits $text $vdd $pattern] errors bits
     set lines {}
-    foreach l {c5 c4 c3 c2 c1 c0 h4 h3 h2 h1 h0 t4 t3 t2 t1 t0 ce} { dict set lines $l [read_value $text "line $l"] }
+    foreach l {c5 c4 c3 c2 c1 c0 h4 h3 h2 h1 h0 t4 t3 t2 t1 t0 f7 f6 f5 f4 f3 f2 f1 f0 ce} { dict set lines $l [read_value $text "line $l"] }
     set code [code_of [lmap l {c5 c4 c3 c2 c1 c0} {dict get $lines $l}] $vdd]
     set rh   [code_of [lmap l {h4 h3 h2 h1 h0} {dict get $lines $l}] $vdd]
     set trim [code_of [lmap l {t4 t3 t2 t1 t0} {dict get $lines $l}] $vdd]
+    set ftc  [code_of [lmap l {f7 f6 f5 f4 f3 f2 f1 f0} {dict get $lines $l}] $vdd]
     set err  [code_of [list [dict get $lines ce]] $vdd]
     set tcal [read_value $text calibrated]
     set tb [read_value $text pattern_start]
@@ -374,6 +426,7 @@ echo innoise \$&en
     puts "park_code = $code"
     puts "rh_code = $rh"
     puts "trim_code = $trim"
+    puts "ftune_code = $ftc"
     puts "cal_err = $err"
     puts "[expr {$load ? "cal_cycles" : "search_cycles"}] = [expr {round(($tcal - $trelease) / 200e-9)}]"
     puts "cal_done_us = [format %.3f [expr {$tcal * 1e6}]]"

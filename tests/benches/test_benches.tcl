@@ -19,15 +19,22 @@ proc fails {name script} {
 }
 proc near {a b tol} { expr {abs($a - $b) <= $tol * abs($b)} }
 
-# --- parse_gcodes ---
-set log "junk\ngcode 32 2.45E+09 -0.0015\ngcode 16 2.4575E+09 7.5E-05\n gcode 17 2.4575E+09 -5.4E-05\n"
-set g [parse_gcodes $log]
-check "three codes read" {[dict size $g] == 3}
+# --- rx_tagged, parse_gcodes (DF: the resonance less 2.44 GHz) ---
+check "tagged lines read" {[rx_tagged "x\nfcode 3 17 -1.2E+05\n fcode 4 17 5E+05\nfcodex 1 2 3\n" fcode 3] eq {{3 17 -1.2E+05} {4 17 5E+05}}}
+fails "tagged: wrong count" { rx_tagged "fcode 3 17\n" fcode 3 }
+fails "tagged: nan" { rx_tagged "fcode 3 17 nan\n" fcode 3 }
+fails "tagged: garbled" { rx_tagged "fcode 3 17 1.2e5x\n" fcode 3 }
+set log "junk\ngcode 108 32 1.0E+07 -0.0015\ngcode 108 16 1.75E+07 7.5E-05\n gcode 108 17 1.75E+07 -5.4E-05\ngcode 109 17 1.6E+07 -4E-05\n"
+set g [parse_gcodes $log 108]
+check "three codes read at ftune 108" {[dict size $g] == 3}
 check "code 17 conductance" {[lindex [dict get $g 17] 1] == -5.4e-05}
-check "code 16 resonance" {[lindex [dict get $g 16] 0] == 2.4575e9}
-fails "garbled conductance" { parse_gcodes "gcode 17 2.45E+09 nan-ish" }
-fails "missing field" { parse_gcodes "gcode 17 2.45E+09" }
-fails "no lines" { parse_gcodes "nothing here" }
+check "code 16 resonance: the offset added to 2.44 GHz" {[lindex [dict get $g 16] 0] == 2.4575e9}
+check "the other ftune's line left out" {[lindex [dict get [parse_gcodes $log 109] 17] 1] == -4e-05}
+fails "no line at that ftune" { parse_gcodes $log 110 }
+fails "garbled conductance" { parse_gcodes "gcode 108 17 1E+07 nan-ish" 108 }
+fails "missing field" { parse_gcodes "gcode 108 17 1E+07" 108 }
+fails "code not an integer" { parse_gcodes "gcode 108 17.5 1E+07 1e-5" 108 }
+fails "no lines" { parse_gcodes "nothing here" 108 }
 
 # --- lowest_below: both orders of insertion, bracket needed ---
 set up   [dict create 14 {2.45e9 2e-4} 15 {2.45e9 1e-4} 16 {2.45e9 -3e-5} 17 {2.45e9 -1.5e-4}]
@@ -39,6 +46,116 @@ fails "unbracketed threshold" { lowest_below [dict create 16 {2.45e9 -3e-5} 17 {
 check "code 0 trips" {[lowest_below [dict create 0 {2.4e9 -1e-5} 1 {2.4e9 -2e-4}] 0.0] == 0}
 check "none trips" {[lowest_below [dict create 62 {2.4e9 2e-4} 63 {2.4e9 1e-4}] 0.0] == 64}
 fails "none without code 63" { lowest_below [dict create 61 {2.4e9 2e-4} 62 {2.4e9 1e-4}] 0.0 }
+
+# --- nearest_code, trim_step: unequal values in both orders, ties, the ends, a gap ---
+check "nearest: above the target" {[nearest_code [dict create 10 2.4412e9 11 2.4398e9 12 2.4385e9] 2.44e9] == 11}
+check "nearest: listed the other way" {[nearest_code [dict create 12 2.4385e9 11 2.4398e9 10 2.4412e9] 2.44e9] == 11}
+check "nearest: below is not better for being below" {[nearest_code [dict create 10 2.4403e9 11 2.4396e9] 2.44e9] == 10}
+check "nearest: a tie takes the lower code" {[nearest_code [dict create 11 2.4395e9 10 2.4405e9] 2.44e9] == 10}
+check "nearest: an overlap (the upper bit's code back above)" {[nearest_code [dict create 127 2.4380e9 128 2.4414e9 125 2.4409e9 126 2.4394e9] 2.44e9] == 126}
+fails "nearest: nothing to pick" { nearest_code [dict create] 2.44e9 }
+check "step: the larger gap, below" {[trim_step [dict create 9 2.4430e9 10 2.4412e9 11 2.4398e9] 10] == 1.8e6}
+check "step: the larger gap, above" {[trim_step [dict create 9 2.4426e9 10 2.4412e9 11 2.4390e9] 10] == 2.2e6}
+check "step: a code back above counts by its size" {[trim_step [dict create 127 2.4380e9 128 2.4414e9 126 2.4394e9] 127] == 3.4e6}
+check "step: code 0 has one neighbour" {[trim_step [dict create 0 2.4412e9 1 2.4398e9] 0] == 1.4e6}
+check "step: code 255 has one neighbour" {[trim_step [dict create 254 2.4412e9 255 2.4398e9] 255] == 1.4e6}
+fails "step: a neighbour not run" { trim_step [dict create 10 2.4412e9 11 2.4398e9] 10 }
+fails "step: the code not run" { trim_step [dict create 9 2.4412e9 11 2.4398e9] 10 }
+
+# --- tune_read on written logs ---
+set tl "window 2.36091E+09 2.52091E+09\ngcode 108 32 0 -1e-3\ngcode 108 17 9.12E+05 1.3E-04\ngcode 108 18 8.6E+05 -1.1E-08\nround 1 108 17 912000
+fcode 106 17 3.9E+06\nfcode 107 17 2.09E+06\nfcode 108 17 9.12E+05\nfcode 109 17 -8.9E+05\nfcode 110 17 -2.44E+06
+ghead 108 0 8.6E+06 0.0035\nghead 108 63 -2E+05 -0.0033\n"
+set r [tune_read [string map {"fcode 109 17 -8.9E+05" "fcode 109 17 -9.5E+05"} "${tl}tune 108 17 1 1\n"]]
+check "tune_read: ft, park, thr" {[dict get $r ft] == 108 && [dict get $r park] == 17 && [dict get $r thr] == 18}
+check "tune_read: f0 at the park" {[dict get $r f0] == 2.440912e9}
+check "tune_read: step, the larger gap" {abs([dict get $r fstep] - 1.862e6) < 1}
+check "tune_read: headroom -G(63)/G(0)" {abs([dict get $r headroom] - 0.3300 / 0.35) < 1e-9}
+check "tune_read: the sweep" {[dict get $r window] eq {2.36091E+09 2.52091E+09}}
+fails "tune_read: no window line" { tune_read [string map {"window 2.36091E+09 2.52091E+09\n" ""} "${tl}tune 108 17 1 1\n"] }
+fails "tune_read: a nearer trim code at the park" { tune_read "${tl}tune 108 17 1 1\n" }
+fails "tune_read: the park not one below the threshold" { tune_read [string map {"fcode 106 17" "fcode 106 16"} "${tl}tune 108 16 1 1\n"] }
+fails "tune_read: no tune line" { tune_read $tl }
+fails "tune_read: two tune lines" { tune_read "${tl}tune 108 17 1 1\ntune 108 17 1 1\n" }
+fails "tune_read: settled neither 1 nor 2" { tune_read "${tl}tune 108 17 3 0\n" }
+fails "tune_read: garbled tune line" { tune_read "${tl}tune 108 17 one 1\n" }
+fails "tune_read: headroom without code 63" { tune_read [string map {"ghead 108 63 -2E+05 -0.0033\n" ""} "${tl}tune 108 17 1 1\n"] }
+# rounds that move each other: the round nearest at its own park is kept (settled 2)
+set cyc "window 2.36E+09 2.52E+09\ngcode 127 20 1.5E+05 1.5E-04\ngcode 127 21 -6.25E+05 5E-05\ngcode 127 22 -6E+05 -6E-05\nround 1 127 21 -625000
+fcode 126 21 2.92E+05\nfcode 127 21 -6.25E+05\nfcode 128 21 1.211E+06
+gcode 126 20 7.51E+05 5E-05\ngcode 126 21 6E+05 -5E-05\nround 2 126 20 751000\nfcode 125 20 1.67E+06\nfcode 126 20 7.51E+05\nfcode 127 20 -1.67E+05\n"
+set r [tune_read "${cyc}tune 127 21 2 2\n"]
+check "tune_read: the round nearer at its park" {[dict get $r ft] == 127 && [dict get $r park] == 21 && [dict get $r settled] == 2}
+check "tune_read: the round's f0" {[dict get $r f0] == 2.439375e9}
+fails "tune_read: the farther round kept" { tune_read "${cyc}tune 126 20 2 2\n" }
+set cyc2 [string map {"round 1 127 21 -625000" "round 1 127 21 -825000"} $cyc]
+fails "tune_read: the round's line says the other was nearer" { tune_read "${cyc2}tune 127 21 2 2\n" }
+
+# --- tune_control in ngspice on a synthetic tank: L = 2 nH a node; C a node = c0 + 1.6 fF x the
+# bank's weight (bits 1..64, and 125 for bit 7: 3 LSB short, so codes 125..127 overlap 128..130)
+# + cw x the DAC code; G a node = (20.5 + gw (weight - 126) - code) x 100 uS. The level sources
+# that the search alters drive the weights through behavioural voltage sources (C x (1 - w) across
+# a unit capacitor is C x w) ---
+proc fake_tank {c0 cw gw cg} {
+    set w "(v(f0)+2*v(f1)+4*v(f2)+8*v(f3)+16*v(f4)+32*v(f5)+64*v(f6)+125*v(f7))/1.8"
+    set code "(v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5))/1.8"
+    set src ""
+    foreach n {c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0} { append src "v$n $n 0 0\n" }
+    set node ""
+    foreach n {tp tn} {
+        append node "l$n $n 0 2n\nc$n $n 0 $c0\ncb$n $n x$n 1.6e-15\nbx$n x$n 0 v = v($n)*(1 - $w)
+cc$n $n y$n $cw\nby$n y$n 0 v = v($n)*(1 - $code)\nbg$n $n 0 i = (20.5 + $gw*($w - 126) - $code)*100u*v($n)\n"
+    }
+    return "* synthetic tank for the trim search
+${src}.subckt fake c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0
+$node.ends
+xtop c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 fake
+iac xtop.tn xtop.tp dc 0 ac 1
+[tune_control {v(xtop.tp) - v(xtop.tn)} 1.8 $cg 1]
+.end
+"
+}
+# the known answer: the nearest trim code to 2.44 GHz at DAC code p, over all 256
+proc fake_nearest {c0 cw p} {
+    set best -1
+    for {set k 0} {$k < 256} {incr k} {
+        set wk 0
+        foreach b {0 1 2 3 4 5 6 7} wb {1 2 4 8 16 32 64 125} { if {($k >> $b) & 1} { incr wk $wb } }
+        set f [expr {1.0 / (2 * 3.14159265358979 * sqrt(2e-9 * ($c0 + 1.6e-15 * $wk + $cw * $p)))}]
+        if {$best < 0 || abs($f - 2.44e9) < $be} { set best $k; set be [expr {abs($f - 2.44e9)}] }
+    }
+    return $best
+}
+set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build tests benches]}]
+file mkdir $dir
+# settled: searched at DAC code 30, parked at 20 (2.5 MHz away), across the overlap at 128
+if {[catch {tune_read [run_ngspice $dir fake_tune [fake_tank 1.9218e-12 0.15e-15 0 30]]} r]} {
+    incr failed; puts "FAIL fake tune run: $r"
+} else {
+    check "fake: threshold 21, park 20" {[dict get $r thr] == 21 && [dict get $r park] == 20}
+    check "fake: the nearest of all 256 trim codes at the park" {[dict get $r ft] == [fake_nearest 1.9218e-12 0.15e-15 20]}
+    check "fake: settled in the second round" {[dict get $r settled] == 1 && [dict get $r rounds] == 2}
+    check "fake: headroom (42.5 - 20.5) / 20.5 x (G at 63, 0)" {abs([dict get $r headroom] - 42.5 / 20.5) < 1e-3}
+}
+# rounds that move each other: trim 126 parks at 20, where 127 is nearer; 127 parks at 21, where
+# 126 is nearer. Kept: 127 at 21 (0.63 MHz off, against 0.75 MHz for 126 at 20)
+if {[catch {tune_read [run_ngspice $dir fake_tune_cycle [fake_tank 1.90840e-12 0.8e-15 1 20]]} r]} {
+    incr failed; puts "FAIL fake tune cycle run: $r"
+} else {
+    check "fake cycle: 127 at 21, the round kept" {[dict get $r ft] == 127 && [dict get $r park] == 21 && [dict get $r settled] == 2}
+}
+
+# --- core.sp's copy of the search: rx_lib.tcl's tune_control for the core's nodes, line for line ---
+set f [open [file join $root benches core.sp]]; set core [read $f]; close $f
+set a [string first "* ---- rx_lib.tcl: tune_control {v(tp) - v(tn)} {\$vv} $tune_code 0," $core]
+set b [string first "* ---- end of tune_control ----" $core]
+if {$a < 0 || $b < $a} {
+    incr failed; puts "FAIL core.sp: no marked copy of tune_control"
+} else {
+    set copy [string range $core [expr {[string first \n $core $a] + 1}] [expr {$b - 1}]]
+    set lines [split [tune_control "v(tp) - v(tn)" {$vv} $tune_code 0] \n]
+    check "core.sp's search is tune_control's" {$copy eq "[join [lrange $lines 1 end-1] \n]\n"}
+}
 
 # --- read_table, rising_edges, bit_at, code_at ---
 set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build tests benches]}]
@@ -107,13 +224,13 @@ fails "no envelope at the burst's end" { env_ratio "envelope 15 0 1e-3\n" 15 }
 
 # --- envelope_control in ngspice: a synthetic tank voltage, envelope exp(-(cval-15) * 2e6 * t) ---
 set fake "* synthetic tank: 1 GHz, envelope rate (cval - 15) x 2e6 /s from 100 ns
-.param cval=0 arf=0 frf=1e9
+.param cval=0 arf=0 frf=1e9 ftv=0
 .subckt fake
 btp tp 0 v = 1.2 + (time > 100n ? 1m*exp(-(cval-15)*2e6*(time-100n))*sin(2*3.14159265*frf*(time-100n)) : 0)
 btn tn 0 v = 1.2 - (time > 100n ? 1m*exp(-(cval-15)*2e6*(time-100n))*sin(2*3.14159265*frf*(time-100n)) : 0)
 .ends
 xtop fake
-[envelope_control 1e9 {16 14} 20e-12]
+[envelope_control 1e9 0 {16 14} 20e-12]
 .end
 "
 if {[catch {run_ngspice $dir fake_envelope $fake} text]} {
@@ -149,6 +266,63 @@ check "ring at 2.4390 GHz" {[near [ring_frequency "ring 1.0e-07 1.164e-07\n"] [e
 fails "ring reversed" { ring_frequency "ring 1.164e-07 1.0e-07\n" }
 fails "ring missing" { ring_frequency "nothing\n" }
 fails "ring garbled" { ring_frequency "ring 1.0e-07 x\n" }
+
+# --- wake: ramp_bit, ramp_step against the binary search one height at a time ---
+check "ramp bit reads 0: quiet" {[ramp_bit "rampbit 16 0.02 0.0123\n" 16 1.8] eq {1 0.0123}}
+check "ramp bit reads 1" {[ramp_bit "rampbit 16 1.79 0.051\n" 16 1.8] eq {0 0.051}}
+fails "ramp bit of another height" { ramp_bit "rampbit 8 0.02 0.0123\n" 16 1.8 }
+fails "ramp bit repeated" { ramp_bit "rampbit 16 0.02 0.0123\nrampbit 16 0.02 0.0123\n" 16 1.8 }
+fails "ramp bit garbled" { ramp_bit "rampbit 16 low 0.0123\n" 16 1.8 }
+fails "ramp step: a height not run" { ramp_step 0 16 8 [dict create 16 1 8 1] }
+# every outcome of the 15 even heights 2..30 (monotone or not): the two rounds of three keep what
+# the four single steps keep
+proc serial_ramp {quiet} {
+    set kept 0
+    foreach b {16 8 4 2} { if {[dict get $quiet [expr {$kept + $b}]]} { incr kept $b } }
+    return $kept
+}
+proc rounds_ramp {quiet} {
+    set kept 0
+    foreach {b1 b2} {16 8 4 2} {
+        set run [dict create]
+        foreach t [list [expr {$kept + $b2}] [expr {$kept + $b1}] [expr {$kept + $b1 + $b2}]] { dict set run $t [dict get $quiet $t] }
+        set kept [ramp_step $kept $b1 $b2 $run]
+    }
+    return $kept
+}
+set same 1; set seen [dict create]
+for {set m 0} {$m < 32768} {incr m} {
+    set q [dict create]
+    for {set i 0} {$i < 15} {incr i} { dict set q [expr {2 * ($i + 1)}] [expr {($m >> $i) & 1}] }
+    set a [serial_ramp $q]
+    if {$a != [rounds_ramp $q]} { set same 0; break }
+    dict set seen $a 1
+}
+check "rounds of three keep the binary search's height, all 32768 outcomes" {$same}
+check "every even height 0..30 is reached" {[dict size $seen] == 16}
+check "monotone: quiet up to 22 keeps 22" {[rounds_ramp [dict create 2 1 4 1 6 1 8 1 10 1 12 1 14 1 16 1 18 1 20 1 22 1 24 0 26 0 28 0 30 0]] == 22}
+
+# --- the decks: ftune lines and pins ---
+set sh [static_head h.spice n.spice /r "cval=3"]
+check "static head: ftv 0 unless given" {[string match "*.param cval=3 ftv=0\n*" $sh]}
+check "static head: ftv as given" {[string match "*.param cval=3 ftv=77\n*" [static_head h.spice n.spice /r "cval=3 ftv=77"]]}
+check "static head: trim bit 7 from ftv" {[string match "*vf7 f7 0 {vdd*bit(ftv,7)}*" $sh]}
+check "static head: trim bit 0 from ftv" {[string match "*vf0 f0 0 {vdd*bit(ftv,0)}*" $sh]}
+check "static deck: ftune pins after rh0" {[string match "*\nxtop rf c5 c4 c3 c2 c1 c0 lo lo lo lo lo f7 f6 f5 f4 f3 f2 f1 f0 lo *" [static_deck h n /r ""]]}
+check "bits deck: ftune pins after h0" {[string match "*\nxtop rf c5 c4 c3 c2 c1 c0 h4 h3 h2 h1 h0 f7 f6 f5 f4 f3 f2 f1 f0 qo *" [bits_deck h n /r 2.44e9 1e-6 ""]]}
+if {[file exists [file join $root build rtl wurx_ctrl.vvp]]} {
+    set co [cosim_deck h n $root [dict create trel 0.45e-6 load 1 code 17 f0 2.44e9 sigma 0 arf 0 ftune_in 130] "" ""]
+    check "cosim: ftune_in 130 on fi7 and fi1" {[string match "*vfi7 fi7 0 {vdd}\nvfi6 fi6 0 0\n*vfi1 fi1 0 {vdd}\nvfi0 fi0 0 0\n*" $co]}
+    check "cosim: ftune_in after rh_in into the controller" {[string first "ain \[clk rst qclk cmp ld ci5 ci4 ci3 ci2 ci1 ci0 ti4 ti3 ti2 ti1 ti0 hi4 hi3 hi2 hi1 hi0 fi7 fi6 fi5 fi4 fi3 fi2 fi1 fi0\]" $co] >= 0}
+    check "cosim: ftune after trim out of the controller" {[string first "\] \[c5 c4 c3 c2 c1 c0 h4 h3 h2 h1 h0 t4 t3 t2 t1 t0 f7 f6 f5 f4 f3 f2 f1 f0 p1 p0 cal " $co] >= 0}
+    check "cosim: ftune pins of the top after rh0" {[string match "*\nxtop rf c5 c4 c3 c2 c1 c0 h4 h3 h2 h1 h0 f7 f6 f5 f4 f3 f2 f1 f0 qo re ki pr cc cal p1 p0 t4 *" $co]}
+    check "cosim: ftune_in 0 unless given" {[string match "*vfi7 fi7 0 0\n*vfi0 fi0 0 0\n*" [cosim_deck h n $root [dict create trel 0.45e-6 load 1 code 17 f0 2.44e9 sigma 0 arf 0] "" ""]]}
+    fails "cosim: ftune_in 256" { cosim_deck h n $root [dict create trel 0.45e-6 load 1 code 17 f0 2.44e9 sigma 0 arf 0 ftune_in 256] "" "" }
+    fails "cosim: ftune_in -1" { cosim_deck h n $root [dict create trel 0.45e-6 load 1 code 17 f0 2.44e9 sigma 0 arf 0 ftune_in -1] "" "" }
+    fails "cosim: ftune_in garbled" { cosim_deck h n $root [dict create trel 0.45e-6 load 1 code 17 f0 2.44e9 sigma 0 arf 0 ftune_in 1x] "" "" }
+} else {
+    incr failed; puts "FAIL cosim deck: build/rtl/wurx_ctrl.vvp is missing (make rtl)"
+}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

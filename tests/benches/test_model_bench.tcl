@@ -173,7 +173,7 @@ fails "zero impedance" { gm_eff {1 0} {0 0} }
 
 # --- params_text ---
 proc good_params {} {
-    set p [dict create f0_hz 2.358e9 c_f 2.23e-12 gm_eff_s 0.0233 en_v 1.33e-9 a1_v 0.0386 kick_v 8.0e-4 \
+    set p [dict create f0_hz 2.358e9 ftune 109 f_step_hz 1.8e6 c_f 2.23e-12 gm_eff_s 0.0233 en_v 1.33e-9 a1_v 0.0386 kick_v 8.0e-4 \
         park_code 18 trip_v 0.038 samp_c0 17 samp_thr_p_v 0.0141 samp_thr_m_v -0.0123 samp_gain 0.945 \
         tap_s {4.7e-10 5.2e-10 5.8e-10 6.4e-10}]
     dict set p g_code_s [lmap c [lrepeat 64 0] { expr {1e-4} }]
@@ -193,15 +193,18 @@ foreach line [split $ptext \n] {
     if {$k eq "tap_s"} { set tcount [llength $v] }
     if {$k eq "ramp_s" && [lindex $v 0] == 31} { set r31 $v }
 }
-check "every name once, ramp_s 32 times" {[dict size $pnames] == 15 && [dict get $pnames ramp_s] == 32 && [lsort [dict values [dict remove $pnames ramp_s]]] eq [lrepeat 14 1]}
-check "46 lines" {$plines == 46}
+check "every name once, ramp_s 32 times" {[dict size $pnames] == 17 && [dict get $pnames ramp_s] == 32 && [lsort [dict values [dict remove $pnames ramp_s]]] eq [lrepeat 16 1]}
+check "48 lines" {$plines == 48}
 check "64 conductances" {$gcount == 64}
 check "4 taps" {$tcount == 4}
 check "ramp line: RH then 41 values" {[llength $r31] == 42 && [lindex $r31 1] == 3.1e-05}
-check "integers stay integers" {[string match "*\npark_code = 18\n*" $ptext] && [string match "*\nsamp_c0 = 17\n*" $ptext]}
+check "integers stay integers" {[string match "*\npark_code = 18\n*" $ptext] && [string match "*\nsamp_c0 = 17\n*" $ptext] && [string match "*\nftune = 109\n*" $ptext]}
+check "the trim's step in Hz" {[string match "*\nf_step_hz = 1800000\n*" $ptext]}
 check "negative value kept" {[string match "*\nsamp_thr_m_v = -0.0123\n*" $ptext]}
 check "names as the contract" {[lsort [dict keys $pnames]] eq [lsort $names]}
 fails "a name missing" { params_text [dict remove [good_params] en_v] }
+fails "ftune missing" { params_text [dict remove [good_params] ftune] }
+fails "f_step_hz missing" { params_text [dict remove [good_params] f_step_hz] }
 fails "an unknown name" { params_text [dict set [good_params] q_tank 10] }
 fails "63 conductances" { params_text [dict set [good_params] g_code_s [lrepeat 63 1e-4]] }
 fails "3 taps" { params_text [dict set [good_params] tap_s {1e-10 2e-10 3e-10}] }
@@ -226,8 +229,14 @@ check "one rising edge through 1 kohm" {[logic_src ki ki 0 {5e-9} {1} 1.8] eq "v
 check "a repeated level adds no edge" {[logic_src t t 1 {1e-9 2e-9} {1 0} 1.62] eq "vt t_s 0 pwl(0 1.62 2e-09 1.62 2.2e-09 0)\nrt t_s t 1k"}
 fails "times and levels differ" { logic_src t t 0 {1e-9 2e-9} {1} 1.8 }
 set deck [rx_deck h.spice n.spice /r "cval=3" {kick ki cmp_clk cc} "" ""]
-check "pins bound in wurx_top's order" {[regexp {\nxtop rf c5 c4 c3 c2 c1 c0 lo lo lo lo lo lo lo ki lo cc lo lo lo lo lo lo lo lo cmp iref vdd 0 wurx_top\n} $deck]}
+check "pins bound in wurx_top's order" {[regexp {\nxtop rf c5 c4 c3 c2 c1 c0 lo lo lo lo lo f7 f6 f5 f4 f3 f2 f1 f0 lo lo ki lo cc lo lo lo lo lo lo lo lo cmp iref vdd 0 wurx_top\n} $deck]}
 fails "no such pin" { rx_deck h.spice n.spice /r "cval=3" {kik ki} "" "" }
+
+# --- gtable_control: the trim search's sweep, or its own about code 0 ---
+set gc [gtable_control 1.8 {2.36091E+09 2.52091E+09}]
+check "the search's sweep kept" {[string match "*\nset fa = 2.36091E+09\nset fb = 2.52091E+09\n*" $gc] && ![string match "*max_at*" $gc]}
+check "its own sweep without one" {[string match "*meas ac fwide max_at zm*" [gtable_control 1.8]]}
+check "every code's trim lines at the deck's ftv: no trim line altered" {![string match "*alter vf*" $gc]}
 
 # --- in ngspice: the kick envelope and the settled amplitude on synthetic tank voltages ---
 set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build tests model_bench]}]
