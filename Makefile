@@ -111,17 +111,18 @@ build/sim.toml: signoff/wurx.toml Makefile
 
 sim: all build/sim.toml
 	signoff sim build/sim.toml wake_reset --corner tt --out build/sim_tt
-	@grep -h -E '^(rx_bits|bit_errors|power_mw|park_code|thr_code|rh_code|trim_code|search_cycles|f0_ghz) =' build/sim_tt/spec/wake_reset/tt/command.log
+	@grep -h -E '^(rx_bits|bit_errors|power_mw|park_code|thr_code|rh_code|trim_code|search_cycles|ftune|f0_ghz|f0_err_mhz) =' build/sim_tt/spec/wake_reset/tt/command.log
 
 sim_ss_hot: all build/sim.toml
 	signoff sim build/sim.toml wake_reset --corner ss_hot --out build/sim_ss_hot
-	@grep -h -E '^(rx_bits|bit_errors|power_mw|park_code|thr_code|rh_code|trim_code|search_cycles|f0_ghz) =' build/sim_ss_hot/spec/wake_reset/ss_hot/command.log
+	@grep -h -E '^(rx_bits|bit_errors|power_mw|park_code|thr_code|rh_code|trim_code|search_cycles|ftune|f0_ghz|f0_err_mhz) =' build/sim_ss_hot/spec/wake_reset/ss_hot/command.log
 
 # Recorded runs outside CI, each in its own folder (build/rec_NAME), one ngspice thread each, on the
 # load path of the wake bench unless said: three mismatch samples at typical (every device drawn),
 # a '1' at -20 dBm (63.2 mV EMF peak), no input at all, a second reset in the middle of the second
-# bit (7.5 us), the bias at zero from reset, and the supply at 1.62 and 1.98 V at 27 C.
-REC := rec_mismatch rec_strong rec_quiet rec_rstmid rec_nobias rec_vlow rec_vhigh
+# bit (7.5 us), the bias at zero from reset, the supply at 1.62 and 1.98 V at 27 C, and the DAC's
+# range with the tank coils at Q 8 (park bench, ss_hot).
+REC := rec_mismatch rec_strong rec_quiet rec_rstmid rec_nobias rec_vlow rec_vhigh rec_q8
 .PHONY: rec $(REC)
 rec: $(REC)
 
@@ -134,6 +135,8 @@ build/rec.toml: signoff/wurx.toml Makefile
 	    echo '[[bench]]'; echo "name = \"$${b%%:*}\""; echo "command = \"tclsh benches/wake.tcl $${b#*:}\""; \
 	    echo 'cell = ["wurx_lna", "wurx_core", "wurx_comp", "wurx_bias"]'; \
 	    echo 'minutes = 240'; done; \
+	  echo '[[bench]]'; echo 'name = "rec_park_q8"'; echo 'command = "tclsh benches/park.tcl qt=8"'; \
+	  echo 'cell = ["wurx_lna", "wurx_core", "wurx_comp", "wurx_bias"]'; echo 'minutes = 60'; \
 	  echo '[[spec]]'; echo 'name = "rx_mismatch"'; echo 'figure = "rec_mm.bit_errors"'; echo 'max = 0'; \
 	  echo 'samples = 3'; echo 'corners = ["tt"]'; echo 'reason = "three mismatch samples of the receiver at typical, outside CI"'; } > $@
 
@@ -141,6 +144,9 @@ rec_mismatch: all build/rec.toml
 	signoff sim build/rec.toml rec_mm --corner tt --samples 3 -j 3 --out build/$@
 rec_strong rec_quiet rec_rstmid rec_nobias: rec_%: all build/rec.toml
 	signoff sim build/rec.toml rec_$* --corner tt --out build/$@
+# The DAC's range at a crossing: the park bench at ss_hot with the tank coils at Q 8 (nominal draw).
+rec_q8: all build/rec.toml
+	signoff sim build/rec.toml rec_park_q8 --corner ss_hot --out build/$@
 rec_vlow: all build/rec.toml
 	signoff sim build/rec.toml rec_load --corner tt --at vdd=1.62 --out build/$@
 rec_vhigh: all build/rec.toml

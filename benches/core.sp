@@ -98,8 +98,8 @@ let y = 1/(v(tp) - v(tn))
 let bse = 2*imag(y)
 let zm = abs(v(tp) - v(tn))
 meas ac fw max_at zm
-let wl = fw - 10e6
-let wh = fw + 10e6
+let wl = fw - 40e6
+let wh = fw + 40e6
 set wl = "$&wl"
 set wh = "$&wh"
 meas ac fpk when bse=0 cross=1 from=$wl to=$wh
@@ -159,8 +159,8 @@ let y = 1/(v(tp) - v(tn))
 let bse = 2*imag(y)
 let zm = abs(v(tp) - v(tn))
 meas ac fw max_at zm
-let wl = fw - 10e6
-let wh = fw + 10e6
+let wl = fw - 40e6
+let wh = fw + 40e6
 set wl = "$&wl"
 set wh = "$&wh"
 meas ac fpk when bse=0 cross=1 from=$wl to=$wh

@@ -53,7 +53,8 @@ proc envelope_control {f0 ft codes tmax {plotdir ""}} {
     set te [expr {100e-9 + 5.0 / $f0}]
     # with a plot folder (a design run for the datasheet's curve): each code's |v(tp,tn) - DC| there
     set wr [expr {$plotdir ne "" ? "\n  wrdata $plotdir/envelope_\$c ve" : ""}]
-    return ".control
+    return ".options klu
+.control
 alterparam ftv = $ft
 alterparam frf = $f0
 alterparam arf = 63e-6
@@ -80,7 +81,10 @@ proc main {args} {
     set h $env(SIGNOFF_HEADER); set n $env(SIGNOFF_NETLIST)
     # `plot`: a design run that also writes the two envelopes for the datasheet (Makefile: doc/envelope.png)
     set plot ""
-    if {$args eq {plot}} { set plot $dir } elseif {$args ne {}} { error "park: unknown argument $args" }
+    # `qt=Q`: a crossing run outside CI with the tank coils' Q at Q (static decks only)
+    foreach a $args {
+        if {$a eq {plot}} { set plot $dir } elseif {[regexp {^qt=(.+)$} $a - q]} { set ::rx_qt $q } else { error "park: unknown argument $a" }
+    }
     # 1. the frequency trim and the admittance bracketing, with the DAC's headroom
     set tu [tune $dir $h $n $root $vdd 1]
     set g [dict get $tu g]

@@ -129,6 +129,14 @@ vf1 f1 0 {vdd*bit(ftv,1)}
 vf0 f0 0 {vdd*bit(ftv,0)}"
 }
 
+# The tank coils' Q for a crossing run outside CI (wurx_top's qt, 10 unless a bench sets rx_qt).
+set rx_qt ""
+proc coil_q {} {
+    if {$::rx_qt eq ""} { return "" }
+    if {![string is double -strict $::rx_qt] || $::rx_qt <= 0} { error "rx_lib: coil Q $::rx_qt is not a positive number" }
+    return " qt=$::rx_qt"
+}
+
 # The whole receiver with its logic lines held by bench levels: code from cval, ftune from ftv, the
 # rest low.
 # RF: a 50 ohm source at the RF pin, arf (EMF peak) for five cycles of frf from t0; vrf is the
@@ -140,7 +148,7 @@ vlo lo 0 0
 vrf rfa 0 $rfsrc
 brf rfs rfa v = (time > t0 && time < t0 + 5/frf) ? arf*sin(2*3.14159265*frf*(time - t0)) : 0
 rrf rfs rf 50
-xtop rf c5 c4 c3 c2 c1 c0 lo lo lo lo lo f7 f6 f5 f4 f3 f2 f1 f0 lo lo lo lo lo lo lo lo lo lo lo lo lo cmp iref vdd 0 wurx_top
+xtop rf c5 c4 c3 c2 c1 c0 lo lo lo lo lo f7 f6 f5 f4 f3 f2 f1 f0 lo lo lo lo lo lo lo lo lo lo lo lo lo cmp iref vdd 0 wurx_top[coil_q]
 ccmp cmp 0 5f
 iac xtop.tn xtop.tp dc 0 ac 1
 $control
@@ -157,7 +165,8 @@ $control
 # a $variable of the control block): an operating point and an AC run then take 0.14 s on the
 # receiver, against 0.37 s with alterparam and reset (which re-reads the netlist). vd is the
 # differential tank voltage for a unit differential test current.
-# wide: 2.0-3.0 GHz on a 5 MHz grid, the crossing taken within 10 MHz of the |Z| peak (the bank
+# wide: 2.0-3.0 GHz on a 5 MHz grid, the crossing taken within 40 MHz of the |Z| peak (a lossy
+# tank's |Z| peak lies more than 10 MHz from its susceptance's zero: coil Q 8 at ss_hot; the bank
 # moves the resonance by ~400 MHz over its codes); otherwise $fa to $fb on a 1 MHz grid.
 proc tune_ac {vd vdd ft code wide} {
     set out ""
@@ -172,8 +181,8 @@ let y = 1/($vd)
 let bse = 2*imag(y)
 let zm = abs($vd)
 meas ac fw max_at zm
-let wl = fw - 10e6
-let wh = fw + 10e6
+let wl = fw - 40e6
+let wh = fw + 40e6
 set wl = \"\$&wl\"
 set wh = \"\$&wh\"
 meas ac fpk when bse=0 cross=1 from=\$wl to=\$wh
@@ -528,6 +537,8 @@ rrf rfa rf 50
 xtop rf c5 c4 c3 c2 c1 c0 h4 h3 h2 h1 h0 f7 f6 f5 f4 f3 f2 f1 f0 qo re lo pr cc lo lo lo lo lo lo lo lo cmp iref vdd 0 wurx_top
 * next-stage load: the controller's input, est.
 ccmp cmp 0 5f
+* KLU: the same waveforms as the default solver to four digits, about 20 % less CPU a transient
+.options klu
 $control
 .end
 "
@@ -605,6 +616,8 @@ aout \[[join $outsd]\] \[[join $outs]\] dacb
 .model ctl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 .option xtrtol=7
+* KLU: the same waveforms as the default solver to four digits, about 20 % less CPU a transient
+.options klu
 $noise
 vcar car 0 sin(0 1 $f0)
 agb \[gate\] \[gatea\] gbridge

@@ -105,7 +105,8 @@ proc code_of {volts vdd} {
 # of the ringing that follows a five-cycle burst. Prints "ring T1 T41".
 proc ring_control {code ft f0 tmax} {
     set te [expr {100e-9 + 5.0 / $f0}]
-    return ".control
+    return ".options klu
+.control
 alterparam cval = $code
 alterparam ftv = $ft
 alterparam frf = $f0

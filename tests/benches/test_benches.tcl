@@ -324,5 +324,17 @@ if {[file exists [file join $root build rtl wurx_ctrl.vvp]]} {
     incr failed; puts "FAIL cosim deck: build/rtl/wurx_ctrl.vvp is missing (make rtl)"
 }
 
+# the tank coils' Q of a crossing run: none by default, a number into the instance, a garbled one fails
+set rx_qt ""
+check "coil Q: none by default" {[coil_q] eq ""}
+set rx_qt 8
+check "coil Q 8 reaches wurx_top" {[coil_q] eq " qt=8"}
+check "coil Q 8 in the static deck's instance" {[regexp {wurx_top qt=8\n} [static_deck h n r ".end"]]}
+set rx_qt 8x
+fails "coil Q garbled" {coil_q}
+set rx_qt -2
+fails "coil Q negative" {coil_q}
+set rx_qt ""
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

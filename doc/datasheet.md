@@ -27,6 +27,7 @@ run them; the circuits are C7's).
 | rfin | in | RF pin, 50 ohm; the off-chip gate coil Lg (9 nH, Q 30) is part of the match |
 | code5..code0 | in | quench DAC code, 32 uA a step (from the controller) |
 | rh4..rh0 | in | ramp height, 0 to 31 (from the controller) |
+| ftune7..ftune0 | in | the tank's frequency trim, 0 (highest frequency) to 255, about 1.6 to 2.2 MHz a code at 2.44 GHz (from the controller, which holds ftune_in) |
 | q_off | in | 1: the DAC's current steered away from the tail (quench) |
 | ramp_en | in | 1: the ramp runs; 0: the ramp is held at its start level |
 | kick | in | step that seeds the tank at each search trial (0.7 to 0.9 mV a node, model bench, C7) |
@@ -49,7 +50,8 @@ run them; the circuits are C7's).
 | cmp | in | from wurx_top |
 | load | in | sampled at reset release: 1 restores a stored calibration instead of searching |
 | code_in[5:0], trim_in[4:0], rh_in[4:0] | in | the stored calibration: park code, the sampler's flip code, ramp height |
-| code, rh, trim, ph, cal, q_off, ramp_en, kick, pk_rst, cmp_clk | out | to wurx_top |
+| ftune_in[7:0] | in | the tank's frequency trim, a factory trim (see Frequency trim); taken at every reset release, load high or low |
+| code, rh, trim, ftune, ph, cal, q_off, ramp_en, kick, pk_rst, cmp_clk | out | to wurx_top (ftune is 0 while reset is low) |
 | data | out | the received bit, updated at each bit edge |
 | valid | out | high for one CLK5 cycle with each received bit |
 | cal_done | out | calibration finished (with or without cal_err) |
@@ -76,6 +78,49 @@ oscillation at the parked code (Q-enhanced: the input tone builds up, the select
 here); in slots 3 and 4 the ramp adds current and the tank regenerates; the comparator strobes
 100 ns before the next quench, so that strobe and reset never share an edge. The bit sent in
 slot k of QCLK's period is on `data` from the next bit edge on.
+
+## Frequency trim
+
+The tank carries an 8-bit binary bank of MIM capacitors (wurx_ftune), switched across tp and tn by
+NMOS: ftune = 0 is the highest resonance, 255 the lowest. The fixed capacitors put the
+high-capacitance corner (ss, 85 C) above 2.44 GHz with the bank off, and the full bank brings the
+low-capacitance corner (ff, -40 C) below it, with about 30 codes to spare at each end. ftune is a
+factory trim: the controller takes ftune_in at every reset release and holds it; it does not search
+it. A frequency calibration against CLK5 (2440 MHz = 488 x 5 MHz) and tuning to other channels are
+later work.
+
+Finding ftune on a chip with nothing but its pins:
+1. Apply a 2.44 GHz tone at -65 dBm to the RF pin, sending 1011 at 1 Mb/s (OOK, aligned to QCLK).
+2. For each ftune_in in a window of codes (start from the typical 120 and widen by 24 either way):
+   reset with the RF pin quiet (load low), wait for cal_done, then read the bits.
+3. The codes that read every bit right form one run; store the middle of it as ftune_in, with the
+   rest of the calibration.
+
+On the model at tt (`make rec_ftune`, the typical parameter file tests/cases/model_params_tt.txt,
+its resonance put at 2.44 GHz at code 150): the window 126 to 174 reads 1011 four times at codes
+147 to 153 and the procedure keeps 150, the code that the file tunes to the channel; a code off that
+run misses the '1's. The run of good codes is about +-4 MHz wide on the model; a run of transistor
+receptions is about 25 minutes a code, so the procedure is shown on the model.
+
+Per corner (extracted core, whole receiver, AC at the park; park bench, design runs on this cut's
+core at the nominal draw, 2026-12-22; bank alone for its loss, schematic leaf):
+
+| corner | ftune | f0 at the park (GHz) | threshold code | step at 2.44 GHz (MHz) | parked bandwidth, one LSB / 2 pi C (MHz) | loss of a tone half a step off (dB) | bank's loss (uS a node): all / off junctions only |
+|---|---|---|---|---|---|---|---|
+| tt | 119 | 2.4398 | 19 | 1.65 | 9.4 | 0.13 | 174 / 12 |
+| ss_hot | 30 | 2.4399 | 38 | 2.18 | 5.3 | 0.68 | 95 / 16 |
+
+The loss half a step off is 10 log10(1 + (step / bandwidth)^2), the worst case of a tank parked a
+whole LSB below its threshold; a tank parked closer to it has a narrower bandwidth and loses more.
+The table over corners (below) gives ftune, the distance of the resonance from 2.44 GHz and the
+step at all four corners from the CI run.
+
+Temperature. At tt with ftune fixed at 120 (AC at the park, design runs on the extracted core, the
+park following the threshold): f0 = 2.4449 GHz at -40 C, 2.4388 at 27 C and 2.4320 at 85 C, a drift
+of about -0.10 MHz a degree (-0.09 below 27 C, -0.12 above). Half a step (0.8 MHz at tt) is about
+7 C, so the trim that puts the tank on 2.44 GHz at one temperature holds it within half a step over
+about 7 C either way: find ftune again (or step it one code down for each 16 C of warming) after a
+change of 7 C. The threshold's rule below (calibrate from reset after 4 C) is the tighter of the two.
 
 ## Calibration
 
@@ -150,9 +195,10 @@ The controller (ctrl_flow, C7): worst slack 0.643 ns at the slow corner (ss_n40C
 violations, 1 103 cells; its self-checking bench around the model (ctrl_tb): 0 failures, 0 unknown
 outputs after reset, 146 cycles at worst from reset to cal_done.
 
-The receiver listens at its tank's resonance, which lies outside 2.40 to 2.48 GHz at every corner
-with this cut (no frequency trim yet): the benches and the model put the tone there. The
-sensitivity to a 2.44 GHz tone is the row sens_244_dbm.
+With the frequency trim every bench tunes the tank to 2.44 GHz by AC at its corner and sample
+(the code nearest 2.44 GHz); the transient's tone then goes where the transient's tank rings (the
+37 ps trapezoidal step rings an LC about 2.5 % low). The sensitivity to a 2.44 GHz tone is the row
+sens_244_dbm.
 
 ## Curves
 

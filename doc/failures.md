@@ -421,6 +421,25 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   (benches/rx_lib.tcl: vcm_nodeset; core.sp, limit.sp, s11.sp); ngspice ignores it on the
   schematic, where the node has another name.
 
+- **The trim's MIMs each on their own bottom plate.** Failed: the kit's capm.2b/2b_a and Magic's
+  capm.11 (bottom plates of different MIMs 1.2 um apart unless the gap is met3), with a met3 spine
+  joining the plates. Fix: one met3 sheet a node under all its bank capacitors, the top-plate via
+  islands 1.4 um from the MIMs.
+- **The pair's vss port moved onto the kick lead.** Failed: LVS, kick shorted to vss, when the
+  pair cell narrowed with its smaller tank MIMs. Cause: the port's place followed the cell's edge.
+  Fix: the ports are placed from the pair's axis, and the cell is placed so that its axis stays
+  over MON (x 41.5) whatever the MIM side.
+- **via2 on 0.3 um met3 lines.** Failed: m3.4 and via2.5 (enclosure), and centred pads broke the
+  met3 spacing to the neighbouring line of the trim's gate columns. Fix: pads pushed 0.05 um toward
+  the side with no neighbour, and 0.7 um between stair levels.
+- **The trim's code ended at the top of its range on the extracted core.** Seen: with the fixed
+  MIMs at 26.35 um (sized on the old extraction with the bank as schematic) the code nearest
+  2.44 GHz in the whole receiver was 4 at ss_hot and 199 at ff_cold, and the core bench (the core
+  with its coils, no LNA or sampler) needed 251 at ff_cold. Cause: the drawn bank's top plates
+  carry 38 fF a node of fringe to their bottom-plate sheet, which adds to the bank-off
+  capacitance, and the smaller MIMs cut the pair cell's own wiring. Fix: fixed MIMs at 25.7 um,
+  which centres the code: 32 at ss_hot, 120 at tt, 228 at ff_cold (AC, whole receiver).
+
 ## Recorded runs (outside CI, schematic + RTL; doc/recorded_runs.md)
 
 - **The ramp's start level has memory, so a bit's regeneration depends on the bits before it.**
@@ -519,3 +538,25 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   cycles at the four corners (model bench), but the growth from the kick to d takes longer than
   planned, which widens the low dead zone (design review S3; a driver inverter in the core, e3, is
   later work).
+
+## Frequency trim and the benches on the channel (wurx_ftune; park, wake, model and core benches)
+
+- **The trim search did not settle.** Seen: park bench at tt (design run): ftune 108 gave the
+  threshold at code 18 with G = -0.01 uS, so the park at 17, where 109 was nearer 2.44 GHz (0.89
+  against 0.91 MHz); 109 gave G(18) = +6.7 uS, so the park at 18, where 108 was nearer. Cause: the
+  bank's loss moves the threshold by a code when a code's G is near zero, and a code of park moves
+  the resonance about 0.16 MHz, as much as the two candidates differ. Fix: when a pick returns to
+  the previous round's (or after three rounds), the round whose resonance at its own park is
+  nearest is kept.
+- **ngspice printed resonances to six digits.** Seen: `echo` gives 10 kHz at 2.44 GHz, so the
+  bench's check of its pick failed on near ties. Fix: the lines carry the resonance less 2.44 GHz.
+- **The model's G table and the trim search used different sweeps.** Seen: at a code within
+  0.1 uS of G = 0 the two disagreed on the threshold, and the model parked one code above the park
+  that the trim was chosen at. Fix: the model's G table uses the search's own sweep.
+- **The LSB step is larger than the bank's mean step.** Seen: bank alone (AC at 2.44 GHz,
+  schematic): the LSB changes the tank by 3.1 fF a node at tt and 4.0 fF at ss_hot, against a mean
+  of 2.6 fF a code over the 255 codes; the step at 2.44 GHz is 1.8 MHz at tt and 2.4 MHz at
+  ss_hot, not the 1.4 MHz that range over codes gave. Cause: the kit's MIM edge bias (0.15 um tt,
+  0.245 um ss) adds relatively most to the smallest capacitor, and the bits were made binary for no
+  edge bias so that no code leaves a gap. Kept: the largest step stays under half the parked tank's
+  widest bandwidth at ss_hot, and the row f0_on_channel holds the error to half of it.

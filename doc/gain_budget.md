@@ -115,3 +115,36 @@ a_pred over a_d). Past the threshold the pair's limit cycle is A = A1 sqrt(dG / 
 A1 stays near 40 mV against the 80 mV aimed at: doubling it needs about twice the pair's overdrive,
 which raises the critical current to about 3 mA at ss_hot, past the DAC's 2.02 mA full scale
 (limit bench and a hand estimate). It is listed in signoff/pending (a1_dead_zone).
+
+## The frequency trim: its step, its loss and the DAC's headroom
+
+The tank is tuned to 2.44 GHz by wurx_ftune (an 8-bit binary bank of MIMs on tp and tn, switched
+by NMOS). Its loss is part of the tank's, and so of every threshold. The bank alone across tp-tn
+(AC at 2.44 GHz, schematic leaf, design runs of 2026-12-22), per node:
+
+| corner | code for 2.44 GHz (extracted core, whole receiver) | bank's conductance at that code | with every bit off (the off switches' junctions) | the on switches' share | bank's capacitance at that code |
+|---|---|---|---|---|---|
+| tt | 120 | 174 uS | 12 uS | 162 uS | 418 fF |
+| ss_hot | 32 | 95 uS | 16 uS | 79 uS | 218 fF |
+| ss_cold | 41 | 91 uS | 15 uS | 76 uS | 242 fF |
+| ff_cold | 228 | 170 uS | 8 uS | 162 uS | 602 fF |
+
+(The on switches' share is the difference of the two columns before it, since an on bit's MIM
+hides its switch's junction.) Against the tank's own loss with the pair off (G(0): about 3.5 mS at
+tt, 4.7 mS at ss_hot) the bank adds 2 to 5 %. At ss_hot the bank runs mostly off, where the DAC is
+shortest.
+
+DAC headroom on tank loss, -G(63)/G(0) at the trimmed code (each G at its own resonance; AC on the
+extracted core, whole receiver): 0.26 to 0.28 at ss_hot over six mismatch samples and 0.92 to 0.96
+at tt (park bench, design runs on this cut's core); the CI run's figures are in the datasheet. With
+the tank at 2.44 GHz instead of 2.225 GHz, the coils' parallel loss (Rs / (omega L)^2) is about
+17 % lower at ss_hot, which gives back more than the bank takes: the thresholds at ss_hot fell from
+51-53 to 37-39. With the tank coils at Q 8 instead of 10 at ss_hot (AC design run, ftune 32, a
+crossing) G(63) is still negative (-138 uS a node against G(0) = 5.82 mS): the DAC still finds a
+threshold, near code 60, with about 2 % to spare; `make rec_q8` records it with the park bench.
+
+Step and bandwidth. One LSB of the bank moves the tank by 3.1 fF a node at tt, 4.0 fF at ss_hot,
+2.3 fF at ff_cold: a step at 2.44 GHz of 1.65 MHz at tt and 2.18 MHz at ss_hot on the extracted core
+(park bench's f_step_mhz). The parked tank's widest bandwidth (one LSB of G_net over 2 pi C) is
+about 9.4 MHz at tt (LSB 124 uS) and 5.3 MHz at ss_hot (LSB 68 uS), so a tone half a step off loses
+at most 0.13 dB at tt and 0.68 dB at ss_hot.
