@@ -6,7 +6,9 @@
 # model's run harness (benches/model_run.sv around model/wurx_model.sv and rtl/wurx_ctrl.sv) is
 # compiled and run in Icarus on that file, and its figures are printed. Nothing is read from another
 # run. Where the tank is concerned the circuit is the whole receiver (wurx_top, the extracted core)
-# with one netlist; the sampler and the bit path's comparator are simulated alone where said.
+# with one netlist; the sampler and the bit path's comparator are simulated alone where said. The
+# receiver's transients take rx_lib.tcl's tran_options (KLU, abstol 100 pA); its AC and .noise runs
+# keep ngspice's defaults.
 #  0. AC, logic lines held (rx_lib.tcl: tune, as in the park bench): the frequency trim ftune, the
 #     trim code whose resonance at the park lies nearest 2.44 GHz, and its step there (f_step_hz:
 #     the larger gap to the neighbouring trim codes' resonances). Every later run is at that ftune,
@@ -815,10 +817,10 @@ proc main {args} {
 * bench capacitor across the tank: holds its differential mode still (no DC, no common-mode current)
 cdm xtop.tp xtop.tn 1u"
     set rpins [dict create rh4 h4 rh3 h3 rh2 h2 rh1 h1 rh0 h0 ramp_en re]
-    set hr [run_start $dir model_ramp [rx_deck $h $n $root "cval=$park ftv=$ft" $rpins $ramp_lines [ramp_control $vdd $tr]]]
+    set hr [run_start $dir model_ramp [rx_deck $h $n $root "cval=$park ftv=$ft" $rpins "$ramp_lines\n[tran_options]" [ramp_control $vdd $tr]]]
     if {[catch {
         set kick [logic_src ki ki 0 [list [expr {$tk - 0.1e-9}]] {1} $vdd]
-        set ptext [run_deck $dir model_park [rx_deck $h $n $root "cval=$park ftv=$ft" {kick ki} $kick [park_control $f0 $tk $tmax]]]
+        set ptext [run_deck $dir model_park [rx_deck $h $n $root "cval=$park ftv=$ft" {kick ki} "$kick\n[tran_options]" [park_control $f0 $tk $tmax]]]
         set zd [tagged1 $ptext zdiff 2]
         set gm [gm_eff [tagged1 $ptext vdrf 2] $zd]
         set en [lindex [tagged1 $ptext innoise 1] 0]
@@ -828,7 +830,7 @@ cdm xtop.tp xtop.tn 1u"
         lassign [fit_envelope $kenv $tk] rate kick_v
         lassign [a1_code $gt $thr $lsb $cf 100e-9] ca tau
         set tend [expr {$tk + 9 * $tau}]
-        set atext [run_deck $dir model_a1 [rx_deck $h $n $root "cval=$ca ftv=$ft" {kick ki} $kick [a1_control $tend $tau $tmax]]]
+        set atext [run_deck $dir model_a1 [rx_deck $h $n $root "cval=$ca ftv=$ft" {kick ki} "$kick\n[tran_options]" [a1_control $tend $tau $tmax]]]
         lassign [tagged1 $atext a1amp 4] mxl mnl mxp mnp
         set dga [expr {-[gval $gt $ca] / $lsb}]
         set a1 [a1_from [expr {($mxl - $mnl) / 4}] [expr {($mxp - $mnp) / 4}] $dga]
@@ -837,7 +839,7 @@ cdm xtop.tp xtop.tn 1u"
 
     # 5: the detector at held amplitudes beside the comparator's DC trip
     lassign [trip_parts $f0 $trip_levels $vdd] tlines tctl
-    set ht [run_start $dir model_trip [rx_deck $h $n $root "cval=0 ftv=$ft" {cmp_clk cc} $tlines $tctl]]
+    set ht [run_start $dir model_trip [rx_deck $h $n $root "cval=0 ftv=$ft" {cmp_clk cc} "$tlines\n[tran_options]" $tctl]]
     if {[catch {
         set ctrip [inside [lindex [tagged1 [run_deck $dir model_comp [comp_deck $h $n $vrefq $vdd]] cmptrip 1] 0] 0.02 "the comparator's trip"]
     } err]} { fail_after $ht $err }

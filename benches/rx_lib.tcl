@@ -138,17 +138,20 @@ proc coil_q {} {
 }
 
 # The whole receiver with its logic lines held by bench levels: code from cval, ftune from ftv, the
-# rest low.
+# rest low; the comparator's clock (cmp_clk) and cal have level sources of their own, vcs and vcl
+# (0 V), which a control block may alter to hold the sampler in either state of a trial's strobe.
 # RF: a 50 ohm source at the RF pin, arf (EMF peak) for five cycles of frf from t0; vrf is the
 # input of .noise (and may carry a source of its own, rfsrc). iac is a differential test current into the tank for the admittance (AC only).
 proc static_deck {header netlist root control {rfsrc "dc 0"}} {
     return "* wurx receiver held static
 [static_head $header $netlist $root "cval=0 arf=0 frf=2.44e9 t0=100n"]
 vlo lo 0 0
+vcs cs 0 0
+vcl cl 0 0
 vrf rfa 0 $rfsrc
 brf rfs rfa v = (time > t0 && time < t0 + 5/frf) ? arf*sin(2*3.14159265*frf*(time - t0)) : 0
 rrf rfs rf 50
-xtop rf c5 c4 c3 c2 c1 c0 lo lo lo lo lo f7 f6 f5 f4 f3 f2 f1 f0 lo lo lo lo lo lo lo lo lo lo lo lo lo cmp iref vdd 0 wurx_top[coil_q]
+xtop rf c5 c4 c3 c2 c1 c0 lo lo lo lo lo f7 f6 f5 f4 f3 f2 f1 f0 lo lo lo lo cs cl lo lo lo lo lo lo lo cmp iref vdd 0 wurx_top[coil_q]
 ccmp cmp 0 5f
 iac xtop.tn xtop.tp dc 0 ac 1
 $control
@@ -509,6 +512,15 @@ proc tune {dir header netlist root vdd {headroom 0}} {
     return [tune_read [run_ngspice $dir tune_ac [static_deck $header $netlist $root $ctl]]]
 }
 
+# The transient decks' solver options. KLU: the same waveforms as the default solver to four
+# digits, about 20 % less CPU a transient. abstol 100 pA (default 1 pA), far below the tank's
+# currents at the detection level (~100 nA): a received bit's amplitude the same to five digits
+# and 12 % fewer Newton iterations (tt, one bit at code 18, design run). AC and .noise keep the
+# defaults: there abstol moved the operating point and G at the threshold by 0.5 uS a node.
+proc tran_options {} {
+    return ".options klu abstol=1e-10"
+}
+
 # The receiver with its logic lines driven by bench sources for one received bit from t = 0, as the
 # controller's per-bit sequence drives them: slot 0 (0-200 ns) quench and pk_rst, slots 1-2
 # Q-enhanced at the code, ramp_en from 600 ns, the strobe at 900 ns, next quench at 1 us. The
@@ -537,8 +549,7 @@ rrf rfa rf 50
 xtop rf c5 c4 c3 c2 c1 c0 h4 h3 h2 h1 h0 f7 f6 f5 f4 f3 f2 f1 f0 qo re lo pr cc lo lo lo lo lo lo lo lo cmp iref vdd 0 wurx_top
 * next-stage load: the controller's input, est.
 ccmp cmp 0 5f
-* KLU: the same waveforms as the default solver to four digits, about 20 % less CPU a transient
-.options klu
+[tran_options]
 $control
 .end
 "
@@ -616,8 +627,7 @@ aout \[[join $outsd]\] \[[join $outs]\] dacb
 .model ctl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 .option xtrtol=7
-* KLU: the same waveforms as the default solver to four digits, about 20 % less CPU a transient
-.options klu
+[tran_options]
 $noise
 vcar car 0 sin(0 1 $f0)
 agb \[gate\] \[gatea\] gbridge

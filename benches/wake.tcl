@@ -6,9 +6,16 @@
 # Every ngspice start holds the same receiver netlist. What the controller loads (code, trim, ramp
 # height, ftune) comes from this bench's own runs at this corner, steps 1, 4 and 5:
 #  1. AC with the receiver held static (rx_lib.tcl: tune, as in the park bench): the frequency trim
-#     ftune and the tank's conductance by code at it; the park P is one code below the lowest code
-#     with G < 0, and ftune the trim code whose resonance at P lies nearest 2.44 GHz. Every later
-#     step runs at that ftune.
+#     ftune and the tank's conductance by code at it; the static threshold is the lowest code
+#     with G < 0, and ftune the trim code whose resonance at the park lies nearest 2.44 GHz. Every
+#     later step runs at that ftune.
+#  1b. The park that the controller's trials find (strobe_park): a trial strobes the sampler at
+#     5 MHz, half of each period with cmp_clk high, and with cal high the sampler's track-and-hold
+#     loads the tank only in one of the two states (tt: 120 uS a node more loss, and the resonance
+#     21 MHz lower, with cmp_clk low). AC at the three codes below the static threshold and at it, in each state:
+#     the envelope follows the mean of the two conductances over a strobe period, so the trial
+#     threshold is the lowest code whose mean G < 0, and P is one code below it (static park bench:
+#     the threshold with cmp_clk held low). Steps 2 to 6 run at this P.
 #  2. .noise at P: the input-referred noise density at the resonance, as an EMF at the RF pin
 #     (the 50 ohm source's own noise included).
 #  3. A 250 ns transient at P with the same time-step limit (37 ps, 11 points an RF period; one that
@@ -45,12 +52,12 @@
 # A bit is read from data 100 ns after the bit's end (valid high in slot 0 of the next bit).
 # A calibration that does not end inside the run leaves no pattern to read: the bench then fails.
 # Figures: bit_errors, rx_bits, power_mw (mean supply power over the four bits, controller logic not
-# counted: it is RTL), park_code, thr_code, rh_code, trim_code, cal_err, cal_cycles (CLK5 cycles
+# counted: it is RTL), park_code, thr_code (static), thr_strobed_code (step 1b), rh_code, trim_code, cal_err, cal_cycles (CLK5 cycles
 # from reset release to cal_done; search_cycles from reset), trip_one_up, trip_at_park, retests (kicks
 # of the load's retests), held_code (the code at the run's end), rh_kept, rh_loaded, ramp_trial_N (mV),
 # ftune (step 1's), ftune_code (the controller's ftune lines at the pattern's start), f0_ghz (AC, at
-# P with ftune), f0_err_mhz (|f0 - 2.44 GHz|), f_step_mhz (the larger gap to the neighbouring trim
-# codes' resonances at P), f0_tran_ghz, noise_nv (nV/sqrt(Hz)), unknown_lines (controller lines left
+# the static park with ftune), f0_err_mhz (|f0 - 2.44 GHz|), f_step_mhz (the larger gap to the
+# neighbouring trim codes' resonances there), f0_tran_ghz, noise_nv (nV/sqrt(Hz)), unknown_lines (controller lines left
 # unknown for 1 ns or more), cal_done_edges.
 
 source [file join [file dirname [info script]] rx_lib.tcl]
@@ -105,7 +112,7 @@ proc code_of {volts vdd} {
 # of the ringing that follows a five-cycle burst. Prints "ring T1 T41".
 proc ring_control {code ft f0 tmax} {
     set te [expr {100e-9 + 5.0 / $f0}]
-    return ".options klu
+    return "[tran_options]
 .control
 alterparam cval = $code
 alterparam ftv = $ft
@@ -121,6 +128,58 @@ meas tran t1 when vz=0 rise=1 td=[expr {$te + 10e-9}]
 meas tran t41 when vz=0 rise=41 td=[expr {$te + 10e-9}]
 echo ring \$&t1 \$&t41
 .endc"
+}
+
+# Step 1b: AC at trim code ft and the DAC codes codes, with cal high (the sampler judges, as in a
+# trial) and cmp_clk low (state 0; with cal low as well, the static benches' levels) and high
+# (state 1); prints "gstrobe STATE CODE F G" with G (2 Re 1/Z a node) at
+# the resonance F, found on a 1 MHz grid within 80 MHz of f0.
+proc strobe_control {ft codes f0 vdd} {
+    set out ".control\nalter vcl dc = $vdd\n"
+    for {set k 7} {$k >= 0} {incr k -1} {
+        append out "alter vf$k dc = [expr {($ft >> $k) & 1 ? $vdd : 0}]\n"
+    }
+    foreach st {0 1} {
+        append out "alter vcs dc = [expr {$st ? $vdd : 0}]\n"
+        foreach c $codes {
+            for {set k 5} {$k >= 0} {incr k -1} {
+                append out "alter vc$k dc = [expr {($c >> $k) & 1 ? $vdd : 0}]\n"
+            }
+            append out "ac lin 161 [expr {$f0 - 80e6}] [expr {$f0 + 80e6}]
+let y = 1/(v(xtop.tp) - v(xtop.tn))
+let gse = 2*real(y)
+let bse = 2*imag(y)
+meas ac fpk when bse=0 cross=1
+meas ac gpk find gse at=fpk
+echo gstrobe $st $c \$&fpk \$&gpk
+destroy all
+"
+        }
+    }
+    return "$out.endc"
+}
+
+# The trial threshold from gstrobe lines: the lowest of codes whose mean conductance over the two
+# strobe states is negative; returns {park thr}, park = thr - 1. Every code must have one line in
+# each state; none negative, or the lowest code of codes already negative (the strobed threshold
+# may lie further down), fails.
+proc strobe_park {text codes} {
+    set g [dict create]
+    foreach l [rx_tagged $text gstrobe 4] {
+        lassign $l st c f gv
+        if {$st ni {0 1} || ![string is integer -strict $c] || $c ni $codes} { error "wake: unreadable strobe line: $l" }
+        if {[dict exists $g $c $st]} { error "wake: code $c state $st twice" }
+        dict set g $c $st $gv
+    }
+    set codes [lsort -integer $codes]
+    foreach c $codes {
+        if {![dict exists $g $c 0] || ![dict exists $g $c 1]} { error "wake: code $c lacks a strobe state" }
+        if {([dict get $g $c 0] + [dict get $g $c 1]) / 2.0 < 0} {
+            if {$c == [lindex $codes 0] && $c > 0} { error "wake: code $c, the lowest run, already regenerates over a strobe period" }
+            return [list [expr {$c > 0 ? $c - 1 : 0}] $c]
+        }
+    }
+    error "wake: no code of $codes regenerates over a strobe period"
 }
 
 # The pattern generator: cal_done shifted by QCLK; 1011 is s1.!s2 + s3.!s5. The run stops 150 ns
@@ -332,8 +391,11 @@ proc main {args} {
     set thr [dict get $tu thr]
     set ftune [dict get $tu ft]
     if {$thr == 0 || $thr == 64} { error "wake: threshold code $thr leaves no park in the DAC's range" }
-    set park [expr {$thr - 1}]
     set f0 [dict get $tu f0]
+    # 1b. the park that the controller's strobed trials find
+    set scodes {}
+    for {set c [expr {max(0, $thr - 3)}]} {$c <= $thr} {incr c} { lappend scodes $c }
+    lassign [strobe_park [run_ngspice $dir wake_strobe [static_deck $h $n $root [strobe_control $ftune $scodes $f0 $vdd]]] $scodes] park sthr
     # 2. input-referred noise at the resonance, at that code
     set fa [expr {$f0 - 1e6}]; set fb [expr {$f0 + 1e6}]
     set nc ".control
@@ -351,6 +413,7 @@ echo innoise \$&en
     # 3. the resonance as the transient sees it
     set ft [ring_frequency [run_ngspice $dir wake_ring [static_deck $h $n $root [ring_control $park $ftune $f0 $tmax]]]]
     puts "thr_code = $thr"
+    puts "thr_strobed_code = $sthr"
     puts "ftune = $ftune"
     puts "f0_ghz = [format %.4f [expr {$f0 / 1e9}]]"
     puts "f0_err_mhz = [format %.3f [expr {abs($f0 - $f_target) / 1e6}]]"

@@ -56,6 +56,7 @@ row "resonance's distance from 2.44 GHz, worst of 6 samples (MHz; limit <= 1.2)"
 row "trim step at 2.44 GHz, widest of 6 samples (MHz)" %.2f extracted park {{spec c} {lindex [samples $spec park $c f_step_mhz] end}}
 row "DAC headroom on tank loss, -G(63)/G(0), worst of 6 samples (limit >= 0.2)" %.3f extracted park {{spec c} {lindex [samples $spec park $c headroom] 0}}
 row "admittance threshold code, nominal draw" "" extracted wake {{spec c} {fig $spec wake $c thr_code}}
+row "threshold code over a trial's strobe period (the controller's), nominal draw" "" extracted wake {{spec c} {fig $spec wake $c thr_strobed_code}}
 row "admittance threshold code, 6 mismatch samples" "" extracted park {{spec c} {set v [samples $spec park $c thr_code]; expr {[lindex $v 0] == [lindex $v end] ? [lindex $v 0] : "[lindex $v 0] to [lindex $v end]"}}}
 row "envelope ratio at the park, worst of 6 samples (limit <= 0.95)" %.3g extracted park {{spec c} {lindex [samples $spec park $c decay_ratio] end}}
 row "envelope ratio one code up, worst of 6 samples (limit >= 1.05)" %.3g extracted park {{spec c} {lindex [samples $spec park $c grow_ratio] 0}}

@@ -336,5 +336,21 @@ set rx_qt -2
 fails "coil Q negative" {coil_q}
 set rx_qt ""
 
+# --- wake: the trial threshold over a strobe period (strobe_park) ---
+# tt, extracted core (design run): state 0 +140.1, +8.7, -118.3 uS at codes 17-19; state 1 +21.4, -110.1, -237.1
+set sl "gstrobe 0 16 2.4399E+09 2.758E-04\ngstrobe 0 17 2.4399E+09 1.401E-04\ngstrobe 0 18 2.4398E+09 8.67E-06\ngstrobe 0 19 2.4398E+09 -1.183E-04\n"
+append sl "gstrobe 1 16 2.4607E+09 1.570E-04\ngstrobe 1 17 2.4607E+09 2.14E-05\ngstrobe 1 18 2.4606E+09 -1.101E-04\ngstrobe 1 19 2.4606E+09 -2.371E-04\n"
+check "strobed threshold at tt: 18, park 17" {[strobe_park $sl {16 17 18 19}] eq {17 18}}
+check "lines in either order" {[strobe_park [join [lreverse [split [string trim $sl] "\n"]] "\n"] {16 17 18 19}] eq {17 18}}
+check "the mean, not one state: +20 and -10 uS stays quiet" {[strobe_park "gstrobe 0 4 1 2e-5\ngstrobe 1 4 1 -1e-5\ngstrobe 0 5 1 -1e-6\ngstrobe 1 5 1 -2e-5\ngstrobe 0 3 1 1e-4\ngstrobe 1 3 1 1e-4\n" {3 4 5}] eq {4 5}}
+fails "strobe: a state missing" { strobe_park "gstrobe 0 17 1 1e-4\ngstrobe 0 18 1 -1e-4\ngstrobe 1 18 1 -1e-4\n" {17 18} }
+fails "strobe: the lowest code already negative" { strobe_park "gstrobe 0 17 1 -1e-5\ngstrobe 1 17 1 -1e-4\ngstrobe 0 18 1 -1e-4\ngstrobe 1 18 1 -1e-4\n" {17 18} }
+fails "strobe: none negative" { strobe_park "gstrobe 0 17 1 1e-5\ngstrobe 1 17 1 1e-4\n" {17} }
+fails "strobe: garbled" { strobe_park "gstrobe 0 17 1 1e-5x\ngstrobe 1 17 1 1e-4\n" {17} }
+fails "strobe: twice" { strobe_park "gstrobe 0 17 1 -1e-5\ngstrobe 0 17 1 -1e-5\ngstrobe 1 17 1 -1e-4\n" {17} }
+check "strobe deck: cal high, cmp_clk high in state 1" {[regexp {^.control\nalter vcl dc = 1.8\n} [strobe_control 119 {17 18} 2.44e9 1.8]] && [regexp {alter vcs dc = 1.8\n} [strobe_control 119 {17 18} 2.44e9 1.8]]}
+check "static deck: cmp_clk and cal on their own sources" {[regexp {\nvcs cs 0 0\nvcl cl 0 0\n} [static_deck h n /r ""]] && [regexp { f0 lo lo lo lo cs cl lo } [static_deck h n /r ""]]}
+
+check "transient decks: KLU and abstol 100 pA" {[regexp {\n.options klu abstol=1e-10\n} [bits_deck h n r 2.4e9 0 ".control\n.endc"]] && [string match ".options klu abstol=1e-10\n*" [envelope_control 2.4e9 119 {18} 37e-12]]}
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -86,3 +86,9 @@ The trip stays between 25 and 60 mV a node (out_25 0, out_60 1) at every crossin
 limit cycle at the ramp's top; the tank's 30 mV drop moves it by 0.7 mV at most. droop_mv is 99 to
 111 mV, as at the locked corners: the detector follows the envelope and does not hold a peak
 (doc/failures.md).
+
+## Tank coils at Q 8 (park bench, extracted core)
+
+`make rec_q8` at ss_hot (doc/recorded_runs.md): with the coils at Q 8 instead of 10 the DAC still
+finds the threshold, at code 58 of 63 (ftune 22, 2.4405 GHz), headroom 0.038; the park at 57 decays
+(0.056) and 58 grows (112).

@@ -560,3 +560,20 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   0.245 um ss) adds relatively most to the smallest capacitor, and the bits were made binary for no
   edge bias so that no code leaves a gap. Kept: the largest step stays under half the parked tank's
   widest bandwidth at ss_hot, and the row f0_on_channel holds the error to half of it.
+- **The core bench found no resonance at ff_cold** (clean-clone CI of ae92a77: "the measure fpk
+  found nothing"). Cause: its copy of the trim search took the susceptance's zero within 10 MHz of
+  the |Z| peak; with the bank's loss the two lie further apart (the same failure as the park
+  bench's at coil Q 8). Fix: the window is 40 MHz wide in the search and in the core bench's copy.
+- **The receiver at tt read 0000 on the redrawn core** (wake bench, design run: loaded at P + 1 =
+  19, the retest at P = 18 tripped too, the controller held at 17, and the '1' at the ramp height
+  chosen at 18, rh 4, reached 37 mV at code 17 against a trip of 36 to 45 mV). Cause: with cal high
+  the sampler's track-and-hold loads the tank only while cmp_clk is low: AC at code 18, ftune 119,
+  G = +8.7 uS a node with cmp_clk low and -110 uS with it high (the resonance 21 MHz higher). A
+  trial strobes at 5 MHz, half of each period in each state, so the envelope follows the mean, -51
+  uS: code 18 grew from 3 to 28 mV over the retest's 16 strobes, and the controller's own
+  threshold is 18, one code below the static one (19) that the park bench brackets. The trim made it
+  show at tt: the bank's loss and capacitance left G(18) only 8.7 uS above zero. Fix: the wake bench
+  takes P from the mean of the two states (step 1b, strobe_park: AC at the three codes below the
+  static threshold and at it), then picks the ramp height at that P and loads P + 1, as a stored
+  calibration of the controller's own search would hold. The sampler's load itself is open
+  (signoff/pending: sampler_load).

@@ -141,7 +141,10 @@ the tank at 2.44 GHz instead of 2.225 GHz, the coils' parallel loss (Rs / (omega
 17 % lower at ss_hot, which gives back more than the bank takes: the thresholds at ss_hot fell from
 51-53 to 37-39. With the tank coils at Q 8 instead of 10 at ss_hot (AC design run, ftune 32, a
 crossing) G(63) is still negative (-138 uS a node against G(0) = 5.82 mS): the DAC still finds a
-threshold, near code 60, with about 2 % to spare; `make rec_q8` records it with the park bench.
+threshold, near code 60, with about 2 % to spare. `make rec_q8` (the park bench with the coils at
+Q 8, ss_hot, nominal draw; 2026-12-22, doc/recorded_runs.md) found the threshold at code 58, ftune
+22 (2.4405 GHz), headroom 0.038, with the park at 57 decaying (envelope ratio 0.056) and 58 growing
+(112).
 
 Step and bandwidth. One LSB of the bank moves the tank by 3.1 fF a node at tt, 4.0 fF at ss_hot,
 2.3 fF at ff_cold: a step at 2.44 GHz of 1.65 MHz at tt and 2.18 MHz at ss_hot on the extracted core

@@ -1,10 +1,10 @@
 # The drawn core
 
 layout/wurx_core.tcl draws wurx_core (spice/wurx_core.spice: the pair with its tank and kick
-capacitors, the quench DAC with its ramp, the peak detector) in Magic from the kit's devices:
-MOSFETs, the poly resistors and the smaller MIMs are the kit's PCells (`magic::gencell`); the three
-MIMs over the PCell's 30 um (the two 31 um tank capacitors and the 31.5 um ramp capacitor) and the
-1 um kick capacitor are painted. `make layout` writes build/layout/wurx_core.gds; `make
+capacitors, the tank's frequency trim wurx_ftune, the quench DAC with its ramp, the peak detector)
+in Magic from the kit's devices: MOSFETs, the poly resistors and the ramp's smaller MIMs are the
+kit's PCells (`magic::gencell`); the two 25.7 um tank capacitors, the trim's sixteen MIMs, the
+31.5 um ramp capacitor and the 1 um kick capacitor are painted. `make layout` writes build/layout/wurx_core.gds; `make
 doc/layout.png` draws the picture below from it (doc/gen/layout_png.py, KLayout with the kit's layer
 colours). signoff/core.toml signs the core off as drawn (kind analog): Magic's full DRC rules and
 the kit's KLayout deck, LVS against build/spice/wurx_core_lvs.spice (the core's SPICE with its three
@@ -12,7 +12,7 @@ xschem leaves), the extraction, and the one row on the core alone. signoff/wurx.
 extraction (capacitance to substrate and between nets, no wire resistance) in every bench, with the
 parallel fingers of each device merged into one multi-finger device and the shorted dummies left
 out (`make extract`: signoff's extraction, then layout/merge_fingers.tcl): the same circuit and all
-1 860 fF of wiring in 147 MOSFETs instead of 484, which halves the time of every transient.
+2 223 fF of wiring in 187 MOSFETs instead of 581, which halves the time of every transient.
 
 ![the core](layout.png)
 
@@ -22,13 +22,18 @@ out (`make extract`: signoff's extraction, then layout/merge_fingers.tcl): the s
 |---|---|---|---|
 | DAC sinks, switches, code inverters | wurx_qdac_sink | 61.4 x 90.8 um | bottom left |
 | shaped ramp (generator, ramp MIM, ramp copies) | wurx_qdac_ramp | 71.9 x 125.2 um | bottom right |
-| pair with the tank MIMs and the kick MIM | wurx_pair | 83.0 x 34.0 um | above the sinks |
-| peak detector | wurx_pkdet | 54.0 x 48.0 um | above the pair |
+| pair with the tank MIMs and the kick MIM | wurx_pair | 72.4 x 34.0 um | above the sinks |
+| frequency trim (eight bits of MIM pairs and switches, their inverters) | wurx_ftune | 44.0 x 69.7 um | above the pair, under the detector |
+| peak detector | wurx_pkdet | 54.0 x 48.0 um | above the trim |
 
 - The pair sits right above MON, the DAC's tail switch, so the tail runs 2 um straight up on met3
   into the pair's shared sources.
-- The detector sits on the pair's tank taps: tp and tn are 2 um met4 strips that run straight from
-  the pair's drains into the followers' gates, and the coils attach there (the ports tp, tn).
+- The pair, the trim and the detector share one axis (x 41.5 um). tp and tn are 2 um met4 strips
+  from the pair's drains up to the trim, whose met3 sheets under each node's eight bottom plates
+  carry them on to the detector's followers; the coils attach at the pair (the ports tp, tn).
+- The fixed tank MIMs are 25.7 um a side (31 um before the trim): the size that puts the trim's
+  code for 2.44 GHz inside 0..255 with a margin at both ends on the extracted core (ss_hot near
+  30, ff_cold near 228; doc/failures.md, "Core layout").
 - The ramp MIM is in the ramp's bottom-right corner, the far side of the core from the tank; the
   detector's hold MIMs are at the detector's top edge, away from tp/tn.
 - The eight nets that the DAC's two parts share (cd0..cd5, isum, ib) cross an 11.5 um channel
@@ -36,7 +41,8 @@ out (`make extract`: signoff's extraction, then layout/merge_fingers.tcl): the s
 - vdd reaches the three parts that use it on met5 (a trunk up the channel's right side, branches to
   the ramp's and the detector's ports); no met5 passes over the tank. The parts' vss rings are
   joined in met1.
-- Logic inputs (code5..0, q_off, rh4..0, ramp_en) enter on the bottom edge, the detector's lines
+- Logic inputs (code5..0, q_off, rh4..0, ramp_en) enter on the bottom edge, ftune7..0 down the
+  left edge, the detector's lines
   (vpk, vref, pk_rst, ib_pk) on the top edge, kick on the left edge, ib_dac at the bottom of the
   channel.
 
@@ -56,6 +62,11 @@ out (`make extract`: signoff's extraction, then layout/merge_fingers.tcl): the s
   with dummy rows above and below, the MSBs next to the centroid; the generator units MU0..MU4 and
   their cascodes MC0..MC4 on one 4 x 8 common-centroid map each; MP1 | MP0 | MP5 side by side,
   MPG/MPM interdigitated M G G M, MKA | MKB side by side, all in one orientation.
+- **Trim.** Bit k is one row of the trim, bit 0 lowest: the MIM on tp left of the axis and its
+  mirror on tn right of it, the switch on the axis between them, turned a quarter so that its
+  fingers stack up the axis, its two plates' leads combed out mirror-wise; the inverters are one row
+  at the bottom edge, each gate line climbing the axis on its own met3 line. tp and tn see the same
+  stack-up bit for bit.
 - **Detector.** The followers and the replica are one 16-finger row, R A B R R B A R (R replica,
   A tp follower, B tn follower), on one centroid; the sinks are one row, dummy | MR MR MB MS1 MS2 MB
   MR MR | dummy; the hold MIMs (vpk: C1 + C2, vref: C3 + C4) and the two 40 um bias resistors are
@@ -68,12 +79,14 @@ out (`make extract`: signoff's extraction, then layout/merge_fingers.tcl): the s
 
 | figure | value | run |
 |---|---|---|
-| area (wurx_core.area_um2) | 27 299 um^2 (155.9 x 174.8 um) | signoff run signoff/core.toml, 2026-12-21 |
-| wiring capacitance (wurx_core.wiring_fF) | 1 860 fF | the same |
-| tp, tn: wiring capacitance, all / to substrate | 112.3 / 97.9 fF, 113.0 / 98.4 fF | build/extracted/wurx_core.spice |
-| threshold code, core with its coils (core bench) | tt 16, ss_hot 40, ss_cold 14, ff_cold 6 | the same run |
+| area (wurx_core.area_um2) | 38 138 um^2 | signoff run signoff/core.toml, 2026-12-22 (design run, commit ba61938 with the benches' edits after it) |
+| wiring capacitance (wurx_core.wiring_fF) | 2 223 fF | the same |
+| tp, tn: wiring capacitance, all / to substrate | 143.6 / 89.0 fF, 143.7 / 89.5 fF | build/extracted/wurx_core.spice, the same extraction |
+| threshold code, core with its coils (core bench, with the trim code that it finds for 2.44 GHz) | tt 17, ss_hot 34, ss_cold 13, ff_cold 7 | the same run |
 
-The tank nodes differ by 0.7 fF of wiring; the 1 um kick MIM adds ~1 fF to tp as a device.
+The tank nodes differ by 0.2 fF of wiring; the 1 um kick MIM adds ~1 fF to tp as a device. Of tp's
+wiring, 38 fF (a quarter) is to the trim's top plates and their leads, in proportion to the bits
+(17.5 fF to bit 7's): it lies in series with each switch, so it adds to the bit's own step.
 
 ## What the extraction moved
 

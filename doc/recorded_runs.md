@@ -27,6 +27,20 @@ doc/bits.png comes from this run's table): 33 min 2 s of wall time, 32 min 19 s 
 
 `make sim_ss_hot` was not run again on the extracted core.
 
+## The coils at Q 8, ss_hot (park bench)
+
+`make rec_q8`: the park bench with wurx_top's coil Q at 8 instead of 10 (a crossing of the coils'
+loss; the DAC's headroom, design review E5) at ss_hot, nominal draw, extracted core; run on
+2026-12-22 on this machine (one thread, 128 s of CPU), in the working tree of commit ba61938 with
+the benches' edits that follow it.
+
+| ftune | f0 at the park (GHz) | threshold code | park | headroom -G(63)/G(0) | envelope ratio at the park | one code up | G at the park / one up (uS a node) |
+|---|---|---|---|---|---|---|---|
+| 22 | 2.4405 | 58 | 57 | 0.038 | 0.056 | 111.8 | +6.4 / -33.8 |
+
+The DAC still spans the threshold with the coils 20 % lossier, with 4 % of headroom left (20 % and
+more at Q 10: the row dac_headroom).
+
 ## The receiver from reset, schematic core
 
 | run | corner | bits | errors | park | admittance threshold | rh | trim | search_cycles | power |
