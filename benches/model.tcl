@@ -8,7 +8,7 @@
 # run. Where the tank is concerned the circuit is the whole receiver (wurx_top, the extracted core)
 # with one netlist; the sampler and the bit path's comparator are simulated alone where said. The
 # receiver's transients take rx_lib.tcl's tran_options (KLU, abstol 100 pA); its AC and .noise runs
-# keep ngspice's defaults.
+# keep ngspice's defaults, and so does model_park, which holds a .noise run (KLU has no .noise).
 #  0. AC, logic lines held (rx_lib.tcl: tune, as in the park bench): the frequency trim ftune, the
 #     trim code whose resonance at the park lies nearest 2.44 GHz, and its step there (f_step_hz:
 #     the larger gap to the neighbouring trim codes' resonances). Every later run is at that ftune,
@@ -820,7 +820,7 @@ cdm xtop.tp xtop.tn 1u"
     set hr [run_start $dir model_ramp [rx_deck $h $n $root "cval=$park ftv=$ft" $rpins "$ramp_lines\n[tran_options]" [ramp_control $vdd $tr]]]
     if {[catch {
         set kick [logic_src ki ki 0 [list [expr {$tk - 0.1e-9}]] {1} $vdd]
-        set ptext [run_deck $dir model_park [rx_deck $h $n $root "cval=$park ftv=$ft" {kick ki} "$kick\n[tran_options]" [park_control $f0 $tk $tmax]]]
+        set ptext [run_deck $dir model_park [rx_deck $h $n $root "cval=$park ftv=$ft" {kick ki} $kick [park_control $f0 $tk $tmax]]]
         set zd [tagged1 $ptext zdiff 2]
         set gm [gm_eff [tagged1 $ptext vdrf 2] $zd]
         set en [lindex [tagged1 $ptext innoise 1] 0]

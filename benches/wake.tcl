@@ -6,16 +6,17 @@
 # Every ngspice start holds the same receiver netlist. What the controller loads (code, trim, ramp
 # height, ftune) comes from this bench's own runs at this corner, steps 1, 4 and 5:
 #  1. AC with the receiver held static (rx_lib.tcl: tune, as in the park bench): the frequency trim
-#     ftune and the tank's conductance by code at it; the static threshold is the lowest code
-#     with G < 0, and ftune the trim code whose resonance at the park lies nearest 2.44 GHz. Every
-#     later step runs at that ftune.
-#  1b. The park that the controller's trials find (strobe_park): a trial strobes the sampler at
-#     5 MHz, half of each period with cmp_clk high, and with cal high the sampler's track-and-hold
-#     loads the tank only in one of the two states (tt: 120 uS a node more loss, and the resonance
-#     21 MHz lower, with cmp_clk low). AC at the three codes below the static threshold and at it, in each state:
-#     the envelope follows the mean of the two conductances over a strobe period, so the trial
-#     threshold is the lowest code whose mean G < 0, and P is one code below it (static park bench:
-#     the threshold with cmp_clk held low). Steps 2 to 6 run at this P.
+#     ftune and the tank's conductance by code at it; the park P is one code below the lowest code
+#     with G < 0, and ftune the trim code whose resonance at P lies nearest 2.44 GHz. Every later
+#     step runs at that ftune.
+#  1b. A figure, with no step depending on it: the threshold over a trial's strobe period
+#     (strobe_park). A trial strobes the sampler at 5 MHz, half of each period with cmp_clk high,
+#     and with cal high the sampler's track-and-hold loads the tank only while cmp_clk is low (tt:
+#     120 uS a node more loss and a resonance 21 MHz lower than with it high). AC at the three codes
+#     below the threshold and at it, in both states: the lowest code whose mean G is negative is
+#     printed as thr_strobed_code. Where it lies below thr_code the retest at P can trip (signoff/
+#     pending: sampler_load). Taking P from it instead was tried and left: P + 1 then grew too
+#     slowly to trip within a trial's 8 strobes at tt and ss_hot (doc/failures.md).
 #  2. .noise at P: the input-referred noise density at the resonance, as an EMF at the RF pin
 #     (the 50 ohm source's own noise included).
 #  3. A 250 ns transient at P with the same time-step limit (37 ps, 11 points an RF period; one that
@@ -52,12 +53,12 @@
 # A bit is read from data 100 ns after the bit's end (valid high in slot 0 of the next bit).
 # A calibration that does not end inside the run leaves no pattern to read: the bench then fails.
 # Figures: bit_errors, rx_bits, power_mw (mean supply power over the four bits, controller logic not
-# counted: it is RTL), park_code, thr_code (static), thr_strobed_code (step 1b), rh_code, trim_code, cal_err, cal_cycles (CLK5 cycles
+# counted: it is RTL), park_code, thr_code, thr_strobed_code (step 1b), rh_code, trim_code, cal_err, cal_cycles (CLK5 cycles
 # from reset release to cal_done; search_cycles from reset), trip_one_up, trip_at_park, retests (kicks
 # of the load's retests), held_code (the code at the run's end), rh_kept, rh_loaded, ramp_trial_N (mV),
 # ftune (step 1's), ftune_code (the controller's ftune lines at the pattern's start), f0_ghz (AC, at
-# the static park with ftune), f0_err_mhz (|f0 - 2.44 GHz|), f_step_mhz (the larger gap to the
-# neighbouring trim codes' resonances there), f0_tran_ghz, noise_nv (nV/sqrt(Hz)), unknown_lines (controller lines left
+# P with ftune), f0_err_mhz (|f0 - 2.44 GHz|), f_step_mhz (the larger gap to the neighbouring trim
+# codes' resonances at P), f0_tran_ghz, noise_nv (nV/sqrt(Hz)), unknown_lines (controller lines left
 # unknown for 1 ns or more), cal_done_edges.
 
 source [file join [file dirname [info script]] rx_lib.tcl]
@@ -392,10 +393,11 @@ proc main {args} {
     set ftune [dict get $tu ft]
     if {$thr == 0 || $thr == 64} { error "wake: threshold code $thr leaves no park in the DAC's range" }
     set f0 [dict get $tu f0]
-    # 1b. the park that the controller's strobed trials find
+    set park [expr {$thr - 1}]
+    # 1b. the threshold over a trial's strobe period (a figure)
     set scodes {}
     for {set c [expr {max(0, $thr - 3)}]} {$c <= $thr} {incr c} { lappend scodes $c }
-    lassign [strobe_park [run_ngspice $dir wake_strobe [static_deck $h $n $root [strobe_control $ftune $scodes $f0 $vdd]]] $scodes] park sthr
+    lassign [strobe_park [run_ngspice $dir wake_strobe [static_deck $h $n $root [strobe_control $ftune $scodes $f0 $vdd]]] $scodes] - sthr
     # 2. input-referred noise at the resonance, at that code
     set fa [expr {$f0 - 1e6}]; set fb [expr {$f0 + 1e6}]
     set nc ".control

@@ -242,18 +242,22 @@ the test or run that now covers it. Runs named "CI" are ``signoff run signoff/wu
      - critical
      - A frequency trim, wurx_ftune: an 8-bit binary bank of kit MIMs on tp and tn switched by
        NMOS, code ftune held by the controller from the stored calibration; the fixed MIMs cut to
-       26.35 um, so that ss_hot rings above 2.44 GHz with the bank off and ff_cold below it with the
-       bank on. Every bench finds ftune by AC at its corner and sample.
+       25.7 um, so that ss_hot rings above 2.44 GHz with the bank off and ff_cold below it with the
+       bank on (ftune 30 at ss_hot to 228 at ff_cold). Every bench finds ftune by AC at its corner
+       and sample. On the channel the receiver at tt read 0000: the sampler's track-and-hold loads
+       the tank only in one state of the trial's strobe, so the retest at the park tripped
+       (doc/failures.md; signoff/pending: sampler_load, rx_1011_tt).
      - park bench, row f0_on_channel (f0 at the park within half a step of 2.44 GHz, 24 samples,
-       CI); wake, model and core benches print ftune and f0_ghz
+       CI); wake, model and core benches print ftune and f0_ghz; the wake bench prints the
+       threshold over a strobe period (thr_strobed_code)
    * - E2
      - The ramp-height back-off is one code, about 0.3 Np at ss_hot, not a regeneration of ~1.2 Np:
        the '0' error at the kept height is far above 1e-3.
      - serious
      - A back-off in nepers, with the measured nepers a code in ctrl_tb's cases; not built in this
        cut.
-     - model bench: zero_err 0.38 at ss_hot and 3e-3 at ss_cold, so sens_dbm misses there
-       (signoff/pending: sensitivity)
+     - model bench: on the channel zero_err is 4.3e-2 at ff_cold, so sens_dbm misses there (met at
+       the other three; design runs of 2026-12-22; signoff/pending: sensitivity)
    * - E3
      - A chip that parks one code high oscillates and is deaf; the sampler's phase cover k is 1.9 to
        2.8, so the share is larger than estimated.
@@ -279,8 +283,9 @@ the test or run that now covers it. Runs named "CI" are ``signoff run signoff/wu
      - The '1' at the strobe is bound by the limit cycle, 1 to 2 dB over the trip.
      - serious
      - A1, the ramp's last step and the trip sized together; not built in this cut.
-     - model bench: at tt the BER falls from 0.4 to 1e-3 over 3 dB at -72 dBm, the '1' against
-       the trip (signoff/pending: sensitivity)
+     - model bench: at tt the BER falls from 0.4 to under 1e-3 over about 3 dB (-75 to -72 dBm), the '1'
+       against the trip; on the channel sens_dbm is -72.54 dBm at tt, 0.54 dB inside the limit
+       (design run of 2026-12-22)
    * - e1
      - The sampler's offset is 12.4 mV rms, three times the estimate from device areas.
      - moderate

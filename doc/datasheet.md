@@ -102,13 +102,16 @@ its resonance put at 2.44 GHz at code 150): the window 126 to 174 reads 1011 fou
 run misses the '1's. The run of good codes is about +-4 MHz wide on the model; a run of transistor
 receptions is about 25 minutes a code, so the procedure is shown on the model.
 
-Per corner (extracted core, whole receiver, AC at the park; park bench, design runs on this cut's
-core at the nominal draw, 2026-12-22; bank alone for its loss, schematic leaf):
+Per corner (extracted core, whole receiver, AC at the park; model bench, design runs of
+2026-12-22 at each corner's nominal draw, in the working tree that this datasheet ships with: ftune,
+f0, threshold, step, one LSB of G_net and C; the bank alone for its loss, schematic leaf):
 
 | corner | ftune | f0 at the park (GHz) | threshold code | step at 2.44 GHz (MHz) | parked bandwidth, one LSB / 2 pi C (MHz) | loss of a tone half a step off (dB) | bank's loss (uS a node): all / off junctions only |
 |---|---|---|---|---|---|---|---|
-| tt | 119 | 2.4398 | 19 | 1.65 | 9.4 | 0.13 | 174 / 12 |
-| ss_hot | 30 | 2.4399 | 38 | 2.18 | 5.3 | 0.68 | 95 / 16 |
+| tt | 119 | 2.4398 | 19 | 1.65 | 9.7 | 0.12 | 174 / 12 |
+| ss_hot | 30 | 2.4399 | 38 | 2.18 | 5.2 | 0.71 | 95 / 16 |
+| ss_cold | 41 | 2.4405 | 15 | 2.28 | 11.1 | 0.18 | 91 / 15 |
+| ff_cold | 228 | 2.4396 | 7 | 1.32 | 19.4 | 0.02 | 170 / 8 |
 
 The loss half a step off is 10 log10(1 + (step / bandwidth)^2), the worst case of a tank parked a
 whole LSB below its threshold; a tank parked closer to it has a narrower bandwidth and loses more.

@@ -569,11 +569,16 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   chosen at 18, rh 4, reached 37 mV at code 17 against a trip of 36 to 45 mV). Cause: with cal high
   the sampler's track-and-hold loads the tank only while cmp_clk is low: AC at code 18, ftune 119,
   G = +8.7 uS a node with cmp_clk low and -110 uS with it high (the resonance 21 MHz higher). A
-  trial strobes at 5 MHz, half of each period in each state, so the envelope follows the mean, -51
-  uS: code 18 grew from 3 to 28 mV over the retest's 16 strobes, and the controller's own
-  threshold is 18, one code below the static one (19) that the park bench brackets. The trim made it
-  show at tt: the bank's loss and capacitance left G(18) only 8.7 uS above zero. Fix: the wake bench
-  takes P from the mean of the two states (step 1b, strobe_park: AC at the three codes below the
-  static threshold and at it), then picks the ramp height at that P and loads P + 1, as a stored
-  calibration of the controller's own search would hold. The sampler's load itself is open
-  (signoff/pending: sampler_load).
+  trial strobes at 5 MHz, half of each period in each state, so the envelope follows about the
+  mean: the retest at 18 grew from 3 to 28 mV a node over its 16 strobes (the peaks in the high
+  halves), while the park bench brackets the threshold with cmp_clk held low. The trim made it
+  show at tt: the bank's loss and capacitance left G(18) only 8.7 uS above zero. Tried: the wake
+  bench took P from the mean of the two states (tt 17, ss_hot 35, ss_cold 14, ff_cold 6; design
+  runs at the four corners). Then P + 1 grew too slowly from the noise to trip within a trial's 8
+  strobes at tt (it tripped later in the retest's 16) and did not trip at all at ss_hot (mean G
+  -3 uS), and at tt the '0' read 1 (1111) at the height chosen at 17 (rh 12: the stand-in's
+  first-bit runs miss the ramp's memory after a '1'); ss_cold read 1111 as before and ff_cold
+  1011. Left: the bench parks at the static threshold less one, as the rows were defined, and
+  prints the strobed threshold (thr_strobed_code); rx_1011_tt and park_trial_quiet at tt are listed
+  with this cause. The fix is in the circuit: a sampler that loads the tank the same in both
+  states (signoff/pending: sampler_load), with the bit decision's margins.

@@ -148,6 +148,8 @@ Q 8, ss_hot, nominal draw; 2026-12-22, doc/recorded_runs.md) found the threshold
 
 Step and bandwidth. One LSB of the bank moves the tank by 3.1 fF a node at tt, 4.0 fF at ss_hot,
 2.3 fF at ff_cold: a step at 2.44 GHz of 1.65 MHz at tt and 2.18 MHz at ss_hot on the extracted core
-(park bench's f_step_mhz). The parked tank's widest bandwidth (one LSB of G_net over 2 pi C) is
-about 9.4 MHz at tt (LSB 124 uS) and 5.3 MHz at ss_hot (LSB 68 uS), so a tone half a step off loses
-at most 0.13 dB at tt and 0.68 dB at ss_hot.
+(park bench's f_step_mhz; 2.28 MHz at ss_cold, 1.32 MHz at ff_cold). The parked tank's widest
+bandwidth (one LSB of G_net over 2 pi C; model bench, design runs of 2026-12-22 on the extracted
+core) is 9.7 MHz at tt (LSB 127 uS, C 2.08 pF a node), 5.2 MHz at ss_hot (67 uS), 11.1 MHz at
+ss_cold (145 uS) and 19.4 MHz at ff_cold (257 uS), so a tone half a step off loses at most 0.12,
+0.71, 0.18 and 0.02 dB (doc/datasheet.md, "Frequency trim").

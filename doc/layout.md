@@ -90,46 +90,40 @@ wiring, 38 fF (a quarter) is to the trim's top plates and their leads, in propor
 
 ## What the extraction moved
 
-Schematic: the core's leaves as signed off before the drawing, with their estimated wire loads
-(50 fF a tank node, 20 to 30 fF on the DAC's and the detector's long nets). Extracted: the drawn
-core as the benches simulate it, with 15 fF a tank node and 20 fF on vpk and vref for the runs
-outside the core (spice/wurx_top.spice). Resonance, threshold, trim and ramp height at each corner's
-nominal draw from the wake bench (schematic: run C2, commit f616d80; extracted: run C5, commit
-9c55633); A1 from the limit bench (benches/limit.sp: the core with its coils and 60 fF a node for
-the LNA, its own threshold and critical current; design runs of 2026-12-21 on both views, scratch
-configurations naming the two netlists).
+Schematic: the core's leaves (wurx_pair, wurx_ftune, wurx_qdac, wurx_pkdet, with the 25.7 um tank
+MIMs) and their estimated wire loads (50 fF a tank node, 20 to 30 fF on the DAC's and the
+detector's long nets). Extracted: the drawn core as the benches simulate it, with 15 fF a tank node
+and 20 fF on vpk and vref for the runs outside the core (spice/wurx_top.spice). Each view at each
+corner's nominal draw, from the model bench (its step 0 finds ftune and the threshold by AC as the
+park bench does, its limit-cycle run gives A1): design runs of 2026-12-22, `signoff sim
+signoff/wurx.toml model --corner C` with and without `--schematic`, in the working tree of commit
+7c7690f with this cut's later bench edits (the circuits are this cut's).
 
-| corner | f0 (AC), GHz | f0 (transient), GHz | threshold code (admittance) | I_c (limit bench), mA | A1 first / second code, mV a node | trim code | ramp height loaded |
-|---|---|---|---|---|---|---|---|
-| tt | 2.4035 -> 2.3579 | 2.3441 -> 2.3016 | 18 -> 19 | 0.510 -> 0.523 | 43.1 / 43.4 -> 42.3 / 42.5 | 14 -> 14 | 8 -> 6 |
-| ss_hot | 2.2642 -> 2.2250 | 2.2142 -> 2.1776 | 50 -> 51 | 1.259 -> 1.276 | 39.3 / 39.5 -> 38.5 / 38.6 | 14 -> 14 | 12 -> 16 |
-| ss_cold | 2.2803 -> 2.2414 | 2.2293 -> 2.1931 | 18 -> 18 | 0.424 -> 0.433 | 39.8 / 40.0 -> 39.1 / 39.2 | 15 -> 15 | 12 -> 20 |
-| ff_cold | 2.5526 -> 2.4990 | 2.4820 -> 2.4326 | 6 -> 6 | 0.165 -> 0.171 | 47.3 / 48.5 -> 46.0 / 47.0 | 16 -> 16 | 14 -> 18 |
+| corner | ftune for 2.44 GHz | f0 at the park (AC), GHz | threshold code (admittance) | A1, mV a node |
+|---|---|---|---|---|
+| tt | 183 -> 119 | 2.4393 -> 2.4398 | 20 -> 19 | 39.0 -> 39.7 |
+| ss_hot | 88 -> 30 | 2.4403 -> 2.4399 | 41 -> 38 | 35.3 -> 34.9 |
+| ss_cold | 98 -> 41 | 2.4410 -> 2.4405 | 16 -> 15 | 36.2 -> 36.0 |
+| ff_cold | 255 (the bank's end) -> 228 | 2.4942 -> 2.4396 | 7 -> 7 | 42.7 -> 43.0 |
 
-- The resonance fell by 1.7 to 2.1% at every corner: the drawn tank carries about 113 fF of wiring
-  a node (the MIM plates' edges and the runs between the pair and the detector), against the 50 fF
-  estimated, plus the 15 fF left outside the core. At tt the tank now rests at 2.358 GHz, 42 MHz
-  below the band's edge (signoff/pending: tank_resonance).
-- The merged netlist against Magic's as written: the wake bench at tt on the extraction with every
-  finger a device (484 MOSFETs; design run, `signoff sim` with a scratch configuration, commit
-  63cd9a9) read 1011 with the park at 18, trim 14 and rh 6, as the merged netlist did in C5. The
-  park bench at tt (design run): resonance 2.3580 GHz on both; thresholds 19 at all six samples on
-  Magic's netlist, 19 or 20 on the merged one. The samples are other draws: the kit draws a device's
-  mismatch once, scaled by 1/sqrt(L W mult) of the whole device, so a merged device has its units'
-  spread but not their sample.
-- The threshold moved by at most one code, the critical current by 1.4 to 3.6%.
-- A1 fell by 1.6 to 2.9% (the limit bench's codes sit 0.3 to 1.8 LSB past I_c on the extracted
-  core, 0.6 to 2.2 on the schematic), still short of the ~80 mV once aimed at (signoff/pending:
+- The drawn tank carries about 144 fF of wiring a node against the 50 fF estimated, plus the 15 fF
+  left outside the core. The trim takes it back: 57 to 64 codes fewer at tt and the slow corners.
+  The fixed MIMs (25.7 um) are sized for the drawn core, so the schematic cannot reach 2.44 GHz at
+  ff_cold (the whole bank on leaves it at 2.494 GHz); on the extracted core every corner lands
+  within half a step (row f0_on_channel).
+- With the tank on the channel on both views, the extracted core's threshold is up to 3 codes
+  lower (ss_hot): it reaches 2.44 GHz with fewer of the bank's switches on, and the on-switches are
+  most of the bank's loss (174 uS a node with all on at tt, 12 uS with all off; doc/gain_budget.md).
+- A1 moved by less than 0.7 mV (2 %), still short of the ~80 mV once aimed at (signoff/pending:
   a1_dead_zone).
-- Over the 24 mismatch samples of the park bench the threshold spans 19-20 (tt), 51-53 (ss_hot),
-  18-19 (ss_cold), 6-7 (ff_cold) on the extracted core (run C5).
-- d is the comparator's, which stays schematic, and the sampler bench reads a stand-in tank (its
-  coils and a 32 um MIM a node), so the drawing does not enter it: d = 6.5 to 6.9 mV a node for
-  "+d" and 4.6 to 5.2 mV for "-d" (sampler bench, design runs before the drawing). On the extracted
-  core the wake bench's trim search lands on the same flip codes at every corner, so the offset that
-  the sampler sees through the drawn tank moved by less than one trim step (1.15 to 1.19 mV a node).
-- The ramp heights that the wake bench's ramp runs keep moved up by 4 to 8 steps at the slow and
-  fast corners and down by 2 at tt; the cause is not isolated.
+- Before the trim (the 31 um tank MIMs, run C5) the extraction moved the resonance down by 1.7 to
+  2.1 % at every corner (tt 2.4035 -> 2.3579 GHz) and the threshold by at most one code.
+- The merged netlist against Magic's as written (before the trim; wake bench at tt, design run,
+  commit 63cd9a9): 1011 with the park at 18, trim 14 and rh 6 on both. The samples of the park
+  bench are other draws on the two: the kit draws a device's mismatch once, scaled by 1/sqrt(L W
+  mult) of the whole device, so a merged device has its units' spread but not their sample.
+- d is the comparator's, which stays schematic: d = 6.8 to 8.8 mV a node on the extracted
+  receiver (model bench, design runs above: 7.4 tt, 8.8 ss_hot, 6.8 ss_cold, 6.8 ff_cold).
 
 ## Open points of the drawing
 
