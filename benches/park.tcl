@@ -53,7 +53,7 @@ proc envelope_control {f0 ft codes tmax {plotdir ""}} {
     set te [expr {100e-9 + 5.0 / $f0}]
     # with a plot folder (a design run for the datasheet's curve): each code's |v(tp,tn) - DC| there
     set wr [expr {$plotdir ne "" ? "\n  wrdata $plotdir/envelope_\$c ve" : ""}]
-    return ".options klu
+    return "[tran_options]
 .control
 alterparam ftv = $ft
 alterparam frf = $f0
