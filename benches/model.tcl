@@ -8,7 +8,9 @@
 # run. Where the tank is concerned the circuit is the whole receiver (wurx_top, the extracted core)
 # with one netlist; the sampler and the bit path's comparator are simulated alone where said. The
 # receiver's transients take rx_lib.tcl's tran_options (KLU, abstol 100 pA); its AC and .noise runs
-# keep ngspice's defaults, and so does model_park, which holds a .noise run (KLU has no .noise).
+# keep ngspice's defaults, and so do model_park, which holds a .noise run (KLU has no .noise), and
+# model_ramp (a 1 ns step on the ramp's current: with the LNA's cascode fault, ngspice took 6 min of
+# CPU on it with tran_options against 64 s without, clean-clone CI of 1494685).
 #  0. AC, logic lines held (rx_lib.tcl: tune, as in the park bench): the frequency trim ftune, the
 #     trim code whose resonance at the park lies nearest 2.44 GHz, and its step there (f_step_hz:
 #     the larger gap to the neighbouring trim codes' resonances). Every later run is at that ftune,
@@ -817,7 +819,7 @@ proc main {args} {
 * bench capacitor across the tank: holds its differential mode still (no DC, no common-mode current)
 cdm xtop.tp xtop.tn 1u"
     set rpins [dict create rh4 h4 rh3 h3 rh2 h2 rh1 h1 rh0 h0 ramp_en re]
-    set hr [run_start $dir model_ramp [rx_deck $h $n $root "cval=$park ftv=$ft" $rpins "$ramp_lines\n[tran_options]" [ramp_control $vdd $tr]]]
+    set hr [run_start $dir model_ramp [rx_deck $h $n $root "cval=$park ftv=$ft" $rpins $ramp_lines [ramp_control $vdd $tr]]]
     if {[catch {
         set kick [logic_src ki ki 0 [list [expr {$tk - 0.1e-9}]] {1} $vdd]
         set ptext [run_deck $dir model_park [rx_deck $h $n $root "cval=$park ftv=$ft" {kick ki} $kick [park_control $f0 $tk $tmax]]]

@@ -43,7 +43,8 @@ proc row {label fmt view bench script} {
     set cells {}
     foreach c $corners {
         if {[catch {apply $script $spec $c} v]} { puts stderr $v; exit 1 }
-        lappend cells [expr {$fmt eq "" ? $v : [format $fmt $v]}]
+        # a figure printed as is keeps its text (expr would read 0000 as 0)
+        lappend cells [if {$fmt eq ""} { set v } else { format $fmt $v }]
     }
     puts "| $label | [join $cells { | }] | $view | $bench |"
 }

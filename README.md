@@ -81,70 +81,80 @@ at the park, slots 3-4 the ramp, the strobe on CLK5's falling edge in slot 4. Wo
 
 ## Results
 
-All figures are from run C7 below. The core (pair, DAC, detector) is its extracted layout there
-(layout/wurx_core.tcl; Magic's extraction with the parallel fingers merged, doc/layout.md); the LNA,
-the comparator and the bias stay schematic (xschem netlists with junction areas and estimated wire
-loads), with the controller's RTL co-simulated where said. signoff's own table calls these rows
-"met on the schematic", since three blocks have no layout; its notes name them.
-Status: met, missed (listed in signoff/pending with its reason), or pending (its bench or part is
-not built).
+All figures are from run C10 below. The core (pair, frequency trim, DAC, detector) is its extracted
+layout there (layout/wurx_core.tcl; Magic's extraction with the parallel fingers merged,
+doc/layout.md); the LNA, the comparator and the bias stay schematic (xschem netlists with junction
+areas and estimated wire loads), with the controller's RTL co-simulated where said. signoff's own
+table calls these rows "met on the schematic", since three blocks have no layout; its notes name
+them. Every bench tunes the tank to 2.44 GHz first (the trim code whose AC resonance at the park is
+nearest 2.44 GHz, at each corner and sample). Status: met, or missed (listed in signoff/pending
+with its reason).
 
 | row | limit | figure | corner | view | run | status |
 |---|---|---|---|---|---|---|
-| park_decay | <= 0.95 | 0.172 worst (ff_cold sample 6), all 24 samples | all four, 6 samples each | extracted core | C7 | met |
-| park_grow | >= 1.05 | 1.61 worst (tt sample 6), all 24 samples | all four, 6 samples each | extracted core | C7 | met |
-| dac_span | 1 to 63 | threshold codes 6 (ff_cold) to 53 (ss_hot samples 1 and 2), all 24 samples | all four, 6 samples each | extracted core | C7 | met |
-| rx_1011 | 0 errors | tt 0 (1011), ff_cold 0 (1011), ss_cold 1 (1111), ss_hot 1 (1111) | all four | extracted core + RTL | C7 | missed |
-| rx_1011_tt | 0 errors | 0: read 1011; loaded at 19, stepped to the park 18 (admittance threshold 19), trim 14, rh 6; 25 cycles from reset release to cal_done | tt | extracted core + RTL | C7 | met |
-| power | <= 12 mW | 3.874 mW (mean over the four bits) | tt | extracted core | C7 | met |
-| s11 | <= -8 dB | -11.04 dB worst (ss_hot); best corner -13.13 | all four | extracted core | C7 | met |
-| park_trial_quiet (project row) | 0 | 0 at tt, ss_cold, ff_cold; 1 at ss_hot (the retest at 50 tripped on the input noise, held at 49) | all four, nominal draw | extracted core + RTL | C7 | missed |
-| park_trial_trips (project row) | 1 | 1 at all four (P + 1 = 19, 51, 18, 6) | all four, nominal draw | extracted core + RTL | C7 | met |
-| search_cycles | <= 150 | 100 (tt), 110 (ss_hot), 105 (ss_cold), 110 (ff_cold): worst of 20 noise seeds from reset | all four | model | C7 | met |
-| sensitivity | <= -72 dBm | -71.92 (tt), -80.77 (ff_cold); ss_hot and ss_cold reach no 1e-3 up to -20 dBm (the '0' error at the kept ramp height, 0.38 and 3e-3, alone holds the BER above it); 10 000 bits a point | all four | model | C7 | missed |
-| model_threshold | <= 1 LSB | 0 (tt, ss_cold, ff_cold), 1 (ss_hot): worst of 20 seeds, against the admittance threshold 19, 51, 18, 6 | all four | model | C7 | met |
-| ctrl_bench | 0 failures | 0 (around the real-number model); worst calibration 146 cycles | tt | RTL + model | C7 | met |
-| ctrl_reset | 0 unknown outputs | 0 | tt | RTL + model | C7 | met |
-| ctrl_slack_slow | >= 0 ns | 0.643 ns (hold; setup 1.93 ns), ss_n40C_1v60, 5% derate | - | routed (OpenROAD, sky130hd) | C7 | met |
-| ctrl_slack_fast | >= 0 ns | 0.159 ns (hold; setup 3.92 ns), ff_n40C_1v95, 5% derate | - | routed (OpenROAD, sky130hd) | C7 | met |
-| ctrl_route | 0 violations | 0 (detailed route DRC and antennas), 1 103 cells | - | routed (OpenROAD, sky130hd) | C7 | met |
-| sensitivity_stretch | <= -78 dBm (stretch) | as sensitivity: met at ff_cold only | all four | model | C7 | missed (stretch) |
-| offchannel | >= 10 dB (stretch) | 17.59 dB (a tone at f0 + 20 MHz, BER 1e-3 at -54.33 against -71.92 dBm) | tt | model | C7 | met (stretch) |
+| f0_on_channel (project row) | <= 1.2 MHz | 0.763 MHz worst (ss_cold sample 4), all 24 samples; ftune 119 (tt), 30 (ss_hot), 41 (ss_cold), 228 (ff_cold) at every sample | all four, 6 samples each | extracted core | C10 | met |
+| dac_headroom (project row) | >= 0.2 | 0.255 worst (ss_hot sample 4); tt 0.918, ss_cold 1.18, ff_cold 2.76 at worst | all four, 6 samples each | extracted core | C10 | met |
+| park_decay | <= 0.95 | 0.704 worst (ss_hot sample 3), all 24 samples | all four, 6 samples each | extracted core | C10 | met |
+| park_grow | >= 1.05 | 2.06 worst (ff_cold sample 1), all 24 samples | all four, 6 samples each | extracted core | C10 | met |
+| dac_span | 1 to 63 | threshold codes 7 (ff_cold) to 39 (ss_hot); nominal draw 19 (tt), 38 (ss_hot), 15 (ss_cold), 7 (ff_cold) | all four, 6 samples each | extracted core | C10 | met |
+| rx_1011 | 0 errors | tt 3 (0000), ss_hot 1 (1111), ss_cold 1 (1111), ff_cold 0 (1011) | all four | extracted core + RTL | C10 | missed |
+| rx_1011_tt | 0 errors | 3: read 0000; loaded at 19, the retest at the park 18 tripped too and the controller held 17, one code below where the ramp height (4) was chosen | tt | extracted core + RTL | C10 | missed |
+| power | <= 12 mW | 3.809 mW (mean over the four bits) | tt | extracted core | C10 | met |
+| s11 | <= -8 dB | -11.03 dB worst (ss_hot); best corner -13.16 | all four | extracted core | C10 | met |
+| park_trial_quiet (project row) | 0 | 0 at ss_cold and ff_cold; 1 at tt (held 17) and ss_hot (held 36) | all four, nominal draw | extracted core + RTL | C10 | missed |
+| park_trial_trips (project row) | 1 | 1 at all four (P + 1 = 19, 38, 15, 7) | all four, nominal draw | extracted core + RTL | C10 | met |
+| search_cycles | <= 150 | 105 (tt), 110 (ss_hot), 110 (ss_cold), 105 (ff_cold): worst of 20 noise seeds from reset | all four | model | C10 | met |
+| sensitivity | <= -72 dBm | -72.54 (tt), -89.75 (ss_hot), -90.73 (ss_cold); ff_cold reaches no 1e-3 up to -20 dBm (the '0' error at the kept ramp height, 4.3e-2, alone holds the BER above it); 10 000 bits a point | all four | model | C10 | missed |
+| model_threshold | <= 1 LSB | 0 at all four: worst of 20 seeds, against the admittance threshold 19, 38, 15, 7 | all four | model | C10 | met |
+| ctrl_bench | 0 failures | 0 (around the real-number model); worst calibration 146 cycles | tt | RTL + model | C10 | met |
+| ctrl_reset | 0 unknown outputs | 0 | tt | RTL + model | C10 | met |
+| ctrl_slack_slow | >= 0 ns | 0.493 ns (hold; setup 1.722 ns), ss_n40C_1v60, 5% derate | - | routed (OpenROAD, sky130hd) | C10 | met |
+| ctrl_slack_fast | >= 0 ns | 0.167 ns (hold; setup 3.882 ns), ff_n40C_1v95, 5% derate | - | routed (OpenROAD, sky130hd) | C10 | met |
+| ctrl_route | 0 violations | 0 (detailed route DRC and antennas), 1 144 cells | - | routed (OpenROAD, sky130hd) | C10 | met |
+| sensitivity_stretch | <= -78 dBm (stretch) | as sensitivity: met at ss_hot and ss_cold | all four | model | C10 | missed (stretch) |
+| offchannel | >= 10 dB (stretch) | 16.22 dB (a tone at f0 + 20 MHz against f0) | tt | model | C10 | met (stretch) |
 
-C7: `.ci/run` (that is, `make test`) on a clean clone of commit b374ca5, with an empty HOME, started
-2026-12-22 03:32 UTC on this machine (8 cores, nothing else running): 36 min 36 s of wall time and
-3.19 CPU-hours (11 377 s user, 119 s system). core.toml ended SIGNOFF PASS; wurx.toml ended SIGNOFF
-FAIL on one item, the model's circuit fault (lna_cascode_gate): signoff counts no catch on a row
-that already misses (sensitivity), and that fault now stands on the pending list. C8, `.ci/run` on a
-clean clone of the commit that lists it (5ecba3a: the circuits, benches and faults of C7), with an
-empty HOME, from 04:20 UTC: exit 0, core.toml SIGNOFF PASS, wurx.toml SIGNOFF OPEN (every miss on the
-pending list; the layout and logic faults caught), 36 min 14 s of wall time on 8 cores and 3.30
-CPU-hours (11 771 s user, 122 s system), with the same figures as C7. C9, `.ci/run` on a clone of
-623e3b3 beside the project (so that signoff's lock check compared the locked limits: PASS), with an
-empty HOME, from 05:04 UTC: exit 0, the same verdicts, 38 min 21 s on 8 cores, 3.25 CPU-hours
-(11 590 s user, 118 s system). The commits after it change documents only. The transistor rows' figures are the same as C5's (commit 9c55633, the same
-circuits) in every figure compared.
+C10: `.ci/run` (that is, `make test`) on a clean clone of commit 1494685, with an empty HOME,
+started 2026-12-22 16:43 UTC on this machine (8 cores, nothing else running): exit 0, 44 min 26 s of
+wall time and 3.64 CPU-hours (12 946 s user, 161 s system). core.toml ended SIGNOFF PASS (its layout
+fault caught); wurx.toml ended SIGNOFF OPEN: every miss is on the pending list, the LNA match fault
+and the controller's fault caught, the model's LNA fault (lna_cascode_gate) listed, since the
+sensitivity row already misses at ff_cold without it. The commits after 1494685 change documents and
+the model bench's ramp deck (below, CI time); the model bench was run again with that deck at the
+four corners (design runs, 2026-12-22): the ramp's top current moved by 0.02 % or less, sens_dbm by
+at most 0.1 dB (tt -72.55, ss_hot -89.85, ss_cold -90.79; ff_cold still reaches no 1e-3, zero_err
+4.37e-2 against 4.33e-2), and every row's verdict is C10's.
 The model's figures come from parameters that the model bench simulates at the corner in the same
 run (doc/datasheet.md has them all): its Gm_eff, noise, C, LSB, A1, kick, trip and d.
 
-Also from C7 (and C5), with no row: the wake bench's ramp-height stand-in loaded rh 6 (tt), 16 (ss_hot), 20
-(ss_cold), 18 (ff_cold); cal_cycles 25 (tt), 30 (ss_hot), 23 (ss_cold), 26 (ff_cold) from reset
-release to cal_done after the load; power 3.87 (tt), 4.57 (ss_hot), 2.80 (ss_cold), 3.82 mW
-(ff_cold); resonance as the transient sees it 2.302 GHz (tt), 2.178 (ss_hot), 2.193 (ss_cold), 2.433
-(ff_cold). What the extraction moved against the schematic (run C2): doc/layout.md. The misses at ss_hot and ss_cold read the '0' of 1011 as 1. The receiver from reset at
-ss_hot misses the same way with its own ramp-height search: the ramp's start level has memory, so
-bits after the first regenerate more than the first bit that the ramp runs judge (doc/failures.md).
+The frequency trim at each corner (C10, nominal draw; doc/datasheet.md, "Frequency trim", has the
+step against the parked bandwidth and the bank's loss): ftune 119, 30, 41, 228 and f0 at the park
+2.4398, 2.4399, 2.4405, 2.4396 GHz at tt, ss_hot, ss_cold, ff_cold; the threshold codes 19, 38, 15, 7,
+and over a trial's strobe period (the wake bench's thr_strobed_code) 18, 36, 15, 7. The tank with its
+coils alone (core.toml's core bench) reaches its threshold at code 17 (tt), 34 (ss_hot), 13
+(ss_cold), 7 (ff_cold) with its own trim code.
 
-The drawn core (signoff/core.toml, C5): 27 299 um^2 (155.9 x 174.8 um), 1 860 fF of extracted wiring
-capacitance (wurx_core.wiring_fF), the tank nodes within 0.7 fF of each other; the core with its
-coils alone reaches its threshold at code 16 (tt), 40 (ss_hot), 14 (ss_cold), 6 (ff_cold).
+Also from C10, with no row: the wake bench's ramp-height stand-in loaded rh 4 (tt), 12 (ss_hot), 24
+(ss_cold), 16 (ff_cold); cal_cycles 34 (tt), 32 (ss_hot), 23 (ss_cold), 24 (ff_cold) from reset
+release to cal_done after the load; power 3.81 (tt), 3.94 (ss_hot), 2.68 (ss_cold), 3.89 mW
+(ff_cold); resonance as the transient sees it 2.378 GHz at every corner (the 37 ps trapezoidal step
+rings an LC about 2.5 % low, so the transient's tone goes there). At tt the receiver misses since the
+tank is on the channel: with cal high the sampler's track-and-hold loads the tank only in one half of
+each strobe period, so the retest at the park trips (doc/failures.md, "Frequency trim and the
+benches on the channel"). The misses at ss_hot and ss_cold read the '0' of 1011 as 1: the ramp's
+start level has memory, so bits after the first regenerate more than the first bit that the ramp
+runs judge.
+
+The drawn core (signoff/core.toml, C10): 38 138 um^2, 2 223 fF of extracted wiring capacitance
+(wurx_core.wiring_fF), the tank nodes within 0.2 fF of each other. What the extraction moved
+against the schematic: doc/layout.md.
 
 The bit path (detect bench, design runs on the schematic before the drawing): trip 41.6 mV a node at tt, 44.7 ss_hot, 35.8
 ss_cold, 37.7 ff_cold, within 0.5 mV of that with the tank 30 mV below VDD. The sampler and the
 ramp (design runs): d = 6.5 to 6.9 mV a node, trim step 1.15 to 1.19 mV a node, ramp step at most
 0.98 Np and span at rh = 31 of 10 to 19 Np; A1 = 38 to 47 mV a node (doc/gain_budget.md). On the
-extracted receiver the model bench (C7) measures d = 6.8 to 8.8 mV a node, A1 = 32.7 to 45.4 mV a
-node and the bit path's trip at 32.7 to 41.3 mV a node (doc/datasheet.md).
+extracted receiver the model bench (C10) measures d = 6.8 to 8.8 mV a node, A1 = 34.9 to 43.0 mV a
+node and the bit path's trip at 32.6 to 41.1 mV a node (doc/datasheet.md).
 Crossings of supply, temperature and passives: doc/crossings.md.
 
 ## Commands
@@ -174,25 +184,27 @@ others schematic + RTL, 2026-12-21, commit b8d785a):
 | make sim (tt), schematic | 1011, 0 errors | 17 (18) | 7 | 14 | 98 | 3.827 mW |
 | make sim_ss_hot, schematic | 1111, 1 error | 48 (50) | 13 | 14 | 93 | 4.517 mW |
 
-CI time. C9, the last clean-clone run, took 38 min 21 s of wall time on 8 cores and 3.25 CPU-hours
-(C8: 36 min 14 s, 3.30 CPU-hours; C7: 36 min 36 s, 3.19 CPU-hours),
-over the 30 minutes and 3 CPU-hours aimed at (signoff/pending: ci_time); C5 (before the model and
-the flow, on a machine shared with a design run) took 58 min 48 s and about 5 CPU-hours. In C7
-signoff started the 24 park samples first (the locked rows list park's first), about 2 minutes of
-CPU each alone and twice that beside the other runs; the wake bench's four long runs (about 10 us of
-the receiver with the controller co-simulated) started about 15 minutes in and ended about
-31 minutes in; the model bench took about 5 CPU-minutes a corner and the controller's flow about
-4; the faults ran last (321 s, the model's four corners again among them). The longest bench
-therefore sets the wall time; a cheaper wake would change what its rows judge, so it was not made.
-The extracted core costs no more than the schematic because the benches simulate it with its
-parallel fingers merged (147 MOSFETs; Magic's extraction as written has 484 and doubled every
-transient: doc/layout.md, doc/failures.md). KLU in place of ngspice's default solver saved ~5% in
-a design run: device evaluation is most of the time.
-Profile (ngspice rusage, tt, one received bit at the park with static logic, reltol 1e-3, 2 us
-at a 37 ps step limit, one thread, seven such runs sharing the machine; a design run): 56 000 time
-points, 161 000 iterations (2.9 a point), 293 s, 5.2 ms a point of which 3.8 ms is device load: the
-receiver has about 330 MOSFETs, against about 130 in the first cut, the sampler and the ramp taking
-most of the rest.
+CI time. C10, the last clean-clone run, took 44 min 26 s of wall time on 8 cores and 3.64
+CPU-hours (12 946 s user, 161 s system), over the 30 minutes and 3 CPU-hours aimed at
+(signoff/pending: ci_time); the clean-clone CI of ae92a77 before it (the trim's benches without the
+solver options below) took 44 min 39 s and 4.17 CPU-hours, C9 (before the trim) 38 min 21 s and
+3.25 CPU-hours. In C10 the spec check took 1 764 s: the 24 park samples first (the locked rows list
+park's first; all done about 9 minutes in), the four wake runs (about 20 us of the receiver each over
+their steps, 20 to 27 CPU-minutes a corner in design runs) ending about 29 minutes in. The faults
+then took 829 s, set by one run: the model bench at ff_cold with the LNA's cascode fault, whose ramp
+deck took 6.5 CPU-minutes with KLU against 64 s without (so that deck now keeps the default solver;
+a design run of the deck). Since the trim the benches run the tank's search by AC first (about 15 s
+a run) and the wake bench's ramp-height search in two rounds of three side-by-side one-bit runs in
+place of four in a row (two more runs a corner, about 2.5 CPU-minutes, for about 2.5 minutes less of
+wall time). The transient decks run ngspice's KLU solver (about 20 % less CPU than the default
+solver, the same waveforms to four digits) with abstol at 100 pA (12 % fewer Newton iterations, a
+received bit's amplitude the same to five digits; design runs). On a machine with 2 cores C10's
+CPU time alone is about 110 minutes.
+Profile (ngspice rusage, tt, one received bit at the park with static logic, KLU, 1 us at a 37 ps
+step limit, one thread; a design run): 27 341 time points, 90 386 iterations (3.3 a point), 64 s, of
+which 46 s is device load: the receiver has 366 MOSFETs (187 in the extracted core with its fingers
+merged), the sampler and the ramp taking most of the rest. A cheaper wake would change what its rows
+judge, so it was not made.
 
 ## Sign-off
 
