@@ -6,15 +6,17 @@ controller searches the quench DAC's code for the oscillator's threshold, parks 
 and searches the height of a shaped ramp that drives the tank into regeneration once a bit.
 
 Every figure names its view and the run that made it:
-- **extracted**: the drawn core (pair, tank capacitors, quench DAC with its ramp, peak detector) as
-  Magic extracted it, with the LNA, the comparator and the bias as schematics;
+- **extracted**: the drawn core (pair, tank capacitors, frequency trim, quench DAC with its ramp,
+  peak detector) as Magic extracted it, with the LNA, the comparator and the bias as schematics;
 - **schematic**: xschem netlists with junction areas and estimated wire loads;
 - **model**: the real-number model (model/wurx_model.sv) with the controller's RTL, its parameters
   simulated on the extracted receiver at the same corner in the same run; its noise is an estimate
   from .noise (ngspice has no periodic noise analysis and its devices are silent in transient).
 
-Runs: **C7** is the clean-clone CI run of commit b374ca5 (`.ci/run`, that is `make test`, on
-2026-12-22 from 03:32 UTC, 8 cores); **S1** is `make sim` on
+Runs: **C10** is the clean-clone CI run of commit 1494685 (`.ci/run`, that is `make test`, on
+2026-12-22 from 16:43 UTC, 8 cores), with the tank trimmed to 2.44 GHz; **C7** is the one of commit
+b374ca5 (2026-12-22 from 03:32 UTC), before the trim, kept where a figure was not run again;
+**S1** is `make sim` on
 2026-12-22 (the receiver from reset at tt, extracted core, doc/recorded_runs.md); **P1** is the curves' own
 design runs on 2026-12-22 (`signoff sim` of the s11 bench at the four corners, of the park bench with
 `plot` at tt and of the model bench with `ber` at the four corners, as the targets of `make plots`
@@ -30,7 +32,7 @@ run them; the circuits are C7's).
 | ftune7..ftune0 | in | the tank's frequency trim, 0 (highest frequency) to 255, about 1.6 to 2.2 MHz a code at 2.44 GHz (from the controller, which holds ftune_in) |
 | q_off | in | 1: the DAC's current steered away from the tail (quench) |
 | ramp_en | in | 1: the ramp runs; 0: the ramp is held at its start level |
-| kick | in | step that seeds the tank at each search trial (0.7 to 0.9 mV a node, model bench, C7) |
+| kick | in | step that seeds the tank at each search trial (0.7 to 0.95 mV a node, model bench, C10) |
 | pk_rst | in | peak detector reset |
 | cmp_clk | in | comparator strobe (rising edge decides) |
 | cal | in | 1: the strobe judges the track-and-hold on the tank (search); 0: the peak detector (bits) |
@@ -58,7 +60,7 @@ run them; the circuits are C7's).
 | cal_err | out | the trim or the threshold out of range: the DAC parked at code 0, no bits |
 
 The controller is synthesisable SystemVerilog; through the kit's stock OpenROAD flow (sky130hd,
-`flow/ctrl_flow.tcl`) it is 1 103 cells in a 16 819 um^2 core, routed with no violation (C7).
+`flow/ctrl_flow.tcl`) it is 1 144 cells, routed with no violation (C10).
 
 ## Timing of a bit (five CLK5 cycles from QCLK's rising edge)
 
@@ -133,11 +135,11 @@ From reset (load low), in CLK5 cycles from reset release (ctrl_tb, RTL, C7):
 3. The threshold search: seven binary trials over the 64 codes and "none", each one quench cycle,
    a step on `kick`, and up to 8 strobes that sample the tank through four taps, at +d (trim
    c0 + 5) and -d (trim c0 - 6). A trial trips when the tank grows past d (6.8 to 8.8 mV a node,
-   model bench, C7). The park is one code below the lowest code that trips.
+   model bench, C10). The park is one code below the lowest code that trips.
 4. The retest of the park, 16 strobes: a trip steps it one code down.
 5. The ramp-height search on quiet bits (eleven bits, one step of back-off).
 6. cal_done; bits from the next bit edge. Worst case 146 cycles (ctrl_tb); the model with the
-   controller takes 100 to 110 cycles at the four corners over 20 noise seeds (C7).
+   controller takes 105 to 110 cycles at the four corners over 20 noise seeds (C10).
 
 Code 0 tripping, no code tripping, or a trim search with no flip raises cal_err.
 
@@ -155,53 +157,61 @@ slow corner's rate).
 tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, slow devices, resistors and capacitors high; ss_cold:
 1.62 V, -40 C, slow; ff_cold: 1.98 V, -40 C, fast, resistors and capacitors low.
 
-All from run C7 (the benches' logs of `signoff run signoff/wurx.toml`; the table is written by
-doc/gen/corners.tcl from that run's folder). The wake bench loads a stored calibration (the park
+All from run C10 (README; the benches' logs of `signoff run signoff/wurx.toml`; the table is written
+by doc/gen/corners.tcl from that run's folder). The wake bench loads a stored calibration (the park
 plus one, the trim and ramp height from its own runs) and runs the nominal draw; the park bench
-draws six mismatch samples a corner.
+draws six mismatch samples a corner. Every bench first tunes the tank to 2.44 GHz by AC.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | view | bench |
 |---|---|---|---|---|---|---|
-| tank resonance at the park, AC (GHz) | 2.358 | 2.225 | 2.241 | 2.499 | extracted | wake |
-| admittance threshold code, nominal draw | 19 | 51 | 18 | 6 | extracted | wake |
-| admittance threshold code, 6 mismatch samples | 19 to 20 | 51 to 53 | 18 to 19 | 6 to 7 | extracted | park |
-| envelope ratio at the park, worst of 6 samples (limit <= 0.95) | 0.0975 | 0.0841 | 0.0464 | 0.172 | extracted | park |
-| envelope ratio one code up, worst of 6 samples (limit >= 1.05) | 1.61 | 12.3 | 78.2 | 1.65 | extracted | park |
-| worst S11, 2.40-2.48 GHz (dB; limit <= -8) | -13.11 | -11.04 | -11.81 | -13.13 | schematic LNA, extracted core as load | s11 |
+| tank resonance at the park, AC (GHz) | 2.440 | 2.440 | 2.441 | 2.440 | extracted | wake |
+| frequency trim ftune, nominal draw / 6 mismatch samples | 119 / 119 | 30 / 30 | 41 / 41 | 228 / 228 | extracted | wake, park |
+| resonance's distance from 2.44 GHz, worst of 6 samples (MHz; limit <= 1.2) | 0.207 | 0.184 | 0.763 | 0.317 | extracted | park |
+| trim step at 2.44 GHz, widest of 6 samples (MHz) | 1.65 | 2.20 | 2.29 | 1.32 | extracted | park |
+| DAC headroom on tank loss, -G(63)/G(0), worst of 6 samples (limit >= 0.2) | 0.918 | 0.255 | 1.177 | 2.764 | extracted | park |
+| admittance threshold code, nominal draw | 19 | 38 | 15 | 7 | extracted | wake |
+| threshold code over a trial's strobe period (the controller's), nominal draw | 18 | 36 | 15 | 7 | extracted | wake |
+| admittance threshold code, 6 mismatch samples | 18 to 19 | 37 to 39 | 15 to 16 | 7 | extracted | park |
+| envelope ratio at the park, worst of 6 samples (limit <= 0.95) | 0.241 | 0.704 | 0.00656 | 8.01e-07 | extracted | park |
+| envelope ratio one code up, worst of 6 samples (limit >= 1.05) | 75.7 | 2.48 | 63.1 | 2.06 | extracted | park |
+| worst S11, 2.40-2.48 GHz (dB; limit <= -8) | -12.51 | -11.03 | -11.80 | -13.16 | schematic LNA, extracted core as load | s11 |
 | LNA current (mA) | 1.489 | 1.377 | 1.314 | 1.635 | schematic | s11 |
-| input-referred noise at f0 (nV/sqrt(Hz), .noise) | 1.33 | 1.76 | 1.17 | 1.0 | extracted | model |
-| LNA Gm_eff into the tank (mS) | 23.3 | 20.3 | 23.0 | 26.5 | extracted | model |
-| tank capacitance a node (pF) | 2.228 | 2.438 | 2.471 | 2.011 | extracted | model |
-| one LSB of G_net at the threshold (uS a node) | 127.0 | 47.0 | 131.8 | 270.1 | extracted | model |
-| A1, limit cycle one LSB past the threshold (mV a node) | 38.6 | 32.7 | 34.4 | 45.4 | extracted | model |
-| search's detection level d (mV a node) | 7.45 | 8.76 | 6.76 | 6.8 | extracted (sampler schematic) | model |
-| bit path's trip (mV a node) | 39.3 | 41.3 | 32.7 | 34.8 | extracted (comparator schematic) | model |
-| search length, worst of 20 noise seeds (CLK5 cycles; limit <= 150) | 100 | 110 | 105 | 110 | model | model |
-| model's threshold against the transistors' (LSB; limit <= 1) | 0 | 1 | 0 | 0 | model | model |
-| share of 200 draws parked one code off | 0.035 | 0.065 | 0.06 | 0.015 | model | model |
-| '0' error at the kept ramp height (10 000 quiet bits) | 0 | 0.38 | 0.003 | 0 | model | model |
-| sensitivity, BER 1e-3 at 1 Mb/s, tone at f0 (dBm; limit <= -72) | -71.92 | not reached by -20 | not reached by -20 | -80.77 | model | model |
-| sensitivity to a 2.44 GHz tone (dBm) | -42.46 | not reached by -20 | not reached by -20 | -47.33 | model | model |
-| 1011 at -65 dBm, from a stored calibration: bits read | 1011 | 1111 | 1111 | 1011 | extracted + RTL | wake |
-| park code held / ramp height loaded | 18 / 6 | 49 / 16 | 17 / 20 | 5 / 18 | extracted + RTL | wake |
-| mean supply power while receiving (mW; limit <= 12 at tt) | 3.87 | 4.57 | 2.8 | 3.82 | extracted + RTL | wake |
+| input-referred noise at f0 (nV/sqrt(Hz), .noise) | 1.34 | 1.80 | 1.18 | 1.00 | extracted | model |
+| LNA Gm_eff into the tank (mS) | 22.8 | 18.6 | 21.5 | 27.7 | extracted | model |
+| tank capacitance a node (pF) | 2.083 | 2.042 | 2.090 | 2.110 | extracted | model |
+| one LSB of G_net at the threshold (uS a node) | 127.0 | 66.6 | 145.2 | 257.2 | extracted | model |
+| A1, limit cycle one LSB past the threshold (mV a node) | 39.7 | 34.9 | 36.0 | 43.0 | extracted | model |
+| search's detection level d (mV a node) | 7.45 | 8.76 | 6.76 | 6.80 | extracted (sampler schematic) | model |
+| bit path's trip (mV a node) | 39.1 | 41.1 | 32.6 | 34.9 | extracted (comparator schematic) | model |
+| search length, worst of 20 noise seeds (CLK5 cycles; limit <= 150) | 105 | 110 | 110 | 105 | model | model |
+| model's threshold against the transistors' (LSB; limit <= 1) | 0 | 0 | 0 | 0 | model | model |
+| share of 200 draws parked one code off | 0.020 | 0.035 | 0.025 | 0.045 | model | model |
+| '0' error at the kept ramp height (10 000 quiet bits) | 0 | 0 | 0.0018 | 0.043 | model | model |
+| sensitivity, BER 1e-3 at 1 Mb/s, tone at f0 (dBm; limit <= -72) | -72.54 | -89.75 | -90.73 | not reached by -20 | model | model |
+| sensitivity to a 2.44 GHz tone (dBm) | -72.39 | -89.77 | -91.0 | not reached by -20 | model | model |
+| 1011 at -65 dBm, from a stored calibration: bits read | 0000 | 1111 | 1111 | 1011 | extracted + RTL | wake |
+| park code held / ramp height loaded | 17 / 4 | 36 / 12 | 14 / 24 | 6 / 16 | extracted + RTL | wake |
+| mean supply power while receiving (mW; limit <= 12 at tt) | 3.81 | 3.94 | 2.67 | 3.88 | extracted + RTL | wake |
 
-At ss_hot and ss_cold the ramp height that the search keeps lets quiet bits read 1 (0.38 and 3e-3
-of '0's, model), so no power brings the BER to 1e-3 there; on transistors the '0' of 1011 reads 1 at
-the same corners. Both wait for a back-off in nepers and a driven ramp start (signoff/pending).
-At tt the BER falls from 0.4 at -75 dBm to 1.3e-3 at -72 dBm and 0 at -71 dBm (10 000 bits a point):
-the '1' at the kept height only just regenerates to the trip, so the sensitivity is set by that
-margin rather than by noise.
+At tt the receiver read 0000: loaded at 19, the retest at the park (18) tripped too, and at 17 the
+'1' at the ramp height chosen at 18 stays under the trip. With cal high the sampler's
+track-and-hold loads the tank only in one half of each strobe period, so over a trial the tank's
+mean conductance at 18 is negative (the threshold over a strobe period, 18, against 19 held
+static). At ss_hot and ss_cold the '0' of 1011 reads 1: the ramp's start level has memory, so a
+'0' after a '1' regenerates more than the first bits that the wake bench's ramp runs judge. At
+ff_cold the model's ramp-height search keeps a height whose '0' error is 4.3e-2, so no power brings
+the BER to 1e-3; at tt the sensitivity is -72.54 dBm, set by the '1' only just regenerating to the
+trip rather than by noise. These wait for the bit decision's margins and the sampler's load
+(signoff/pending).
 
-The controller (ctrl_flow, C7): worst slack 0.643 ns at the slow corner (ss_n40C_1v60, hold) and
-0.159 ns at the fast corner (ff_n40C_1v95, hold) with a 5 % derate, 0 routing and antenna
-violations, 1 103 cells; its self-checking bench around the model (ctrl_tb): 0 failures, 0 unknown
-outputs after reset, 146 cycles at worst from reset to cal_done.
+The controller (ctrl_flow, C10): worst slack 0.493 ns at the slow corner (ss_n40C_1v60, hold; setup
+1.722 ns) and 0.167 ns at the fast corner (ff_n40C_1v95, hold; setup 3.882 ns) with a 5 % derate, 0
+routing and antenna violations, 1 144 cells; its self-checking bench around the model (ctrl_tb): 0
+failures, 0 unknown outputs after reset, 146 cycles at worst from reset to cal_done.
 
-With the frequency trim every bench tunes the tank to 2.44 GHz by AC at its corner and sample
-(the code nearest 2.44 GHz); the transient's tone then goes where the transient's tank rings (the
-37 ps trapezoidal step rings an LC about 2.5 % low). The sensitivity to a 2.44 GHz tone is the row
-sens_244_dbm.
+The transient's tone goes where the transient's tank rings (the 37 ps trapezoidal step rings an LC
+about 2.5 % low: 2.378 GHz at every corner on the channel). The sensitivity to a 2.44 GHz tone is
+the row sens_244_dbm.
 
 ## Curves
 
@@ -235,6 +245,7 @@ The drawn core, 155.9 x 174.8 um (layout/wurx_core.tcl; `make doc/layout.png`):
 
 ## Not met in this cut
 
-signoff/pending lists every miss with its cause; the ones a user meets: the '0' of 1011 reads 1 at
-the slow corners on the extracted receiver (rx_1011); the model's sensitivity misses -72 dBm at
-tt (by less than 0.1 dB), ss_hot and ss_cold; the tank rests outside the band (no frequency trim).
+signoff/pending lists every miss with its cause; the ones a user meets: on the extracted receiver
+1011 reads 0000 at tt (the retest at the park trips, rx_1011_tt) and 1111 at the slow corners (the
+'0' reads 1, rx_1011); the model's sensitivity misses -72 dBm at ff_cold; the frequency trim is a
+factory trim, with no calibration against CLK5 and no other channel.
