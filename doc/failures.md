@@ -582,3 +582,12 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   prints the strobed threshold (thr_strobed_code); rx_1011_tt and park_trial_quiet at tt are listed
   with this cause. The fix is in the circuit: a sampler that loads the tank the same in both
   states (signoff/pending: sampler_load), with the bit decision's margins.
+- **The faults took 14 minutes of CI** (C10: 829 s, against 321 s in C7). Cause: the model bench
+  at ff_cold under the LNA's cascode fault spent 6.5 CPU-minutes on its ramp deck (a 1 ns step on the
+  ramp's current) with KLU and abstol 100 pA, against 64 s with ngspice's defaults (the same deck run
+  both ways, design run); the other transient decks gained 20 to 30 % from the two options. Fix: the
+  ramp deck keeps the defaults; the model bench at the four corners gave the same verdicts with it
+  (design runs).
+- **KLU has no .noise.** Seen: the model bench's park deck (a .noise run and a transient in one
+  start) stopped with "Noise simulation is not (yet) supported with 'option KLU'" (design runs at
+  the four corners). Fix: that deck keeps the default solver.
