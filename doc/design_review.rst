@@ -174,9 +174,11 @@ the test or run that now covers it. Runs named "CI" are ``signoff run signoff/wu
    * - F5
      - The receiver listens 100 to 140 MHz outside the band at ss_hot and ff_cold.
      - moderate
-     - No row: channel tuning is later work. The benches print f0_ghz; the model prints the
-       sensitivity at 2.44 GHz (sens_244_dbm), and the datasheet states both.
-     - park and wake benches (f0_ghz); model bench (sens_244_dbm, CI); doc/datasheet.md
+     - The frequency trim (wurx_ftune, row E1) puts the tank within half a step of 2.44 GHz at every
+       corner and sample; tuning to other channels is later work. The benches print f0_ghz and
+       ftune; the model prints the sensitivity at 2.44 GHz (sens_244_dbm).
+     - park bench, row f0_on_channel (CI); wake bench (f0_ghz); model bench (sens_244_dbm, CI);
+       doc/datasheet.md
    * - F6
      - No received bit drew detector or comparator mismatch.
      - moderate
