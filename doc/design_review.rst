@@ -258,7 +258,7 @@ the test or run that now covers it. Runs named "CI" are ``signoff run signoff/wu
      - serious
      - A back-off in nepers, with the measured nepers a code in ctrl_tb's cases; not built in this
        cut.
-     - model bench: on the channel zero_err is 4.3e-2 at ff_cold, so sens_dbm misses there (met at
+     - model bench: on the channel zero_err is 4.4e-2 at ff_cold (C11), so sens_dbm misses there (met at
        the other three; design runs of 2026-12-22; signoff/pending: sensitivity)
    * - E3
      - A chip that parks one code high oscillates and is deaf; the sampler's phase cover k is 1.9 to

@@ -81,7 +81,7 @@ at the park, slots 3-4 the ramp, the strobe on CLK5's falling edge in slot 4. Wo
 
 ## Results
 
-All figures are from run C10 below. The core (pair, frequency trim, DAC, detector) is its extracted
+All figures are from run C11 below. The core (pair, frequency trim, DAC, detector) is its extracted
 layout there (layout/wurx_core.tcl; Magic's extraction with the parallel fingers merged,
 doc/layout.md); the LNA, the comparator and the bias stay schematic (xschem netlists with junction
 areas and estimated wire loads), with the controller's RTL co-simulated where said. signoff's own
@@ -92,49 +92,48 @@ with its reason).
 
 | row | limit | figure | corner | view | run | status |
 |---|---|---|---|---|---|---|
-| f0_on_channel (project row) | <= 1.2 MHz | 0.763 MHz worst (ss_cold sample 4), all 24 samples; ftune 119 (tt), 30 (ss_hot), 41 (ss_cold), 228 (ff_cold) at every sample | all four, 6 samples each | extracted core | C10 | met |
-| dac_headroom (project row) | >= 0.2 | 0.255 worst (ss_hot sample 4); tt 0.918, ss_cold 1.18, ff_cold 2.76 at worst | all four, 6 samples each | extracted core | C10 | met |
-| park_decay | <= 0.95 | 0.704 worst (ss_hot sample 3), all 24 samples | all four, 6 samples each | extracted core | C10 | met |
-| park_grow | >= 1.05 | 2.06 worst (ff_cold sample 1), all 24 samples | all four, 6 samples each | extracted core | C10 | met |
-| dac_span | 1 to 63 | threshold codes 7 (ff_cold) to 39 (ss_hot); nominal draw 19 (tt), 38 (ss_hot), 15 (ss_cold), 7 (ff_cold) | all four, 6 samples each | extracted core | C10 | met |
-| rx_1011 | 0 errors | tt 3 (0000), ss_hot 1 (1111), ss_cold 1 (1111), ff_cold 0 (1011) | all four | extracted core + RTL | C10 | missed |
-| rx_1011_tt | 0 errors | 3: read 0000; loaded at 19, the retest at the park 18 tripped too and the controller held 17, one code below where the ramp height (4) was chosen | tt | extracted core + RTL | C10 | missed |
-| power | <= 12 mW | 3.809 mW (mean over the four bits) | tt | extracted core | C10 | met |
-| s11 | <= -8 dB | -11.03 dB worst (ss_hot); best corner -13.16 | all four | extracted core | C10 | met |
-| park_trial_quiet (project row) | 0 | 0 at ss_cold and ff_cold; 1 at tt (held 17) and ss_hot (held 36) | all four, nominal draw | extracted core + RTL | C10 | missed |
-| park_trial_trips (project row) | 1 | 1 at all four (P + 1 = 19, 38, 15, 7) | all four, nominal draw | extracted core + RTL | C10 | met |
-| search_cycles | <= 150 | 105 (tt), 110 (ss_hot), 110 (ss_cold), 105 (ff_cold): worst of 20 noise seeds from reset | all four | model | C10 | met |
-| sensitivity | <= -72 dBm | -72.54 (tt), -89.75 (ss_hot), -90.73 (ss_cold); ff_cold reaches no 1e-3 up to -20 dBm (the '0' error at the kept ramp height, 4.3e-2, alone holds the BER above it); 10 000 bits a point | all four | model | C10 | missed |
-| model_threshold | <= 1 LSB | 0 at all four: worst of 20 seeds, against the admittance threshold 19, 38, 15, 7 | all four | model | C10 | met |
-| ctrl_bench | 0 failures | 0 (around the real-number model); worst calibration 146 cycles | tt | RTL + model | C10 | met |
-| ctrl_reset | 0 unknown outputs | 0 | tt | RTL + model | C10 | met |
-| ctrl_slack_slow | >= 0 ns | 0.493 ns (hold; setup 1.722 ns), ss_n40C_1v60, 5% derate | - | routed (OpenROAD, sky130hd) | C10 | met |
-| ctrl_slack_fast | >= 0 ns | 0.167 ns (hold; setup 3.882 ns), ff_n40C_1v95, 5% derate | - | routed (OpenROAD, sky130hd) | C10 | met |
-| ctrl_route | 0 violations | 0 (detailed route DRC and antennas), 1 144 cells | - | routed (OpenROAD, sky130hd) | C10 | met |
-| sensitivity_stretch | <= -78 dBm (stretch) | as sensitivity: met at ss_hot and ss_cold | all four | model | C10 | missed (stretch) |
-| offchannel | >= 10 dB (stretch) | 16.22 dB (a tone at f0 + 20 MHz against f0) | tt | model | C10 | met (stretch) |
+| f0_on_channel (project row) | <= 1.2 MHz | 0.763 MHz worst (ss_cold sample 4), all 24 samples; ftune 119 (tt), 30 (ss_hot), 41 (ss_cold), 228 (ff_cold) at every sample | all four, 6 samples each | extracted core | C11 | met |
+| dac_headroom (project row) | >= 0.2 | 0.255 worst (ss_hot sample 4); tt 0.918, ss_cold 1.18, ff_cold 2.76 at worst | all four, 6 samples each | extracted core | C11 | met |
+| park_decay | <= 0.95 | 0.704 worst (ss_hot sample 3), all 24 samples | all four, 6 samples each | extracted core | C11 | met |
+| park_grow | >= 1.05 | 2.06 worst (ff_cold sample 1), all 24 samples | all four, 6 samples each | extracted core | C11 | met |
+| dac_span | 1 to 63 | threshold codes 7 (ff_cold) to 39 (ss_hot); nominal draw 19 (tt), 38 (ss_hot), 15 (ss_cold), 7 (ff_cold) | all four, 6 samples each | extracted core | C11 | met |
+| rx_1011 | 0 errors | tt 3 (0000), ss_hot 1 (1111), ss_cold 1 (1111), ff_cold 0 (1011) | all four | extracted core + RTL | C11 | missed |
+| rx_1011_tt | 0 errors | 3: read 0000; loaded at 19, the retest at the park 18 tripped too and the controller held 17, one code below where the ramp height (4) was chosen | tt | extracted core + RTL | C11 | missed |
+| power | <= 12 mW | 3.809 mW (mean over the four bits) | tt | extracted core | C11 | met |
+| s11 | <= -8 dB | -11.03 dB worst (ss_hot); best corner -13.16 | all four | extracted core | C11 | met |
+| park_trial_quiet (project row) | 0 | 0 at ss_cold and ff_cold; 1 at tt (held 17) and ss_hot (held 36) | all four, nominal draw | extracted core + RTL | C11 | missed |
+| park_trial_trips (project row) | 1 | 1 at all four (P + 1 = 19, 38, 15, 7) | all four, nominal draw | extracted core + RTL | C11 | met |
+| search_cycles | <= 150 | 105 (tt), 110 (ss_hot), 110 (ss_cold), 105 (ff_cold): worst of 20 noise seeds from reset | all four | model | C11 | met |
+| sensitivity | <= -72 dBm | -72.55 (tt), -89.85 (ss_hot), -90.79 (ss_cold); ff_cold reaches no 1e-3 up to -20 dBm (the '0' error at the kept ramp height, 4.4e-2, alone holds the BER above it); 10 000 bits a point | all four | model | C11 | missed |
+| model_threshold | <= 1 LSB | 0 at all four: worst of 20 seeds, against the admittance threshold 19, 38, 15, 7 | all four | model | C11 | met |
+| ctrl_bench | 0 failures | 0 (around the real-number model); worst calibration 146 cycles | tt | RTL + model | C11 | met |
+| ctrl_reset | 0 unknown outputs | 0 | tt | RTL + model | C11 | met |
+| ctrl_slack_slow | >= 0 ns | 0.493 ns (hold; setup 1.722 ns), ss_n40C_1v60, 5% derate | - | routed (OpenROAD, sky130hd) | C11 | met |
+| ctrl_slack_fast | >= 0 ns | 0.167 ns (hold; setup 3.882 ns), ff_n40C_1v95, 5% derate | - | routed (OpenROAD, sky130hd) | C11 | met |
+| ctrl_route | 0 violations | 0 (detailed route DRC and antennas), 1 144 cells | - | routed (OpenROAD, sky130hd) | C11 | met |
+| sensitivity_stretch | <= -78 dBm (stretch) | as sensitivity: met at ss_hot and ss_cold | all four | model | C11 | missed (stretch) |
+| offchannel | >= 10 dB (stretch) | 16.22 dB (a tone at f0 + 20 MHz against f0) | tt | model | C11 | met (stretch) |
 
-C10: `.ci/run` (that is, `make test`) on a clean clone of commit 1494685, with an empty HOME,
-started 2026-12-22 16:43 UTC on this machine (8 cores, nothing else running): exit 0, 44 min 26 s of
-wall time and 3.64 CPU-hours (12 946 s user, 161 s system). core.toml ended SIGNOFF PASS (its layout
+C11: `.ci/run` (that is, `make test`) on a clean clone of commit c2983b9, with an empty HOME,
+started 2026-12-22 17:43 UTC on this machine (8 cores, nothing else running): exit 0, 32 min 5 s of
+wall time and 2.95 CPU-hours (10 471 s user, 140 s system). core.toml ended SIGNOFF PASS (its layout
 fault caught); wurx.toml ended SIGNOFF OPEN: every miss is on the pending list, the LNA match fault
 and the controller's fault caught, the model's LNA fault (lna_cascode_gate) listed, since the
-sensitivity row already misses at ff_cold without it. The commits after 1494685 change documents and
-the model bench's ramp deck (below, CI time); the model bench was run again with that deck at the
-four corners (design runs, 2026-12-22): the ramp's top current moved by 0.02 % or less, sens_dbm by
-at most 0.1 dB (tt -72.55, ss_hot -89.85, ss_cold -90.79; ff_cold still reaches no 1e-3, zero_err
-4.37e-2 against 4.33e-2), and every row's verdict is C10's.
+sensitivity row already misses at ff_cold without it. C10, the same circuits and benches but for the
+model bench's ramp deck (KLU then), from commit 1494685 at 16:43 UTC, gave the same figures in every
+row but the model's sensitivity (within 0.1 dB) and '0' error. The commits after c2983b9 change
+documents only.
 The model's figures come from parameters that the model bench simulates at the corner in the same
 run (doc/datasheet.md has them all): its Gm_eff, noise, C, LSB, A1, kick, trip and d.
 
-The frequency trim at each corner (C10, nominal draw; doc/datasheet.md, "Frequency trim", has the
+The frequency trim at each corner (C11, nominal draw; doc/datasheet.md, "Frequency trim", has the
 step against the parked bandwidth and the bank's loss): ftune 119, 30, 41, 228 and f0 at the park
 2.4398, 2.4399, 2.4405, 2.4396 GHz at tt, ss_hot, ss_cold, ff_cold; the threshold codes 19, 38, 15, 7,
 and over a trial's strobe period (the wake bench's thr_strobed_code) 18, 36, 15, 7. The tank with its
 coils alone (core.toml's core bench) reaches its threshold at code 17 (tt), 34 (ss_hot), 13
 (ss_cold), 7 (ff_cold) with its own trim code.
 
-Also from C10, with no row: the wake bench's ramp-height stand-in loaded rh 4 (tt), 12 (ss_hot), 24
+Also from C11, with no row: the wake bench's ramp-height stand-in loaded rh 4 (tt), 12 (ss_hot), 24
 (ss_cold), 16 (ff_cold); cal_cycles 34 (tt), 32 (ss_hot), 23 (ss_cold), 24 (ff_cold) from reset
 release to cal_done after the load; power 3.81 (tt), 3.94 (ss_hot), 2.68 (ss_cold), 3.89 mW
 (ff_cold); resonance as the transient sees it 2.378 GHz at every corner (the 37 ps trapezoidal step
@@ -145,7 +144,7 @@ benches on the channel"). The misses at ss_hot and ss_cold read the '0' of 1011 
 start level has memory, so bits after the first regenerate more than the first bit that the ramp
 runs judge.
 
-The drawn core (signoff/core.toml, C10): 38 138 um^2, 2 223 fF of extracted wiring capacitance
+The drawn core (signoff/core.toml, C11): 38 138 um^2, 2 223 fF of extracted wiring capacitance
 (wurx_core.wiring_fF), the tank nodes within 0.2 fF of each other. What the extraction moved
 against the schematic: doc/layout.md.
 
@@ -153,7 +152,7 @@ The bit path (detect bench, design runs on the schematic before the drawing): tr
 ss_cold, 37.7 ff_cold, within 0.5 mV of that with the tank 30 mV below VDD. The sampler and the
 ramp (design runs): d = 6.5 to 6.9 mV a node, trim step 1.15 to 1.19 mV a node, ramp step at most
 0.98 Np and span at rh = 31 of 10 to 19 Np; A1 = 38 to 47 mV a node (doc/gain_budget.md). On the
-extracted receiver the model bench (C10) measures d = 6.8 to 8.8 mV a node, A1 = 34.9 to 43.0 mV a
+extracted receiver the model bench (C11) measures d = 6.8 to 8.8 mV a node, A1 = 34.9 to 43.0 mV a
 node and the bit path's trip at 32.6 to 41.1 mV a node (doc/datasheet.md).
 Crossings of supply, temperature and passives: doc/crossings.md.
 
@@ -184,22 +183,23 @@ others schematic + RTL, 2026-12-21, commit b8d785a):
 | make sim (tt), schematic | 1011, 0 errors | 17 (18) | 7 | 14 | 98 | 3.827 mW |
 | make sim_ss_hot, schematic | 1111, 1 error | 48 (50) | 13 | 14 | 93 | 4.517 mW |
 
-CI time. C10, the last clean-clone run, took 44 min 26 s of wall time on 8 cores and 3.64
-CPU-hours (12 946 s user, 161 s system), over the 30 minutes and 3 CPU-hours aimed at
-(signoff/pending: ci_time); the clean-clone CI of ae92a77 before it (the trim's benches without the
-solver options below) took 44 min 39 s and 4.17 CPU-hours, C9 (before the trim) 38 min 21 s and
-3.25 CPU-hours. In C10 the spec check took 1 764 s: the 24 park samples first (the locked rows list
-park's first; all done about 9 minutes in), the four wake runs (about 20 us of the receiver each over
-their steps, 20 to 27 CPU-minutes a corner in design runs) ending about 29 minutes in. The faults
-then took 829 s, set by one run: the model bench at ff_cold with the LNA's cascode fault, whose ramp
-deck took 6.5 CPU-minutes with KLU against 64 s without (so that deck now keeps the default solver;
-a design run of the deck). Since the trim the benches run the tank's search by AC first (about 15 s
-a run) and the wake bench's ramp-height search in two rounds of three side-by-side one-bit runs in
-place of four in a row (two more runs a corner, about 2.5 CPU-minutes, for about 2.5 minutes less of
-wall time). The transient decks run ngspice's KLU solver (about 20 % less CPU than the default
-solver, the same waveforms to four digits) with abstol at 100 pA (12 % fewer Newton iterations, a
-received bit's amplitude the same to five digits; design runs). On a machine with 2 cores C10's
-CPU time alone is about 110 minutes.
+CI time. C11, the last clean-clone run, took 32 min 5 s of wall time on 8 cores and 2.95
+CPU-hours (10 471 s user, 140 s system): inside the 3 CPU-hours, 2 minutes over the 30 minutes
+(signoff/pending: ci_time); on 2 cores its CPU time alone is about 88 minutes. C10, an hour before
+with the model's ramp deck on KLU, took 44 min 26 s and 3.64 CPU-hours; the clean-clone CI of
+ae92a77 (the trim's benches without the solver options below) 44 min 39 s and 4.17 CPU-hours; C9
+(before the trim) 38 min 21 s and 3.25 CPU-hours. In C11 the spec check took 1 521 s: the 24 park
+samples first (the locked rows list park's first), then the four wake runs (about 20 us of the
+receiver each over their steps, 20 to 27 CPU-minutes a corner in design runs), which set the wall
+time; the faults then took 340 s (829 s in C10, where the model bench's ramp deck, a 1 ns step on
+the ramp's current, took 6.5 CPU-minutes with KLU under the LNA's cascode fault against 64 s
+without; the deck now keeps the default solver, and the model's characterisation, with and without the
+fault, fell from 262 to 626 CPU-s a corner in C10 to 163 to 285 in C11). Since the trim the benches run the tank's search by
+AC first (about 15 s a run) and the wake bench's ramp-height search in two rounds of three
+side-by-side one-bit runs in place of four in a row (two more runs a corner, about 2.5 CPU-minutes,
+for about 2.5 minutes less of wall time). The other transient decks run ngspice's KLU solver (about
+20 % less CPU than the default solver, the same waveforms to four digits) with abstol at 100 pA
+(12 % fewer Newton iterations, a received bit's amplitude the same to five digits; design runs).
 Profile (ngspice rusage, tt, one received bit at the park with static logic, KLU, 1 us at a 37 ps
 step limit, one thread; a design run): 27 341 time points, 90 386 iterations (3.3 a point), 64 s, of
 which 46 s is device load: the receiver has 366 MOSFETs (187 in the extracted core with its fingers

@@ -13,8 +13,8 @@ Every figure names its view and the run that made it:
   simulated on the extracted receiver at the same corner in the same run; its noise is an estimate
   from .noise (ngspice has no periodic noise analysis and its devices are silent in transient).
 
-Runs: **C10** is the clean-clone CI run of commit 1494685 (`.ci/run`, that is `make test`, on
-2026-12-22 from 16:43 UTC, 8 cores), with the tank trimmed to 2.44 GHz; **C7** is the one of commit
+Runs: **C11** is the clean-clone CI run of commit c2983b9 (`.ci/run`, that is `make test`, on
+2026-12-22 from 17:43 UTC, 8 cores), with the tank trimmed to 2.44 GHz; **C7** is the one of commit
 b374ca5 (2026-12-22 from 03:32 UTC), before the trim, kept where a figure was not run again;
 **S1** is `make sim` on
 2026-12-22 (the receiver from reset at tt, extracted core, doc/recorded_runs.md); **P1** is the curves' own
@@ -32,7 +32,7 @@ run them; the circuits are C7's).
 | ftune7..ftune0 | in | the tank's frequency trim, 0 (highest frequency) to 255, about 1.6 to 2.2 MHz a code at 2.44 GHz (from the controller, which holds ftune_in) |
 | q_off | in | 1: the DAC's current steered away from the tail (quench) |
 | ramp_en | in | 1: the ramp runs; 0: the ramp is held at its start level |
-| kick | in | step that seeds the tank at each search trial (0.7 to 0.95 mV a node, model bench, C10) |
+| kick | in | step that seeds the tank at each search trial (0.7 to 0.95 mV a node, model bench, C11) |
 | pk_rst | in | peak detector reset |
 | cmp_clk | in | comparator strobe (rising edge decides) |
 | cal | in | 1: the strobe judges the track-and-hold on the tank (search); 0: the peak detector (bits) |
@@ -60,7 +60,7 @@ run them; the circuits are C7's).
 | cal_err | out | the trim or the threshold out of range: the DAC parked at code 0, no bits |
 
 The controller is synthesisable SystemVerilog; through the kit's stock OpenROAD flow (sky130hd,
-`flow/ctrl_flow.tcl`) it is 1 144 cells, routed with no violation (C10).
+`flow/ctrl_flow.tcl`) it is 1 144 cells, routed with no violation (C11).
 
 ## Timing of a bit (five CLK5 cycles from QCLK's rising edge)
 
@@ -135,11 +135,11 @@ From reset (load low), in CLK5 cycles from reset release (ctrl_tb, RTL, C7):
 3. The threshold search: seven binary trials over the 64 codes and "none", each one quench cycle,
    a step on `kick`, and up to 8 strobes that sample the tank through four taps, at +d (trim
    c0 + 5) and -d (trim c0 - 6). A trial trips when the tank grows past d (6.8 to 8.8 mV a node,
-   model bench, C10). The park is one code below the lowest code that trips.
+   model bench, C11). The park is one code below the lowest code that trips.
 4. The retest of the park, 16 strobes: a trip steps it one code down.
 5. The ramp-height search on quiet bits (eleven bits, one step of back-off).
 6. cal_done; bits from the next bit edge. Worst case 146 cycles (ctrl_tb); the model with the
-   controller takes 105 to 110 cycles at the four corners over 20 noise seeds (C10).
+   controller takes 105 to 110 cycles at the four corners over 20 noise seeds (C11).
 
 Code 0 tripping, no code tripping, or a trim search with no flip raises cal_err.
 
@@ -157,7 +157,7 @@ slow corner's rate).
 tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, slow devices, resistors and capacitors high; ss_cold:
 1.62 V, -40 C, slow; ff_cold: 1.98 V, -40 C, fast, resistors and capacitors low.
 
-All from run C10 (README; the benches' logs of `signoff run signoff/wurx.toml`; the table is written
+All from run C11 (README; the benches' logs of `signoff run signoff/wurx.toml`; the table is written
 by doc/gen/corners.tcl from that run's folder). The wake bench loads a stored calibration (the park
 plus one, the trim and ramp height from its own runs) and runs the nominal draw; the park bench
 draws six mismatch samples a corner. Every bench first tunes the tank to 2.44 GHz by AC.
@@ -186,9 +186,9 @@ draws six mismatch samples a corner. Every bench first tunes the tank to 2.44 GH
 | search length, worst of 20 noise seeds (CLK5 cycles; limit <= 150) | 105 | 110 | 110 | 105 | model | model |
 | model's threshold against the transistors' (LSB; limit <= 1) | 0 | 0 | 0 | 0 | model | model |
 | share of 200 draws parked one code off | 0.020 | 0.035 | 0.025 | 0.045 | model | model |
-| '0' error at the kept ramp height (10 000 quiet bits) | 0 | 0 | 0.0018 | 0.043 | model | model |
-| sensitivity, BER 1e-3 at 1 Mb/s, tone at f0 (dBm; limit <= -72) | -72.54 | -89.75 | -90.73 | not reached by -20 | model | model |
-| sensitivity to a 2.44 GHz tone (dBm) | -72.39 | -89.77 | -91.0 | not reached by -20 | model | model |
+| '0' error at the kept ramp height (10 000 quiet bits) | 0 | 0 | 0.0017 | 0.044 | model | model |
+| sensitivity, BER 1e-3 at 1 Mb/s, tone at f0 (dBm; limit <= -72) | -72.55 | -89.85 | -90.79 | not reached by -20 | model | model |
+| sensitivity to a 2.44 GHz tone (dBm) | -72.54 | -89.77 | -90.63 | not reached by -20 | model | model |
 | 1011 at -65 dBm, from a stored calibration: bits read | 0000 | 1111 | 1111 | 1011 | extracted + RTL | wake |
 | park code held / ramp height loaded | 17 / 4 | 36 / 12 | 14 / 24 | 6 / 16 | extracted + RTL | wake |
 | mean supply power while receiving (mW; limit <= 12 at tt) | 3.81 | 3.94 | 2.67 | 3.88 | extracted + RTL | wake |
@@ -199,12 +199,12 @@ track-and-hold loads the tank only in one half of each strobe period, so over a 
 mean conductance at 18 is negative (the threshold over a strobe period, 18, against 19 held
 static). At ss_hot and ss_cold the '0' of 1011 reads 1: the ramp's start level has memory, so a
 '0' after a '1' regenerates more than the first bits that the wake bench's ramp runs judge. At
-ff_cold the model's ramp-height search keeps a height whose '0' error is 4.3e-2, so no power brings
-the BER to 1e-3; at tt the sensitivity is -72.54 dBm, set by the '1' only just regenerating to the
+ff_cold the model's ramp-height search keeps a height whose '0' error is 4.4e-2 (C11), so no power brings
+the BER to 1e-3; at tt the sensitivity is -72.55 dBm, set by the '1' only just regenerating to the
 trip rather than by noise. These wait for the bit decision's margins and the sampler's load
 (signoff/pending).
 
-The controller (ctrl_flow, C10): worst slack 0.493 ns at the slow corner (ss_n40C_1v60, hold; setup
+The controller (ctrl_flow, C11): worst slack 0.493 ns at the slow corner (ss_n40C_1v60, hold; setup
 1.722 ns) and 0.167 ns at the fast corner (ff_n40C_1v95, hold; setup 3.882 ns) with a 5 % derate, 0
 routing and antenna violations, 1 144 cells; its self-checking bench around the model (ctrl_tb): 0
 failures, 0 unknown outputs after reset, 146 cycles at worst from reset to cal_done.
