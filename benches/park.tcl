@@ -25,7 +25,8 @@
 # wake bench, whose controller loads P + 1 and must step to P: at the nominal draw of each corner.
 # Figures: thr_code (on transistors), thr_ac_code (by admittance), park_code, park_moved, decay_ratio,
 # grow_ratio, ftune, f0_ghz (AC, at the AC park with ftune), f0_err_mhz (|f0 - 2.44 GHz|), f_step_mhz
-# (the larger gap to the neighbouring trim codes' resonances there), headroom, tune_rounds, g_park_us,
+# (the larger gap to the neighbouring trim codes' resonances there), f0_err_steps (the one over the
+# other), headroom, tune_rounds, g_park_us,
 # g_up_us (per node, at the final park and the code above).
 # Transients at a 37 ps step limit (11 points an RF period: the trapezoidal rule then rings an LC
 # about 2.5% low, which moves no decay or growth rate; at 40 ps, 2500 steps landed on a clock edge
@@ -99,6 +100,8 @@ proc main {args} {
     puts "f0_ghz = [format %.4f [expr {$f0 / 1e9}]]"
     puts "f0_err_mhz = [format %.3f [expr {abs($f0 - $f_target) / 1e6}]]"
     puts "f_step_mhz = [format %.3f [expr {[dict get $tu fstep] / 1e6}]]"
+    # the distance from the channel in steps of this run's own trim (row f0_on_channel: at most 0.5)
+    puts "f0_err_steps = [format %.4f [expr {abs($f0 - $f_target) / [dict get $tu fstep]}]]"
     puts "headroom = [format %.4f [dict get $tu headroom]]"
     puts "tune_rounds = [dict get $tu rounds]"
     # 2. the two envelope transients; where the transient disagrees with the admittance (the code

@@ -131,30 +131,16 @@ echo ring \$&t1 \$&t41
 .endc"
 }
 
-# Step 1b: AC at trim code ft and the DAC codes codes, with cal high (the sampler judges, as in a
-# trial) and cmp_clk low (state 0; with cal low as well, the static benches' levels) and high
-# (state 1); prints "gstrobe STATE CODE F G" with G (2 Re 1/Z a node) at
-# the resonance F, found on a 1 MHz grid within 80 MHz of f0.
+# Step 1b: AC at trim code ft and the DAC codes codes (rx_lib.tcl: tune_ac, narrow, on a 1 MHz grid
+# within 80 MHz of f0), with cal high (the sampler judges, as in a trial) and cmp_clk low (state 0;
+# with cal low as well, the static benches' levels) and high (state 1); prints "gstrobe STATE CODE F
+# G" with G (2 Re 1/Z a node) at the resonance F.
 proc strobe_control {ft codes f0 vdd} {
-    set out ".control\nalter vcl dc = $vdd\n"
-    for {set k 7} {$k >= 0} {incr k -1} {
-        append out "alter vf$k dc = [expr {($ft >> $k) & 1 ? $vdd : 0}]\n"
-    }
+    set out ".control\nalter vcl dc = $vdd\nset fa = [expr {$f0 - 80e6}]\nset fb = [expr {$f0 + 80e6}]\n"
     foreach st {0 1} {
         append out "alter vcs dc = [expr {$st ? $vdd : 0}]\n"
         foreach c $codes {
-            for {set k 5} {$k >= 0} {incr k -1} {
-                append out "alter vc$k dc = [expr {($c >> $k) & 1 ? $vdd : 0}]\n"
-            }
-            append out "ac lin 161 [expr {$f0 - 80e6}] [expr {$f0 + 80e6}]
-let y = 1/(v(xtop.tp) - v(xtop.tn))
-let gse = 2*real(y)
-let bse = 2*imag(y)
-meas ac fpk when bse=0 cross=1
-meas ac gpk find gse at=fpk
-echo gstrobe $st $c \$&fpk \$&gpk
-destroy all
-"
+            append out "[tune_ac "v(xtop.tp) - v(xtop.tn)" $vdd $ft $c 0]echo gstrobe $st $c \$&fpk \$&gpk\n"
         }
     }
     return "$out.endc"

@@ -53,7 +53,7 @@ puts "| figure | tt | ss_hot | ss_cold | ff_cold | view | bench |"
 puts "|---|---|---|---|---|---|---|"
 row "tank resonance at the park, AC (GHz)" %.3f extracted wake {{spec c} {fig $spec wake $c f0_ghz}}
 row "frequency trim ftune, nominal draw / 6 mismatch samples" "" extracted "wake, park" {{spec c} {set v [samples $spec park $c ftune]; return "[fig $spec wake $c ftune] / [expr {[lindex $v 0] == [lindex $v end] ? [lindex $v 0] : "[lindex $v 0] to [lindex $v end]"}]"}}
-row "resonance's distance from 2.44 GHz, worst of 6 samples (MHz; limit <= 1.2)" %.3f extracted park {{spec c} {lindex [samples $spec park $c f0_err_mhz] end}}
+row "resonance's distance from 2.44 GHz, worst of 6 samples (MHz; limit: half the run's own step)" %.3f extracted park {{spec c} {lindex [samples $spec park $c f0_err_mhz] end}}
 row "trim step at 2.44 GHz, widest of 6 samples (MHz)" %.2f extracted park {{spec c} {lindex [samples $spec park $c f_step_mhz] end}}
 row "DAC headroom on tank loss, -G(63)/G(0), worst of 6 samples (limit >= 0.2)" %.3f extracted park {{spec c} {lindex [samples $spec park $c headroom] 0}}
 row "admittance threshold code, nominal draw" "" extracted wake {{spec c} {fig $spec wake $c thr_code}}

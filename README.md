@@ -92,7 +92,7 @@ with its reason).
 
 | row | limit | figure | corner | view | run | status |
 |---|---|---|---|---|---|---|
-| f0_on_channel (project row) | <= 1.2 MHz | 0.763 MHz worst (ss_cold sample 4), all 24 samples; ftune 119 (tt), 30 (ss_hot), 41 (ss_cold), 228 (ff_cold) at every sample | all four, 6 samples each | extracted core | C11 | met |
+| f0_on_channel (project row) | <= half the run's own trim step | 0.763 MHz worst (ss_cold sample 4), 0.34 of its 2.28 MHz step, all 24 samples (C11 judged this row against a fixed 1.2 MHz, half the widest step; it now judges f0_err_steps, the distance over the run's own step, at most 0.5: 0.34 at most in C11's logs); ftune 119 (tt), 30 (ss_hot), 41 (ss_cold), 228 (ff_cold) at every sample | all four, 6 samples each | extracted core | C11 | met |
 | dac_headroom (project row) | >= 0.2 | 0.255 worst (ss_hot sample 4); tt 0.918, ss_cold 1.18, ff_cold 2.76 at worst | all four, 6 samples each | extracted core | C11 | met |
 | park_decay | <= 0.95 | 0.704 worst (ss_hot sample 3), all 24 samples | all four, 6 samples each | extracted core | C11 | met |
 | park_grow | >= 1.05 | 2.06 worst (ff_cold sample 1), all 24 samples | all four, 6 samples each | extracted core | C11 | met |

@@ -166,7 +166,7 @@ draws six mismatch samples a corner. Every bench first tunes the tank to 2.44 GH
 |---|---|---|---|---|---|---|
 | tank resonance at the park, AC (GHz) | 2.440 | 2.440 | 2.441 | 2.440 | extracted | wake |
 | frequency trim ftune, nominal draw / 6 mismatch samples | 119 / 119 | 30 / 30 | 41 / 41 | 228 / 228 | extracted | wake, park |
-| resonance's distance from 2.44 GHz, worst of 6 samples (MHz; limit <= 1.2) | 0.207 | 0.184 | 0.763 | 0.317 | extracted | park |
+| resonance's distance from 2.44 GHz, worst of 6 samples (MHz; limit: half the run's own step) | 0.207 | 0.184 | 0.763 | 0.317 | extracted | park |
 | trim step at 2.44 GHz, widest of 6 samples (MHz) | 1.65 | 2.20 | 2.29 | 1.32 | extracted | park |
 | DAC headroom on tank loss, -G(63)/G(0), worst of 6 samples (limit >= 0.2) | 0.918 | 0.255 | 1.177 | 2.764 | extracted | park |
 | admittance threshold code, nominal draw | 19 | 38 | 15 | 7 | extracted | wake |
