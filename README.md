@@ -98,7 +98,7 @@ with its reason).
 | park_grow | >= 1.05 | 2.06 worst (ff_cold sample 1), all 24 samples | all four, 6 samples each | extracted core | C11 | met |
 | dac_span | 1 to 63 | threshold codes 7 (ff_cold) to 39 (ss_hot); nominal draw 19 (tt), 38 (ss_hot), 15 (ss_cold), 7 (ff_cold) | all four, 6 samples each | extracted core | C11 | met |
 | rx_1011 | 0 errors | tt 3 (0000), ss_hot 1 (1111), ss_cold 1 (1111), ff_cold 0 (1011) | all four | extracted core + RTL | C11 | missed |
-| rx_1011_tt | 0 errors | 3: read 0000; loaded at 19, the retest at the park 18 tripped too and the controller held 17, one code below where the ramp height (4) was chosen | tt | extracted core + RTL | C11 | missed |
+| rx_1011_tt | 0 errors | 3: read 0000; loaded at 19, the retest at the park 18 tripped too and the controller held 17, one code below where the ramp height (4) was chosen | tt | extracted core + RTL | C11 | missed: fails CI (below) |
 | power | <= 12 mW | 3.809 mW (mean over the four bits) | tt | extracted core | C11 | met |
 | s11 | <= -8 dB | -11.03 dB worst (ss_hot); best corner -13.16 | all four | extracted core | C11 | met |
 | park_trial_quiet (project row) | 0 | 0 at ss_cold and ff_cold; 1 at tt (held 17) and ss_hot (held 36) | all four, nominal draw | extracted core + RTL | C11 | missed |
@@ -122,7 +122,11 @@ and the controller's fault caught, the model's LNA fault (lna_cascode_gate) list
 sensitivity row already misses at ff_cold without it. C10, the same circuits and benches but for the
 model bench's ramp deck (KLU then), from commit 1494685 at 16:43 UTC, gave the same figures in every
 row but the model's sensitivity (within 0.1 dB) and '0' error. The commits after c2983b9 change
-documents only.
+documents only, apart from the wake bench's strobe deck (rewritten on tune_ac, the same output), the row f0_on_channel, now judged against each run's own step, and
+rx_1011_tt, now off the open list: it was met in C7 to C9 (with the tank at 2.358 GHz and the tone
+moved there), and the specification has a row once met fail CI when missed, so CI on this cut ends
+SIGNOFF FAIL on that row until the receiver reads 1011 at tt on the channel (the margins in the bit
+decision and the sampler's load; signoff/pending, rx_1011_tt).
 The model's figures come from parameters that the model bench simulates at the corner in the same
 run (doc/datasheet.md has them all): its Gm_eff, noise, C, LSB, A1, kick, trip and d.
 

@@ -579,8 +579,8 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   -3 uS), and at tt the '0' read 1 (1111) at the height chosen at 17 (rh 12: the stand-in's
   first-bit runs miss the ramp's memory after a '1'); ss_cold read 1111 as before and ff_cold
   1011. Left: the bench parks at the static threshold less one, as the rows were defined, and
-  prints the strobed threshold (thr_strobed_code); rx_1011_tt and park_trial_quiet at tt are listed
-  with this cause. The fix is in the circuit: a sampler that loads the tank the same in both
+  prints the strobed threshold (thr_strobed_code); park_trial_quiet at tt is listed with this
+  cause, and rx_1011_tt, a row met before, fails CI until it is met again. The fix is in the circuit: a sampler that loads the tank the same in both
   states (signoff/pending: sampler_load), with the bit decision's margins.
 - **The faults took 14 minutes of CI** (C10: 829 s, against 321 s in C7). Cause: the model bench
   at ff_cold under the LNA's cascode fault spent 6.5 CPU-minutes on its ramp deck (a 1 ns step on the
