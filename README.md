@@ -187,9 +187,13 @@ others schematic + RTL, 2026-12-21, commit b8d785a):
 | make sim (tt), schematic | 1011, 0 errors | 17 (18) | 7 | 14 | 98 | 3.827 mW |
 | make sim_ss_hot, schematic | 1111, 1 error | 48 (50) | 13 | 14 | 93 | 4.517 mW |
 
-CI time. C11, the last clean-clone run, took 32 min 5 s of wall time on 8 cores and 2.95
-CPU-hours (10 471 s user, 140 s system): inside the 3 CPU-hours, 2 minutes over the 30 minutes
-(signoff/pending: ci_time); on 2 cores its CPU time alone is about 88 minutes. C10, an hour before
+CI time. C12, the last clean-clone run (commit 3c6517f, from 18:32 UTC, 8 cores, nothing else
+running; exit 0 with rx_1011_tt still on the open list, the same verdicts as C11 and f0_on_channel
+met at 0.335 of a step at worst), took 35 min 37 s of wall time and 3.20 CPU-hours (11 372 s user,
+149 s system). C11, on the same benches an hour before, took 32 min 5 s and 2.95 CPU-hours (10 471 s
+user, 140 s system): runs differ by about 10 % on this machine. Both are over the 30 minutes, and C12
+is over the 3 CPU-hours (signoff/pending: ci_time); on 2 cores C12's CPU time alone is about 96
+minutes. C10, an hour before
 with the model's ramp deck on KLU, took 44 min 26 s and 3.64 CPU-hours; the clean-clone CI of
 ae92a77 (the trim's benches without the solver options below) 44 min 39 s and 4.17 CPU-hours; C9
 (before the trim) 38 min 21 s and 3.25 CPU-hours. In C11 the spec check took 1 521 s: the 24 park
