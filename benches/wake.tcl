@@ -10,13 +10,11 @@
 #     with G < 0, and ftune the trim code whose resonance at P lies nearest 2.44 GHz. Every later
 #     step runs at that ftune.
 #  1b. A figure, with no step depending on it: the threshold over a trial's strobe period
-#     (strobe_park). A trial strobes the sampler at 5 MHz, half of each period with cmp_clk high,
-#     and with cal high the sampler's track-and-hold loads the tank only while cmp_clk is low (tt:
-#     120 uS a node more loss and a resonance 21 MHz lower than with it high). AC at the three codes
-#     below the threshold and at it, in both states: the lowest code whose mean G is negative is
-#     printed as thr_strobed_code. Where it lies below thr_code the retest at P can trip (signoff/
-#     pending: sampler_load). Taking P from it instead was tried and left: P + 1 then grew too
-#     slowly to trip within a trial's 8 strobes at tt and ss_hot (doc/failures.md).
+#     (strobe_park). A trial strobes the sampler at 5 MHz, half of each period with cmp_clk high;
+#     with cal high the sampler's track-and-hold opens while cmp_clk is high and its load twin
+#     (wurx_comp: MXP/MXN, switched in antiphase) closes, so the tank should see one load in both
+#     states. AC at the three codes below the threshold and at it, in both states: the lowest code
+#     whose mean G is negative is printed as thr_strobed_code, which should equal thr_code.
 #  2. .noise at P: the input-referred noise density at the resonance, as an EMF at the RF pin
 #     (the 50 ohm source's own noise included).
 #  3. A 250 ns transient at P with the same time-step limit (37 ps, 11 points an RF period; one that
@@ -46,7 +44,8 @@
 #     step 1's code on both paths (the controller takes it at reset release, load high or low).
 #     Step 4 runs beside step 5's rounds (up to four ngspice starts, one thread each).
 # Arguments for the recorded runs outside CI (Makefile): arf=V (the tone's EMF peak), iref=A (the
-# bench's bias), rst2=S (a second reset, 300 ns, from S: the run then goes on to the calibration
+# bench's bias), dload=K (the stored code is P + K, -3 to 3, in place of P + 1: trip_one_up and
+# trip_at_park are then not printed, held_code is), rst2=S (a second reset, 300 ns, from S: the run then goes on to the calibration
 # after it, and the bits are read from the pattern after the last cal_done).
 # The noise is an estimate from .noise: devices are silent in transient, so seeded trrandom sources
 # at the RF pin carry all of it, as narrow-band noise about the tone.
@@ -366,10 +365,16 @@ proc main {args} {
     set mode load; set more [dict create]
     foreach a $args {
         if {$a in {load reset}} { set mode $a; continue }
-        if {![regexp {^(arf|iref|rst2)=(\S+)$} $a - k v] || ![string is double -strict $v]} { error "wake: unknown argument $a" }
+        if {![regexp {^(arf|iref|rst2|dload)=(\S+)$} $a - k v] || ![string is double -strict $v]} { error "wake: unknown argument $a" }
         dict set more $k $v
     }
     if {[dict exists $more arf]} { set arf [dict get $more arf] }
+    # dload: the stored code's distance from P (1 unless given: a calibration one code stale)
+    set dload 1
+    if {[dict exists $more dload]} {
+        set dload [dict get $more dload]
+        if {![string is integer -strict $dload] || $dload < -3 || $dload > 3} { error "wake: dload $dload is not an integer from -3 to 3" }
+    }
     need_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
     set dir $env(SIGNOFF_DIR); set root [pwd]; set vdd $env(SIGNOFF_VDD)
     set h $env(SIGNOFF_HEADER); set n $env(SIGNOFF_NETLIST)
@@ -409,7 +414,7 @@ echo innoise \$&en
     puts "f0_tran_ghz = [format %.4f [expr {$ft / 1e9}]]"
     puts "noise_nv = [format %.3f [expr {$en * 1e9}]]"
     set load [expr {$mode eq "reset" ? 0 : 1}]
-    set opts [dict merge [dict create trel $trelease load $load code $park f0 $ft sigma $sigma arf $arf ftune_in $ftune] [dict remove $more arf]]
+    set opts [dict merge [dict create trel $trelease load $load code $park f0 $ft sigma $sigma arf $arf ftune_in $ftune] [dict remove $more arf dload]]
     if {$load} {
         # 4. the trim, 5. the ramp height: what the stored calibration holds
         set trim [trim_start $dir $h $n $root $ftune]
@@ -423,11 +428,12 @@ echo innoise \$&en
         if {$terr} { error "wake: the trim search found no usable flip (cal_err): nothing to load" }
         puts "rh_kept = $kept"
         puts "rh_loaded = $rh_in"
-        dict set opts code [expr {$park + 1}]
+        dict set opts code [expr {$park + $dload}]
         dict set opts trim_in $c0
         dict set opts rh_in $rh_in
-        # release, quench, up to four retests of 17 cycles, the bit edge and four bits
-        set tcap [expr {$trelease + 76 * 200e-9 + 5.2e-6}]
+        # release, quench, up to four retests of 17 cycles, the bit edge and four bits; a code
+        # loaded below P steps up through retests of its own and one up (up to eight more)
+        set tcap [expr {$trelease + ($dload == 1 ? 76 : 220) * 200e-9 + 5.2e-6}]
     } else {
         set tcap 45e-6
     }
@@ -450,13 +456,17 @@ echo innoise \$&en
     # the controller's lines at the bridges' unknown level (0.5 V) for two table points or more
     puts "unknown_lines = [unknown_lines $tab]"
     puts "cal_done_edges = [llength [rising_edges [dict get $tab time] [dict get $tab v(cd)] [expr {$vdd / 2}]]]"
-    if {$load} {
+    if {$load && $dload == 1} {
         set dec [trial_decisions $tab [expr {$park + 1}] $vdd]
         set one_up [trip_one_up $dec $park 200e-9]
         # trip_at_park is judged only where the retest at P ran (P + 1 tripped and stepped down)
         set at_park [expr {[lindex $dec 2] == $park ? [trip_at_park $dec $park 2] : 1}]
         puts "trip_one_up = $one_up"
         puts "trip_at_park = $at_park"
+        puts "retests = [llength [lindex $dec 0]]"
+        puts "held_code = [lindex $dec 3]"
+    } elseif {$load} {
+        set dec [trial_decisions $tab [expr {$park + $dload}] $vdd]
         puts "retests = [llength [lindex $dec 0]]"
         puts "held_code = [lindex $dec 3]"
     }
