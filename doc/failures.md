@@ -591,3 +591,14 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
 - **KLU has no .noise.** Seen: the model bench's park deck (a .noise run and a transient in one
   start) stopped with "Noise simulation is not (yet) supported with 'option KLU'" (design runs at
   the four corners). Fix: that deck keeps the default solver.
+- **Fix of the tt 0000: a load twin in the sampler** (wurx_comp: MXP/MXN, pfets of the hold
+  switches' size, and CXP/CXN, 2.6 x 2.6 um MIMs to VDD, gated by hsd = not hs). They close while
+  the hold is open, so the tank sees one track load through a trial's strobe. Sized by AC with the
+  wake bench's strobe deck on the extracted core (design runs at the four corners, at the codes
+  around each threshold): with 3.2 x 3.2 um the high state lost 50 uS a node more than the low one
+  and rang 4 MHz lower, with 2.8 x 2.8 um 17 uS, with 2.6 x 2.6 um 3 uS at tt and within 11 uS and
+  0.8 MHz at ss_hot, ss_cold and ff_cold (against 80 to 174 uS and 21 MHz without the twin). The
+  twin's open switches add capacitance to the tank, so the resonance at a given ftune falls about
+  3.5 MHz (tt: ftune 116 in place of 119). Wake bench at tt (design run, extracted core):
+  thr_strobed_code 19 = thr_code, loaded at 19, tripped and stepped to 18, whose retest stayed
+  quiet; 1011 at rh 4.
