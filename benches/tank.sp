@@ -7,7 +7,7 @@
 vdd vdd 0 {vdd}
 xl1 vdd tp wurx_coil L=2n Q=10
 xl2 vdd tn wurx_coil L=2n Q=10
-xp tp tn tail kick 0 wurx_pair
+xp tp tn tail kick vdd 0 wurx_pair
 vk kick 0 0
 itl tail 0 {itail}
 * LNA cascode drain and its idle twin, about 60 fF a node
