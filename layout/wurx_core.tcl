@@ -141,24 +141,73 @@ proc draw_wurx_pair {} {
         pr_box via2 [expr {$xv2-0.14}] 1.2 [expr {$xv2+0.14}] 32.8
         pr_box via1 [expr {$xv1-0.13}] 1.2 [expr {$xv1+0.13}] 32.8
     }
-    # C3 (kick) 1 x 1 um just below tp's via stack: top plate on the tp m4, bottom plate to the kick port
+    # C3 (kick) 1 x 1 um just below tp's via stack: top plate on the tp m4, bottom plate (kd) on met3
     set kx [expr {$cx-6.2}]; set ky [expr {$cy-3.0}]
     pr_box metal3 [expr {$kx-0.7}] [expr {$ky-1.7}] [expr {$kx+0.7}] [expr {$ky+0.7}]
     pr_box mimcap [expr {$kx-0.5}] [expr {$ky-0.5}] [expr {$kx+0.5}] [expr {$ky+0.5}]
     pr_box metal4 [expr {$kx-0.31}] [expr {$ky-0.31}] [expr {$kx+0.31}] [expr {$cy-0.9}]
     pr_box mimcapcontact [expr {$kx-0.3}] [expr {$ky-0.3}] [expr {$kx+0.3}] [expr {$ky+0.3}]
-    pr_via via2 $kx [expr {$ky-1.2}] 0.28 0.28 0.06 0.06 0.1 0.1
-    pr_box metal2 [expr {$kx-0.25}] 0 [expr {$kx+0.25}] [expr {$ky-1.1}]
 
-    # ports, in the .subckt order: tp tn tail kick vss
+    # kick driver MK1 (the port's inverter) and MK2 (drives kd), right under C3 between C1 and the
+    # pair's strap: an NMOS band with a PMOS band over it in its own n-well, the DAC's band pattern;
+    # met3 spines, 1.2 um or more from C1's plate: kick (x 30) from its port, kb (30.7), kd (31.4) up
+    # into C3's bottom plate, vdd (32.1) down to its met4 port. The n band's vss track ties to the pair's strap.
+    global qr
+    array unset qr
+    set qr(bands) {}
+    qr_band K0 n
+    qr_band K1 p
+    qr_at K0 29.5; qr_at K1 29.5
+    qr_dev K0 XMK1a n 0.65 0.15 kick vss kb
+    qr_dev K0 XMK2a n 0.65 0.15 kb vss kd
+    qr_dev K1 XMK1b p 1.3 0.15 kick vdd kb
+    qr_dev K1 XMK2b p 1.3 0.15 kb vdd kd
+    qr_tracks K0 sd {
+        0  vss 28.485 33.8
+        1  kb 30.085 30.7
+        2  kd 31.215 31.4
+    }
+    qr_tracks K0 g {
+        0  kick 29.865 30.0
+        1  kb 30.7 30.995
+    }
+    qr_tracks K1 sd {
+        0  vdd 28.485 32.1
+        1  kb 30.265 30.7
+        2  kd 31.4 31.475
+    }
+    qr_tracks K1 g {
+        0  kick 30.0 30.045
+        1  kb 30.7 31.255
+    }
+    set y [qr_draw_band K0 1.3]
+    set ytk [qr_draw_band K1 $y]
+    qr_v1 33.8 $qr(y,vss,K0,sd)                                   ;# vss track onto the strap
+    foreach {net x ylo yhi} [list vdd 32.1 0.5 $qr(y,vdd,K1,sd) \
+                                  kick $kx 0.5 $qr(y,kick,K1,g) \
+                                  kb 30.7 $qr(y,kb,K0,sd) $qr(y,kb,K1,g) \
+                                  kd 31.4 $qr(y,kd,K0,sd) [expr {$ky-1.2}]] {
+        foreach b {K0 K1} { foreach reg {sd g} {
+            if {[info exists qr(y,$net,$b,$reg)]} { qr_v2 $x $qr(y,$net,$b,$reg) }
+        } }
+        qr_box metal3 [expr {$x-0.2}] [expr {$ylo-0.2}] [expr {$x+0.2}] [expr {$yhi+0.2}]
+    }
+    qr_box metal3 [expr {$kx+0.5}] [expr {$ky-1.7}] 31.6 [expr {$ky-1.0}]   ;# kd spine into C3's plate
+    qr_v2 $kx 0.5                                                  ;# kick port (met2) onto its spine
+    qr_box metal2 [expr {$kx-0.25}] 0 [expr {$kx+0.25}] 0.75
+    qr_box metal4 31.6 0 32.6 1.0                                  ;# vdd port, met4, via3 from its spine
+    qr_v3 32.1 0.5
+
+    # ports, in the .subckt order: tp tn tail kick vdd vss
     pr_port tp   1 metal4 [expr {$cx-7.4}] [expr {$H-1.0}] [expr {$cx-5.4}] $H
     pr_port tn   2 metal4 [expr {$cx+5.4}] [expr {$H-1.0}] [expr {$cx+7.4}] $H
     pr_port tail 3 metal3 [expr {$cx-0.5}] 0 [expr {$cx+0.5}] 1.0
-    pr_port kick 4 metal2 [expr {$kx-0.25}] 0 [expr {$kx+0.25}] 1.0
+    pr_port kick 4 metal2 [expr {$kx-0.25}] 0 [expr {$kx+0.25}] 0.75
+    pr_port vdd  5 metal4 31.6 0 32.6 1.0
     set xv [expr {$cx-10.5}]
     pr_box metal2 [expr {$xv-1.0}] 0 [expr {$xv+1.0}] 1.0
     pr_via via1 $xv 0.5 1.2 0.26 0.06 0.06 0.06 0.06
-    pr_port vss  5 metal2 [expr {$xv-1.0}] 0 [expr {$xv+1.0}] 1.0
+    pr_port vss  6 metal2 [expr {$xv-1.0}] 0 [expr {$xv+1.0}] 1.0
     select top cell
 }
 
@@ -1125,6 +1174,13 @@ proc draw_wurx_qdac_ramp {} {
         qr_array_row $b MA DA $r $row 2 0.5 vg vss a%k
         qr_at $b $xr
         if {$r < 4} { qr_array_row $b MU DU $r [lindex $mu $r] 2 1 vramp vss c%k }
+        if {$r == 4} {
+            # start-level replica MR0 (W=128 L=1) as 16 diode-connected units of W=8 in one row
+            # right over the generator units' last row, same L and orientation, a dummy at each end
+            qr_dev $b XDR4l n 8 1 vss vss vss dummy
+            for {set k 0} {$k < 16} {incr k} { qr_dev $b XMR0_$k n 8 1 vst vss vst diode }
+            qr_dev $b XDR4r n 8 1 vss vss vss dummy
+        }
     }
     # vss on track 0; copy drains a5..a0 and generator drains c4..c0 above it, MSB lowest where the
     # x ranges allow (nets whose ranges do not overlap share a track); gates: vg (copies), vramp (MU)
@@ -1167,10 +1223,10 @@ proc draw_wurx_qdac_ramp {} {
         0  vg 5.02 27.22   vramp 32 46.63
     }
     qr_tracks A4 sd {
-        0  vss 1.98 30.4
+        0  vss 1.98 65.095
         1  a5 6.89 27.62
         2  a4 5.41 18.4   a3 20 26.14
-        3  a1 12.8 17.26   a2 20.8 23.18
+        3  a1 12.8 17.26   a2 20.8 23.18   vst 24 63.115
     }
     qr_tracks A4 g {
         0  vg 5.02 27.22
@@ -1183,11 +1239,8 @@ proc draw_wurx_qdac_ramp {} {
         set b C$r
         qr_band $b n
         if {$r == 0} {
-            # start-level replica MR0 as four units of the generator's W=2 L=1, diode-connected
-            qr_dev $b XMR0a n 2 1 vst vss vst diode
-            qr_dev $b XMR0b n 2 1 vst vss vst diode
-            qr_dev $b XMR0c n 2 1 vst vss vst diode
-            qr_dev $b XMR0d n 2 1 vst vss vst diode
+            # (the start-level replica MR0 is in band A4, over the generator units)
+            qr_skip $b 7.92
             qr_dev $b XMG n 4.5 0.5 vg vss vg diode
         } elseif {$r == 1} {
             # limiter pair MKA/MKB side by side, same orientation, with the bias diode MCB
@@ -1203,7 +1256,7 @@ proc draw_wurx_qdac_ramp {} {
     # vst, vg, gsum, lb sharing those tracks; the shared cascode gate lb on one track
     qr_tracks C0 sd {
         0  vss 1.98 59.26
-        1  vst 4.43 24   c4 33.12 51.01
+        1  c4 33.12 51.01
         2  vg 11.2 11.86   u1 33.6 44.36   c3 45.6 53.99
         3  c2 36.1 44.8
         4  u2 34.4 39.2   c1 41.6 42.07
@@ -1250,7 +1303,7 @@ proc draw_wurx_qdac_ramp {} {
         0  lb 31.2 55.13
     }
     # band P: PMOS mirrors in one n-well: MP1 | MP0 | MP5 side by side around the diode, MPG/MPM
-    # interdigitated M G G M as W=4 halves, MP2 (L=12) and the slope switch MP3
+    # interdigitated M G G M as W=4 halves, MP2 (L=2, as MP0) and the slope switch MP3
     qr_band P p
     qr_dev P XMP1 p 2 2 pb vdd sl
     qr_dev P XMP0 p 2 2 pb vdd pb diode
@@ -1263,12 +1316,12 @@ proc draw_wurx_qdac_ramp {} {
     qr_dev P XMPGb pl 4 1 gsum vdd gsum diode
     qr_dev P XMPMb pl 4 1 gsum vdd vg
     qr_skip P 0.5
-    qr_dev P XMP2 p 0.5 12 pb vdd vst
+    qr_dev P XMP2 p 2.5 2 pb vdd vst
     # vdd on track 0, the mirror rail pb next, the mirror outputs sl, vst, vg, lb, vramp above it;
     # gates: rb (MP3), pb (the mirror), gsum (MPG/MPM)
     qr_tracks P sd {
         0  vdd 1.98 23.46
-        1  pb 8.67 22.4   vst 24 35.75
+        1  pb 8.67 22.4   vst 24 25.75
         2  sl 5.61 13.01   gsum 18.06 24.8
         3  vg 11.2 22.19
         4  lb 11.73 31.2
@@ -1276,7 +1329,7 @@ proc draw_wurx_qdac_ramp {} {
     }
     qr_tracks P g {
         0  rb 13.22 16
-        1  pb 4.47 29.6
+        1  pb 4.47 24.605
         2  gsum 15.36 24.8
     }
 
@@ -1610,9 +1663,10 @@ proc draw_wurx_core {} {
     wc_via2 62.2 1.3; wc_via3 62.2 1.3; wc_via4 62.2 1.3
     pr_box metal5 61.25 0.5 84.8 2.1
     pr_box metal5 83.2 0.5 84.8 [expr {$yk + 28.3}]
-    pr_box metal2 100.6 124.4 101.0 127.0
-    wc_via2 100.8 126.3; wc_via3 100.8 126.3; wc_via4 100.8 126.3
-    pr_box metal5 83.2 125.5 101.75 127.1
+    set hr $::qr(H)                            ;# the ramp's height: its vdd port is on its top edge
+    pr_box metal2 100.6 [expr {$hr-0.8}] 101.0 [expr {$hr+1.8}]
+    wc_via2 100.8 [expr {$hr+1.1}]; wc_via3 100.8 [expr {$hr+1.1}]; wc_via4 100.8 [expr {$hr+1.1}]
+    pr_box metal5 83.2 [expr {$hr+0.3}] 101.75 [expr {$hr+1.9}]
     pr_box metal3 11.5 [expr {$yk + 27.1}] 15.5 [expr {$yk + 27.9}]
     wc_via3 12.5 [expr {$yk + 27.5}]; wc_via4 12.5 [expr {$yk + 27.5}]
     pr_box metal5 11.55 [expr {$yk + 26.7}] 84.8 [expr {$yk + 28.3}]
@@ -1621,6 +1675,14 @@ proc draw_wurx_core {} {
     wc_via2 84.0 [expr {$yf + 2.1}]; wc_via3 84.0 [expr {$yf + 2.1}]
     pr_box metal4 83.2 [expr {$yf + 1.3}] 84.8 [expr {$yf + 2.9}]       ;# via4 inside the trunk
     pr_box via4 83.41 [expr {$yf + 1.51}] 84.59 [expr {$yf + 2.69}]
+
+    # and to the pair's kick driver: met4 just under the pair's bottom edge, from the trunk (via4 inside
+    # it) to the pair's vdd port (pair x 32.1), under the pair's bottom edge, clear of the tank's met4
+    set xpv [expr {41.5 - [pair_width]/2.0 + 32.1}]
+    pr_box metal4 [expr {$xpv-0.5}] 91.0 84.8 91.8
+    pr_box metal4 [expr {$xpv-0.5}] 91.0 [expr {$xpv+0.5}] [expr {$yp+1.0}]
+    pr_box metal4 83.2 90.6 84.8 92.2
+    pr_box via4 83.41 90.81 84.59 91.99
 
     # ftune7..ftune0: met2 from the trim's left edge to a column each at the core's left edge, clear
     # of the pair's plates, straight down to the bottom edge (the lowest level to the column farthest
