@@ -12,7 +12,7 @@ xschem leaves), the extraction, and the one row on the core alone. signoff/wurx.
 extraction (capacitance to substrate and between nets, no wire resistance) in every bench, with the
 parallel fingers of each device merged into one multi-finger device and the shorted dummies left
 out (`make extract`: signoff's extraction, then layout/merge_fingers.tcl): the same circuit and all
-2 223 fF of wiring in 187 MOSFETs instead of 581, which halves the time of every transient.
+2 278 fF of wiring in 191 MOSFETs instead of 599, which halves the time of every transient.
 
 ![the core](layout.png)
 
@@ -21,8 +21,8 @@ out (`make extract`: signoff's extraction, then layout/merge_fingers.tcl): the s
 | part | cell | size | where |
 |---|---|---|---|
 | DAC sinks, switches, code inverters | wurx_qdac_sink | 61.4 x 90.8 um | bottom left |
-| shaped ramp (generator, ramp MIM, ramp copies) | wurx_qdac_ramp | 71.9 x 125.2 um | bottom right |
-| pair with the tank MIMs and the kick MIM | wurx_pair | 72.4 x 34.0 um | above the sinks |
+| shaped ramp (generator, ramp MIM, ramp copies) | wurx_qdac_ramp | 71.9 x 131.2 um | bottom right |
+| pair with the tank MIMs, the kick MIM and its driver | wurx_pair | 72.4 x 34.0 um | above the sinks |
 | frequency trim (eight bits of MIM pairs and switches, their inverters) | wurx_ftune | 44.0 x 69.7 um | above the pair, under the detector |
 | peak detector | wurx_pkdet | 54.0 x 48.0 um | above the trim |
 
@@ -38,9 +38,9 @@ out (`make extract`: signoff's extraction, then layout/merge_fingers.tcl): the s
   detector's hold MIMs are at the detector's top edge, away from tp/tn.
 - The eight nets that the DAC's two parts share (cd0..cd5, isum, ib) cross an 11.5 um channel
   between them, a met3 column each, 1 um apart.
-- vdd reaches the three parts that use it on met5 (a trunk up the channel's right side, branches to
-  the ramp's and the detector's ports); no met5 passes over the tank. The parts' vss rings are
-  joined in met1.
+- vdd reaches the parts that use it on met5 (a trunk up the channel's right side, branches to the
+  ramp's and the detector's ports), and the pair's kick driver on met4 from the trunk just under
+  the pair's bottom edge; no met5 passes over the tank. The parts' vss rings are joined in met1.
 - Logic inputs (code5..0, q_off, rh4..0, ramp_en) enter on the bottom edge, ftune7..0 down the
   left edge, the detector's lines
   (vpk, vref, pk_rst, ib_pk) on the top edge, kick on the left edge, ib_dac at the bottom of the
@@ -52,7 +52,10 @@ out (`make extract`: signoff's extraction, then layout/merge_fingers.tcl): the s
   of two-finger halves on one centroid), with a vss dummy at each end and a ptap ring of its own.
   tp takes drain strips 1 and 7, tn 3 and 5; the cross-couple links and the tank wiring are mirror
   images. C1 (tp) and C2 (tn) are mirror-placed either side of the row; the kick MIM sits under
-  tp's via stack.
+  tp's via stack, and its driver (MK1, the port's inverter, and MK2, which drives the MIM's bottom
+  plate kd; minimum devices, an NMOS band under a PMOS band in its own n-well) right below it,
+  between C1 and the row's strap, its met3 lines 1.2 um or more from C1's plate. Only tp's side
+  has it, as only tp has the kick MIM: kd couples 0.25 fF of wiring to tp and 0.01 fF to tn.
 - **DAC sinks.** 63 unit devices (W=8 L=1) in 3 rows of 21 inside a ring of 52 dummies. MS0 is in
   the centre; every other unit pairs with its mirror through the centre, and the pairs take the bits
   in bit-reversed order (16 pairs MS5, 8 MS4, 4 MS3, 2 MS2, 1 MS1), so that every bit's centroid is
@@ -61,7 +64,10 @@ out (`make extract`: signoff's extraction, then layout/merge_fingers.tcl): the s
 - **Ramp.** The ramp copies MA0..MA5 (unit W=2 L=0.5, 63 units) in a 4 x 16 common-centroid array
   with dummy rows above and below, the MSBs next to the centroid; the generator units MU0..MU4 and
   their cascodes MC0..MC4 on one 4 x 8 common-centroid map each; MP1 | MP0 | MP5 side by side,
-  MPG/MPM interdigitated M G G M, MKA | MKB side by side, all in one orientation.
+  MPG/MPM interdigitated M G G M, MKA | MKB side by side, all in one orientation. The start-level
+  replica MR0 (W=128 L=1) is one row of 16 diode-connected units of W=8 L=1, with a dummy at each
+  end, right over the generator units' last row (the same L and orientation); MP2, which feeds it,
+  has MP0's L (2 um) in the PMOS band.
 - **Trim.** Bit k is one row of the trim, bit 0 lowest: the MIM on tp left of the axis and its
   mirror on tn right of it, the switch on the axis between them, turned a quarter so that its
   fingers stack up the axis, its two plates' leads combed out mirror-wise; the inverters are one row
@@ -79,10 +85,15 @@ out (`make extract`: signoff's extraction, then layout/merge_fingers.tcl): the s
 
 | figure | value | run |
 |---|---|---|
-| area (wurx_core.area_um2) | 38 138 um^2 | signoff run signoff/core.toml, 2026-12-22 (design run, commit ba61938 with the benches' edits after it) |
-| wiring capacitance (wurx_core.wiring_fF) | 2 223 fF | the same |
-| tp, tn: wiring capacitance, all / to substrate | 143.6 / 89.0 fF, 143.7 / 89.5 fF | build/extracted/wurx_core.spice, the same extraction |
-| threshold code, core with its coils (core bench, with the trim code that it finds for 2.44 GHz) | tt 17, ss_hot 34, ss_cold 13, ff_cold 7 | the same run |
+| area (wurx_core.area_um2) | 38 138 um^2 | signoff run signoff/core.toml, 2026-12-22 (design run, commit c936dd9): SIGNOFF PASS, its layout fault caught |
+| wiring capacitance (wurx_core.wiring_fF) | 2 278 fF | the same |
+| tp, tn: wiring capacitance, all / to vss | 143.5 / 89.0 fF, 143.7 / 88.8 fF | build/extracted/wurx_core.spice, the same layout (`make extract`) |
+| threshold code, core with its coils (core bench, with the trim code that it finds for 2.44 GHz) | tt 18, ss_hot 34, ss_cold 13, ff_cold 7 | the same run |
+
+The core bench's threshold at tt moved from 17 to 18 with the kick driver: code 17 was within
+0.5 uS of G = 0 (-0.48 uS with the bench's ftune 169 on the core before the driver, +0.79 uS with
+it; core bench at tt, design runs of 2026-12-22 on both layouts). The driver is the one change at
+the tank: a minimum NMOS in series with the 2.6 fF MIM, where the bench's ideal source had none.
 
 The tank nodes differ by 0.2 fF of wiring; the 1 um kick MIM adds ~1 fF to tp as a device. Of tp's
 wiring, 38 fF (a quarter) is to the trim's top plates and their leads, in proportion to the bits
@@ -134,6 +145,6 @@ signoff/wurx.toml model --corner C` with and without `--schematic`, in the worki
   contacts at both ends would cut it by four.
 - The tail picks up 10.8 fF of coupling to isum where the isum bar crosses MON's strips.
 - MB0 has no dummy on its outer side; R1 of the detector has no twin on the vref side.
-- The ramp part is taller than it needs (125 um, an empty column above its MIM), and the core's top
+- The ramp part is taller than it needs (131 um, an empty column above its MIM), and the core's top
   right corner is empty: the outline is not compacted.
 - No density fill; antenna rules are not run.
