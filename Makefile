@@ -170,6 +170,7 @@ rec_ftune: rtl/wurx_ctrl.sv model/wurx_model.sv benches/model_run.sv
 check: all
 	tclsh tests/benches/test_benches.tcl
 	tclsh tests/benches/test_model_bench.tcl
+	tclsh tests/benches/test_ramp_bench.tcl
 	tclsh tests/flow/test_reports.tcl
 	bash tests/model/run_model_tests.sh
 	bash tests/ctrl/run_ctrl_tb.sh
