@@ -153,3 +153,75 @@ bandwidth (one LSB of G_net over 2 pi C; model bench, design runs of 2026-12-22 
 core) is 9.7 MHz at tt (LSB 127 uS, C 2.08 pF a node), 5.2 MHz at ss_hot (67 uS), 11.1 MHz at
 ss_cold (145 uS) and 19.4 MHz at ff_cold (257 uS), so a tone half a step off loses at most 0.12,
 0.71, 0.18 and 0.02 dB (doc/datasheet.md, "Frequency trim").
+
+## The ramp's start level and the nepers a code (ramp bench)
+
+The ramp starts each bit from vst, onto which MN2 resets the ramp MIM while ramp_en is low. With
+the former start-level replica (MR0 W=8u fed by MP2 W=0.5u L=12u) vst settled in about
+1.5 us against the 600 ns that ramp_en is low, so the charge that the ramp MIM dumps onto vst at
+each ramp_en fall raised the next ramp's start and a bit's regeneration depended on the bits before
+it. The replica is now 16x stronger (MR0 W=128u, MP2 W=2.5u L=2u, about 2.1 uA at tt) and settles
+within the low time.
+
+benches/ramp.tcl (row ramp_memory, at most 0.1 at the four corners) runs the whole receiver at the
+park P (rx_lib.tcl's tune), the logic lines driven by bench sources as in a received bit, at a
+fixed ramp height h a corner: [rest] 0 0 and [rest] 1 0 in two transients (the rest is the
+operating point, ramp_en low), the '1' a -65 dBm tone at the transient's resonance. Every '0'
+carries the same small tone, 1.5 uV EMF peak, restarted in phase at each bit, so the quiet bits
+compare like for like (input noise would give each bit another sample). The figure is the tank's
+amplitude a node at the strobe (max over 880 to 900 ns of the bit, as the wake bench's ramp trials
+read it). np_per_code = ln(A(h + 2) / A(h)) / 2 from quiet bits after a rest. h is the height
+that the wake bench loaded in run C11 at tt and ss_hot (4 and 12; h + 2 is the height its search
+kept) and 2 below it at ss_cold and ff_cold (22 and 14, against 24 and 16): at the loaded heights
+there the tone took the quiet bit at h + 2 to 44 to 47 mV a node, out of the linear range (below).
+
+Linearity (tt, extracted core, the former replica): with the tone halved to 0.75 uV the quiet
+amplitudes fell to 0.59 of their values (rest 10.80 to 6.40 mV, after a '0' 25.51 to 15.02 mV, at
+h + 2 31.88 to 18.88 mV) and np_per_code stayed 0.541. With no tone at all the quiet bits still
+reach 2.7 mV at rh 4 (rest), 4.1 mV after a '0' and 4.7 mV at rh 6: the logic edges' own seed,
+the same in every bit. So the response is the tone's, proportional, plus that fixed seed, and
+amplitudes up to ~32 mV a node at tt are linear. At ss_cold (schematic, the 16x replica, rh 24 and
+26) the halved tone left 0.62 of the amplitude at rh 24 (33.96 to 20.91 mV) but 0.71 at rh 26
+(46.79 to 33.45 mV): compressed there, so np_per_code read 0.160 with the 1.5 uV tone and 0.235 with
+0.75 uV. The bench therefore judges ss_cold and ff_cold 2 codes lower (rows marked * in the table
+below were run at the loaded heights, before that change).
+
+Quiet bit amplitude a node at the strobe (mV), spread (largest over smallest, less 1), and the
+'1' of [rest] 1 0 at its strobe. Design runs of 2026-12-22, ramp bench, tone 1.5 uV unless said:
+"before" on commit 3c198ea's core (the former replica), "after" on the merge 24b0407 (the 16x
+replica; its layout redrawn in c936dd9, extracted again for the extracted rows). On the schematic
+at ff_cold the trim's full scale (ftune 255) leaves the tank at 2.494 GHz: the tone goes where the
+transient rings, so the figures hold, off the channel.
+
+| corner | view | core | P / ftune | h | rest | after '0' | after '1' | ramp_memory | np_per_code | '1' |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | extracted | before | 18 / 119 | 4 | 10.80 | 25.51 | 25.89 | 1.397 | 0.541 | 52.5 |
+| ss_hot | extracted | before | 37 / 30 | 12 | 21.77 | 89.85 | 89.86 | 3.128 | 0.290 | 74.7 |
+| ss_cold | extracted | before | 14 / 41 | 24 * | 35.18 | 66.79 | 66.78 | 0.899 | 0.153 | 60.8 |
+| ff_cold | extracted | before | 6 / 228 | 16 * | 20.96 | 33.96 | 33.98 | 0.621 | 0.293 | 48.3 |
+| tt | schematic | before | 19 / 183 | 4 | 7.35 | 14.32 | 14.52 | 0.974 | 0.569 | 52.0 |
+| ss_hot | schematic | before | 40 / 88 | 12 | 10.03 | 88.22 | 88.37 | 7.814 | 0.276 | 76.4 |
+| tt | schematic | after | 19 / 183 | 4 | 6.90 | 6.94 | 7.01 | 0.016 | 0.554 | 51.8 |
+| ss_hot | schematic | after | 40 / 88 | 12 | 9.10 | 9.06 | 9.16 | 0.011 | 0.260 | 75.6 |
+| ss_cold | schematic | after | 15 / 98 | 24 * | 33.96 | 34.19 | 34.26 | 0.009 | 0.160 | 62.0 |
+| ss_cold | schematic | after, tone 0.75 uV | 15 / 98 | 24 * | 20.91 | 21.15 | 21.20 | 0.014 | 0.235 | 62.0 |
+| ff_cold | schematic | after | 6 / 255 | 16 * | 32.89 | 32.91 | 32.93 | 0.001 | 0.142 | 49.2 |
+| tt | extracted | after | 18 / 119 | 4 | 9.71 | 9.82 | 9.95 | 0.025 | 0.542 | 52.2 |
+| ss_hot | extracted | after | 37 / 30 | 12 | 18.17 | 17.96 | 18.34 | 0.022 | 0.288 | 73.9 |
+
+Before, the quiet bit after a '0' or a '1' was 1.6 to 8.8 times the one after a rest (the two alike
+within 1.5 %: the ramp, not the bit's content, moves vst); with the 16x replica the three lie
+within 2.5 % at every corner run, so a ramp trial from rest (the wake bench's, and the first bit
+of the controller's search) now stands for every bit. The amplitude after a rest barely moved
+(tt 7.35 to 6.90 mV, ss_hot 10.03 to 9.10 mV on the schematic): every bit now regenerates as the
+first one did: the controller's search from reset, whose later bits regenerated up to 8.8 times
+more than the first at ss_hot, should now keep a higher height there (not run here).
+
+np_per_code (nepers a code of rh, linear range): 0.54 to 0.55 at tt (rh 4 to 6), 0.26 to 0.29 at
+ss_hot (rh 12 to 14), 0.235 at ss_cold (rh 24 to 26, the halved tone) on the 16x replica; the
+memory did not change it where the bits were linear (tt 0.541 before, 0.542 after, extracted).
+Against the back-off of one 1.2 Np step that the ramp-height search assumes (design review E2), a
+code is 0.45 of that at tt and about 0.2 at the slow corners.
+
+Cost: 3.3 to 5.5 CPU-minutes a corner (user time of the runs above; two ngspice starts side by
+side, then one), against 3 aimed at: the two three-bit transients are 1.7 us of receiver each.
