@@ -208,6 +208,8 @@ transient rings, so the figures hold, off the channel.
 | ff_cold | schematic | after | 6 / 255 | 16 * | 32.89 | 32.91 | 32.93 | 0.001 | 0.142 | 49.2 |
 | tt | extracted | after | 18 / 119 | 4 | 9.71 | 9.82 | 9.95 | 0.025 | 0.542 | 52.2 |
 | ss_hot | extracted | after | 37 / 30 | 12 | 18.17 | 17.96 | 18.34 | 0.022 | 0.288 | 73.9 |
+| ss_cold | schematic | after | 15 / 98 | 22 | 21.19 | 21.39 | 21.45 | 0.012 | 0.236 | 59.2 |
+| ff_cold | schematic | after | 6 / 255 | 14 | 17.65 | 17.66 | 17.67 | 0.001 | 0.311 | 46.3 |
 
 Before, the quiet bit after a '0' or a '1' was 1.6 to 8.8 times the one after a rest (the two alike
 within 1.5 %: the ramp, not the bit's content, moves vst); with the 16x replica the three lie
@@ -218,7 +220,8 @@ first one did: the controller's search from reset, whose later bits regenerated 
 more than the first at ss_hot, should now keep a higher height there (not run here).
 
 np_per_code (nepers a code of rh, linear range): 0.54 to 0.55 at tt (rh 4 to 6), 0.26 to 0.29 at
-ss_hot (rh 12 to 14), 0.235 at ss_cold (rh 24 to 26, the halved tone) on the 16x replica; the
+ss_hot (rh 12 to 14), 0.236 at ss_cold (rh 22 to 24; 0.235 at rh 24 to 26 with the halved tone)
+and 0.311 at ff_cold (rh 14 to 16) on the 16x replica; the
 memory did not change it where the bits were linear (tt 0.541 before, 0.542 after, extracted).
 Against the back-off of one 1.2 Np step that the ramp-height search assumes (design review E2), a
 code is 0.45 of that at tt and about 0.2 at the slow corners.
