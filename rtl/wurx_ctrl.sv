@@ -1,7 +1,18 @@
 `timescale 1ns/1ps
 // wurx_ctrl: calibration and per-bit quench sequencer
 module wurx_ctrl #(
-  parameter int K = 5  // detection level d: K steps either side of the sampler's zero; K >= 2
+  parameter int K = 5,           // detection level d: K steps either side of the sampler's zero; K >= 2
+  // Ramp-height back-off, in codes of rh below the highest height kept quiet. It must be a
+  // regeneration of about 1.2 Np at every corner (a Rayleigh envelope that trips a share p of
+  // quiet bits trips p^(e^(2 s)) after s Np less; 1.2 Np gives p^11). A code of rh measured
+  // 0.23 to 0.25 Np at ss_hot and about 0.3 to 0.4 Np at tt on the extracted core; 0.2 to 0.45
+  // is assumed over the corners until ss_cold and ff_cold are measured. Sized at the smallest:
+  // 6 codes are 1.2 Np at 0.2 Np a code, 1.38 at 0.23, 1.8 at 0.3, 2.4 at 0.4. A back-off that
+  // grows with the kept height does not serve: the height kept also follows where the park lies
+  // in its LSB (the Q-enhanced gain), not only the Np a code, so a chip parked near its
+  // threshold keeps a low height at any corner. Set it again from the corners' Np a code:
+  // ceil(1.2 / smallest); ctrl_tb (ramp_bound) gives the '0' error that it leaves.
+  parameter int RH_BACKOFF = 6
 ) (
   input  logic       clk,       // CLK5, 5 MHz
   input  logic       rst_n,     // asynchronous reset, active low
@@ -32,18 +43,21 @@ module wurx_ctrl #(
   // Worst case, CLK5 rising edges from reset release to cal_done (ctrl_tb measures it): edges
   // 1-2 synchroniser; 3-7 the five trim strobes, which also make the first trial's quench
   // cycle; 8 the first kick; 7 trials of 9 end by 70; the retest (quench, 16 strobes) by 87;
-  // the bit edge by 91; 11 ramp bits of 5 cycles: cal_done at 146, against 150.
+  // the bit edge by 91; 11 ramp bits of 5 cycles (3 + 3 + 3 + 2): cal_done at 146, against 150.
   // ftune: ftune_in at edge 3, with the first code (load high or low), held until the next reset;
   // 0 while reset is low. The trim search and every trial come after it.
   // Load, a stored calibration: edge 3 sets the code and starts the quench cycle, 4 the kick;
-  // a quiet retest's 16 strobes: cal_done at 20, reception from the next bit edge. A tripping
-  // retest steps the code down one and retests, each step at most 17 cycles more (quench, 16
-  // strobes): holding after three steps, cal_done by 71. A trip at the third step down (four
-  // retests) falls back to the full calibration from the trim search, adding its retests to
-  // the 146: at most 146 + 17 x 4 = 214. A loaded code below 3 steps no further than code 0,
-  // whose trip falls back too (a threshold at 0 then ends in cal_err, as from reset): 163,
-  // 180, 197 after one, two, three retests. A stored trim out of range runs the calibration
-  // from reset (146).
+  // every retest is a quench cycle and up to 16 strobes (17 cycles). The stored code quiet ends
+  // its retest at 20; the code one up is retested next and its trip holds the stored code:
+  // cal_done at 22 to 37. A quiet code one up becomes the code to hold and the next one up is
+  // retested, up to three codes above the stored one: held after three steps up by
+  // 20 + 4 x 17 = 88. A tripping stored code steps down one and retests; the first quiet one is
+  // held (the code above it tripped): after three steps down by 20 + 3 x 17 = 71. Past three
+  // steps either way (a trip at the third step down, a quiet fourth code up), or a step that
+  // would leave 0..63, the whole calibration runs from the trim search, adding its retests to
+  // the 146: at most 146 + 17 x 4 = 214 down, 146 + 17 x 5 = 231 up. A loaded code below 3
+  // steps no further than code 0, whose trip falls back too (a threshold at 0 then ends in
+  // cal_err, as from reset). A stored trim out of range runs the calibration from reset (146).
   localparam logic [3:0] LAST_TRIAL  = 4'd7;   // 8 strobes: a trial
   localparam logic [3:0] LAST_RETEST = 4'd15;  // 16 strobes: a retest
 
@@ -69,12 +83,13 @@ module wurx_ctrl #(
   logic [6:0] lo, hi;      // threshold interval, 0..64 (64: no code trips)
   logic [3:0] cnt;         // strobe of the trial under way, 0-based
   logic [1:0] lstep;       // steps below the loaded code so far, 0..3
+  logic [1:0] lup;         // steps above the loaded code so far, 0..3
+  logic       lprobe;      // the load's retest under way is of the code one above the one to hold
   logic [2:0] slot;
   logic [2:0] tbit;        // trim bit under test, 4..0
   logic [4:0] tacc;        // trim bits kept: codes below the flip read 1
   logic [4:0] c0;          // flip code: the lowest trim reading 0, tank quenched
-  logic [2:0] rbit;        // ramp-height bit under trial, 4..0
-  logic       rver;        // verifying the coarse height
+  logic [2:0] rbit;        // ramp-height bit under trial, 4..1
   logic [1:0] nq;          // quiet bits so far at the height under trial
   logic [4:0] hacc;        // ramp height kept so far; on a load, the stored height until used
   logic       strobe;      // cmp_clk wanted in the second half of this cycle
@@ -151,18 +166,30 @@ module wurx_ctrl #(
 
   // ---- Ramp height ----
   // A quiet bit is one noise sample, and the noise envelope at the strobe is Rayleigh: a height
-  // whose noise trips a share p of quiet bits trips p^11 one step (1.2 Np, amplitude x3.3) below.
-  // A height is kept only after 3 quiet bits, chance (1-p)^3; less the back-off of one step it
-  // errs on '0' with p^11, and (1-p)^3 p^11 peaks at 7e-4 (p = 0.79). Coarse heights (rh[4:2])
-  // take one bit each; a coarse height that ends the search gets two more (one bit alone: 3e-2),
-  // and if it trips there rh goes three steps under it ((1-p) p^1331 <= 3e-4). Over every
-  // noisy height and chance, the mean '0' error at the rh kept exceeds that of rh = 0 itself
-  // by at most 8.4e-4 (ctrl_tb, ramp_bound).
-  wire [1:0] need  = rver ? 2'd2 : ((rbit >= 3'd2) ? 2'd1 : 2'd3);  // quiet bits to keep
+  // whose noise trips a share p of quiet bits trips p^(e^(2 s)) at s Np below it. A binary
+  // search over rh[4:1] (heights in steps of two codes: a code is 0.2 to 0.45 Np, and the
+  // back-off is six): a height is kept after 3 quiet bits (the last one, rh[1], after 2), and a
+  // trip ends it at once. Three bits at every height that can end the search, since a height kept
+  // on one bit errs with (1-p) p^M, M = e^(2 s RH_BACKOFF), 1e-2 at M = 11; with 3, (1-p)^3 p^M
+  // peaks at 7e-4. The mean '0' error at the rh kept, over every noisy height and chance, exceeds
+  // that of rh = 0 itself by at most 9e-4 at 0.2 Np a code, 3e-4 at 0.23 (ctrl_tb, ramp_bound).
+  // rh = the height kept less RH_BACKOFF, 0 at least; eleven bits at most.
+  wire [1:0] need  = (rbit == 3'd1) ? 2'd2 : 2'd3;      // quiet bits to keep the height
   wire       hdone = cmp || (nq + 2'd1 == need);
   wire       keep  = ~cmp && (nq + 2'd1 == need);
   wire [4:0] hk    = keep ? rh : hacc;
   wire [4:0] hnext = hk | (5'd1 << (rbit - 3'd1));
+  /* verilator lint_off WIDTHEXPAND */
+  wire [4:0] hback = (hk > RH_BACKOFF) ? hk - 5'(RH_BACKOFF) : 5'd0;
+  /* verilator lint_on WIDTHEXPAND */
+
+  // ---- Load: what the retest that ends now decides (a trip, or none) ----
+  // hold: the code under retest is quiet and the code above it tripped, or the code one above the
+  // one to hold tripped; up: the code to hold moves up one (the one just found quiet) and its
+  // next code up is retested; down: a trip below the stored code's first retest; else stale
+  wire       l_hold = lprobe ? trip : (~trip && lstep != 2'd0);
+  wire       l_up   = ~trip && (lprobe ? lup != 2'd3 : lstep == 2'd0) && code != 6'd63;
+  wire       l_down = trip && ~lprobe && lstep != 2'd3 && code != 6'd0;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -172,12 +199,13 @@ module wurx_ctrl #(
       hi       <= 7'd64;
       cnt      <= 4'd0;
       lstep    <= 2'd0;
+      lup      <= 2'd0;
+      lprobe   <= 1'b0;
       slot     <= 3'd0;
       tbit     <= 3'd4;
       tacc     <= 5'd0;
       c0       <= 5'd16;
       rbit     <= 3'd4;
-      rver     <= 1'b0;
       nq       <= 2'd0;
       hacc     <= 5'd0;
       strobe   <= 1'b0;
@@ -205,6 +233,8 @@ module wurx_ctrl #(
             phase <= P_LOAD;
             code  <= code_in;
             lstep <= 2'd0;
+            lup   <= 2'd0;
+            lprobe <= 1'b0;
             c0    <= trim_in;
             trim  <= trim_in + 5'(K);
             hacc  <= rh_in;
@@ -294,11 +324,11 @@ module wurx_ctrl #(
               state <= S_SLOT;
               slot  <= 3'd0;
               rbit  <= 3'd4;
-              rver  <= 1'b0;
               nq    <= 2'd0;
               hacc  <= 5'd0;
               rh    <= 5'd16;
-            end else if (!trip) begin
+            end else if (l_hold) begin
+              if (lprobe) code <= code - 6'd1;          // the code one up tripped: hold below it
               cal      <= 1'b0;                         // the stored calibration holds
               trim     <= c0;
               rh       <= hacc;
@@ -306,7 +336,11 @@ module wurx_ctrl #(
               phase    <= P_RUN;
               state    <= S_SLOT;
               slot     <= 3'd0;
-            end else if (lstep != 2'd3 && code != 6'd0) begin
+            end else if (l_up) begin
+              code   <= code + 6'd1;                    // quiet: retest the code one up
+              if (lprobe) lup <= lup + 2'd1;            // which was quiet too: it is held if its
+              lprobe <= 1'b1;                           // own code one up trips
+            end else if (l_down) begin
               code  <= code - 6'd1;                     // a load's retest trips: one below
               lstep <= lstep + 2'd1;
             end else begin
@@ -353,18 +387,11 @@ module wurx_ctrl #(
                 end else begin
                   nq   <= 2'd0;
                   hacc <= hk;
-                  if (rver) begin
-                    rh       <= keep ? hk - 5'd1 : hk - 5'd3;
-                    cal_done <= 1'b1;
-                    phase    <= P_RUN;
-                  end else if (rbit != 3'd0) begin
+                  if (rbit != 3'd1) begin
                     rbit <= rbit - 3'd1;
                     rh   <= hnext;
-                  end else if (hk[1:0] == 2'd0 && hk != 5'd0) begin
-                    rver <= 1'b1;                       // both fine heights tripped
-                    rh   <= hk;
                   end else begin
-                    rh       <= (hk != 5'd0) ? hk - 5'd1 : 5'd0;
+                    rh       <= hback;
                     cal_done <= 1'b1;
                     phase    <= P_RUN;
                   end

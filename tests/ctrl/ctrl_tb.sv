@@ -17,10 +17,11 @@ module ctrl_tb;
   localparam int K              = 5;    // detection level, trim steps from the flip
   localparam int MAX_CAL_CYCLES = 150;  // specification: calibration within 150 CLK5 cycles
   localparam int CAL_CYCLES     = 146;  // wurx_ctrl's count: calibration from reset, at worst
-  localparam int LOAD_CYCLES    = 20;   // wurx_ctrl's count: a quiet load, release to cal_done
+  localparam int LOAD_CYCLES    = 20;   // wurx_ctrl's count: a quiet first retest, release to its end
   localparam int RETEST_CYCLES  = 17;   // wurx_ctrl's count: a retest at most (quench, 16 strobes)
-  localparam int LOAD_RETESTS   = 4;    // a load retests its code and up to three below it
-  localparam int LOAD_MAX_CYCLES = CAL_CYCLES + LOAD_RETESTS * RETEST_CYCLES;  // 214: fallback
+  localparam int LOAD_DOWN      = 4;    // a load retests its code and up to three below it,
+  localparam int LOAD_UP        = 5;    // or its code and up to four above it (three held)
+  localparam int LOAD_MAX_CYCLES = CAL_CYCLES + LOAD_UP * RETEST_CYCLES;  // 231: fallback
   localparam int WATCHDOG       = 400;  // CLK5 cycles before a case is declared stuck
   localparam int N_SEEDS        = 40;   // seeds of each noisy ramp-height set
   localparam real PI            = 3.141592653589793;
@@ -39,6 +40,12 @@ module ctrl_tb;
   localparam int  FT_CAL   = 100;       // the model's ftune_cal
   localparam real F_STEP   = 1.4e6;     // Hz: the model's f_step_hz
   real lsb_v = LSB_MV * 1.0e-3;         // the same, V of held difference (samp_gain 0.5: a node)
+  // Nepers a code of rh that the ramp-height cases take: measured on the extracted core, 0.23 to
+  // 0.25 at ss_hot and about 0.3 to 0.4 at tt; 0.2 and 0.45 bound the corners not yet measured
+  localparam int N_NP = 5;
+  real   np_tab[N_NP]  = '{0.20, 0.23, 0.30, 0.40, 0.45};
+  string np_from[N_NP] = '{"assumed floor", "ss_hot", "tt", "tt", "assumed ceiling"};
+  int    back;                          // the controller's back-off in codes (dut.RH_BACKOFF)
 
   logic       clk = 1'b0, qclk = 1'b0, rst_n = 1'b1, load = 1'b0;
   real        rf = 0.0, iref = 20.0e-6, vdd = 1.8, vss = 0.0;  // rf: EMF at the RF pin
@@ -67,6 +74,8 @@ module ctrl_tb;
   );
 
   int failures = 0, unknown_outputs = 0, search_cycles = 0, load_cycles = 0, load_step_cycles = 0;
+  int load_up_cycles = 0, load_fallback_cycles = 0;
+  real ramp_zero_err = 0.0;  // worst over np_tab of ramp_bound's '0' error
   string worst_case = "";
   string misses[$];
 
@@ -484,17 +493,21 @@ module ctrl_tb;
 
   // The specified calibration on the reference tank, at the times the controller keeps (0: the
   // edge after the synchroniser; the tank at rest): a stored calibration (load with a stored zero
-  // in range) retests the loaded code from 200 and up to three below it, each 200 after the last
-  // trial's end, stepping down on each trip, no lower than code 0, at the stored zero's levels;
-  // then, or without load, the trim search (strobes from 100, or 100 after the last retest) and
-  // the first trial 900 after its first strobe, each trial 200 after the last one's end, and the
-  // retest. The ramp-height search is checked by ramp_replay.
+  // in range) retests at the stored zero's levels, from 200, each retest 200 after the last one's
+  // end: the loaded code; if it trips, down one code at a time until one is quiet, which is held
+  // (up to three below the loaded code, no lower than code 0); if it is quiet, the code one up,
+  // and on up while they stay quiet until one trips, and the code below that is held (up to three
+  // above the loaded code, no higher than 63, so at most four retests above it). Past that, or
+  // without load, the trim search (strobes from 100, or 100 after the last retest) and the first
+  // trial 900 after its first strobe, each trial 200 after the last one's end, and the retest.
+  // The ramp-height search is checked by ramp_replay.
+  int ex_ldown, ex_lup;  // steps down, up of a held stored calibration
   task automatic reference(bit ld, int c_in, int t_in);
-    int lo, hi, mid;
-    bit tr;
+    int lo, hi, mid, c;
+    bit tr, probe;
     real tk, ts0;
     ex_trims = {}; ex_codes = {}; ex_strobes = {}; ex_trip = {};
-    ex_err = 1'b0; ex_park = 0; ex_loaded = 1'b0; ex_nload = 0;
+    ex_err = 1'b0; ex_park = 0; ex_loaded = 1'b0; ex_nload = 0; ex_ldown = 0; ex_lup = 0;
     r_vr = 0.0; r_vi = 0.0; r_t = 0.0;
     ts0 = 100.0;
     ex_c0_first = -1;
@@ -502,11 +515,21 @@ module ctrl_tb;
       ex_c0 = t_in;
       ex_c0_first = t_in;
       tk = 200.0;
-      for (int c = c_in; c >= 0 && c > c_in - LOAD_RETESTS; c--) begin
+      c = c_in; probe = 1'b0;
+      while (1) begin
         ex_nload++;
         push_trial(c, 16, tk, tr);
-        if (!tr) begin ex_park = c; ex_loaded = 1'b1; return; end
-        if (c != 0 && c > c_in - LOAD_RETESTS + 1) tk = tk + 200.0;
+        if (probe && tr) begin ex_park = c - 1; ex_loaded = 1'b1; return; end   // one up trips
+        if (!probe && !tr && ex_ldown > 0) begin ex_park = c; ex_loaded = 1'b1; return; end
+        if (!tr && c < 63 && (probe ? c - c_in < 4 : 1'b1)) begin
+          ex_lup = probe ? c - c_in : 0;                     // c quiet: the code to hold
+          probe = 1'b1;
+          c++;
+        end else if (tr && !probe && ex_ldown < 3 && c > 0) begin
+          ex_ldown++;
+          c--;
+        end else break;
+        tk = tk + 200.0;
       end
       ts0 = tk + 100.0;
     end
@@ -531,16 +554,22 @@ module ctrl_tb;
     end
   endtask
 
-  // The specified ramp-height search replayed over the outcomes seen (got_rt): coarse heights
-  // (rh[4:2]) one quiet bit, fine heights three, a coarse height that ends the search two more.
-  // Returns the trial heights it expects in ex_rtry and the final rh in ex_rh (-1: the outcomes
-  // ran out first).
+  // The specified ramp-height search replayed over the outcomes seen (got_rt): a binary search
+  // over rh[4:1], a height kept after three quiet bits (rh[1]: two), the first trip rejecting it;
+  // rh = the height kept less the back-off, 0 at least. Returns the trial heights it expects in
+  // ex_rtry and the final rh in ex_rh (-1: the outcomes ran out first).
   int ex_rtry[$];
+  function automatic int need_of(int rbit);
+    return (rbit == 1) ? 2 : 3;
+  endfunction
+  function automatic int backed(int hk);
+    return (hk > back) ? hk - back : 0;
+  endfunction
   task automatic ramp_replay(output int used);
-    int h, rbit, nq, need, trial, hk;
-    bit rver, keep, tr;
+    int h, rbit, nq, trial;
+    bit tr;
     ex_rtry = {}; ex_rh = -1;
-    h = 0; rbit = 4; rver = 1'b0; nq = 0; trial = 16; used = 0;
+    h = 0; rbit = 4; nq = 0; trial = 16; used = 0;
     while (ex_rh < 0) begin
       ex_rtry.push_back(trial);
       if (used >= got_rt.size()) begin
@@ -549,22 +578,13 @@ module ctrl_tb;
       end
       tr = got_rt[used];
       used++;
-      need = rver ? 2 : (rbit >= 2 ? 1 : 3);
-      if (!tr && nq + 1 < need) begin nq++; continue; end
-      keep = !tr;
-      hk = keep ? trial : h;
-      nq = 0; h = hk;
-      if (rver) begin
-        ex_rh = keep ? hk - 1 : hk - 3;
-      end else if (rbit > 0) begin
+      if (!tr && nq + 1 < need_of(rbit)) begin nq++; continue; end
+      if (!tr) h = trial;
+      nq = 0;
+      if (rbit > 1) begin
         rbit--;
-        trial = hk | (1 << rbit);
-      end else if (hk % 4 == 0 && hk != 0) begin
-        rver = 1'b1;
-        trial = hk;
-      end else begin
-        ex_rh = (hk > 0) ? hk - 1 : 0;
-      end
+        trial = h | (1 << rbit);
+      end else ex_rh = backed(h);
     end
   endtask
 
@@ -604,7 +624,7 @@ module ctrl_tb;
   // model's parameters after the reset ----
   int  nx_c0, nx_thr, nx_nmode, nx_ramp_h, nx_h_star, nx_seed, nx_code_in, nx_trim_in, nx_rh_in;
   int  nx_n_slow, nx_ftune_in, nx_ftune_after;
-  real nx_tau_g, nx_tau_slow, nx_a_lim, nx_th0, nx_df, nx_p_star;
+  real nx_tau_g, nx_tau_slow, nx_a_lim, nx_th0, nx_df, nx_p_star, nx_np;
   bit  nx_slow, nx_load;
   int  nx_script[$];
   string nx_strobes;  // strobes of each trial the case is made for ("": not checked)
@@ -614,12 +634,12 @@ module ctrl_tb;
   // limit cycle; th0 (rad) the kick's RF phase; df the tank: GHz off 2.4 GHz, or GHz itself if 1
   // or more (at ftune = ftune_in, taken at the release; ftune_after: ftune_in from the fifth edge
   // after it, which ftune must not take); nmode 0: heights from ramp_h trip quiet bits, 1: a
-  // share p_star trips at h_star, 2: quiet bits trip as script says; seed the noise's; load,
+  // share p_star trips at h_star, np Np a height more, 2: quiet bits trip as script says; seed the noise's; load,
   // code_in, trim_in, rh_in, ftune_in the load port; strobes the trials the case is made for.
   task automatic dflt();
     nx_c0 = 16; nx_thr = 17; nx_tau_g = 150.0; nx_tau_slow = 2000.0; nx_slow = 1'b0; nx_n_slow = 1;
     nx_a_lim = 1.0e3; nx_th0 = 0.0;
-    nx_df = 0.0; nx_nmode = 0; nx_ramp_h = 32; nx_h_star = 16; nx_p_star = 0.3; nx_seed = 1;
+    nx_df = 0.0; nx_nmode = 0; nx_ramp_h = 32; nx_h_star = 16; nx_p_star = 0.3; nx_seed = 1; nx_np = 0.23;
     nx_script = {}; nx_load = 1'b0; nx_code_in = 0; nx_trim_in = 16; nx_rh_in = 11; nx_strobes = "";
     nx_ftune_in = 150; nx_ftune_after = 105;
   endtask
@@ -665,12 +685,14 @@ module ctrl_tb;
   // nmode 0: heights from ramp_h on trip any quiet bit (R_BIG regenerates the noise 13 Np to the
   // limit cycle), lower heights add no ramp (the quiet tank stays at V_QUIET rms against a trip
   // of 10 V_QUIET); the ramp copies the code's sinks, so at a park of 0 no height trips.
-  // nmode 1: a step of ramp at 200 ns, regenerating the quiet tank by about 1.2 Np more a height,
-  // so that a share of about p* of quiet bits trips at h*; p_tab holds the chance at each height
-  // from the variance equation. nmode 2: no ramp; the scripted outcomes come as tones.
+  // nmode 1: a step of ramp at 200 ns, regenerating the quiet tank by about np Np more a height
+  // (the measured nepers a code, np_tab), so that a share of about p* of quiet bits trips at h*;
+  // p_tab holds the chance at each height from the variance equation. nmode 2: no ramp; the
+  // scripted outcomes come as tones.
   real p_tab[32];
   bit  use_tab = 1'b0;
   int  p_key = -1;
+  real p_key_np = -1.0;
 
   task automatic setup_bits();
     real gd, n_w;
@@ -682,7 +704,7 @@ module ctrl_tb;
     script_on = nx_nmode == 2;
     script = nx_script;
     for (int h = 0; h < 32; h++) begin
-      n_w = $ln(TRIP_TB / (V_QUIET * $sqrt(-$ln(nx_p_star)))) + 1.2 * (h - nx_h_star);
+      n_w = $ln(TRIP_TB / (V_QUIET * $sqrt(-$ln(nx_p_star)))) + nx_np * (h - nx_h_star);
       for (int k = 0; k <= 40; k++)
         case (nx_nmode)
           0: rx.ramp_s[h][k] = (h >= nx_ramp_h) ? R_BIG : 0.0;
@@ -692,9 +714,9 @@ module ctrl_tb;
         endcase
     end
     rx.refresh();
-    if (nx_nmode == 1 && p_key != nx_h_star) begin
+    if (nx_nmode == 1 && (p_key != nx_h_star || p_key_np != nx_np)) begin
       for (int h = 0; h < 32; h++) p_tab[h] = p_quiet(h);
-      p_key = nx_h_star;
+      p_key = nx_h_star; p_key_np = nx_np;
     end
   endtask
 
@@ -843,19 +865,22 @@ module ctrl_tb;
     if (full && n > CAL_CYCLES)
       fail($sformatf("%s: calibration took %0d cycles, over the %0d stated", name, n, CAL_CYCLES));
     if (full && n > search_cycles) begin search_cycles = n; worst_case = name; end
-    // a stored calibration that holds: 20 cycles, 17 more for each step down; one that falls
-    // back: the calibration from reset plus its retests, at most four of them (214)
+    // a stored calibration that holds: 20 cycles for the first retest, 17 more for each retest
+    // after it (steps down, or the codes one up); one that falls back: the calibration from reset
+    // plus its retests, at most five of them (231)
     if (ex_loaded && n > LOAD_CYCLES + RETEST_CYCLES * (ex_nload - 1))
       fail($sformatf("%s: stored calibration took %0d cycles, over the %0d stated", name, n,
                      LOAD_CYCLES + RETEST_CYCLES * (ex_nload - 1)));
     if (nx_load && !ex_loaded && n > CAL_CYCLES + RETEST_CYCLES * ex_nload)
       fail($sformatf("%s: calibration after %0d retests took %0d cycles, over the %0d stated", name,
                      ex_nload, n, CAL_CYCLES + RETEST_CYCLES * ex_nload));
-    if (nx_load && (ex_nload > LOAD_RETESTS || n > LOAD_MAX_CYCLES))
+    if (nx_load && (ex_nload > LOAD_UP || (ex_ldown > 0 && ex_nload > LOAD_DOWN) || n > LOAD_MAX_CYCLES))
       fail($sformatf("%s: load took %0d retests and %0d cycles, over the %0d and %0d stated", name,
-                     ex_nload, n, LOAD_RETESTS, LOAD_MAX_CYCLES));
-    if (ex_loaded && ex_nload == 1 && n > load_cycles) load_cycles = n;
-    if (ex_loaded && ex_nload > 1 && n > load_step_cycles) load_step_cycles = n;
+                     ex_nload, n, LOAD_UP, LOAD_MAX_CYCLES));
+    if (ex_loaded && ex_ldown == 0 && ex_lup == 0 && n > load_cycles) load_cycles = n;
+    if (ex_loaded && ex_ldown > 0 && n > load_step_cycles) load_step_cycles = n;
+    if (ex_loaded && ex_lup > 0 && n > load_up_cycles) load_up_cycles = n;
+    if (nx_load && !ex_loaded && ex_nload > 0 && n > load_fallback_cycles) load_fallback_cycles = n;
 
     if (ex_loaded) begin
       ex_rh = nx_rh_in;
@@ -873,9 +898,10 @@ module ctrl_tb;
         fail($sformatf("%s: %0d ramp bits, the search needs %0d", name, got_rt.size(), used));
       `CTRL_TB_LIST(got_rh, gs)  `CTRL_TB_LIST(ex_rtry, es)
       if (gs != es) fail($sformatf("%s: ramp heights %s, expected %s", name, gs, es));
-      // largest quiet height (at a park of 0 there is no ramp: the ramp copies the code's sinks)
+      // largest quiet height (at a park of 0 there is no ramp: the ramp copies the code's sinks),
+      // on the search's grid of two codes, less the back-off
       hq = (nx_ramp_h > 31 || ex_park == 0) ? 31 : nx_ramp_h - 1;
-      if (nx_nmode == 0 && ex_rh != (hq > 0 ? hq - 1 : 0))
+      if (nx_nmode == 0 && ex_rh != backed((hq > 0 ? hq : 0) & ~1))
         fail($sformatf("%s: search keeps rh %0d with heights from %0d tripping", name, ex_rh, nx_ramp_h));
     end
 
@@ -946,85 +972,78 @@ module ctrl_tb;
   endtask
 
   // The specified ramp-height search taken over every outcome with the noise chances p(h): a
-  // Rayleigh envelope with p(h*) = p* and 1.2 Np a height (ramp_bound), or the model's p_tab
-  // (use_tab, the noisy sets): the mean of p(rh kept) ("0" error), or the chance that the rh
-  // kept is hs - 1, the noisy height kept less the back-off.
-  function automatic real p_nz(int h, int hs, real ps);
+  // Rayleigh envelope with p(h*) = p* and np Np a height (ramp_bound), or the model's p_tab
+  // (use_tab, the noisy sets): the mean of p(rh kept) ("0" error), or the chance that the
+  // height kept (rh plus the back-off) is h* or above, a noisy one.
+  function automatic real p_nz(int h, int hs, real ps, real np);
     real z;
     if (h < 0) h = 0;
     if (use_tab) return p_tab[h];                          // the model's chances (noisy sets)
-    z = $sqrt(-2.0 * $ln(ps)) * $exp(1.2 * real'(hs - h));
+    z = $sqrt(-2.0 * $ln(ps)) * $exp(np * real'(hs - h));
     return $exp(-z * z / 2.0);
   endfunction
 
-  function automatic real ramp_mean(int h, int rbit, bit rver, int hs, real ps, bit kept_hs);
-    real q, a, b;
-    int t, hk;
-    if (rver) begin
-      q = (1.0 - p_nz(h, hs, ps)) ** 2;
-      if (kept_hs) return q * (h - 1 == hs - 1) + (1.0 - q) * (h - 3 == hs - 1);
-      return q * p_nz(h - 1, hs, ps) + (1.0 - q) * p_nz(h - 3, hs, ps);
-    end
+  function automatic real ramp_mean(int h, int rbit, int hs, real ps, real np, bit kept_hs);
+    real q;
+    int t;
+    if (rbit == 0) return kept_hs ? ((h >= hs) ? 1.0 : 0.0) : p_nz(backed(h), hs, ps, np);
     t = h | (1 << rbit);
-    q = (1.0 - p_nz(t, hs, ps)) ** ((rbit >= 2) ? 1 : 3);
-    for (int k = 0; k < 2; k++) begin
-      hk = (k == 0) ? t : h;
-      if (rbit > 0)                   b = ramp_mean(hk, rbit - 1, 1'b0, hs, ps, kept_hs);
-      else if (hk % 4 == 0 && hk > 0) b = ramp_mean(hk, 0, 1'b1, hs, ps, kept_hs);
-      else if (kept_hs)               b = (((hk > 0) ? hk - 1 : 0) == hs - 1) ? 1.0 : 0.0;
-      else                            b = p_nz(hk - 1, hs, ps);
-      if (k == 0) a = b;
-    end
-    return q * a + (1.0 - q) * b;
+    q = (1.0 - p_nz(t, hs, ps, np)) ** need_of(rbit);
+    return q * ramp_mean(t, rbit - 1, hs, ps, np, kept_hs) +
+           (1.0 - q) * ramp_mean(h, rbit - 1, hs, ps, np, kept_hs);
   endfunction
 
-  // A noisy ramp height: p* of quiet bits trip at h*, over N_SEEDS seeds. It must be kept well
-  // under the 70% that one bit a height gives ((1-p*)^3 = 34% at 0.3).
-  task automatic noisy_set(string name, int hs, real ps, real max_kept);
-    int kept, above, f0;
+  // A noisy ramp height: p* of quiet bits trip at h*, np Np a height, over N_SEEDS seeds. The
+  // height kept is h* or above well under the 70% that one bit a height gives ((1-p*)^1 at 0.3),
+  // and the mean '0' error at the rh kept, exact over the model's chances, is at most 1e-3.
+  task automatic noisy_set(string name, int hs, real ps, real np, real max_kept);
+    int kept, f0;
     real perr, pk, pe;
-    kept = 0; above = 0; perr = 0.0; f0 = failures;
+    kept = 0; perr = 0.0; f0 = failures;
     for (int s = 0; s < N_SEEDS; s++) begin
       dflt();
-      nx_nmode = 1; nx_h_star = hs; nx_p_star = ps; nx_seed = 1000 * hs + s + 7;
+      nx_nmode = 1; nx_h_star = hs; nx_p_star = ps; nx_np = np; nx_seed = 1000 * hs + s + 7;
       run_case($sformatf("%s_s%0d", name, s), 0.0, s % 5, 1'b0, 1'b0, 0, 1'b0, 1'b1, 1'b1);
-      if (last_rh == hs - 1) kept++;  // kept, less the back-off
-      if (last_rh >= hs) above++;
+      if (last_rh + back >= hs) kept++;  // the height kept was the noisy one or above
       perr += last_p0 / N_SEEDS;
     end
     use_tab = 1'b1;
-    pk = ramp_mean(0, 4, 1'b0, hs, ps, 1'b1);
-    pe = ramp_mean(0, 4, 1'b0, hs, ps, 1'b0);
+    pk = ramp_mean(0, 4, hs, ps, np, 1'b1);
+    pe = ramp_mean(0, 4, hs, ps, np, 1'b0);
     use_tab = 1'b0;
     if (real'(kept) / N_SEEDS > max_kept || pk > max_kept)
       fail($sformatf("%s: noisy height kept %0d of %0d times, chance %0.3f", name, kept, N_SEEDS, pk));
-    $display("case %-14s h*=%0d p*=%0.2f (model: p(h*-1) %0.3f, p(h*) %0.3f, p(h*+1) %0.3f): kept %0d/%0d (chance %0.3f, limit %0.2f), rh >= h* %0d/%0d, mean '0' error at rh %0.1e seen, %0.1e exact %s",
-             name, hs, ps, p_tab[hs - 1], p_tab[hs], p_tab[hs + 1], kept, N_SEEDS, pk, max_kept, above,
-             N_SEEDS, perr, pe, failures == f0 ? "ok" : "FAIL");
+    if (pe > 1.0e-3) fail($sformatf("%s: mean '0' error %0.2e at the rh kept", name, pe));
+    $display("case %-14s h*=%0d p*=%0.2f %0.2f Np a code (model: p(h*-%0d) %0.1e, p(h*-1) %0.3f, p(h*) %0.3f, p(h*+1) %0.3f): h* or above kept %0d/%0d (chance %0.3f, limit %0.2f), mean '0' error at rh %0.1e seen, %0.1e exact, limit 1e-3 %s",
+             name, hs, ps, np, back, p_tab[backed(hs)], p_tab[hs - 1], p_tab[hs], p_tab[hs + 1], kept,
+             N_SEEDS, pk, max_kept, perr, pe, failures == f0 ? "ok" : "FAIL");
     if (failures != f0) misses.push_back(name);
   endtask
 
-  // The back-off and bit counts against the '0' error: the worst mean over every noisy height
-  // h* and chance p*, less what rh = 0 itself gives (no search does better), under 1e-3.
-  task automatic ramp_bound();
+  // The back-off and bit counts against the '0' error at np Np a code: the worst mean over every
+  // noisy height h* and chance p*, less what rh = 0 itself gives (no search does better), at
+  // most 1e-3.
+  task automatic ramp_bound(string from, real np);
     real e, w;
     int wh;
     real wp;
     w = 0.0; wh = 0; wp = 0.0;
     for (int hs = 1; hs < 32; hs++)
       for (int i = 1; i < 200; i++) begin
-        e = ramp_mean(0, 4, 1'b0, hs, real'(i) / 200.0, 1'b0) - p_nz(0, hs, real'(i) / 200.0);
+        e = ramp_mean(0, 4, hs, real'(i) / 200.0, np, 1'b0) - p_nz(0, hs, real'(i) / 200.0, np);
         if (e > w) begin w = e; wh = hs; wp = real'(i) / 200.0; end
       end
-    if (w > 1.0e-3) fail($sformatf("ramp_bound: mean '0' error %0.2e at h*=%0d p*=%0.3f", w, wh, wp));
-    $display("case %-14s worst mean '0' error at the rh kept, above rh = 0's own, %0.1e (h*=%0d, p*=%0.3f), limit 1e-3 %s",
-             "ramp_bound", w, wh, wp, w > 1.0e-3 ? "FAIL" : "ok");
-    if (w > 1.0e-3) misses.push_back("ramp_bound");
+    if (w > 1.0e-3) fail($sformatf("ramp_bound: mean '0' error %0.2e at h*=%0d p*=%0.3f, %0.2f Np a code", w, wh, wp, np));
+    if (w > ramp_zero_err) ramp_zero_err = w;
+    $display("case %-14s %0.2f Np a code (%s), back-off %0d codes = %0.2f Np: worst mean '0' error at the rh kept, above rh = 0's own, %0.1e (h*=%0d, p*=%0.3f), limit 1e-3 %s",
+             "ramp_bound", np, from, back, np * back, w, wh, wp, w > 1.0e-3 ? "FAIL" : "ok");
+    if (w > 1.0e-3) misses.push_back($sformatf("ramp_bound_%0.2f", np));
   endtask
 
   int trim_c0s[4] = '{6, 9, 22, 26};
 
   initial begin
+    back = dut.RH_BACKOFF;
     #20;
     //                           skew rph edge send rmode abort quiet full
     // qclk aligned, leading and lagging
@@ -1103,40 +1122,77 @@ module ctrl_tb;
     end
 
     // worst calibration length: threshold 1, every trip on a trial's last strobe (tap 0 at -d,
-    // th0 = pi), retest quiet, the ramp search's longest path (coarse height kept, both fine
-    // heights trip on their third bit, verified), reset released at each CLK5 phase of the bit
+    // th0 = pi), retest quiet, the ramp search's longest path (every height takes all its bits:
+    // 16 kept, 24 trips on its third, 20 kept, 22 trips on its second), reset released at each
+    // CLK5 phase of the bit
     for (int p = 0; p < 5; p++) begin
       dflt(); nx_thr = 1; nx_tau_g = 1400.0; nx_th0 = PI; nx_nmode = 2;
-      nx_script = {0, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0}; nx_strobes = "8,8,8,8,8,8,8,16";
+      nx_script = {0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1}; nx_strobes = "8,8,8,8,8,8,8,16";
       run_case($sformatf("late_p%0d", p), 0.0, p, 0, 1, 0, 0, 0, 1);
     end
-    // the verification of a coarse height trips: three steps under it
-    dflt(); nx_nmode = 2; nx_script = {0, 1, 1, 1, 1, 0, 1};
-    run_case("ramp_verify_trip", 0.0, 2, 0, 1, 0, 0, 0, 1);
+    // every height trips on its last bit: none kept, rh 0; every one quiet: 30 kept
+    dflt(); nx_nmode = 2; nx_script = {0, 0, 1, 0, 0, 1, 0, 0, 1, 0, 1};
+    run_case("ramp_trip_last", 0.0, 2, 0, 1, 0, 0, 0, 1);
+    dflt(); nx_nmode = 2; nx_script = {0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
+    run_case("ramp_all_quiet", 0.0, 1, 0, 1, 0, 0, 0, 1);
     dflt(); nx_ramp_h = 0;  run_case("ramp_h0",  0.0, 3, 0, 1, 0, 0, 0, 1);
     dflt(); nx_ramp_h = 32; run_case("ramp_none", 0.0, 4, 0, 1, 0, 0, 0, 1);
 
-    // stored calibration (load: code, trim, rh): quiet at each release phase, no trim or ramp
-    // search; a trip steps the code down one and retests, up to three below the loaded code
+    // stored calibration (load: code, trim, rh), the tank's park P = 16 (threshold 17): the
+    // stored code quiet and the code one up tripping holds it, at each release phase, no trim or
+    // ramp search; a trip steps the code down one and retests, up to three below the loaded code;
+    // a quiet code one up steps up one and retests the next, up to three above it
     for (int p = 0; p < 5; p++) begin
       dflt(); nx_load = 1; nx_code_in = 16; nx_trim_in = 16; nx_rh_in = 9 + 5 * p;
-      nx_strobes = "16";
+      nx_strobes = "16,2";
       run_case($sformatf("load_quiet_p%0d", p), 0.0, p, 0, 1, 0, 0, 0, 0);
     end
-    dflt(); nx_load = 1; nx_code_in = 17; nx_rh_in = 7; nx_ftune_in = 3;
+    dflt(); nx_load = 1; nx_code_in = 17; nx_rh_in = 7; nx_ftune_in = 3;     // P + 1
+    nx_strobes = "2,16";
     run_case("load_once",        0.0, 1, 0, 1, 0, 0, 0, 0);
-    dflt(); nx_load = 1; nx_code_in = 18; nx_rh_in = 7; nx_ramp_h = 7;
+    dflt(); nx_load = 1; nx_code_in = 18; nx_rh_in = 7; nx_ramp_h = 7;       // P + 2
     run_case("load_twice",       0.0, 2, 0, 1, 0, 0, 0, 0);
-    dflt(); nx_load = 1; nx_code_in = 19; nx_rh_in = 12;
+    dflt(); nx_load = 1; nx_code_in = 19; nx_rh_in = 12;                     // P + 3
+    nx_strobes = "2,2,2,16";
     run_case("load_thrice",      0.0, 3, 0, 1, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 15; nx_rh_in = 13;                     // P - 1
+    nx_strobes = "16,16,2";
+    run_case("load_up_once",     0.0, 4, 0, 1, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 14; nx_rh_in = 2; nx_ftune_in = 17;    // P - 2
+    nx_strobes = "16,16,16,2";
+    run_case("load_up_twice",    0.0, 0, 0, 1, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 13; nx_rh_in = 30;                     // P - 3
+    nx_strobes = "16,16,16,16,2";
+    run_case("load_up_thrice",   0.0, 1, 0, 1, 0, 0, 0, 0);
+    // the longest load that holds above the loaded code: P - 3 = 16, the code one above P (20,
+    // below the threshold 21) tripping on a retest's 16th strobe only (slow growth): 20 + 4 x 17
+    dflt(); nx_load = 1; nx_code_in = 16; nx_thr = 21; nx_slow = 1; nx_n_slow = 1;
+    nx_tau_slow = 2700.0; nx_th0 = PI; nx_rh_in = 4; nx_strobes = "16,16,16,16,16";
+    run_case("load_up_late",     0.0, 2, 0, 1, 0, 0, 0, 0);
+    // P - 4: four codes up quiet, past three steps: the calibration from reset, no cal_err
+    dflt(); nx_load = 1; nx_code_in = 12; nx_ramp_h = 11; nx_ftune_in = 201;
+    nx_strobes = "16,16,16,16,16,2,8,2,2,2,2,16";
+    run_case("load_up_four",     0.0, 2, 0, 1, 0, 0, 0, 0);
+    // the threshold moved far up (17 to 40) since the stored 16: the calibration from reset
+    dflt(); nx_load = 1; nx_code_in = 16; nx_thr = 40; nx_ramp_h = 19;
+    run_case("load_thr_far_up",  0.0, 3, 0, 1, 0, 0, 0, 0);
+    // at the top of the DAC: 62 held with 63 tripping; a quiet 63 has no code one up to retest,
+    // and no code trips (threshold 64): the calibration from reset ends in cal_err
+    dflt(); nx_load = 1; nx_code_in = 61; nx_thr = 63; nx_rh_in = 19;
+    nx_strobes = "16,16,2";
+    run_case("load_top_62",      0.0, 4, 0, 1, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 62; nx_thr = 64; nx_rh_in = 19;
+    run_case("load_top_none",    0.0, 0, 0, 0, 0, 0, 0, 0);
+    dflt(); nx_load = 1; nx_code_in = 63; nx_thr = 64; nx_rh_in = 19;
+    run_case("load_63_quiet",    0.0, 1, 0, 0, 0, 0, 0, 0);
     dflt(); nx_load = 1; nx_code_in = 16; nx_slow = 1; nx_rh_in = 0;
     run_case("load_slow",        0.0, 3, 0, 1, 0, 0, 0, 0);
     // the stored code one above the park trips, and so does the park (slow growth, as from the
     // input noise near the threshold): two below the loaded code holds
     dflt(); nx_load = 1; nx_code_in = 17; nx_slow = 1; nx_rh_in = 5;
     run_case("load_slow_park",   0.0, 4, 0, 1, 0, 0, 0, 0);
-    // the longest load that holds: three codes trip on a retest's 16th strobe (slow growth),
-    // the fourth below the loaded one is quiet; 20 + 3 x 17
+    // the longest load that holds below the loaded code: three codes trip on a retest's 16th
+    // strobe (slow growth), the fourth below the loaded one is quiet; 20 + 3 x 17
     dflt(); nx_load = 1; nx_code_in = 19; nx_thr = 20; nx_slow = 1; nx_n_slow = 3;
     nx_tau_slow = 2700.0; nx_th0 = PI; nx_rh_in = 3; nx_strobes = "16,16,16,16";
     run_case("load_steps_late",  0.0, 0, 0, 1, 0, 0, 0, 0);
@@ -1186,15 +1242,23 @@ module ctrl_tb;
     dflt(); nx_load = 1; nx_code_in = 16; nx_c0 = 32;
     run_case("load_trim_err",    0.0, 0, 0, 0, 0, 0, 0, 0);
 
-    // the longest stored-calibration path: four retests trip on their 16th strobe (codes 4 to 1,
+    // the longest stored-calibration paths: four retests trip on their 16th strobe (codes 4 to 1,
     // slow), then the calibration from reset: its trials trip on their 8th strobe, the park (4,
     // slow) trips on the retest's 16th and the ramp search takes its longest path; at each
     // release phase of the bit, against the 146 of a calibration from reset plus four retests
     for (int p = 0; p < 5; p++) begin
       dflt(); nx_load = 1; nx_code_in = 4; nx_thr = 5; nx_tau_g = 1400.0; nx_th0 = PI;
       nx_slow = 1; nx_n_slow = 4; nx_tau_slow = 2700.0; nx_nmode = 2;
-      nx_script = {0, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0}; nx_strobes = "16,16,16,16,8,8,8,8,8,8,16";
+      nx_script = {0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1}; nx_strobes = "16,16,16,16,8,8,8,8,8,8,16";
       run_case($sformatf("load_late_p%0d", p), 0.0, p, 0, 1, 0, 0, 0, 0);
+    end
+    // and five quiet retests (codes 1 to 5, below the slow 6 and 7 and the threshold 8), then the
+    // same: against the 146 plus five retests
+    for (int p = 0; p < 5; p++) begin
+      dflt(); nx_load = 1; nx_code_in = 1; nx_thr = 8; nx_tau_g = 1400.0; nx_th0 = PI;
+      nx_slow = 1; nx_n_slow = 2; nx_tau_slow = 2700.0; nx_nmode = 2;
+      nx_script = {0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1};
+      run_case($sformatf("load_up_late_p%0d", p), 0.0, p, 0, 1, 0, 0, 0, 0);
     end
 
     // the frequency trim (every case checks it too): ftune_in taken at the release with load low
@@ -1219,12 +1283,14 @@ module ctrl_tb;
     dflt(); nx_ramp_h = 6;
     run_case("rst_mid_trial",    1.0, 3, 0, 1, 0, 0, 0, 1);
 
-    // a noisy height: at a coarse and at the two fine positions, and the worst p for the bound
-    noisy_set("noisy16", 16, 0.3, 0.5);
-    noisy_set("noisy14", 14, 0.3, 0.5);
-    noisy_set("noisy13", 13, 0.3, 0.5);
-    noisy_set("noisy12", 12, 0.3, 0.5);
-    ramp_bound();
+    // a noisy height at the smallest measured step (0.23 Np a code, ss_hot) and the largest
+    // (0.4, tt), at heights on and off the search's grid; then the bound at every step of np_tab
+    noisy_set("noisy16_023", 16, 0.3, 0.23, 0.5);
+    noisy_set("noisy13_023", 13, 0.3, 0.23, 0.5);
+    noisy_set("noisy22_023", 22, 0.3, 0.23, 0.5);
+    noisy_set("noisy14_040", 14, 0.3, 0.40, 0.5);
+    noisy_set("noisy11_040", 11, 0.3, 0.40, 0.5);
+    for (int i = 0; i < N_NP; i++) ramp_bound(np_from[i], np_tab[i]);
 
     // every threshold, with varied flip codes, phases, ramp heights, skews and release phases,
     // and stored values that load low must leave unused
@@ -1239,8 +1305,12 @@ module ctrl_tb;
 
     foreach (misses[i]) $display("miss: %s", misses[i]);
     $display("worst calibration: %s", worst_case);
+    $display("ramp_backoff = %0d", back);
+    $display("ramp_zero_err = %0.2e", ramp_zero_err);
     $display("load_cycles = %0d", load_cycles);
     $display("load_step_cycles = %0d", load_step_cycles);
+    $display("load_up_cycles = %0d", load_up_cycles);
+    $display("load_fallback_cycles = %0d", load_fallback_cycles);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("search_cycles = %0d", search_cycles);
