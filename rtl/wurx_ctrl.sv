@@ -170,7 +170,7 @@ module wurx_ctrl #(
   // search over rh[4:1] (heights in steps of two codes: a code is 0.2 to 0.45 Np, and the
   // back-off is six): a height is kept after 3 quiet bits (the last one, rh[1], after 2), and a
   // trip ends it at once. Three bits at every height that can end the search, since a height kept
-  // on one bit errs with (1-p) p^M, M = e^(2 s RH_BACKOFF), 1e-2 at M = 11; with 3, (1-p)^3 p^M
+  // on one bit errs with (1-p) p^M, M = e^(2 s RH_BACKOFF), 3e-2 at M = 11; with 3, (1-p)^3 p^M
   // peaks at 7e-4. The mean '0' error at the rh kept, over every noisy height and chance, exceeds
   // that of rh = 0 itself by at most 9e-4 at 0.2 Np a code, 3e-4 at 0.23 (ctrl_tb, ramp_bound).
   // rh = the height kept less RH_BACKOFF, 0 at least; eleven bits at most.
@@ -184,9 +184,11 @@ module wurx_ctrl #(
   /* verilator lint_on WIDTHEXPAND */
 
   // ---- Load: what the retest that ends now decides (a trip, or none) ----
-  // hold: the code under retest is quiet and the code above it tripped, or the code one above the
-  // one to hold tripped; up: the code to hold moves up one (the one just found quiet) and its
-  // next code up is retested; down: a trip below the stored code's first retest; else stale
+  // hold: a step down is quiet (the code above it tripped), or the code one above the one to
+  // hold trips; up: a quiet code becomes the one to hold and its next code up is retested; down:
+  // the stored code, or a step below it, trips; else the stored park is stale. The code one up
+  // is judged over a retest's 16 strobes, not a trial's 8: a code that trips only in the later
+  // strobes then holds the code below it, as the retest of the park does from reset.
   wire       l_hold = lprobe ? trip : (~trip && lstep != 2'd0);
   wire       l_up   = ~trip && (lprobe ? lup != 2'd3 : lstep == 2'd0) && code != 6'd63;
   wire       l_down = trip && ~lprobe && lstep != 2'd3 && code != 6'd0;

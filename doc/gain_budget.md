@@ -83,14 +83,34 @@ conservative. The ramp adds no current while ramp_en is low (under 2 nA). All fr
 before the sampler's load was added to the tank (it adds 57 to 108 uS a node of loss and raises
 each corner's critical current, which the ramp follows).
 
-The controller keeps the largest height at which every judged quiet bit stays quiet, less one
-step: one bit at each of the three coarse heights, three at each of the two fine ones, two more at
-a coarse height that ends the search (three steps down if one of them trips). The noise envelope
-is Rayleigh, so a height that trips a share p of quiet bits trips about p^11 one 1.2 Np step lower;
-over the search's outcomes the mean '0' error at the kept height stays under 1e-3 (ctrl_tb,
-ramp_bound: 8.4e-4 at worst) when a step is about 1.2 Np. Smaller steps (0.54 Np at ss_hot) give a
-back-off of less regeneration, so the kept height's '0' error there is higher than this bound: the
-model, when built, states it (signoff/pending: model).
+The controller keeps the largest height at which every judged quiet bit stays quiet, less a
+back-off of RH_BACKOFF = 6 codes (rtl/wurx_ctrl.sv). The search is binary over rh[4:1], heights
+two codes apart: three quiet bits keep each of the heights 16, 8 and 4 codes up, two the last (2),
+and the first trip rejects a height; eleven bits at most, as before. The noise envelope is
+Rayleigh, so a height that trips a share p of quiet bits trips p^(e^(2 s)) after s Np less: the
+back-off must be a regeneration of about 1.2 Np (p^11), not a code. A code of rh is 0.23 to 0.25 Np
+at ss_hot (quiet bits of 7.5, 18.9 and 31 mV at rh 8, 12 and 14) and about 0.3 to 0.4 Np at tt (3.8,
+5.5, 10.1, 21.6 and 40.2 mV at rh 6 to 14, code 17), measured on the extracted core; 0.2 to 0.45
+is assumed at the corners not yet measured. Six codes are 1.2 Np at 0.2 Np a code, 1.38 at 0.23,
+1.8 at 0.3, 2.4 at 0.4 and 2.7 at 0.45. Over every noisy height and chance, the mean '0' error at
+the height kept exceeds that of rh = 0 by at most (ctrl_tb, ramp_bound, a Rayleigh envelope at that
+step):
+
+| Np a code | from | back-off, Np | worst mean '0' error at the kept height |
+|---|---|---|---|
+| 0.20 | assumed (slowest) | 1.20 | 9.0e-4 |
+| 0.23 | ss_hot, measured | 1.38 | 3.1e-4 |
+| 0.30 | tt, measured | 1.80 | 2.5e-5 |
+| 0.40 | tt, measured | 2.40 | 7.2e-7 |
+| 0.45 | assumed (fastest) | 2.70 | 1.2e-7 |
+
+Five codes would leave 2.8e-3 at 0.2 Np a code and 1.2e-3 at 0.23. A height kept on one quiet bit
+errs with (1-p) p^11 after 1.2 Np, up to 3e-2, so every height that can end the search takes three;
+the grid of two codes pays for them. The back-off costs the '1' regeneration too: at the fast
+corners six codes are 2.4 to 2.7 Np, where 1.2 would do. Whether a -65 dBm '1' still clears the
+trip at the height kept is the model's sensitivity and the wake bench's to show; the parameter is
+set again once ss_cold and ff_cold are measured (the least code count that is about 1.2 Np at the
+smallest Np a code, with ramp_bound under 1e-3).
 
 ## The threshold search's detection level and its dead zones
 
