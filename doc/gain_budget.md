@@ -107,10 +107,32 @@ step):
 Five codes would leave 2.8e-3 at 0.2 Np a code and 1.2e-3 at 0.23. A height kept on one quiet bit
 errs with (1-p) p^11 after 1.2 Np, up to 3e-2, so every height that can end the search takes three;
 the grid of two codes pays for them. The back-off costs the '1' regeneration too: at the fast
-corners six codes are 2.4 to 2.7 Np, where 1.2 would do. Whether a -65 dBm '1' still clears the
-trip at the height kept is the model's sensitivity and the wake bench's to show; the parameter is
-set again once ss_cold and ff_cold are measured (the least code count that is about 1.2 Np at the
-smallest Np a code, with ramp_bound under 1e-3).
+corners six codes are 2.4 to 2.7 Np, where 1.2 would do. The parameter is set again once ss_cold
+and ff_cold are measured (the least code count that is about 1.2 Np at the smallest Np a code,
+with ramp_bound under 1e-3).
+
+The model with this controller does not bear the six codes out (model bench, parameters from the
+extracted core, design runs of 2026-12-22 on this cut, one run a corner, 10 000 bits a point; the
+harness alone rerun on each run's parameters for the other back-offs):
+
+| back-off, codes | tt: rh (seed 1), sensitivity | ss_hot: rh, sensitivity | ff_cold: rh, sensitivity |
+|---|---|---|---|
+| 1 | 3, -72.58 dBm | 9, none to -20 dBm (the '0' error 1.3e-2) | 13, -75.22 |
+| 2 | 2, -67.65 | 8, -89.85 | 12, -71.26 |
+| 3 | 1, -63.42 | 7, -83.85 | 11, -68.56 |
+| 4 | 0, -63.33 | 6, -77.79 | 10, -66.40 |
+| 6 | 0, -63.33 | 4, -68.84 | 8, -63.34 |
+
+The '0' error at the kept height is 0 of 10 000 in every run but ss_hot at one code; the search
+ends in 85 to 110 cycles (20 seeds). The model's ramp regenerates 1.0 to 1.7 Np a code (its ramp
+table over 2C, small signal), where the quiet bits on transistors grew 0.23 to 0.4 Np a code (tt at
+code 17, one below the park): a code's nepers depend on where the park lies in its LSB, since a
+tank parked well below its threshold holds its noise near equilibrium until the ramp overcomes
+G_park, while one parked near it regenerates from the ramp's start. A back-off in codes sized for
+the smallest step then gives up several nepers of the '1' on a chip parked near its threshold, and
+in the model no single count serves all three corners (tt wants one code, ss_hot at least two).
+The fix lies with the bit decision's margins (A1, the ramp's last step and the trip, so that the
+'1' clears the trip by 3 dB at the backed-off height), or a back-off measured in nepers on the chip.
 
 ## The threshold search's detection level and its dead zones
 
