@@ -27,9 +27,11 @@
 #  5. The ramp height: received '0' bits at P with the input noise of step 2 and the logic lines
 #     driven by bench sources as the controller drives them (rx_lib.tcl: bits_deck), one ngspice
 #     start each, a binary search over rh[4:1] for the highest height whose quiet bit reads 0,
-#     less two steps; its four decisions taken in two rounds of three starts side by side (the
-#     two heights that the next step may try are run beside the one it tries: ramp_run). The controller's own search judges eleven bits with a back-off of one step;
-#     this shorter one stands in for it here (the receiver from reset, `make sim`, runs the real one).
+#     less the controller's back-off (RH_BACKOFF codes, read from rtl/wurx_ctrl.sv); its four
+#     decisions taken in two rounds of three starts side by side (the two heights that the next
+#     step may try are run beside the one it tries: ramp_run). The controller's own search judges
+#     up to eleven bits (three quiet bits a height); this shorter one, a bit a height, stands in
+#     for it here (the receiver from reset, `make sim`, runs the real one).
 #  6. wurx_top on transistors with wurx_ctrl co-simulated (rx_lib.tcl: cosim_deck), load high with
 #     code P + 1, trim c0, the ramp height of step 5 and ftune: a stored calibration one code stale. The
 #     retest of P + 1 must trip within a search trial's 8 strobes (trip_one_up = 1) and step to P,
@@ -61,6 +63,7 @@
 # unknown for 1 ns or more), cal_done_edges.
 
 source [file join [file dirname [info script]] rx_lib.tcl]
+set wake_rtl [file normalize [file join [file dirname [info script]] .. rtl wurx_ctrl.sv]]
 
 set pattern {1 0 1 1}
 set trelease 0.45e-6
@@ -254,7 +257,7 @@ proc trim_finish {handle dir vdd} {
 # K + b2; a round runs all three side by side (one thread each) and ramp_step takes the same
 # decisions from them. Two rounds of three starts in place of four starts one after another: the
 # same noise (trrandom's fixed seed) reaches each height in either order, so the kept height is the
-# binary search's. Returns {kept loaded}; loaded = kept - 2.
+# binary search's. Returns {kept loaded}; loaded = kept less the controller's back-off (at least 0).
 proc ramp_control {code ft rh tmax} {
     return ".control
 alterparam cval = $code
@@ -314,7 +317,17 @@ proc ramp_run {dir h n root code ftune f0 sigma vdd} {
         if {$err ne ""} { error $err }
         set kept [ramp_step $kept $b1 $b2 $quiet]
     }
-    return [list $kept [expr {$kept >= 2 ? $kept - 2 : 0}]]
+    set back [rh_backoff]
+    return [list $kept [expr {$kept >= $back ? $kept - $back : 0}]]
+}
+
+# The controller's ramp-height back-off in codes: RH_BACKOFF's default in rtl/wurx_ctrl.sv (the
+# file the co-simulation compiles); missing or garbled fails.
+proc rh_backoff {} {
+    global wake_rtl
+    set f [open $wake_rtl]; set text [read $f]; close $f
+    if {![regexp {parameter\s+int\s+RH_BACKOFF\s*=\s*(\d+)} $text - b]} { error "wake: no RH_BACKOFF in rtl/wurx_ctrl.sv" }
+    return $b
 }
 
 proc wake_control {dir tcap tmax vdd} {
@@ -431,9 +444,10 @@ echo innoise \$&en
         dict set opts code [expr {$park + $dload}]
         dict set opts trim_in $c0
         dict set opts rh_in $rh_in
-        # release, quench, up to four retests of 17 cycles, the bit edge and four bits; a code
-        # loaded below P steps up through retests of its own and one up (up to eight more)
-        set tcap [expr {$trelease + ($dload == 1 ? 76 : 220) * 200e-9 + 5.2e-6}]
+        # release, quench, the retests (17 cycles each: up to 71 cycles stepping down, 88 stepping
+        # up, 231 through a fallback to the whole calibration), the bit edge and four bits; the
+        # run stops after the pattern, so the window costs nothing where the reload holds early
+        set tcap [expr {$trelease + ($dload == 1 ? 96 : 240) * 200e-9 + 5.2e-6}]
     } else {
         set tcap 45e-6
     }

@@ -267,6 +267,17 @@ fails "ring reversed" { ring_frequency "ring 1.164e-07 1.0e-07\n" }
 fails "ring missing" { ring_frequency "nothing\n" }
 fails "ring garbled" { ring_frequency "ring 1.0e-07 x\n" }
 
+# --- wake: the controller's back-off, read from the RTL that the co-simulation compiles ---
+check "back-off from the product RTL is a count" {[string is integer -strict [rh_backoff]] && [rh_backoff] >= 1}
+set wake_rtl_saved $wake_rtl
+set wake_rtl [file join $root tests cases wake ctrl_backoff4.sv]
+check "back-off read from a header" {[rh_backoff] == 4}
+set wake_rtl [file join $root tests cases wake ctrl_nobackoff.sv]
+fails "back-off missing" { rh_backoff }
+set wake_rtl [file join $root tests cases wake no_such_file.sv]
+fails "back-off file missing" { rh_backoff }
+set wake_rtl $wake_rtl_saved
+
 # --- wake: ramp_bit, ramp_step against the binary search one height at a time ---
 check "ramp bit reads 0: quiet" {[ramp_bit "rampbit 16 0.02 0.0123\n" 16 1.8] eq {1 0.0123}}
 check "ramp bit reads 1" {[ramp_bit "rampbit 16 1.79 0.051\n" 16 1.8] eq {0 0.051}}
