@@ -62,11 +62,15 @@ stored calibration, as after a sleep: the park code, the sampler's flip code (tr
 ramp height and the tank's frequency trim (ftune_in). ftune_in is taken at every reset release, load
 high or low, and held until the next reset (0 while reset is low): it is a factory trim that the
 integrator stores (doc/datasheet.md gives the procedure that finds it from the pins); a frequency
-calibration against CLK5 and tuning to other channels are later work. The load skips the trim and ramp-height searches, retests the loaded code for 16 strobes (a
-trip steps it down one code and retests, up to three codes below the loaded one; a trip at the
-third step or at code 0, or a stored trim that leaves the detection levels out of range, falls back
-to the whole calibration from the trim search) and receives: 20 CLK5 cycles from release to
-cal_done when the stored code holds, 17 more a step (ctrl_tb: load_cycles 20, load_step_cycles 71).
+calibration against CLK5 and tuning to other channels are later work. The load skips the trim and ramp-height searches and retests both ways: the loaded code
+must stay quiet for 16 strobes and the code one up must trip. A trip at the loaded code steps it
+down one code and retests, up to three codes below (the code above a step down is known to trip);
+a quiet code one up becomes the code held and the next one up is retested, up to three codes above.
+Past three steps either way, a trip at code 0, a quiet code 63, or a stored trim that leaves the
+detection levels out of range fall back to the whole calibration from the trim search. ctrl_tb:
+23 CLK5 cycles from release to cal_done when the stored code holds, at most 71 stepping down, 88
+stepping up, 222 through a fallback (load_cycles, load_step_cycles, load_up_cycles,
+load_fallback_cycles).
 
 ## Calibration and the per-bit sequence
 
@@ -74,8 +78,9 @@ At reset release the controller searches the trim with the tank quenched (5 stro
 DAC code: seven binary trials over 65 outcomes, each one quench cycle, a step on `kick` (0.7 to 0.9 mV a node
 through the bench's 200 ps edge, model bench; ~2.3 mV was the plan's estimate for an ideal step) and up to 8 strobes, strobe n sampling at tap n mod 4 against +d (trim c0 + 5) for
 n mod 8 < 4, else at tap 3 - n mod 4 against -d (trim c0 - 6). The park is one code below the
-lowest code that trips, retested for 16 strobes. Then the ramp-height search (five bits, extra quiet
-bits at the last heights, one step of back-off) and the bits: slot 0 quench, slots 1-2 Q-enhanced
+lowest code that trips, retested for 16 strobes. Then the ramp-height search (a binary search over
+rh[4:1], three quiet bits at a height, the last two; a trip rejects the height) less a back-off of
+RH_BACKOFF = 6 codes, at least 1.2 Np at 0.2 Np a code (doc/gain_budget.md), and the bits: slot 0 quench, slots 1-2 Q-enhanced
 at the park, slots 3-4 the ramp, the strobe on CLK5's falling edge in slot 4. Worst calibration
 146 CLK5 cycles (ctrl_tb).
 

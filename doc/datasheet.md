@@ -137,20 +137,25 @@ From reset (load low), in CLK5 cycles from reset release (ctrl_tb, RTL, C7):
    c0 + 5) and -d (trim c0 - 6). A trial trips when the tank grows past d (6.8 to 8.8 mV a node,
    model bench, C11). The park is one code below the lowest code that trips.
 4. The retest of the park, 16 strobes: a trip steps it one code down.
-5. The ramp-height search on quiet bits (eleven bits, one step of back-off).
+5. The ramp-height search on quiet bits: a binary search over rh[4:1], three quiet bits at a height
+   (two at the last), then a back-off of 6 codes (at least 1.2 Np at 0.2 Np a code; measured 0.24
+   to 0.54 Np a code on transistors, doc/gain_budget.md).
 6. cal_done; bits from the next bit edge. Worst case 146 cycles (ctrl_tb); the model with the
    controller takes 105 to 110 cycles at the four corners over 20 noise seeds (C11).
 
 Code 0 tripping, no code tripping, or a trim search with no flip raises cal_err.
 
 From a stored calibration (load high, code_in, trim_in and rh_in as a previous calibration left
-them): the stored code is retested for 16 strobes; a trip steps one code down and retests, up to
-three codes; a trip at the third step falls back to the whole calibration. 20 cycles when the
-stored code holds, at most 71 with steps (ctrl_tb). The retest steps only down: the threshold
-moves about 0.26 codes a degree on the slow devices (extracted core: code 18 at -40 C to 51 at
-85 C, wake bench's admittance threshold at the nominal draw, C7), so a chip that has warmed since its stored calibration parks further below
-its threshold and hears less. Calibrate from reset after a rise of 4 C or more (one code at the
-slow corner's rate).
+them): the stored code is retested both ways, for 16 strobes each. It must stay quiet and the code
+one up must trip. A trip at the stored code steps one code down and retests, up to three codes; a
+quiet code one up becomes the code held and the next one up is retested, up to three codes. Past
+three steps either way the controller falls back to the whole calibration by itself. ctrl_tb: 23
+cycles when the stored code holds, at most 71 stepping down, 88 stepping up, 222 through the
+fallback. The threshold moves about 0.26 codes a degree on the slow devices (extracted core: code
+18 at -40 C to 51 at 85 C, wake bench's admittance threshold at the nominal draw, C7), so three
+codes cover about 11 C either way; the stored ramp height belongs to the stored code, so after a
+change of more than about 4 C (one code at the slow corner's rate) a calibration from reset gives
+the ramp height that fits the code held.
 
 ## Over corners
 
