@@ -2,17 +2,18 @@
 // wurx_ctrl: calibration and per-bit quench sequencer
 module wurx_ctrl #(
   parameter int K = 5,           // detection level d: K steps either side of the sampler's zero; K >= 2
-  // Ramp-height back-off, in codes of rh below the highest height kept quiet. It must be a
-  // regeneration of about 1.2 Np at every corner (a Rayleigh envelope that trips a share p of
-  // quiet bits trips p^(e^(2 s)) after s Np less; 1.2 Np gives p^11). A code of rh measured
-  // 0.23 to 0.25 Np at ss_hot and about 0.3 to 0.4 Np at tt on the extracted core; 0.2 to 0.45
-  // is assumed over the corners until ss_cold and ff_cold are measured. Sized at the smallest:
-  // 6 codes are 1.2 Np at 0.2 Np a code, 1.38 at 0.23, 1.8 at 0.3, 2.4 at 0.4. A back-off that
-  // grows with the kept height does not serve: the height kept also follows where the park lies
-  // in its LSB (the Q-enhanced gain), not only the Np a code, so a chip parked near its
-  // threshold keeps a low height at any corner. Set it again from the corners' Np a code:
-  // ceil(1.2 / smallest); ctrl_tb (ramp_bound) gives the '0' error that it leaves.
-  parameter int RH_BACKOFF = 6
+  // Ramp-height back-off, in codes of rh below the highest height kept quiet. The '0' error at
+  // the height kept asks for a regeneration of about 1.2 Np at every corner (a Rayleigh envelope
+  // that trips a share p of quiet bits trips p^(e^(2 s)) after s Np less; 1.2 Np gives p^11). A
+  // code of rh is 0.54 Np at tt, 0.29 at ss_hot, 0.24 at ss_cold and 0.31 at ff_cold (ramp
+  // bench on the park, doc/gain_budget.md), so 1.2 Np is 3 codes at tt and 4 to 5 at the others.
+  // The '1' does not allow it at tt: it is bound by the limit cycle and clears the trip by only
+  // 1 to 2 dB (design review E6), and the receiver at tt read 0000 at rh 0 (kept 6 less 6) and
+  // 1011 at rh 4 (kept 6 less 2; wake bench, extracted core). Two codes: 1.08 Np at tt, 0.48 to
+  // 0.62 Np at the other corners, where the '0' error at the height kept is above the 1e-3 aimed
+  // at (ctrl_tb, ramp_bound: listed misses); the fix is the bit decision's margin (A1, the
+  // ramp's last step and the trip sized together), after which this grows to the 1.2 Np.
+  parameter int RH_BACKOFF = 2
 ) (
   input  logic       clk,       // CLK5, 5 MHz
   input  logic       rst_n,     // asynchronous reset, active low
@@ -168,7 +169,7 @@ module wurx_ctrl #(
   // A quiet bit is one noise sample, and the noise envelope at the strobe is Rayleigh: a height
   // whose noise trips a share p of quiet bits trips p^(e^(2 s)) at s Np below it. A binary
   // search over rh[4:1] (heights in steps of two codes: a code is 0.2 to 0.45 Np, and the
-  // back-off is six): a height is kept after 3 quiet bits (the last one, rh[1], after 2), and a
+  // back-off is RH_BACKOFF): a height is kept after 3 quiet bits (the last one, rh[1], after 2), and a
   // trip ends it at once. Three bits at every height that can end the search, since a height kept
   // on one bit errs with (1-p) p^M, M = e^(2 s RH_BACKOFF), 3e-2 at M = 11; with 3, (1-p)^3 p^M
   // peaks at 7e-4. The mean '0' error at the rh kept, over every noisy height and chance, exceeds

@@ -73,6 +73,156 @@ C {devices/lab_pin.sym} 140 -360 0 1 {name=l13 lab=g0}
 C {devices/lab_pin.sym} 100 -330 0 0 {name=l14 lab=fb0}
 C {devices/lab_pin.sym} 140 -300 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 140 -330 0 1 {name=l16 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 40 300 0 0 {name=MBA0 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 60 270 0 1 {name=lqMBA0a lab=a0}
+C {devices/lab_pin.sym} 20 300 0 0 {name=lqMBA0b lab=g0}
+C {devices/lab_pin.sym} 60 330 0 1 {name=lqMBA0c lab=vss}
+C {devices/lab_pin.sym} 60 300 0 1 {name=lqMBA0d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MBB0 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 270 0 1 {name=lqMBB0a lab=b0}
+C {devices/lab_pin.sym} 180 300 0 0 {name=lqMBB0b lab=g0}
+C {devices/lab_pin.sym} 220 330 0 1 {name=lqMBB0c lab=vss}
+C {devices/lab_pin.sym} 220 300 0 1 {name=lqMBB0d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 440 300 0 0 {name=MBA1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 460 270 0 1 {name=lqMBA1a lab=a1}
+C {devices/lab_pin.sym} 420 300 0 0 {name=lqMBA1b lab=g1}
+C {devices/lab_pin.sym} 460 330 0 1 {name=lqMBA1c lab=vss}
+C {devices/lab_pin.sym} 460 300 0 1 {name=lqMBA1d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MBB1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 270 0 1 {name=lqMBB1a lab=b1}
+C {devices/lab_pin.sym} 580 300 0 0 {name=lqMBB1b lab=g1}
+C {devices/lab_pin.sym} 620 330 0 1 {name=lqMBB1c lab=vss}
+C {devices/lab_pin.sym} 620 300 0 1 {name=lqMBB1d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 840 300 0 0 {name=MBA2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 270 0 1 {name=lqMBA2a lab=a2}
+C {devices/lab_pin.sym} 820 300 0 0 {name=lqMBA2b lab=g2}
+C {devices/lab_pin.sym} 860 330 0 1 {name=lqMBA2c lab=vss}
+C {devices/lab_pin.sym} 860 300 0 1 {name=lqMBA2d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MBB2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 270 0 1 {name=lqMBB2a lab=b2}
+C {devices/lab_pin.sym} 980 300 0 0 {name=lqMBB2b lab=g2}
+C {devices/lab_pin.sym} 1020 330 0 1 {name=lqMBB2c lab=vss}
+C {devices/lab_pin.sym} 1020 300 0 1 {name=lqMBB2d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 300 0 0 {name=MBA3 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 270 0 1 {name=lqMBA3a lab=a3}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=lqMBA3b lab=g3}
+C {devices/lab_pin.sym} 1260 330 0 1 {name=lqMBA3c lab=vss}
+C {devices/lab_pin.sym} 1260 300 0 1 {name=lqMBA3d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MBB3 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 270 0 1 {name=lqMBB3a lab=b3}
+C {devices/lab_pin.sym} 1380 300 0 0 {name=lqMBB3b lab=g3}
+C {devices/lab_pin.sym} 1420 330 0 1 {name=lqMBB3c lab=vss}
+C {devices/lab_pin.sym} 1420 300 0 1 {name=lqMBB3d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 300 0 0 {name=MBA4 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 270 0 1 {name=lqMBA4a lab=a4}
+C {devices/lab_pin.sym} 1620 300 0 0 {name=lqMBA4b lab=g4}
+C {devices/lab_pin.sym} 1660 330 0 1 {name=lqMBA4c lab=vss}
+C {devices/lab_pin.sym} 1660 300 0 1 {name=lqMBA4d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MBB4 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 270 0 1 {name=lqMBB4a lab=b4}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=lqMBB4b lab=g4}
+C {devices/lab_pin.sym} 1820 330 0 1 {name=lqMBB4c lab=vss}
+C {devices/lab_pin.sym} 1820 300 0 1 {name=lqMBB4d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 300 0 0 {name=MBA5 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 270 0 1 {name=lqMBA5a lab=a5}
+C {devices/lab_pin.sym} 2020 300 0 0 {name=lqMBA5b lab=g5}
+C {devices/lab_pin.sym} 2060 330 0 1 {name=lqMBA5c lab=vss}
+C {devices/lab_pin.sym} 2060 300 0 1 {name=lqMBA5d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=MBB5 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 270 0 1 {name=lqMBB5a lab=b5}
+C {devices/lab_pin.sym} 2180 300 0 0 {name=lqMBB5b lab=g5}
+C {devices/lab_pin.sym} 2220 330 0 1 {name=lqMBB5c lab=vss}
+C {devices/lab_pin.sym} 2220 300 0 1 {name=lqMBB5d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 300 0 0 {name=MBA6 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2460 270 0 1 {name=lqMBA6a lab=a6}
+C {devices/lab_pin.sym} 2420 300 0 0 {name=lqMBA6b lab=g6}
+C {devices/lab_pin.sym} 2460 330 0 1 {name=lqMBA6c lab=vss}
+C {devices/lab_pin.sym} 2460 300 0 1 {name=lqMBA6d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MBB6 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 270 0 1 {name=lqMBB6a lab=b6}
+C {devices/lab_pin.sym} 2580 300 0 0 {name=lqMBB6b lab=g6}
+C {devices/lab_pin.sym} 2620 330 0 1 {name=lqMBB6c lab=vss}
+C {devices/lab_pin.sym} 2620 300 0 1 {name=lqMBB6d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2840 300 0 0 {name=MBA7 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2860 270 0 1 {name=lqMBA7a lab=a7}
+C {devices/lab_pin.sym} 2820 300 0 0 {name=lqMBA7b lab=g7}
+C {devices/lab_pin.sym} 2860 330 0 1 {name=lqMBA7c lab=vss}
+C {devices/lab_pin.sym} 2860 300 0 1 {name=lqMBA7d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MBB7 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 270 0 1 {name=lqMBB7a lab=b7}
+C {devices/lab_pin.sym} 2980 300 0 0 {name=lqMBB7b lab=g7}
+C {devices/lab_pin.sym} 3020 330 0 1 {name=lqMBB7c lab=vss}
+C {devices/lab_pin.sym} 3020 300 0 1 {name=lqMBB7d lab=vss}
+T {MBAk/MBBk: W=0.42u L=0.5u, gate g_k -- while bit k is on they hold its switch's drain and source at vss (a few
+kOhm, settled in ns), so the switch sees the full gate drive. Without them the two nodes have no DC path: the gate's
+rising edge lifted them by its coupling and they stayed there, the switch's Ron rose and the bank lost more (wake
+bench at ss_cold: after the controller set ftune at reset release, the tank at the first code past the threshold did
+not grow, doc/failures.md). With the bit on, the two nodes are the differential mode's virtual ground, so the
+bleeds carry common mode only; with it off they are off.} -20 380 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CP0 model=cap_mim_m3_1 W=1.20 L=1.20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l17 lab=a0}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l18 lab=tp}
