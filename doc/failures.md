@@ -602,3 +602,43 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   3.5 MHz (tt: ftune 116 in place of 119). Wake bench at tt (design run, extracted core):
   thr_strobed_code 19 = thr_code, loaded at 19, tripped and stepped to 18, whose retest stayed
   quiet; 1011 at rh 4.
+- **The start level's memory, measured and fixed** (ramp bench at the park with a deterministic
+  tone, design runs). The spread of the quiet bit after a rest, a '0' and a '1' was 0.62 to 3.13
+  (max / min - 1) on the extracted core and 7.81 at ss_hot on the schematic. Cause: the weak
+  start-level replica. Fix: the replica 16 times stronger (MR0 W=128u in 16 units, MP2 at MP0's L);
+  the spread is then 0.001 to 0.014 on the schematic at the four corners and 0.025 (tt) and 0.022
+  (ss_hot) on the extracted core. After a '0' and after a '1' agree within 1.5 % in every run: the
+  memory came from the ramp moving vst, not from the bit's content.
+- **The start-level replica carried twice its stated current.** Seen: a hand deck on the schematic
+  gave 107 to 136 nA in MR0, not ~60 nA, and the W=0.5u L=12u copy's ratio to MP0 changed with the
+  corner (0.064 at ss_hot, 0.085 at ss_cold). Cause: the long narrow PMOS does not follow MP0. Fix:
+  MP2 at MP0's L (W=2.5u L=2u, ratio 1.10 to 1.11 at every corner); vst at ss_cold is 6.6 mV lower.
+- **The kick driver's first drawing failed DRC** (core.toml: capm.2b_a in KLayout, capm.11 in
+  Magic, 11 hits). Cause: the driver's vdd met3 line ran 0.4 um from C1's bottom plate, where a MIM
+  wants 1.2 um from its bottom plate and 1.34 um from the capacitor to unrelated met3. Fix: the line
+  moved to the far side of the driver; every driver met3 line is 1.5 um or more from the plate.
+- **The ramp bench's tone left the linear range at ss_cold** (rh 24: the bit two codes up reached
+  47 mV, and np_per_code read 0.160 against 0.235 with the tone halved). Fix: the bench judges
+  ss_cold and ff_cold two codes lower (22, 14).
+- **A back-off of six codes silenced the '1' at tt.** With RH_BACKOFF = 6 (1.2 Np at 0.2 Np a
+  code) the wake bench at tt kept 6 and loaded rh 0, and read 0000 (design run, extracted core;
+  at rh 4 it had read 1011); the model bench gave -63.3 dBm at tt, -68.8 at ss_hot and -63.3 at
+  ff_cold (design runs). Cause: a code of rh is 0.54 Np at tt but 0.24 to 0.31 at the other corners
+  (ramp bench), and the '1', bound by the limit cycle, clears the trip by only 1 to 2 dB (design
+  review E6), so no code count gives 1.2 Np at every corner and keeps the '1' at tt. Left: two codes
+  (1.08 Np at tt, 0.48 to 0.62 elsewhere); the '0' error at the height kept is a listed miss in
+  ctrl_tb (ramp_bound) and stays open in signoff/pending until the bit decision's margin is sized.
+- **The tank did not grow at the first code past the threshold after the controller set ftune**
+  (wake bench, design runs on the extracted core with the load twin: ss_cold loaded at 15, G(15) =
+  -22 uS a node by AC, the retest never tripped and the controller held 15 in oscillation, 1111;
+  ff_cold the same, 0000). The tank stayed at 1 to 6 mV over 3 us where a static deck with the same
+  code and strobes grew to its 12 mV limit cycle in about 1 us. Found by taking the static deck
+  toward the co-simulation one change at a time: strobes, phase taps, the trim's alternation, the
+  noise sources' breakpoints, rh, kick held high each left the growth as it was; ftune stepped
+  from 0 to 39 at 0.85 us (as the controller does at reset release) stalled it (0.3 to 1.4 mV in
+  2 us). Cause: the trim's switch nodes a_k, b_k had no DC path (drain and source "at vss through
+  their junctions"): the gate's rising edge lifted them by its coupling and they stayed there, so
+  the switches that had just turned on had less gate drive and more Ron, and the bank lost about
+  20 uS a node more than in the static benches, which start from the operating point. Fix:
+  MBAk/MBBk, W=0.42u L=0.5u NMOS gated by g_k, from a_k and b_k to vss (the same static deck with
+  3 MOhm bleeds grew to 11.8 mV as before).
