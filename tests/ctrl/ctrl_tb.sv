@@ -1037,7 +1037,7 @@ module ctrl_tb;
     // a '0' error over 1e-3 is a listed miss (the back-off that the '1' allows, rtl/wurx_ctrl.sv)
     if (w > ramp_zero_err) ramp_zero_err = w;
     $display("case %-14s %0.2f Np a code (%s), back-off %0d codes = %0.2f Np: worst mean '0' error at the rh kept, above rh = 0's own, %0.1e (h*=%0d, p*=%0.3f), limit 1e-3 %s",
-             "ramp_bound", np, from, back, np * back, w, wh, wp, w > 1.0e-3 ? "FAIL" : "ok");
+             "ramp_bound", np, from, back, np * back, w, wh, wp, w > 1.0e-3 ? "miss" : "ok");
     if (w > 1.0e-3) misses.push_back($sformatf("ramp_bound_%0.2f", np));
   endtask
 

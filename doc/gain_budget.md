@@ -84,34 +84,26 @@ before the sampler's load was added to the tank (it adds 57 to 108 uS a node of 
 each corner's critical current, which the ramp follows).
 
 The controller keeps the largest height at which every judged quiet bit stays quiet, less a
-back-off of RH_BACKOFF = 6 codes (rtl/wurx_ctrl.sv). The search is binary over rh[4:1], heights
-two codes apart: three quiet bits keep each of the heights 16, 8 and 4 codes up, two the last (2),
-and the first trip rejects a height; eleven bits at most, as before. The noise envelope is
-Rayleigh, so a height that trips a share p of quiet bits trips p^(e^(2 s)) after s Np less: the
-back-off must be a regeneration of about 1.2 Np (p^11), not a code. A code of rh is 0.23 to 0.25 Np
-at ss_hot (quiet bits of 7.5, 18.9 and 31 mV at rh 8, 12 and 14) and about 0.3 to 0.4 Np at tt (3.8,
-5.5, 10.1, 21.6 and 40.2 mV at rh 6 to 14, code 17), measured on the extracted core; 0.2 to 0.45
-is assumed at the corners not yet measured. Six codes are 1.2 Np at 0.2 Np a code, 1.38 at 0.23,
-1.8 at 0.3, 2.4 at 0.4 and 2.7 at 0.45. Over every noisy height and chance, the mean '0' error at
-the height kept exceeds that of rh = 0 by at most (ctrl_tb, ramp_bound, a Rayleigh envelope at that
-step):
+back-off of RH_BACKOFF codes (rtl/wurx_ctrl.sv). The search is binary over rh[4:1], heights two
+codes apart: three quiet bits keep each of the heights 16, 8 and 4 codes up, two the last (2), and
+the first trip rejects a height; eleven bits at most, as before. The noise envelope is Rayleigh,
+so a height that trips a share p of quiet bits trips p^(e^(2 s)) after s Np less: the back-off
+must be a regeneration of about 1.2 Np (p^11), not a code. A code of rh is 0.54 Np at tt, 0.29 at
+ss_hot, 0.24 at ss_cold and 0.31 at ff_cold (ramp bench at the park, below), so 1.2 Np is three
+codes at tt and four or five elsewhere. Six codes (1.2 Np at 0.2 Np a code) were tried and left:
+the wake bench at tt then kept 6 and loaded rh 0 and read 0000, where rh 4 (kept less two) had
+read 1011 (design runs, extracted core), and the model lost the '1' at tt, ss_hot and ff_cold (the
+table below). RH_BACKOFF is two codes: 1.08 Np at tt and 0.48, 0.58 and 0.62 Np at ss_cold, ss_hot
+and ff_cold, where the mean '0' error at the height kept is above the 1e-3 aimed at; ctrl_tb
+prints it at each corner's nepers a code (ramp_bound, a Rayleigh envelope at that step: the
+worst over every noisy height and chance, above what rh = 0 gives) and lists the corners over
+1e-3 as misses: 3.5e-2 at ss_cold's 0.24 Np a code, 2.4e-2 at ss_hot's 0.29, 2.0e-2 at ff_cold's
+0.31 and 4.0e-3 at tt's 0.54 (ctrl_tb, RTL in Icarus, each the worst over the noisy height and its
+chance). The '1' bounds the back-off: it is held by the limit cycle and clears the trip by
+only 1 to 2 dB (design review E6), so a larger back-off waits for the bit decision's margin (A1,
+the ramp's last step and the trip sized together).
 
-| Np a code | from | back-off, Np | worst mean '0' error at the kept height |
-|---|---|---|---|
-| 0.20 | assumed (slowest) | 1.20 | 9.0e-4 |
-| 0.23 | ss_hot, measured | 1.38 | 3.1e-4 |
-| 0.30 | tt, measured | 1.80 | 2.5e-5 |
-| 0.40 | tt, measured | 2.40 | 7.2e-7 |
-| 0.45 | assumed (fastest) | 2.70 | 1.2e-7 |
-
-Five codes would leave 2.8e-3 at 0.2 Np a code and 1.2e-3 at 0.23. A height kept on one quiet bit
-errs with (1-p) p^11 after 1.2 Np, up to 3e-2, so every height that can end the search takes three;
-the grid of two codes pays for them. The back-off costs the '1' regeneration too: at the fast
-corners six codes are 2.4 to 2.7 Np, where 1.2 would do. The parameter is set again once ss_cold
-and ff_cold are measured (the least code count that is about 1.2 Np at the smallest Np a code,
-with ramp_bound under 1e-3).
-
-The model with this controller does not bear the six codes out (model bench, parameters from the
+The model does not bear six codes out either (model bench, parameters from the
 extracted core, design runs of 2026-12-22 on this cut, one run a corner, 10 000 bits a point; the
 harness alone rerun on each run's parameters for the other back-offs):
 
