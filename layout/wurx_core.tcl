@@ -1444,8 +1444,10 @@ proc draw_wurx_qdac_ramp {} {
 # plates on a_k and b_k; the switch MSk on the axis between them, turned a quarter so that its
 # fingers stack up the axis, a_k combed out to the left and b_k to the right, mirror images. The
 # bottom plates of a node lie on one met3 sheet, which joins the pair's met4 tank tap (axis -/+6.4
-# um) at the bottom edge to the detector's at the top. The inverter pairs MIka..MIkd are one row at
-# the bottom edge (the DAC's logic pattern); each g_k climbs the axis on its own met3 line. ftune7..0
+# um) at the bottom edge to the detector's at the top. Beside each switch, 3.6 um either side of the
+# axis, its two bleeds MBAk (a_k to vss) and MBBk (b_k to vss), gated by g_k, mirror images too.
+# The inverter pairs MIka..MIkd are one row at the bottom edge (the DAC's logic pattern); each g_k
+# climbs the axis on its own met3 line. ftune7..0
 # enter on the left edge, vdd on the right. Coordinates in um, origin at the lower-left; the axis
 # at x = 22.
 
@@ -1471,8 +1473,8 @@ proc ft_switch {k x y w nf} {
     select clear
 }
 
-# bit k in the row from y0 up: its inverter pair in the logic row, the switch, the two MIMs and
-# their wiring. Returns the row's top.
+# bit k in the row from y0 up: its inverter pair in the logic row, the switch, the two MIMs, the
+# two bleeds and their wiring. Returns the row's top.
 proc ft_bit {k y0} {
     set ax 22.0
     set s [lindex {1.20 1.70 2.40 3.39 4.80 6.79 9.60 13.58} $k]  ;# MIM side, 1.2 um x 2^(k/2)
@@ -1498,9 +1500,9 @@ proc ft_bit {k y0} {
     pr_box metal2 [expr {min($xo, $xl) - 0.14}] [expr {$yo - 0.15}] [expr {max($xo, $xl) + 0.14}] [expr {$yo + 0.15}]
     ft_v2 $xl $yo 0.05
 
-    # switch, with a ptap strip under it (li only; latch-up)
+    # switch, with a ptap strip under it (li; latch-up), out under the bleeds' sources
     ft_switch $k $ax $yd $wf $nf
-    qs_ptap [expr {$ax - 3.0}] [expr {$yd - $hn - 1.045}] [expr {$ax + 3.0}] [expr {$yd - $hn - 0.545}]
+    qs_ptap [expr {$ax - 4.35}] [expr {$yd - $hn - 1.045}] [expr {$ax + 4.35}] [expr {$yd - $hn - 0.545}]
     # gate: the contacts alternate sides finger by finger; an li column on each side and an li bar
     # over the top strip join them, and g_k lands on the bar on the axis (mcon, met1, via1, met2, via2)
     set gt [expr {$yd + $hn + 0.51}]
@@ -1542,7 +1544,33 @@ proc ft_bit {k y0} {
         pr_box metal4 [expr {min($x2 - $side*0.22, $ax + $side*5.8)}] [expr {min($yn + 0.3, $yc - 0.2)}] \
             [expr {max($x2 - $side*0.22, $ax + $side*5.8)}] [expr {max($yn + 0.9, $yc + 0.2)}]
         pr_mim [expr {$xm - $s/2}] [expr {$yc - $s/2}] $s $s
+
+        # the bleed on this plate's node (MBAk on a_k left, MBBk on b_k right; W 0.42 L 0.5, mirror
+        # images 3.6 um from the axis, clear of the comb and under the plate's lead): gate contact on
+        # top, an li bar into the switch's gate column (g_k); drain, the inner strip, up on met1 to
+        # the lead; source, the outer strip, down on met1 to the ptap strip under the switch (vss).
+        # Its diffusion centre sits 0.6 um under the switch's centre line, or as low as the gate bar
+        # still meets the column and clears the ptap strip (the one-finger switches)
+        set xb [expr {$ax + $side*3.6}]
+        set yb [expr {max($yd - 0.6, $yd - $hn + 0.05)}]
+        qs_dev xmb[lindex {a b} $par]$k nfet 0.42 0.5 top $xb [expr {$yb - 0.21}] {viagate 0}
+        pr_box locali [expr {min($ax + $side*($wf/2 + 0.19), $xb)}] [expr {$yb + 0.40}] \
+            [expr {max($ax + $side*($wf/2 + 0.19), $xb)}] [expr {$yb + 0.57}]
+        set xd1 [expr {$ax + $side*3.09}]; set xd2 [expr {$ax + $side*3.32}]
+        pr_box metal1 [expr {min($xd1,$xd2)}] [expr {min($yb - 0.21, $yn - 0.19)}] \
+            [expr {max($xd1,$xd2)}] [expr {max($yb + 0.21, $yn + 0.19)}]
+        pr_box metal1 [expr {min($x1,$xd2)}] [expr {$yn - 0.19}] [expr {max($x1,$xd2)}] [expr {$yn + 0.19}]
+        set xsr [expr {$ax + $side*3.995}]; set yp [expr {$yd - $hn - 0.795}]
+        qs_mcon $xsr $yp
+        pr_box metal1 [expr {$xsr - 0.115}] $yp [expr {$xsr + 0.115}] $yb
+        # vss by metal: the ptap strip and the source out to this side's met1 spine (axis -/+4.5),
+        # which runs down from row to row to the logic row's guard
+        set xv [expr {$ax + $side*4.5}]
+        set xw [expr {$xv + $side*0.115}]
+        pr_box metal1 [expr {min($xsr,$xw)}] [expr {$yp - 0.145}] [expr {max($xsr,$xw)}] [expr {$yp + 0.145}]
+        pr_box metal1 [expr {$xv - 0.115}] $::ft_yv [expr {$xv + 0.115}] [expr {$yp + 0.145}]
     }
+    set ::ft_yv $yp
     return [expr {$y0 + $hr}]
 }
 
@@ -1555,6 +1583,8 @@ proc draw_wurx_ftune {} {
     # logic row: n-well and vdd rail, the guard above the NMOS row (li, tied to the ring)
     qs_logic_rail 1.4 [expr {$W - 1.4}]
     qs_ptap 0 11.6 $W 12.2
+    foreach side {-1 1} { qs_mcon [expr {$ax + $side*4.5}] 11.9 }   ;# the bleeds' vss spines
+    set ::ft_yv 11.9
     set y 12.6
     for {set k 0} {$k < 8} {incr k} { set y [ft_bit $k $y] }
     set H [expr {$y + 1.8}]
