@@ -12,7 +12,7 @@ xschem leaves), the extraction, and the one row on the core alone. signoff/wurx.
 extraction (capacitance to substrate and between nets, no wire resistance) in every bench, with the
 parallel fingers of each device merged into one multi-finger device and the shorted dummies left
 out (`make extract`: signoff's extraction, then layout/merge_fingers.tcl): the same circuit and all
-2 278 fF of wiring in 191 MOSFETs instead of 599, which halves the time of every transient.
+2 290 fF of wiring in 207 MOSFETs instead of 615, which halves the time of every transient.
 
 ![the core](layout.png)
 
@@ -23,7 +23,7 @@ out (`make extract`: signoff's extraction, then layout/merge_fingers.tcl): the s
 | DAC sinks, switches, code inverters | wurx_qdac_sink | 61.4 x 90.8 um | bottom left |
 | shaped ramp (generator, ramp MIM, ramp copies) | wurx_qdac_ramp | 71.9 x 131.2 um | bottom right |
 | pair with the tank MIMs, the kick MIM and its driver | wurx_pair | 72.4 x 34.0 um | above the sinks |
-| frequency trim (eight bits of MIM pairs and switches, their inverters) | wurx_ftune | 44.0 x 69.7 um | above the pair, under the detector |
+| frequency trim (eight bits of MIM pairs, switches and their bleeds, their inverters) | wurx_ftune | 44.0 x 69.7 um | above the pair, under the detector |
 | peak detector | wurx_pkdet | 54.0 x 48.0 um | above the trim |
 
 - The pair sits right above MON, the DAC's tail switch, so the tail runs 2 um straight up on met3
@@ -71,8 +71,12 @@ out (`make extract`: signoff's extraction, then layout/merge_fingers.tcl): the s
 - **Trim.** Bit k is one row of the trim, bit 0 lowest: the MIM on tp left of the axis and its
   mirror on tn right of it, the switch on the axis between them, turned a quarter so that its
   fingers stack up the axis, its two plates' leads combed out mirror-wise; the inverters are one row
-  at the bottom edge, each gate line climbing the axis on its own met3 line. tp and tn see the same
-  stack-up bit for bit.
+  at the bottom edge, each gate line climbing the axis on its own met3 line. The switch's two bleeds
+  (MBAk on a_k, MBBk on b_k, W=0.42 L=0.5) are mirror images 3.6 um either side of the axis, beside
+  the switch's lower half: gate on an li bar into the switch's gate column, drain up on met1 to its
+  plate's lead, source down to the ptap strip under the switch, which a met1 spine on each side
+  (axis -/+4.5 um) joins row by row to the logic row's guard. tp and tn see the same stack-up bit
+  for bit.
 - **Detector.** The followers and the replica are one 16-finger row, R A B R R B A R (R replica,
   A tp follower, B tn follower), on one centroid; the sinks are one row, dummy | MR MR MB MS1 MS2 MB
   MR MR | dummy; the hold MIMs (vpk: C1 + C2, vref: C3 + C4) and the two 40 um bias resistors are
@@ -85,15 +89,23 @@ out (`make extract`: signoff's extraction, then layout/merge_fingers.tcl): the s
 
 | figure | value | run |
 |---|---|---|
-| area (wurx_core.area_um2) | 38 138 um^2 | signoff run signoff/core.toml, 2026-12-22 (design run, commit c936dd9): SIGNOFF PASS, its layout fault caught |
-| wiring capacitance (wurx_core.wiring_fF) | 2 278 fF | the same |
-| tp, tn: wiring capacitance, all / to vss | 143.5 / 89.0 fF, 143.7 / 88.8 fF | build/extracted/wurx_core.spice, the same layout (`make extract`) |
-| threshold code, core with its coils (core bench, with the trim code that it finds for 2.44 GHz) | tt 18, ss_hot 34, ss_cold 13, ff_cold 7 | the same run |
+| area (wurx_core.area_um2) | 38 138 um^2 | signoff run signoff/core.toml -j 2, 2026-12-22 (design run, commit c999200): SIGNOFF PASS, its layout fault caught |
+| wiring capacitance (wurx_core.wiring_fF) | 2 290 fF | the same |
+| tp, tn: wiring capacitance, all / to vss | 144.5 / 90.0 fF, 144.7 / 89.9 fF | build/extracted/wurx_core.spice, the same layout (`make extract`) |
+| threshold code, core with its coils (core bench, with the trim code that it finds for 2.44 GHz) | tt 17, ss_hot 34, ss_cold 12, ff_cold 7 (trim codes 168, 75, 84, 255; ff_cold at 2.4716 GHz with the whole bank on) | the same run |
 
 The core bench's threshold at tt moved from 17 to 18 with the kick driver: code 17 was within
 0.5 uS of G = 0 (-0.48 uS with the bench's ftune 169 on the core before the driver, +0.79 uS with
 it; core bench at tt, design runs of 2026-12-22 on both layouts). The driver is the one change at
 the tank: a minimum NMOS in series with the 2.6 fF MIM, where the bench's ideal source had none.
+With the trim's bleeds drawn (commit c999200) it is 17 again, and ss_cold's 12: G at code 17 went
+from +0.79 to -2.58 uS at tt and at code 12 from +4.46 to -1.65 uS at ss_cold, each at a trim
+code one lower (tt 169 -> 168, ss_cold 85 -> 84); the likely cause, not isolated, is that a switch
+that is on now has its drain and source held at vss and so its full gate drive (core bench, design runs of 2026-12-22: the layout of commit c936dd9
+against that of c999200, each with its own schematic). ss_hot and ff_cold kept 34 and 7; ff_cold
+ends at the bank's end on both, 2.4722 -> 2.4716 GHz (this bench has no load outside the core).
+The bleeds add 16 devices and 12 fF of wiring (2 278 fF before), about 1 fF to each tank node; the
+area is unchanged.
 
 The tank nodes differ by 0.2 fF of wiring; the 1 um kick MIM adds ~1 fF to tp as a device. Of tp's
 wiring, 38 fF (a quarter) is to the trim's top plates and their leads, in proportion to the bits
