@@ -246,9 +246,11 @@ the test or run that now covers it. Runs named "CI" are ``signoff run signoff/wu
        NMOS, code ftune held by the controller from the stored calibration; the fixed MIMs cut to
        25.7 um, so that ss_hot rings above 2.44 GHz with the bank off and ff_cold below it with the
        bank on (ftune 30 at ss_hot to 228 at ff_cold). Every bench finds ftune by AC at its corner
-       and sample. On the channel the receiver at tt read 0000: the sampler's track-and-hold loads
-       the tank only in one state of the trial's strobe, so the retest at the park tripped
-       (doc/failures.md; signoff/pending: sampler_load, rx_1011_tt).
+       and sample. On the channel the receiver at tt first read 0000: the sampler's track-and-hold
+       loaded the tank only in one state of the trial's strobe, so the retest at the park tripped;
+       a load twin switched in antiphase fixed it (doc/failures.md; signoff/pending: sampler_load).
+       The trim's switch nodes then showed no DC path: after the controller set ftune the tank at
+       the first code past the threshold did not grow; gated bleeds to vss fixed it.
      - park bench, row f0_on_channel (f0 at the park within half a step of 2.44 GHz, 24 samples,
        CI); wake, model and core benches print ftune and f0_ghz; the wake bench prints the
        threshold over a strobe period (thr_strobed_code)
@@ -256,10 +258,12 @@ the test or run that now covers it. Runs named "CI" are ``signoff run signoff/wu
      - The ramp-height back-off is one code, about 0.3 Np at ss_hot, not a regeneration of ~1.2 Np:
        the '0' error at the kept height is far above 1e-3.
      - serious
-     - A back-off in nepers, with the measured nepers a code in ctrl_tb's cases; not built in this
-       cut.
-     - model bench: on the channel zero_err is 4.4e-2 at ff_cold (C11), so sens_dbm misses there (met at
-       the other three; design runs of 2026-12-22; signoff/pending: sensitivity)
+     - The nepers a code measured at the four corners (ramp bench: 0.54 tt, 0.29 ss_hot, 0.24
+       ss_cold, 0.31 ff_cold); the search takes three quiet bits a height; the back-off is a
+       parameter, RH_BACKOFF, two codes (1.08 Np at tt, 0.48 to 0.62 elsewhere), since six (1.2
+       Np at every corner) silenced the '1' at tt (E6). Partly built.
+     - ctrl_tb (ramp_bound at each corner's nepers a code, listed misses over 1e-3); model bench
+       zero_err; signoff/pending: rh_backoff_nepers
    * - E3
      - A chip that parks one code high oscillates and is deaf; the sampler's phase cover k is 1.9 to
        2.8, so the share is larger than estimated.
@@ -270,9 +274,10 @@ the test or run that now covers it. Runs named "CI" are ``signoff run signoff/wu
      - A stored calibration is retested only downward: a chip that warmed parks further below its
        threshold with no error raised.
      - serious
-     - A two-sided reload; later work, with the margins in the bit decision. The datasheet states
-       the temperature change after which to calibrate from reset.
-     - doc/datasheet.md (Calibration)
+     - A two-sided reload: the stored code must stay quiet and the code one up must trip; a quiet
+       code one up steps up, at most three codes, then the whole calibration.
+     - ctrl_tb (loads at P - 3 to P + 3 and the fallback); the wake run loaded at P - 2 is not yet
+       recorded (signoff/pending: recorded_runs)
    * - E5
      - The DAC barely spans ss_hot (thresholds 51 to 53 of 63).
      - serious
@@ -284,7 +289,8 @@ the test or run that now covers it. Runs named "CI" are ``signoff run signoff/wu
    * - E6
      - The '1' at the strobe is bound by the limit cycle, 1 to 2 dB over the trip.
      - serious
-     - A1, the ramp's last step and the trip sized together; not built in this cut.
+     - A1, the ramp's last step and the trip sized together; not built in this cut (signoff/pending:
+       one_margin). It bounds the back-off of E2.
      - model bench: at tt the BER falls from 0.4 to under 1e-3 over about 3 dB (-75 to -72 dBm), the '1'
        against the trip; on the channel sens_dbm is -72.54 dBm at tt, 0.54 dB inside the limit
        (design run of 2026-12-22)
@@ -304,7 +310,8 @@ the test or run that now covers it. Runs named "CI" are ``signoff run signoff/wu
      - The kick reaches the tank's 2.6 fF capacitor from the bench's bridge, with no driver in the
        core.
      - moderate
-     - An inverter inside the core drives it; later work, with the margins in the bit decision.
+     - Two minimum inverters inside the core (wurx_pair: MK1, MK2) drive it from the core's supply;
+       drawn (core.toml SIGNOFF PASS).
      - reading of spice/wurx_core.spice; wake bench
    * - e4
      - The code's current is steered to VDD while quenched, not switched off.
