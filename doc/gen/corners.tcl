@@ -78,6 +78,9 @@ row "'0' error at the kept ramp height (10 000 quiet bits)" %.2g model model {{s
 proc sens {v} { expr {$v >= -20.0 ? "not reached by -20" : [format %.2f $v]} }
 row "sensitivity, BER 1e-3 at 1 Mb/s, tone at f0 (dBm; limit <= -72)" "" model model {{spec c} {sens [fig $spec model $c sens_dbm]}}
 row "sensitivity to a 2.44 GHz tone (dBm)" "" model model {{spec c} {sens [fig $spec model $c sens_244_dbm]}}
+row "quiet bit after a rest / a '0' / a '1' at a fixed height (mV a node)" "" extracted ramp {{spec c} {return "[format %.1f [fig $spec ramp $c quiet_rest_mv]] / [format %.1f [fig $spec ramp $c quiet_after0_mv]] / [format %.1f [fig $spec ramp $c quiet_after1_mv]]"}}
+row "their spread, max / min - 1 (limit <= 0.1)" %.3f extracted ramp {{spec c} {fig $spec ramp $c ramp_memory}}
+row "regeneration a code of rh (Np)" %.3f extracted ramp {{spec c} {fig $spec ramp $c np_per_code}}
 row "1011 at -65 dBm, from a stored calibration: bits read" "" "extracted + RTL" wake {{spec c} {fig $spec wake $c rx_bits}}
 row "park code held / ramp height loaded" "" "extracted + RTL" wake {{spec c} {return "[fig $spec wake $c park_code] / [fig $spec wake $c rh_code]"}}
 row "mean supply power while receiving (mW; limit <= 12 at tt)" %.2f "extracted + RTL" wake {{spec c} {fig $spec wake $c power_mw}}

@@ -198,16 +198,15 @@ draws six mismatch samples a corner. Every bench first tunes the tank to 2.44 GH
 | park code held / ramp height loaded | 17 / 4 | 36 / 12 | 14 / 24 | 6 / 16 | extracted + RTL | wake |
 | mean supply power while receiving (mW; limit <= 12 at tt) | 3.81 | 3.94 | 2.67 | 3.88 | extracted + RTL | wake |
 
-At tt the receiver read 0000: loaded at 19, the retest at the park (18) tripped too, and at 17 the
-'1' at the ramp height chosen at 18 stays under the trip. With cal high the sampler's
-track-and-hold loads the tank only in one half of each strobe period, so over a trial the tank's
-mean conductance at 18 is negative (the threshold over a strobe period, 18, against 19 held
-static). At ss_hot and ss_cold the '0' of 1011 reads 1: the ramp's start level has memory, so a
-'0' after a '1' regenerates more than the first bits that the wake bench's ramp runs judge. At
-ff_cold the model's ramp-height search keeps a height whose '0' error is 4.4e-2 (C11), so no power brings
-the BER to 1e-3; at tt the sensitivity is -72.55 dBm, set by the '1' only just regenerating to the
-trip rather than by noise. These wait for the bit decision's margins and the sampler's load
-(signoff/pending).
+From a stored calibration one code stale the receiver reads 1011 at all four corners: the retest
+of the code loaded trips within a trial's strobes, the retest of the park stays quiet, and the
+ramp height loaded is the wake bench's stand-in search less the controller's back-off of two codes.
+Three changes made it: the sampler's load twin (the tank keeps one load through a trial's strobe,
+so the threshold over a strobe period equals the static one), the driven ramp start (a quiet bit
+after a rest, a '0' and a '1' within 2.5 %, ramp bench), and the trim's bleeds (the tank grows at
+the first code past the threshold after the controller sets ftune). The model's sensitivity
+still misses where the '1', bound by the limit cycle, only just clears the trip at the height
+kept (signoff/pending: sensitivity, one_margin).
 
 The controller (ctrl_flow, C11): worst slack 0.493 ns at the slow corner (ss_n40C_1v60, hold; setup
 1.722 ns) and 0.167 ns at the fast corner (ff_n40C_1v95, hold; setup 3.882 ns) with a 5 % derate, 0
