@@ -1017,7 +1017,7 @@ module ctrl_tb;
     if (pe > 1.0e-3) misses.push_back($sformatf("%s_zero_err", name));
     $display("case %-14s h*=%0d p*=%0.2f %0.2f Np a code (model: p(h*-%0d) %0.1e, p(h*-1) %0.3f, p(h*) %0.3f, p(h*+1) %0.3f): h* or above kept %0d/%0d (chance %0.3f, limit %0.2f), mean '0' error at rh %0.1e seen, %0.1e exact, limit 1e-3 %s",
              name, hs, ps, np, back, p_tab[backed(hs)], p_tab[hs - 1], p_tab[hs], p_tab[hs + 1], kept,
-             N_SEEDS, pk, max_kept, perr, pe, failures == f0 ? "ok" : "FAIL");
+             N_SEEDS, pk, max_kept, perr, pe, failures != f0 ? "FAIL" : (pe > 1.0e-3 ? "miss" : "ok"));
     if (failures != f0) misses.push_back(name);
   endtask
 
