@@ -5,12 +5,12 @@ module wurx_ctrl #(
   // Ramp-height back-off, in codes of rh below the highest height kept quiet. The '0' error at
   // the height kept asks for a regeneration of about 1.2 Np at every corner (a Rayleigh envelope
   // that trips a share p of quiet bits trips p^(e^(2 s)) after s Np less; 1.2 Np gives p^11). A
-  // code of rh is 0.54 Np at tt, 0.29 at ss_hot, 0.24 at ss_cold and 0.31 at ff_cold (ramp
-  // bench on the park, doc/gain_budget.md), so 1.2 Np is 3 codes at tt and 4 to 5 at the others.
+  // code of rh is 0.52 Np at tt, 0.28 at ss_hot, 0.24 at ss_cold and 0.37 at ff_cold (ramp
+  // bench at the park, doc/gain_budget.md), so 1.2 Np is 3 codes at tt and 4 to 5 at the others.
   // The '1' does not allow it at tt: it is bound by the limit cycle and clears the trip by only
   // 1 to 2 dB (design review E6), and the receiver at tt read 0000 at rh 0 (kept 6 less 6) and
-  // 1011 at rh 4 (kept 6 less 2; wake bench, extracted core). Two codes: 1.08 Np at tt, 0.48 to
-  // 0.62 Np at the other corners, where the '0' error at the height kept is above the 1e-3 aimed
+  // 1011 at rh 4 (kept 6 less 2; wake bench, extracted core). Two codes: 1.04 Np at tt, 0.47 to
+  // 0.74 Np at the other corners, where the '0' error at the height kept is above the 1e-3 aimed
   // at (ctrl_tb, ramp_bound: listed misses); the fix is the bit decision's margin (A1, the
   // ramp's last step and the trip sized together), after which this grows to the 1.2 Np.
   parameter int RH_BACKOFF = 2

@@ -41,9 +41,9 @@ module ctrl_tb;
   localparam real F_STEP   = 1.4e6;     // Hz: the model's f_step_hz
   real lsb_v = LSB_MV * 1.0e-3;         // the same, V of held difference (samp_gain 0.5: a node)
   // Nepers a code of rh that ramp_bound takes: the four corners' (ramp bench at the park,
-  // np_per_code, doc/gain_budget.md: ss_cold on the schematic, the others on the extracted core)
+  // np_per_code, extracted core, clean-clone CI C13)
   localparam int N_NP = 4;
-  real   np_tab[N_NP]  = '{0.24, 0.29, 0.31, 0.54};
+  real   np_tab[N_NP]  = '{0.235, 0.281, 0.372, 0.519};
   string np_from[N_NP] = '{"ss_cold", "ss_hot", "ff_cold", "tt"};
   int    back;                          // the controller's back-off in codes (dut.RH_BACKOFF)
 

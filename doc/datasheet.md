@@ -13,8 +13,10 @@ Every figure names its view and the run that made it:
   simulated on the extracted receiver at the same corner in the same run; its noise is an estimate
   from .noise (ngspice has no periodic noise analysis and its devices are silent in transient).
 
-Runs: **C11** is the clean-clone CI run of commit c2983b9 (`.ci/run`, that is `make test`, on
-2026-12-22 from 17:43 UTC, 8 cores), with the tank trimmed to 2.44 GHz; **C7** is the one of commit
+Runs: **C13** is the clean-clone CI run of commit a24127f (`.ci/run`, that is `make test`, on
+2026-12-22 from 22:35 UTC, 8 cores), with the sampler's load twin, the driven ramp start, the
+kick's driver and the trim's bleeds; **C11** is the one of commit c2983b9 (from 17:43 UTC), with the
+tank trimmed to 2.44 GHz before those; **C7** is the one of commit
 b374ca5 (2026-12-22 from 03:32 UTC), before the trim, kept where a figure was not run again;
 **S1** is `make sim` on
 2026-12-22 (the receiver from reset at tt, extracted core, doc/recorded_runs.md); **P1** is the curves' own
@@ -32,7 +34,7 @@ run them; the circuits are C7's).
 | ftune7..ftune0 | in | the tank's frequency trim, 0 (highest frequency) to 255, about 1.6 to 2.2 MHz a code at 2.44 GHz (from the controller, which holds ftune_in) |
 | q_off | in | 1: the DAC's current steered away from the tail (quench) |
 | ramp_en | in | 1: the ramp runs; 0: the ramp is held at its start level |
-| kick | in | step that seeds the tank at each search trial (0.7 to 0.95 mV a node, model bench, C11) |
+| kick | in | step that seeds the tank at each search trial, through the core's own driver (0.94 to 1.11 mV a node, model bench, C13) |
 | pk_rst | in | peak detector reset |
 | cmp_clk | in | comparator strobe (rising edge decides) |
 | cal | in | 1: the strobe judges the track-and-hold on the tank (search); 0: the peak detector (bits) |
@@ -134,14 +136,15 @@ From reset (load low), in CLK5 cycles from reset release (ctrl_tb, RTL, C7):
 2. The sampler's trim search with the tank quenched, 5 strobes: the flip code c0.
 3. The threshold search: seven binary trials over the 64 codes and "none", each one quench cycle,
    a step on `kick`, and up to 8 strobes that sample the tank through four taps, at +d (trim
-   c0 + 5) and -d (trim c0 - 6). A trial trips when the tank grows past d (6.8 to 8.8 mV a node,
-   model bench, C11). The park is one code below the lowest code that trips.
+   c0 + 5) and -d (trim c0 - 6). A trial trips when the tank grows past d (7.0 to 8.0 mV a node,
+   model bench, C13). The park is one code below the lowest code that trips.
 4. The retest of the park, 16 strobes: a trip steps it one code down.
 5. The ramp-height search on quiet bits: a binary search over rh[4:1], three quiet bits at a height
-   (two at the last), then a back-off of 6 codes (at least 1.2 Np at 0.2 Np a code; measured 0.24
-   to 0.54 Np a code on transistors, doc/gain_budget.md).
+   (two at the last), then a back-off of RH_BACKOFF = 2 codes (1.04 Np at tt, 0.47 to 0.74 Np at
+   the other corners: a code is 0.24 to 0.52 Np on transistors, ramp bench, C13; the 1.2 Np aimed
+   at waits for the '1''s margin, doc/gain_budget.md).
 6. cal_done; bits from the next bit edge. Worst case 146 cycles (ctrl_tb); the model with the
-   controller takes 105 to 110 cycles at the four corners over 20 noise seeds (C11).
+   controller takes 90 to 115 cycles at the four corners over 20 noise seeds (C13).
 
 Code 0 tripping, no code tripping, or a trim search with no flip raises cal_err.
 
@@ -162,41 +165,44 @@ the ramp height that fits the code held.
 tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, slow devices, resistors and capacitors high; ss_cold:
 1.62 V, -40 C, slow; ff_cold: 1.98 V, -40 C, fast, resistors and capacitors low.
 
-All from run C11 (README; the benches' logs of `signoff run signoff/wurx.toml`; the table is written
+All from run C13 (README; the benches' logs of `signoff run signoff/wurx.toml`; the table is written
 by doc/gen/corners.tcl from that run's folder). The wake bench loads a stored calibration (the park
 plus one, the trim and ramp height from its own runs) and runs the nominal draw; the park bench
 draws six mismatch samples a corner. Every bench first tunes the tank to 2.44 GHz by AC.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | view | bench |
 |---|---|---|---|---|---|---|
-| tank resonance at the park, AC (GHz) | 2.440 | 2.440 | 2.441 | 2.440 | extracted | wake |
-| frequency trim ftune, nominal draw / 6 mismatch samples | 119 / 119 | 30 / 30 | 41 / 41 | 228 / 228 | extracted | wake, park |
-| resonance's distance from 2.44 GHz, worst of 6 samples (MHz; limit: half the run's own step) | 0.207 | 0.184 | 0.763 | 0.317 | extracted | park |
-| trim step at 2.44 GHz, widest of 6 samples (MHz) | 1.65 | 2.20 | 2.29 | 1.32 | extracted | park |
-| DAC headroom on tank loss, -G(63)/G(0), worst of 6 samples (limit >= 0.2) | 0.918 | 0.255 | 1.177 | 2.764 | extracted | park |
+| tank resonance at the park, AC (GHz) | 2.439 | 2.439 | 2.440 | 2.440 | extracted | wake |
+| frequency trim ftune, nominal draw / 6 mismatch samples | 116 / 116 | 27 / 26 to 27 | 38 / 38 | 224 / 224 | extracted | wake, park |
+| resonance's distance from 2.44 GHz, worst of 6 samples (MHz; limit: half the run's own step) | 0.707 | 0.947 | 0.258 | 0.248 | extracted | park |
+| trim step at 2.44 GHz, widest of 6 samples (MHz) | 1.58 | 2.01 | 1.97 | 1.77 | extracted | park |
+| DAC headroom on tank loss, -G(63)/G(0), worst of 6 samples (limit >= 0.2) | 0.922 | 0.258 | 1.187 | 2.769 | extracted | park |
 | admittance threshold code, nominal draw | 19 | 38 | 15 | 7 | extracted | wake |
-| threshold code over a trial's strobe period (the controller's), nominal draw | 18 | 36 | 15 | 7 | extracted | wake |
+| threshold code over a trial's strobe period (the controller's), nominal draw | 19 | 38 | 15 | 7 | extracted | wake |
 | admittance threshold code, 6 mismatch samples | 18 to 19 | 37 to 39 | 15 to 16 | 7 | extracted | park |
-| envelope ratio at the park, worst of 6 samples (limit <= 0.95) | 0.241 | 0.704 | 0.00656 | 8.01e-07 | extracted | park |
-| envelope ratio one code up, worst of 6 samples (limit >= 1.05) | 75.7 | 2.48 | 63.1 | 2.06 | extracted | park |
-| worst S11, 2.40-2.48 GHz (dB; limit <= -8) | -12.51 | -11.03 | -11.80 | -13.16 | schematic LNA, extracted core as load | s11 |
+| envelope ratio at the park, worst of 6 samples (limit <= 0.95) | 0.327 | 0.24 | 0.0394 | 1.69e-05 | extracted | park |
+| envelope ratio one code up, worst of 6 samples (limit >= 1.05) | 5.69 | 4.95 | 55.8 | 1.41 | extracted | park |
+| worst S11, 2.40-2.48 GHz (dB; limit <= -8) | -12.55 | -11.03 | -11.81 | -13.16 | schematic LNA, extracted core as load | s11 |
 | LNA current (mA) | 1.489 | 1.377 | 1.314 | 1.635 | schematic | s11 |
 | input-referred noise at f0 (nV/sqrt(Hz), .noise) | 1.34 | 1.80 | 1.18 | 1.00 | extracted | model |
 | LNA Gm_eff into the tank (mS) | 22.8 | 18.6 | 21.5 | 27.7 | extracted | model |
-| tank capacitance a node (pF) | 2.083 | 2.042 | 2.090 | 2.110 | extracted | model |
-| one LSB of G_net at the threshold (uS a node) | 127.0 | 66.6 | 145.2 | 257.2 | extracted | model |
-| A1, limit cycle one LSB past the threshold (mV a node) | 39.7 | 34.9 | 36.0 | 43.0 | extracted | model |
-| search's detection level d (mV a node) | 7.45 | 8.76 | 6.76 | 6.80 | extracted (sampler schematic) | model |
-| bit path's trip (mV a node) | 39.1 | 41.1 | 32.6 | 34.9 | extracted (comparator schematic) | model |
-| search length, worst of 20 noise seeds (CLK5 cycles; limit <= 150) | 105 | 110 | 110 | 105 | model | model |
+| tank capacitance a node (pF) | 2.084 | 2.043 | 2.090 | 2.110 | extracted | model |
+| one LSB of G_net at the threshold (uS a node) | 127.0 | 66.7 | 145.2 | 257.2 | extracted | model |
+| A1, limit cycle one LSB past the threshold (mV a node) | 39.8 | 35.9 | 36.0 | 43.1 | extracted | model |
+| search's detection level d (mV a node) | 7.42 | 7.98 | 7.02 | 8.00 | extracted (sampler schematic) | model |
+| bit path's trip (mV a node) | 39.1 | 41.1 | 32.6 | 34.7 | extracted (comparator schematic) | model |
+| search length, worst of 20 noise seeds (CLK5 cycles; limit <= 150) | 90 | 115 | 115 | 110 | model | model |
 | model's threshold against the transistors' (LSB; limit <= 1) | 0 | 0 | 0 | 0 | model | model |
-| share of 200 draws parked one code off | 0.020 | 0.035 | 0.025 | 0.045 | model | model |
-| '0' error at the kept ramp height (10 000 quiet bits) | 0 | 0 | 0.0017 | 0.044 | model | model |
-| sensitivity, BER 1e-3 at 1 Mb/s, tone at f0 (dBm; limit <= -72) | -72.55 | -89.85 | -90.79 | not reached by -20 | model | model |
-| sensitivity to a 2.44 GHz tone (dBm) | -72.54 | -89.77 | -90.63 | not reached by -20 | model | model |
-| 1011 at -65 dBm, from a stored calibration: bits read | 0000 | 1111 | 1111 | 1011 | extracted + RTL | wake |
-| park code held / ramp height loaded | 17 / 4 | 36 / 12 | 14 / 24 | 6 / 16 | extracted + RTL | wake |
-| mean supply power while receiving (mW; limit <= 12 at tt) | 3.81 | 3.94 | 2.67 | 3.88 | extracted + RTL | wake |
+| share of 200 draws parked one code off | 0.020 | 0.020 | 0.035 | 0.075 | model | model |
+| '0' error at the kept ramp height (10 000 quiet bits) | 0 | 0 | 0.0058 | 0 | model | model |
+| sensitivity, BER 1e-3 at 1 Mb/s, tone at f0 (dBm; limit <= -72) | -68.33 | -78.6 | not reached by -20 | -71.68 | model | model |
+| sensitivity to a 2.44 GHz tone (dBm) | -68.19 | -76.57 | not reached by -20 | -71.67 | model | model |
+| quiet bit after a rest / a '0' / a '1' at a fixed height (mV a node) | 12.2 / 12.4 / 12.4 | 22.4 / 22.3 / 22.8 | 9.3 / 9.3 / 9.3 | 10.4 / 10.4 / 10.4 | extracted | ramp |
+| their spread, max / min - 1 (limit <= 0.1) | 0.017 | 0.022 | 0.008 | 0.001 | extracted | ramp |
+| regeneration a code of rh (Np) | 0.519 | 0.281 | 0.235 | 0.372 | extracted | ramp |
+| 1011 at -65 dBm, from a stored calibration: bits read | 1011 | 1011 | 1011 | 1011 | extracted + RTL | wake |
+| park code held / ramp height loaded | 18 / 2 | 37 / 8 | 14 / 22 | 6 / 14 | extracted + RTL | wake |
+| mean supply power while receiving (mW; limit <= 12 at tt) | 3.85 | 3.95 | 2.65 | 3.88 | extracted + RTL | wake |
 
 From a stored calibration one code stale the receiver reads 1011 at all four corners: the retest
 of the code loaded trips within a trial's strobes, the retest of the park stays quiet, and the
@@ -208,10 +214,11 @@ the first code past the threshold after the controller sets ftune). The model's 
 still misses where the '1', bound by the limit cycle, only just clears the trip at the height
 kept (signoff/pending: sensitivity, one_margin).
 
-The controller (ctrl_flow, C11): worst slack 0.493 ns at the slow corner (ss_n40C_1v60, hold; setup
-1.722 ns) and 0.167 ns at the fast corner (ff_n40C_1v95, hold; setup 3.882 ns) with a 5 % derate, 0
-routing and antenna violations, 1 144 cells; its self-checking bench around the model (ctrl_tb): 0
-failures, 0 unknown outputs after reset, 146 cycles at worst from reset to cal_done.
+The controller (ctrl_flow, C13): worst slack 0.493 ns at the slow corner (ss_n40C_1v60, hold; setup
+1.979 ns) and 0.160 ns at the fast corner (ff_n40C_1v95, hold; setup 3.949 ns) with a 5 % derate, 0
+routing and antenna violations, 1 156 cells; its self-checking bench around the model (ctrl_tb): 0
+failures, 0 unknown outputs after reset, 146 cycles at worst from reset to cal_done, and the '0'
+error bound at each corner's nepers a code as listed misses (doc/gain_budget.md).
 
 The transient's tone goes where the transient's tank rings (the 37 ps trapezoidal step rings an LC
 about 2.5 % low: 2.378 GHz at every corner on the channel). The sensitivity to a 2.44 GHz tone is

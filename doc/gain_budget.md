@@ -88,18 +88,19 @@ back-off of RH_BACKOFF codes (rtl/wurx_ctrl.sv). The search is binary over rh[4:
 codes apart: three quiet bits keep each of the heights 16, 8 and 4 codes up, two the last (2), and
 the first trip rejects a height; eleven bits at most, as before. The noise envelope is Rayleigh,
 so a height that trips a share p of quiet bits trips p^(e^(2 s)) after s Np less: the back-off
-must be a regeneration of about 1.2 Np (p^11), not a code. A code of rh is 0.54 Np at tt, 0.29 at
-ss_hot, 0.24 at ss_cold and 0.31 at ff_cold (ramp bench at the park, below), so 1.2 Np is three
-codes at tt and four or five elsewhere. Six codes (1.2 Np at 0.2 Np a code) were tried and left:
+must be a regeneration of about 1.2 Np (p^11), not a code. A code of rh is 0.52 Np at tt, 0.28 at
+ss_hot, 0.24 at ss_cold and 0.37 at ff_cold (ramp bench at the park, extracted core, clean-clone
+CI C13), so 1.2 Np is three codes at tt and four or five elsewhere. Six codes (1.2 Np at 0.2 Np a code) were tried and left:
 the wake bench at tt then kept 6 and loaded rh 0 and read 0000, where rh 4 (kept less two) had
 read 1011 (design runs, extracted core), and the model lost the '1' at tt, ss_hot and ff_cold (the
-table below). RH_BACKOFF is two codes: 1.08 Np at tt and 0.48, 0.58 and 0.62 Np at ss_cold, ss_hot
+table below). RH_BACKOFF is two codes: 1.04 Np at tt and 0.47, 0.56 and 0.74 Np at ss_cold, ss_hot
 and ff_cold, where the mean '0' error at the height kept is above the 1e-3 aimed at; ctrl_tb
 prints it at each corner's nepers a code (ramp_bound, a Rayleigh envelope at that step: the
 worst over every noisy height and chance, above what rh = 0 gives) and lists the corners over
-1e-3 as misses: 3.5e-2 at ss_cold's 0.24 Np a code, 2.4e-2 at ss_hot's 0.29, 2.0e-2 at ff_cold's
-0.31 and 4.0e-3 at tt's 0.54 (ctrl_tb, RTL in Icarus, each the worst over the noisy height and its
-chance). The '1' bounds the back-off: it is held by the limit cycle and clears the trip by
+1e-3 as misses: 3.7e-2 at ss_cold's 0.235 Np a code, 2.5e-2 at ss_hot's 0.281, 1.3e-2 at
+ff_cold's 0.372 and 4.6e-3 at tt's 0.519 (ctrl_tb, RTL in Icarus, each the worst over the noisy
+height and its chance). The model, whose ramp regenerates more a code, keeps its '0' error at 0
+of 10 000 at tt, ss_hot and ff_cold and 5.8e-3 at ss_cold (C13). The '1' bounds the back-off: it is held by the limit cycle and clears the trip by
 only 1 to 2 dB (design review E6), so a larger back-off waits for the bit decision's margin (A1,
 the ramp's last step and the trip sized together).
 
