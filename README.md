@@ -86,7 +86,7 @@ at the park, slots 3-4 the ramp, the strobe on CLK5's falling edge in slot 4. Wo
 
 ## Results
 
-All figures are from run C11 below. The core (pair, frequency trim, DAC, detector) is its extracted
+All figures are from run C13 below. The core (pair, frequency trim, DAC, detector) is its extracted
 layout there (layout/wurx_core.tcl; Magic's extraction with the parallel fingers merged,
 doc/layout.md); the LNA, the comparator and the bias stay schematic (xschem netlists with junction
 areas and estimated wire loads), with the controller's RTL co-simulated where said. signoff's own
@@ -97,71 +97,65 @@ with its reason).
 
 | row | limit | figure | corner | view | run | status |
 |---|---|---|---|---|---|---|
-| f0_on_channel (project row) | <= half the run's own trim step | 0.763 MHz worst (ss_cold sample 4), 0.34 of its 2.28 MHz step, all 24 samples (C11 judged this row against a fixed 1.2 MHz, half the widest step; it now judges f0_err_steps, the distance over the run's own step, at most 0.5: 0.34 at most in C11's logs); ftune 119 (tt), 30 (ss_hot), 41 (ss_cold), 228 (ff_cold) at every sample | all four, 6 samples each | extracted core | C11 | met |
-| dac_headroom (project row) | >= 0.2 | 0.255 worst (ss_hot sample 4); tt 0.918, ss_cold 1.18, ff_cold 2.76 at worst | all four, 6 samples each | extracted core | C11 | met |
-| park_decay | <= 0.95 | 0.704 worst (ss_hot sample 3), all 24 samples | all four, 6 samples each | extracted core | C11 | met |
-| park_grow | >= 1.05 | 2.06 worst (ff_cold sample 1), all 24 samples | all four, 6 samples each | extracted core | C11 | met |
-| dac_span | 1 to 63 | threshold codes 7 (ff_cold) to 39 (ss_hot); nominal draw 19 (tt), 38 (ss_hot), 15 (ss_cold), 7 (ff_cold) | all four, 6 samples each | extracted core | C11 | met |
-| rx_1011 | 0 errors | tt 3 (0000), ss_hot 1 (1111), ss_cold 1 (1111), ff_cold 0 (1011) | all four | extracted core + RTL | C11 | missed |
-| rx_1011_tt | 0 errors | 3: read 0000; loaded at 19, the retest at the park 18 tripped too and the controller held 17, one code below where the ramp height (4) was chosen | tt | extracted core + RTL | C11 | missed: fails CI (below) |
-| power | <= 12 mW | 3.809 mW (mean over the four bits) | tt | extracted core | C11 | met |
-| s11 | <= -8 dB | -11.03 dB worst (ss_hot); best corner -13.16 | all four | extracted core | C11 | met |
-| park_trial_quiet (project row) | 0 | 0 at ss_cold and ff_cold; 1 at tt (held 17) and ss_hot (held 36) | all four, nominal draw | extracted core + RTL | C11 | missed |
-| park_trial_trips (project row) | 1 | 1 at all four (P + 1 = 19, 38, 15, 7) | all four, nominal draw | extracted core + RTL | C11 | met |
-| search_cycles | <= 150 | 105 (tt), 110 (ss_hot), 110 (ss_cold), 105 (ff_cold): worst of 20 noise seeds from reset | all four | model | C11 | met |
-| sensitivity | <= -72 dBm | -72.55 (tt), -89.85 (ss_hot), -90.79 (ss_cold); ff_cold reaches no 1e-3 up to -20 dBm (the '0' error at the kept ramp height, 4.4e-2, alone holds the BER above it); 10 000 bits a point | all four | model | C11 | missed |
-| model_threshold | <= 1 LSB | 0 at all four: worst of 20 seeds, against the admittance threshold 19, 38, 15, 7 | all four | model | C11 | met |
-| ctrl_bench | 0 failures | 0 (around the real-number model); worst calibration 146 cycles | tt | RTL + model | C11 | met |
-| ctrl_reset | 0 unknown outputs | 0 | tt | RTL + model | C11 | met |
-| ctrl_slack_slow | >= 0 ns | 0.493 ns (hold; setup 1.722 ns), ss_n40C_1v60, 5% derate | - | routed (OpenROAD, sky130hd) | C11 | met |
-| ctrl_slack_fast | >= 0 ns | 0.167 ns (hold; setup 3.882 ns), ff_n40C_1v95, 5% derate | - | routed (OpenROAD, sky130hd) | C11 | met |
-| ctrl_route | 0 violations | 0 (detailed route DRC and antennas), 1 144 cells | - | routed (OpenROAD, sky130hd) | C11 | met |
-| sensitivity_stretch | <= -78 dBm (stretch) | as sensitivity: met at ss_hot and ss_cold | all four | model | C11 | missed (stretch) |
-| offchannel | >= 10 dB (stretch) | 16.22 dB (a tone at f0 + 20 MHz against f0) | tt | model | C11 | met (stretch) |
+| f0_on_channel (project row) | <= half the run's own trim step | 0.488 of the step at worst (ss_hot sample 5: 0.947 MHz of 1.94 MHz); ftune 116 (tt), 26 to 27 (ss_hot), 38 (ss_cold), 224 (ff_cold) | all four, 6 samples each | extracted core | C13 | met |
+| dac_headroom (project row) | >= 0.2 | 0.258 worst (ss_hot sample 5); tt 0.922, ss_cold 1.19, ff_cold 2.77 at worst | all four, 6 samples each | extracted core | C13 | met |
+| park_decay | <= 0.95 | 0.327 worst (tt sample 6), all 24 samples | all four, 6 samples each | extracted core | C13 | met |
+| park_grow | >= 1.05 | 1.41 worst (ff_cold sample 3), all 24 samples | all four, 6 samples each | extracted core | C13 | met |
+| dac_span | 1 to 63 | threshold codes 7 (ff_cold) to 39 (ss_hot); nominal draw 19 (tt), 38 (ss_hot), 15 (ss_cold), 7 (ff_cold) | all four, 6 samples each | extracted core | C13 | met |
+| rx_1011 | 0 errors | 0 at all four: 1011 at tt, ss_hot, ss_cold and ff_cold | all four | extracted core + RTL | C13 | met |
+| rx_1011_tt | 0 errors | 0: 1011, loaded at 19, stepped to the park 18, rh 2 | tt | extracted core + RTL | C13 | met |
+| power | <= 12 mW | 3.852 mW (mean over the four bits) | tt | extracted core | C13 | met |
+| s11 | <= -8 dB | -11.03 dB worst (ss_hot); best corner -13.16 | all four | extracted core | C13 | met |
+| park_trial_quiet (project row) | 0 | 0 at all four (held 18, 37, 14, 6) | all four, nominal draw | extracted core + RTL | C13 | met |
+| park_trial_trips (project row) | 1 | 1 at all four (P + 1 = 19, 38, 15, 7) | all four, nominal draw | extracted core + RTL | C13 | met |
+| ramp_memory (project row) | <= 0.1 | the quiet bit after a rest, a '0' and a '1' at a fixed height: spread 0.017 (tt), 0.022 (ss_hot), 0.008 (ss_cold), 0.001 (ff_cold) | all four | extracted core | C13 | met |
+| search_cycles | <= 150 | 90 (tt), 115 (ss_hot), 115 (ss_cold), 110 (ff_cold): worst of 20 noise seeds from reset | all four | model | C13 | met |
+| sensitivity | <= -72 dBm | -68.33 (tt), -78.60 (ss_hot), -71.68 (ff_cold); ss_cold reaches no 1e-3 up to -20 dBm (the '0' error at the kept ramp height, 5.8e-3, alone holds the BER above it); 10 000 bits a point | all four | model | C13 | missed |
+| model_threshold | <= 1 LSB | 0 at all four: worst of 20 seeds, against the admittance threshold 19, 38, 15, 7 | all four | model | C13 | met |
+| ctrl_bench | 0 failures | 0 (around the real-number model); worst calibration 146 cycles; the '0' error bound at each corner's nepers a code listed as misses | tt | RTL + model | C13 | met |
+| ctrl_reset | 0 unknown outputs | 0 | tt | RTL + model | C13 | met |
+| ctrl_slack_slow | >= 0 ns | 0.493 ns (hold; setup 1.979 ns), ss_n40C_1v60, 5% derate | - | routed (OpenROAD, sky130hd) | C13 | met |
+| ctrl_slack_fast | >= 0 ns | 0.160 ns (hold; setup 3.949 ns), ff_n40C_1v95, 5% derate | - | routed (OpenROAD, sky130hd) | C13 | met |
+| ctrl_route | 0 violations | 0 (detailed route DRC and antennas), 1 156 cells | - | routed (OpenROAD, sky130hd) | C13 | met |
+| sensitivity_stretch | <= -78 dBm (stretch) | as sensitivity: met at ss_hot | all four | model | C13 | missed (stretch) |
+| offchannel | >= 10 dB (stretch) | 12.00 dB (a tone at f0 + 20 MHz against f0) | tt | model | C13 | met (stretch) |
 
-C11: `.ci/run` (that is, `make test`) on a clean clone of commit c2983b9, with an empty HOME,
-started 2026-12-22 17:43 UTC on this machine (8 cores, nothing else running): exit 0, 32 min 5 s of
-wall time and 2.95 CPU-hours (10 471 s user, 140 s system). core.toml ended SIGNOFF PASS (its layout
-fault caught); wurx.toml ended SIGNOFF OPEN: every miss is on the pending list, the LNA match fault
-and the controller's fault caught, the model's LNA fault (lna_cascode_gate) listed, since the
-sensitivity row already misses at ff_cold without it. C10, the same circuits and benches but for the
-model bench's ramp deck (KLU then), from commit 1494685 at 16:43 UTC, gave the same figures in every
-row but the model's sensitivity (within 0.1 dB) and '0' error. The commits after c2983b9 change
-documents only, apart from the wake bench's strobe deck (rewritten on tune_ac, the same output), the row f0_on_channel, now judged against each run's own step, and
-rx_1011_tt, now off the open list: it was met in C7 to C9 (with the tank at 2.358 GHz and the tone
-moved there), and the specification has a row once met fail CI when missed, so CI on this cut ends
-SIGNOFF FAIL on that row until the receiver reads 1011 at tt on the channel (the margins in the bit
-decision and the sampler's load; signoff/pending, rx_1011_tt).
+C13: `.ci/run` (that is, `make test`) on a clean clone of commit a24127f, with an empty HOME,
+started 2026-12-22 22:35 UTC on this machine (8 cores, nothing else running): exit 0, 39 min 43 s of
+wall time and 3.83 CPU-hours (13 624 s user, 162 s system), over the 30 minutes and 3 CPU-hours
+aimed at (signoff/pending: ci_time). core.toml ended SIGNOFF PASS (its layout fault caught);
+wurx.toml ended SIGNOFF OPEN: the sensitivity row is its one miss and is on the pending list, the LNA
+match fault and the controller's fault caught, the model's LNA fault (lna_cascode_gate) listed,
+since the sensitivity row already misses without it. The commits after a24127f change documents,
+comments and ctrl_tb's nepers a code (C13's own), and add the Makefile target rec_pm2.
 The model's figures come from parameters that the model bench simulates at the corner in the same
 run (doc/datasheet.md has them all): its Gm_eff, noise, C, LSB, A1, kick, trip and d.
 
-The frequency trim at each corner (C11, nominal draw; doc/datasheet.md, "Frequency trim", has the
-step against the parked bandwidth and the bank's loss): ftune 119, 30, 41, 228 and f0 at the park
-2.4398, 2.4399, 2.4405, 2.4396 GHz at tt, ss_hot, ss_cold, ff_cold; the threshold codes 19, 38, 15, 7,
-and over a trial's strobe period (the wake bench's thr_strobed_code) 18, 36, 15, 7. The tank with its
-coils alone (core.toml's core bench) reaches its threshold at code 17 (tt), 34 (ss_hot), 13
-(ss_cold), 7 (ff_cold) with its own trim code.
+The frequency trim at each corner (C13, nominal draw; doc/datasheet.md, "Frequency trim", has the
+step against the parked bandwidth and the bank's loss, from C11): ftune 116, 27, 38, 224 and f0 at the park
+2.439, 2.439, 2.440, 2.440 GHz at tt, ss_hot, ss_cold, ff_cold; the threshold codes 19, 38, 15, 7,
+the same over a trial's strobe period (the wake bench's thr_strobed_code), now that the sampler's
+load twin keeps the tank's load through the strobe (C11: 18, 36, 15, 7).
 
-Also from C11, with no row: the wake bench's ramp-height stand-in loaded rh 4 (tt), 12 (ss_hot), 24
-(ss_cold), 16 (ff_cold); cal_cycles 34 (tt), 32 (ss_hot), 23 (ss_cold), 24 (ff_cold) from reset
-release to cal_done after the load; power 3.81 (tt), 3.94 (ss_hot), 2.68 (ss_cold), 3.89 mW
-(ff_cold); resonance as the transient sees it 2.378 GHz at every corner (the 37 ps trapezoidal step
-rings an LC about 2.5 % low, so the transient's tone goes there). At tt the receiver misses since the
-tank is on the channel: with cal high the sampler's track-and-hold loads the tank only in one half of
-each strobe period, so the retest at the park trips (doc/failures.md, "Frequency trim and the
-benches on the channel"). The misses at ss_hot and ss_cold read the '0' of 1011 as 1: the ramp's
-start level has memory, so bits after the first regenerate more than the first bit that the ramp
-runs judge.
+Also from C13, with no row: the wake bench's ramp-height stand-in loaded rh 2 (tt), 8 (ss_hot), 22
+(ss_cold), 14 (ff_cold), each its kept height less the controller's back-off of two codes;
+power 3.85 (tt), 3.95 (ss_hot), 2.65 (ss_cold), 3.88 mW (ff_cold); the nepers a code of rh 0.519,
+0.281, 0.235, 0.372 (ramp bench). Three changes made 1011 at every corner (doc/failures.md): the
+sampler's load twin (the retest at the park no longer trips at tt), the driven ramp start (the
+'0' after a '1' no longer regenerates more than a first bit at the slow corners), and the trim's
+bleeds (after the controller sets ftune, the tank at the first code past the threshold grows, so
+the retest one up trips at ss_cold and ff_cold).
 
-The drawn core (signoff/core.toml, C11): 38 138 um^2, 2 223 fF of extracted wiring capacitance
-(wurx_core.wiring_fF), the tank nodes within 0.2 fF of each other. What the extraction moved
+The drawn core (signoff/core.toml, C13): 38 138 um^2; 2 290 fF of extracted wiring capacitance
+(wurx_core.wiring_fF of the core.toml run on c999200, the same layout; doc/layout.md), the tank
+nodes within 0.2 fF of each other. What the extraction moved
 against the schematic: doc/layout.md.
 
 The bit path (detect bench, design runs on the schematic before the drawing): trip 41.6 mV a node at tt, 44.7 ss_hot, 35.8
 ss_cold, 37.7 ff_cold, within 0.5 mV of that with the tank 30 mV below VDD. The sampler and the
 ramp (design runs): d = 6.5 to 6.9 mV a node, trim step 1.15 to 1.19 mV a node, ramp step at most
 0.98 Np and span at rh = 31 of 10 to 19 Np; A1 = 38 to 47 mV a node (doc/gain_budget.md). On the
-extracted receiver the model bench (C11) measures d = 6.8 to 8.8 mV a node, A1 = 34.9 to 43.0 mV a
+extracted receiver the model bench (C13) measures d = 7.0 to 8.0 mV a node, A1 = 35.9 to 43.1 mV a
 node and the bit path's trip at 32.6 to 41.1 mV a node (doc/datasheet.md).
 Crossings of supply, temperature and passives: doc/crossings.md.
 
@@ -192,12 +186,15 @@ others schematic + RTL, 2026-12-21, commit b8d785a):
 | make sim (tt), schematic | 1011, 0 errors | 17 (18) | 7 | 14 | 98 | 3.827 mW |
 | make sim_ss_hot, schematic | 1111, 1 error | 48 (50) | 13 | 14 | 93 | 4.517 mW |
 
-CI time. C12, the last clean-clone run (commit 3c6517f, from 18:32 UTC, 8 cores, nothing else
-running; exit 0 with rx_1011_tt still on the open list, the same verdicts as C11 and f0_on_channel
-met at 0.335 of a step at worst), took 35 min 37 s of wall time and 3.20 CPU-hours (11 372 s user,
-149 s system). C11, on the same benches an hour before, took 32 min 5 s and 2.95 CPU-hours (10 471 s
-user, 140 s system): runs differ by about 10 % on this machine. Both are over the 30 minutes, and C12
-is over the 3 CPU-hours (signoff/pending: ci_time); on 2 cores C12's CPU time alone is about 96
+CI time. C13, the last clean-clone run (commit a24127f, from 22:35 UTC, 8 cores, nothing else
+running; exit 0), took 39 min 43 s of wall time and 3.83 CPU-hours (13 624 s user, 162 s system):
+the spec check 1 768 s, the faults 550 s. It adds to C12 the ramp bench (four corners, two
+ngspice starts side by side then one, about 4 to 5 CPU-minutes a corner) and longer fault runs.
+Over the 30 minutes and the 3 CPU-hours (signoff/pending: ci_time); on 2 cores C13's CPU time
+alone is about 115 minutes, at the edge of the 120. C12 (commit 3c6517f, from 18:32 UTC; exit 0
+with rx_1011_tt still on the open list) took 35 min 37 s and 3.20 CPU-hours (11 372 s user, 149 s
+system); C11, on the same benches an hour before, 32 min 5 s and 2.95 CPU-hours (10 471 s user,
+140 s system): runs differ by about 10 % on this machine. On 2 cores C12's CPU time alone was about 96
 minutes. C10, an hour before
 with the model's ramp deck on KLU, took 44 min 26 s and 3.64 CPU-hours; the clean-clone CI of
 ae92a77 (the trim's benches without the solver options below) 44 min 39 s and 4.17 CPU-hours; C9
