@@ -127,6 +127,13 @@ in the model no single count serves all three corners (tt wants one code, ss_hot
 The fix lies with the bit decision's margins (A1, the ramp's last step and the trip, so that the
 '1' clears the trip by 3 dB at the backed-off height), or a back-off measured in nepers on the chip.
 
+The '1' against the trip (C13, no offset): the ramp bench's '1' at -65 dBm (no noise) at its fixed
+height reaches 53.0 mV a node at tt (rh 4), 74.2 at ss_hot (rh 12), 54.6 at ss_cold (rh 22) and 45.8
+at ff_cold (rh 14), against the model bench's bit-path trip of 39.1, 41.1, 32.6 and 34.7 mV: 2.6,
+5.1, 4.5 and 2.4 dB. The wake bench loaded 22 and 14 at ss_cold and ff_cold, the same heights, and
+2 and 8 at tt and ss_hot, below them, where the '1' is smaller. The 3 dB at 4 sigma of the chain's
+offset (design review E6) is not met (signoff/pending: one_margin).
+
 ## The threshold search's detection level and its dead zones
 
 The search judges the tank itself: the comparator's track-and-hold samples tp and tn, and a trim
