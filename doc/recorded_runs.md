@@ -27,6 +27,21 @@ doc/bits.png comes from this run's table): 33 min 2 s of wall time, 32 min 19 s 
 
 `make sim_ss_hot` was not run again on the extracted core.
 
+## A stored code two below the park (two-sided reload), extracted core
+
+`make rec_pm2`: the wake bench's load path at tt with the stored code at P - 2 (benches/wake.tcl
+dload=-2) on the extracted core of this cut (load twin, driven ramp start, the trim's bleeds,
+the controller with the two-sided reload and RH_BACKOFF 2), run on 2026-12-22 from 23:15 UTC on
+this machine at commit 2074d43's circuits, one thread a run, beside the two from-reset runs below.
+
+| run | corner | loaded | retests | held | admittance threshold | rh | bits | errors | cal_cycles | power |
+|---|---|---|---|---|---|---|---|---|---|---|
+| make rec_pm2 | tt | 16 (P - 2) | 4 | 18 (P) | 19 | 2 | 1011 | 0 | 57 | 3.852 mW |
+
+The controller retested 16 (quiet), then 17 one up (quiet: it became the code to hold), then 18
+(quiet), then 19 one up (tripped), and held 18: the code the CI run stepped down to from 19 (C13),
+in 57 CLK5 cycles from reset release to cal_done, as ctrl_tb's case at P - 2 (57).
+
 ## The coils at Q 8, ss_hot (park bench)
 
 `make rec_q8`: the park bench with wurx_top's coil Q at 8 instead of 10 (a crossing of the coils'
