@@ -18,8 +18,9 @@ Runs: **C13** is the clean-clone CI run of commit a24127f (`.ci/run`, that is `m
 kick's driver and the trim's bleeds; **C11** is the one of commit c2983b9 (from 17:43 UTC), with the
 tank trimmed to 2.44 GHz before those; **C7** is the one of commit
 b374ca5 (2026-12-22 from 03:32 UTC), before the trim, kept where a figure was not run again;
-**S1** is `make sim` on
-2026-12-22 (the receiver from reset at tt, extracted core, doc/recorded_runs.md); **P1** is the curves' own
+**S2** is `make sim` on
+2026-12-22 from 23:15 UTC at commit 2074d43's circuits, C13's (the receiver from reset at tt,
+extracted core, doc/recorded_runs.md); **P1** is the curves' own
 design runs on 2026-12-22 (`signoff sim` of the s11 bench at the four corners, of the park bench with
 `plot` at tt and of the model bench with `ber` at the four corners, as the targets of `make plots`
 run them; the circuits are C7's).
@@ -237,7 +238,7 @@ grows to the pair's limit cycle.
 
 ![envelope](envelope.png)
 
-The receiver from reset at tt (S1, `make doc/bits.png` from `make sim`): the DAC code through the
+The receiver from reset at tt (S2, `make doc/bits.png` from `make sim`): the DAC code through the
 trim search, the binary search, the retest and the ramp-height search; then 1011 at -65 dBm, read
 right.
 
