@@ -177,14 +177,18 @@ Crossings of supply, temperature and passives: doc/crossings.md.
 sim_ss_hot` and `make rec` are not part of CI: the from-reset runs are about 26 us of the receiver
 (half an hour on one thread with the machine otherwise idle, up to three hours on a shared one), the
 others 10 to 25 us each. Their outcomes are in
-doc/recorded_runs.md. From reset (S1: extracted core + RTL, 2026-12-22, 33 min on one thread; the
-others schematic + RTL, 2026-12-21, commit b8d785a):
+doc/recorded_runs.md. From reset (S2: extracted core + RTL, this cut, 2026-12-22 from 23:15 UTC,
+28 and 33 min on one thread each; the schematic runs 2026-12-21, commit b8d785a):
 
 | run | bits | park (admittance threshold) | rh | trim | search_cycles | power |
 |---|---|---|---|---|---|---|
-| make sim (tt), extracted core, S1 | 1011, 0 errors | 18 (19) | 6 | 14 | 103 | 3.878 mW |
+| make sim (tt), extracted core, S2 | 1011, 0 errors | 18 (19) | 4 | 15 | 93 | 3.859 mW |
+| make sim_ss_hot, extracted core, S2 | 1011, 0 errors | 37 (38) | 10 | 14 | 108 | 3.956 mW |
 | make sim (tt), schematic | 1011, 0 errors | 17 (18) | 7 | 14 | 98 | 3.827 mW |
 | make sim_ss_hot, schematic | 1111, 1 error | 48 (50) | 13 | 14 | 93 | 4.517 mW |
+
+A stored code two below the park (`make rec_pm2`, tt, extracted core, this cut): the two-sided
+reload retested 16, 17, 18 and 19, held 18 (the park) after 57 cycles and read 1011.
 
 CI time. C13, the last clean-clone run (commit a24127f, from 22:35 UTC, 8 cores, nothing else
 running; exit 0), took 39 min 43 s of wall time and 3.83 CPU-hours (13 624 s user, 162 s system):

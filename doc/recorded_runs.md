@@ -1,7 +1,7 @@
 # Recorded runs outside CI
 
 The whole receiver on transistors with the controller's RTL co-simulated. The first section is on
-the drawn core's extraction (2026-12-22); the others were run on the schematic, before the core was
+the drawn core's extraction (2026-12-22), as are the next two; the others were run on the schematic, before the core was
 drawn, on 2026-12-21 on this machine, one ngspice thread a run, with the input noise
 of the wake bench's .noise step on the RF pin and fixed seeds. Each is a Makefile target (`make
 sim`, `make sim_ss_hot`, `make rec_NAME`) writing its own folder under build/. The from-reset runs
@@ -17,15 +17,21 @@ whole calibration from reset (trim search, threshold search, retest, ramp-height
 
 ## The receiver from reset, extracted core
 
-`make sim` on the drawn core's extraction (the LNA, comparator and bias schematic, the controller's
-RTL co-simulated), run on 2026-12-22 at commit 73c35a5's circuits (the datasheet's curve
-doc/bits.png comes from this run's table): 33 min 2 s of wall time, 32 min 19 s of CPU, one thread.
+`make sim` and `make sim_ss_hot` on the drawn core's extraction of this cut (load twin, driven ramp
+start, kick driver, the trim's bleeds; the LNA, comparator and bias schematic; the controller's RTL
+co-simulated, with the two-sided reload and RH_BACKOFF 2), run on 2026-12-22 from 23:15 UTC at
+commit 2074d43's circuits (C13's), one thread each, side by side with rec_pm2: about 28 and 33
+minutes of wall time. The datasheet's curve doc/bits.png comes from the tt run's table.
 
 | run | corner | bits | errors | park | admittance threshold | rh | trim | search_cycles | power |
 |---|---|---|---|---|---|---|---|---|---|
-| make sim | tt | 1011 | 0 | 18 | 19 | 6 | 14 | 103 (cal_done at 21.0 us) | 3.878 mW |
+| make sim | tt | 1011 | 0 | 18 | 19 | 4 | 15 | 93 (cal_done at 19.0 us) | 3.859 mW |
+| make sim_ss_hot | ss_hot | 1011 | 0 | 37 | 38 | 10 | 14 | 108 (cal_done at 22.0 us) | 3.956 mW |
 
-`make sim_ss_hot` was not run again on the extracted core.
+At ss_hot the receiver from reset read 1111 before (schematic, rh 13), with the ramp's start level's
+memory; the controller's own search (three quiet bits a height) now keeps 12 and loads 10.
+The earlier make sim on the extracted core (73c35a5's circuits, before the load twin) read 1011
+with park 18, rh 6 and 103 cycles.
 
 ## A stored code two below the park (two-sided reload), extracted core
 
