@@ -642,3 +642,10 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   20 uS a node more than in the static benches, which start from the operating point. Fix:
   MBAk/MBBk, W=0.42u L=0.5u NMOS gated by g_k, from a_k and b_k to vss (the same static deck with
   3 MOhm bleeds grew to 11.8 mV as before).
+- **rx_1011, fourth attempt: met.** The row had missed in three recorded attempts (the '0' read 1 at
+  the slow corners; then 0000 at tt on the channel). With the load twin, the driven ramp start, the
+  trim's bleeds and the controller's back-off of two codes, clean-clone CI C13 (commit a24127f) read
+  1011 at tt, ss_hot, ss_cold and ff_cold from a stored calibration one code stale (held 18, 37, 14,
+  6; rh 2, 8, 22, 14), and park_trial_quiet (missed at tt and ss_hot before) was met at all four.
+  What stays open is the margin behind it: the back-off is 0.47 to 1.04 Np, not 1.2, and the '1'
+  clears the trip by 2.4 to 5.1 dB without offset (signoff/pending: rh_backoff_nepers, one_margin).
