@@ -195,7 +195,9 @@ running; exit 0), took 39 min 43 s of wall time and 3.83 CPU-hours (13 624 s use
 the spec check 1 768 s, the faults 550 s. It adds to C12 the ramp bench (four corners, two
 ngspice starts side by side then one, about 4 to 5 CPU-minutes a corner) and longer fault runs.
 Over the 30 minutes and the 3 CPU-hours (signoff/pending: ci_time); on 2 cores C13's CPU time
-alone is about 115 minutes, at the edge of the 120. C12 (commit 3c6517f, from 18:32 UTC; exit 0
+alone is about 115 minutes, at the edge of the 120. C14, on commit ba6547b (C13's circuits and
+benches, ctrl_tb with C13's nepers a code, the documents), from 23:49 UTC: exit 0, the same
+verdicts, 38 min 42 s and 3.57 CPU-hours (12 694 s user, 151 s system). C12 (commit 3c6517f, from 18:32 UTC; exit 0
 with rx_1011_tt still on the open list) took 35 min 37 s and 3.20 CPU-hours (11 372 s user, 149 s
 system); C11, on the same benches an hour before, 32 min 5 s and 2.95 CPU-hours (10 471 s user,
 140 s system): runs differ by about 10 % on this machine. On 2 cores C12's CPU time alone was about 96
