@@ -62,7 +62,7 @@ row "admittance threshold code, 6 mismatch samples" "" extracted park {{spec c} 
 row "envelope ratio at the park, worst of 6 samples (limit <= 0.95)" %.3g extracted park {{spec c} {lindex [samples $spec park $c decay_ratio] end}}
 row "envelope ratio one code up, worst of 6 samples (limit >= 1.05)" %.3g extracted park {{spec c} {lindex [samples $spec park $c grow_ratio] 0}}
 row "worst S11, 2.40-2.48 GHz (dB; limit <= -8)" %.2f "schematic LNA, extracted core as load" s11 {{spec c} {fig $spec s11 $c s11_max_db}}
-row "LNA current (mA)" %.3f schematic s11 {{spec c} {fig $spec s11 $c lna_ma}}
+row "LNA alone, ib fed by the s11 bench's source, not through wurx_bias (mA)" %.3f schematic s11 {{spec c} {fig $spec s11 $c lna_ma}}
 row "input-referred noise at f0 (nV/sqrt(Hz), .noise)" %.2f extracted model {{spec c} {fig $spec model $c noise_nv}}
 row "LNA Gm_eff into the tank (mS)" %.1f extracted model {{spec c} {fig $spec model $c gm_eff_ms}}
 row "tank capacitance a node (pF)" %.3f extracted model {{spec c} {fig $spec model $c c_pf}}

@@ -80,7 +80,8 @@ through the bench's 200 ps edge, model bench; ~2.3 mV was the plan's estimate fo
 n mod 8 < 4, else at tap 3 - n mod 4 against -d (trim c0 - 6). The park is one code below the
 lowest code that trips, retested for 16 strobes. Then the ramp-height search (a binary search over
 rh[4:1], three quiet bits at a height, the last two; a trip rejects the height) less a back-off of
-RH_BACKOFF = 6 codes, at least 1.2 Np at 0.2 Np a code (doc/gain_budget.md), and the bits: slot 0 quench, slots 1-2 Q-enhanced
+RH_BACKOFF = 2 codes, 1.04 Np at tt and 0.47 to 0.74 Np at the other corners (ramp bench, C13;
+doc/datasheet.md, Calibration; doc/gain_budget.md), and the bits: slot 0 quench, slots 1-2 Q-enhanced
 at the park, slots 3-4 the ramp, the strobe on CLK5's falling edge in slot 4. Worst calibration
 146 CLK5 cycles (ctrl_tb).
 
@@ -92,7 +93,9 @@ doc/layout.md); the LNA, the comparator and the bias stay schematic (xschem netl
 areas and estimated wire loads), with the controller's RTL co-simulated where said. signoff's own
 table calls these rows "met on the schematic", since three blocks have no layout; its notes name
 them. Every bench tunes the tank to 2.44 GHz first (the trim code whose AC resonance at the park is
-nearest 2.44 GHz, at each corner and sample). Status: met, or missed (listed in signoff/pending
+nearest 2.44 GHz, at each corner and sample). The benches feed iref from 20 uA with 1 MOhm to VDD,
+about 21 uA at the pin: 20.74 to 21.14 uA over the corners, 20.95 uA at tt (operating point of the
+receiver, extracted core; design runs D1, doc/datasheet.md). Status: met, or missed (listed in signoff/pending
 with its reason).
 
 | row | limit | figure | corner | view | run | status |

@@ -23,7 +23,10 @@ b374ca5 (2026-12-22 from 03:32 UTC), before the trim, kept where a figure was no
 extracted core, doc/recorded_runs.md); **P1** is the curves' own
 design runs on 2026-12-22 (`signoff sim` of the s11 bench at the four corners, of the park bench with
 `plot` at tt and of the model bench with `ber` at the four corners, as the targets of `make plots`
-run them; the circuits are C7's).
+run them; the circuits are C7's); **D1** is design runs on 2026-12-23 of this cut's circuits (C13's;
+extracted core): the operating point of the receiver held static at each corner's park and ftune of
+C13, fed by the benches' bias source and by exactly 20 uA, and the wake bench's last step at tt
+from C13's stored calibration (loaded at 19, trim 15, rh 2, ftune 116), fed by either.
 
 ## Pins (wurx_top)
 
@@ -42,7 +45,7 @@ run them; the circuits are C7's).
 | ph1, ph0 | in | sampling tap of the track-and-hold, four taps about 1/8 RF period apart |
 | trim4..trim0 | in | the track-and-hold's offset trim |
 | cmp | out | comparator decision, held between strobes |
-| iref | in | 20 uA bias reference, sunk by the receiver |
+| iref | in | 20 uA bias reference, sunk by the receiver (the benches feed it about 21 uA: Over corners) |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Pins (wurx_ctrl, the controller)
@@ -108,8 +111,11 @@ run misses the '1's. The run of good codes is about +-4 MHz wide on the model; a
 receptions is about 25 minutes a code, so the procedure is shown on the model.
 
 Per corner (extracted core, whole receiver, AC at the park; model bench, design runs of
-2026-12-22 at each corner's nominal draw, in the working tree that this datasheet ships with: ftune,
-f0, threshold, step, one LSB of G_net and C; the bank alone for its loss, schematic leaf):
+2026-12-22 at each corner's nominal draw on the circuits of commit f468aed, those of run C11, before
+the sampler's load twin, the driven ramp start, the kick's driver and the trim's bleeds: ftune, f0,
+threshold, step, one LSB of G_net and C; the bank alone for its loss, schematic leaf). On this cut's
+circuits C13 tunes to ftune 116, 27, 38 and 224 (the table over corners below); this table's codes
+are 3 to 4 higher, and it was not run again:
 
 | corner | ftune | f0 at the park (GHz) | threshold code | step at 2.44 GHz (MHz) | parked bandwidth, one LSB / 2 pi C (MHz) | loss of a tone half a step off (dB) | bank's loss (uS a node): all / off junctions only |
 |---|---|---|---|---|---|---|---|
@@ -159,7 +165,11 @@ fallback. The threshold moves about 0.26 codes a degree on the slow devices (ext
 18 at -40 C to 51 at 85 C, wake bench's admittance threshold at the nominal draw, C7), so three
 codes cover about 11 C either way; the stored ramp height belongs to the stored code, so after a
 change of more than about 4 C (one code at the slow corner's rate) a calibration from reset gives
-the ramp height that fits the code held.
+the ramp height that fits the code held. A stored ramp height holds only with the reference current
+and temperature it was found at, since the load retests the code and not the height. With exactly
+20 uA at the pin, the tt stored calibration of the table over corners (loaded at 19, held 18, trim
+15, rh 2, ftune 116) reads 1011 as 0000: every '1' reads 0; fed by the benches' source, the same
+calibration reads 1011 (D1, extracted core + RTL). Both runs held 18.
 
 ## Over corners
 
@@ -170,6 +180,9 @@ All from run C13 (README; the benches' logs of `signoff run signoff/wurx.toml`; 
 by doc/gen/corners.tcl from that run's folder). The wake bench loads a stored calibration (the park
 plus one, the trim and ramp height from its own runs) and runs the nominal draw; the park bench
 draws six mismatch samples a corner. Every bench first tunes the tank to 2.44 GHz by AC.
+The benches feed iref from 20 uA with 1 MOhm to VDD, about 21 uA at the pin: 20.95, 20.76, 20.74
+and 21.14 uA at tt, ss_hot, ss_cold and ff_cold (D1, operating point of the receiver), so every
+transistor figure here is taken 4 to 6 % above the stated reference.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | view | bench |
 |---|---|---|---|---|---|---|
@@ -184,7 +197,7 @@ draws six mismatch samples a corner. Every bench first tunes the tank to 2.44 GH
 | envelope ratio at the park, worst of 6 samples (limit <= 0.95) | 0.327 | 0.24 | 0.0394 | 1.69e-05 | extracted | park |
 | envelope ratio one code up, worst of 6 samples (limit >= 1.05) | 5.69 | 4.95 | 55.8 | 1.41 | extracted | park |
 | worst S11, 2.40-2.48 GHz (dB; limit <= -8) | -12.55 | -11.03 | -11.81 | -13.16 | schematic LNA, extracted core as load | s11 |
-| LNA current (mA) | 1.489 | 1.377 | 1.314 | 1.635 | schematic | s11 |
+| LNA alone, ib fed by the s11 bench's source, not through wurx_bias (mA) | 1.489 | 1.377 | 1.314 | 1.635 | schematic | s11 |
 | input-referred noise at f0 (nV/sqrt(Hz), .noise) | 1.34 | 1.80 | 1.18 | 1.00 | extracted | model |
 | LNA Gm_eff into the tank (mS) | 22.8 | 18.6 | 21.5 | 27.7 | extracted | model |
 | tank capacitance a node (pF) | 2.084 | 2.043 | 2.090 | 2.110 | extracted | model |
@@ -204,6 +217,11 @@ draws six mismatch samples a corner. Every bench first tunes the tank to 2.44 GH
 | 1011 at -65 dBm, from a stored calibration: bits read | 1011 | 1011 | 1011 | 1011 | extracted + RTL | wake |
 | park code held / ramp height loaded | 18 / 2 | 37 / 8 | 14 / 22 | 6 / 14 | extracted + RTL | wake |
 | mean supply power while receiving (mW; limit <= 12 at tt) | 3.85 | 3.95 | 2.65 | 3.88 | extracted + RTL | wake |
+
+The LNA row is the LNA alone. In the whole receiver, its ib fed through wurx_bias from the benches'
+source, the LNA draws 1.439, 1.258, 1.122 and 1.599 mA at tt, ss_hot, ss_cold and ff_cold, 2 to
+15 % less (D1, operating point, schematic LNA); with exactly 20 uA at iref, 1.387, 1.230, 1.101
+and 1.527 mA.
 
 From a stored calibration one code stale the receiver reads 1011 at all four corners: the retest
 of the code loaded trips within a trial's strobes, the retest of the park stays quiet, and the
@@ -257,7 +275,8 @@ The drawn core, 155.9 x 174.8 um (layout/wurx_core.tcl; `make doc/layout.png`):
 
 ## Not met in this cut
 
-signoff/pending lists every miss with its cause; the ones a user meets: on the extracted receiver
-1011 reads 0000 at tt (the retest at the park trips, rx_1011_tt) and 1111 at the slow corners (the
-'0' reads 1, rx_1011); the model's sensitivity misses -72 dBm at ff_cold; the frequency trim is a
-factory trim, with no calibration against CLK5 and no other channel.
+signoff/pending lists every miss with its cause; the ones a user meets: the model's sensitivity
+misses -72 dBm at tt (-68.33 dBm), ss_cold (no 1e-3 up to -20 dBm) and ff_cold (-71.68 dBm), C13;
+the '1''s margin over the bit path's trip is not sized yet (one_margin), so a stored ramp height
+holds only at the reference current and temperature it was found at (Calibration); the frequency
+trim is a factory trim, with no calibration against CLK5 and no other channel.

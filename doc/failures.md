@@ -649,3 +649,10 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   6; rh 2, 8, 22, 14), and park_trial_quiet (missed at tt and ss_hot before) was met at all four.
   What stays open is the margin behind it: the back-off is 0.47 to 1.04 Np, not 1.2, and the '1'
   clears the trip by 2.4 to 5.1 dB without offset (signoff/pending: rh_backoff_nepers, one_margin).
+- **At exactly 20 uA of bias the stored calibration at tt read 0000.** The benches feed iref from
+  20 uA with 1 MOhm to VDD, 20.95 uA at the pin at tt (operating point, D1). Fed by exactly 20 uA,
+  the wake bench's last step from C13's stored calibration (loaded at 19, trim 15, rh 2, ftune
+  116) held 18 as with the benches' source, but read every '1' as 0; with the benches' source it
+  read 1011 (D1, extracted core + RTL). Cause: the load retests the code and not the ramp height,
+  and at rh 2 the '1' has no margin to spare (design review E6). Not fixed: the bit decision's
+  margin (signoff/pending: one_margin); the datasheet states the current the figures are taken at.
