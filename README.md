@@ -193,7 +193,12 @@ doc/recorded_runs.md. From reset (S2: extracted core + RTL, this cut, 2026-12-22
 A stored code two below the park (`make rec_pm2`, tt, extracted core, this cut): the two-sided
 reload retested 16, 17, 18 and 19, held 18 (the park) after 57 cycles and read 1011.
 
-CI time. C13, the last clean-clone run (commit a24127f, from 22:35 UTC, 8 cores, nothing else
+CI time. C15, the last clean-clone run (commit cb1c8b6: C13's circuits and benches with the
+documents of D1, cloned beside the project so that signoff compares the lock; 2026-12-23 from
+13:53 UTC, 8 cores, nothing else running; exit 0), took 37 min 28 s of wall time and 3.58
+CPU-hours (12 710 s user, 168 s system): the spec check 1 656 s, the faults 529 s; core.toml
+SIGNOFF PASS, wurx.toml SIGNOFF OPEN on the same two items as C13; on 2 cores its CPU time alone
+is about 107 minutes. C13, the run whose figures the tables give (commit a24127f, from 22:35 UTC, 8 cores, nothing else
 running; exit 0), took 39 min 43 s of wall time and 3.83 CPU-hours (13 624 s user, 162 s system):
 the spec check 1 768 s, the faults 550 s. It adds to C12 the ramp bench (four corners, two
 ngspice starts side by side then one, about 4 to 5 CPU-minutes a corner) and longer fault runs.
