@@ -653,6 +653,7 @@ detector chain (the circuit of benches/detect.sp) unless a note says otherwise.
   20 uA with 1 MOhm to VDD, 20.95 uA at the pin at tt (operating point, D1). Fed by exactly 20 uA,
   the wake bench's last step from C13's stored calibration (loaded at 19, trim 15, rh 2, ftune
   116) held 18 as with the benches' source, but read every '1' as 0; with the benches' source it
-  read 1011 (D1, extracted core + RTL). Cause: the load retests the code and not the ramp height,
-  and at rh 2 the '1' has no margin to spare (design review E6). Not fixed: the bit decision's
+  read 1011 (D1, extracted core + RTL). Cause, not isolated in D1: both runs held the same code, so
+  what moved with the bias is the '1' at that code and height, and the load retests the code, not
+  the height; the '1' at the strobe clears the trip by little (design review E6). Not fixed: the bit decision's
   margin (signoff/pending: one_margin); the datasheet states the current the figures are taken at.
